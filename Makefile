@@ -1,0 +1,62 @@
+# pukeko-shaper: netlists, layouts and bench decks from the committed sizes, then sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIZES := design/scsr_dac.sizes.json
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+TEMPLATES := $(wildcard pukeko_shaper/templates/*.j2)
+
+.PHONY: all install netlists layout benches size test signoff check clean
+
+all: netlists layout benches
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# netlists
+netlists: build/netlist/scsr_core.spice build/bench/core_stimuli.spice
+
+build/netlist/scsr_core.spice build/bench/core_stimuli.spice &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
+	$(PY) -m pukeko_shaper.netlist $(SIZES) build
+
+# layouts
+layout: build/layout/scsr_core.gds
+
+build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_core.tcl </dev/null
+
+# bench decks, written by xschem
+benches: build/xschem/core_tb.spice
+
+# xschem exits without a netlist where HOME has no .xschem folder
+build/xschem/core_tb.spice: xschem/core_tb.sch xschem/scsr_core.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem xschem/core_tb.sch
+	test -s $@
+
+# the analytic first pass; its result is committed
+size: $(VENV)/installed
+	$(PY) -m pukeko_shaper.cli size
+
+test: all
+	@start=$$(date +%s); $(PY) -m pytest -q; code=$$?; echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$code
+
+signoff: all
+	@start=$$(date +%s); signoff run signoff/scsr_dac.toml; code=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$code
+
+check: all
+	@$(MAKE) --no-print-directory test
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+Design review of the SCSR DAC
+=============================
+
+This table carries each finding of the design review of the plan ("pukeko-shaper architecture" and its review), and the cases of the second reading of the plan, into the project. A covering test or run that belongs to a part not built yet is named as such, and that part stands in ``signoff/pending``.
+
+Findings of the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Case that failed
+     - Severity
+     - What we did
+     - Covered by
+   * - 1
+     - Transmission gates at a 0.9 V virtual ground barely conduct at ss, 1.62 V, -40 °C, so the tail loses far more than its margin.
+     - blocker
+     - Virtual grounds, VCM and VREF sit at 0.3 V and every switch in ``scsr_core`` is an nfet_01v8 whose terminals stay at 0.6 V or below, sized from its on-resistance at ss, 1.62 V, -40 °C.
+     - ``tests/test_sizing.py`` holds each switch to its share at the slow corner. The core bench prints each switch's resistance over its resistor's at tt. The goals at every corner come with the pulse bench of ``scsr_dac``, not built yet.
+   * - 2
+     - Parasitics on a swinging top plate and precharge injection add charge that the charge row does not count.
+     - blocker
+     - The top plate is reset to VCM and the bottom plate is stepped, so the top plate and resistor nodes start and end each period at VCM. The reset switch injects the same charge for either bit.
+     - The core bench's row ``core_charge`` at tt. The charge row at the nine points waits for ``scsr_dac``.
+   * - 3
+     - Delay-line taps keep a branch on past T when the line is slow, and there is no break at T/4.
+     - major
+     - Not in ``scsr_core``, whose gates are ports. The rule is written into the pending row of ``scsr_dac``: taps gated with CK90, branch M held by CK180, gaps at T/4 and T.
+     - The lag and gap goals of the pulse bench, not built yet.
+   * - 4
+     - With branches adding in parallel to the end, a doubled last resistor or an open branch passes the rows.
+     - major
+     - Branches 1 to M-1 open when branch M closes, so branch M alone carries the tail.
+     - ``tests/test_pulse.py`` shows both faults crossing their limits in the pulse model while the clean sizes pass. The two planted faults on the extracted DAC wait for ``scsr_dac``.
+   * - 5
+     - ngspice 45 drops the res_xhigh_po temperature coefficient, so the -40 and 125 °C points do not move the resistor.
+     - major
+     - The tool's deck writer restores the coefficient by changing each resistor's length, and the sizing takes its RC spread from the model card.
+     - ``tests/test_spice.py`` reads one resistor at 1.17 and 0.78 of its 27 °C value. The nine-point run of the extracted DAC stands as a 'tool:' row in ``signoff/pending``.
+   * - 6
+     - Against the SCR that the specification defines, gamma = 0.15 with tau = 0.07 T fails the peak row.
+     - major
+     - The sizing judges each candidate pulse against the suppression, charge and peak rows at once, over the full spread.
+     - ``tests/test_sizing.py`` rejects gamma = 0.15, tau/T = 0.07 on the peak row for M = 4 and 5.
+   * - 7
+     - A jittered run minus a nominal run buries the jitter term in numerical noise.
+     - major
+     - The jitter bench will take the first-order form from one jittered run.
+     - The jitter bench, not built yet.
+   * - 8
+     - The CI time does not close on two cores.
+     - major
+     - ``make check`` prints the wall time of its stages. The first-light bench runs three periods at one corner.
+     - The stage times of ``make check``. The 45-minute ceiling is measured when the pulse bench exists.
+   * - 9
+     - Switches at the virtual-ground end dump their node's charge into the virtual ground, so glitches set the peak.
+     - major
+     - The switches sit at the top-plate end of each branch and every resistor ends at the virtual ground.
+     - The core bench prints the peak and its time at tt. The peak row waits for ``scsr_dac`` and ``scr_dac``.
+   * - 10
+     - At t_M the branches make before they break.
+     - major
+     - The core bench's gates break before they make, with the tail gap of the design file. The phase logic that does it in silicon is not built yet.
+     - ``tests/test_netlist.py`` holds the bench's gate order. The t_M gap goal waits for the pulse bench.
+   * - 11
+     - The slow RC corner was never run, and the tail is longer than a MIM-only sizing.
+     - major
+     - The tail is sized on the resistor, its switch at its source voltage and the bottom-plate drive, times the MIM plus an estimate of the top-plate parasitics. The search runs the full res and cap corners.
+     - ``tests/test_sizing.py`` holds the tail to its time constant. The nine-point run of the extracted DAC waits for ``scsr_dac``.
+   * - 12
+     - The nodes of branches that open at t_M drain into the virtual ground at the peak.
+     - major
+     - Each switch is sized for its own branch at the source voltage it sees while it conducts, and the segment gates have 300 ps edges. A segment shorter than the edge is refused, which is why the search chose M = 4.
+     - The peak and its time in the core bench at tt. The corners and the crossings wait for the pulse bench.
+   * - 13
+     - A plain pfet_01v8 input pair does not fit a 0.3 V virtual ground.
+     - minor
+     - A matter for the next release's integrator, which is to use a pfet_01v8_lvt pair.
+     - An operating point of the input stage, when the integrator is built.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What we did
+     - Covered by
+   * - 1
+     - An SCR reference faster than needed lowers the peak ratio, and the peak row's margin is small.
+     - Not built yet. The sizing already sizes the model's SCR to meet the suppression requirement exactly at the slowest RC point. The rule for ``scr_dac`` is in its pending row: its worst-point suppression with the coefficient restored lies between 30 and 30.3 dB.
+     - A goal on the extracted ``scr_dac``, when it is built.
+   * - 2
+     - The extracted jitter figure counts only the reset edge's offset, though CK90 starts the pulse, so it reads about 3 dB low.
+     - Not built yet. The rule for the jitter bench is in its pending row: the reset-edge current is multiplied by the CK180 fall offset less the same period's CK90 rise offset.
+     - A run of the jitter bench that shifts CK90 alone by a large known amount, when it is built.

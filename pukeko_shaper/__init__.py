@@ -1,0 +1,3 @@
+"""Sizing tool for switched-capacitor switched-resistor feedback DACs."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,68 @@
+"""The pukeko-shaper command line."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import netlist, sizing
+
+
+def report(sizes):
+    pulse, model = sizes["pulse"], sizes["model"]
+    lines = [
+        "# Sizing report of scsr_dac",
+        "",
+        f"Made by {sizes['generator']}.",
+        "",
+        f"The search chose M = {pulse['segments']}, gamma = {pulse['gamma']} and tau/T = {pulse['tau_over_t']}"
+        f" (ripple {pulse['ripple']:.4f}). The SCR reference has tau/T = {pulse['scr_tau_over_t']} at tt.",
+        "",
+        "| worst over the spread | value | RC | tracking |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {entry['value']} | {entry['rc']} | {entry['tracking']} |" for name, entry in pulse["worst"].items()]
+    lines += ["", "| branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {index} | {branch['switch_w_um']} | {branch['resistor_l_um']} | {branch['branch_ohm']} | "
+              f"{branch['switch_ohm']} | {branch['source_v']} |" for index, branch in enumerate(sizes["branches"], 1)]
+    capacitor = sizes["capacitor"]
+    lines += ["", f"Each half has {capacitor['units_per_half']} MIM units of {capacitor['unit_ff']} fF and an estimated "
+              f"{capacitor['parasitic_ff']} fF on its top plate. The tail's time constant is {sizes['tail_ns']} ns, and the "
+              f"pulse model gives {model['supp_db']} dB and a peak of {model['peak_tq']} Q/T at tt for these sizes.", ""]
+    return "\n".join(lines)
+
+
+def size(arguments):
+    design = sizing.load_design(arguments.design)
+    sizes = sizing.size(design, arguments.design)
+    text = json.dumps(sizes, indent=2) + "\n"
+    core = netlist.core_netlist(sizes, arguments.sizes)
+    sizes_path, netlist_path = Path(arguments.sizes), Path(arguments.netlist)
+    sizes_path.parent.mkdir(parents=True, exist_ok=True)
+    netlist_path.parent.mkdir(parents=True, exist_ok=True)
+    sizes_path.write_text(text)
+    sizes_path.with_name(sizes_path.name.replace(".sizes.json", ".sizing.md")).write_text(report(sizes))
+    netlist_path.write_text(core)
+    print(f"M = {sizes['pulse']['segments']}, gamma = {sizes['pulse']['gamma']}, tau/T = {sizes['pulse']['tau_over_t']}; "
+          f"wrote {sizes_path} and {netlist_path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pukeko-shaper")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    verb = verbs.add_parser("size", help="size the DAC from its design targets (analytic first pass)")
+    verb.add_argument("--design", default="design/scsr_dac.toml")
+    verb.add_argument("--sizes", default="design/scsr_dac.sizes.json")
+    verb.add_argument("--netlist", default="build/netlist/scsr_core.spice")
+    arguments = parser.parse_args(argv)
+    try:
+        size(arguments)
+    except (sizing.DesignError, ValueError) as error:
+        print(f"pukeko-shaper: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

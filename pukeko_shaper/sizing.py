@@ -1,0 +1,338 @@
+"""Analytic first pass of the SCSR DAC: the pulse from the theory, then the devices that make it.
+
+The pulse search runs the ideal-switch model of the pulse over the RC spread of the kit, with the
+resistor's temperature coefficient restored, and over the delay line's tracking. The device pass
+sizes the capacitor, the tail on the MIM plus an estimate of the top-plate parasitics, and each
+switch for its share of its own branch at the source voltage it sees while it conducts.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import equiripple, pulse
+
+GENERATOR = "pukeko-shaper size (analytic first pass)"
+SCHEMA = {
+    "clock": {"period_ns": float, "alpha": float, "beta": float, "clamp": float},
+    "dac": {"capacitance_ff": float, "vref": float, "vcm": float},
+    "rows": {"supp_min_db": float, "charge_tol": float, "peak_ratio_max": float},
+    "search": {"segments": list, "gamma": list, "tau_over_t": list, "supp_margin_db": float, "peak_margin": float},
+    "spread": {"tracking": list, "temperatures": list},
+    "kit": {"sheet_ohm": dict, "head_scale": dict, "tc1": float, "tc1_per_ohm": float, "tc2": float,
+            "head_tc1": float, "head_tc2": float, "tnom": float, "mim_ff_per_um2": dict, "mim_grow_um": dict},
+    "timing": {"gap_ps": float, "edge_ps": float, "segment_edge_ps": float, "tail_gap_ps": float},
+    "capacitor": {"unit_w_um": float, "unit_l_um": float},
+    "resistor": {"width_um": float, "min_length_um": float},
+    "switch": {"length_um": float, "min_width_um": float, "branch_ratio": float, "plate_ratio": float,
+               "reset_width_um": float, "source_v": list, "slow_kohm_um": list, "typical_kohm_um": list},
+    "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float},
+}
+CORNERS = ("low", "typical", "high")
+ROOM = 27.0
+
+# res_xhigh_po geometry of the kit's model
+LENGTH_LOSS_UM = 0.0592
+WIDTH_LOSS_UM = 0.056
+HEAD_OHM_UM = 188.2
+
+
+class DesignError(ValueError):
+    """A design file that can't be read, or targets that the theory can't meet."""
+
+
+def load_design(path):
+    try:
+        design = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise DesignError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not TOML: {error}") from None
+    check_design(design, path)
+    return design
+
+
+def check_design(design, path="design"):
+    for section in design:
+        if section not in SCHEMA:
+            raise DesignError(f"{path}: unknown section [{section}]")
+    for section, keys in SCHEMA.items():
+        given = design.get(section)
+        if not isinstance(given, dict):
+            raise DesignError(f"{path}: no section [{section}]")
+        for key in given:
+            if key not in keys:
+                raise DesignError(f"{path}: unknown key {section}.{key}")
+        for key, kind in keys.items():
+            if key not in given:
+                raise DesignError(f"{path}: {section}.{key} is missing")
+            value = given[key]
+            if kind is float and isinstance(value, int) and not isinstance(value, bool):
+                given[key] = value = float(value)
+            if not isinstance(value, kind) or isinstance(value, bool):
+                raise DesignError(f"{path}: {section}.{key} must be a {kind.__name__}")
+            if kind is float and not math.isfinite(value):
+                raise DesignError(f"{path}: {section}.{key} is not finite")
+    for section in ("sheet_ohm", "head_scale", "mim_ff_per_um2", "mim_grow_um"):
+        table = design["kit"][section]
+        if sorted(table) != sorted(CORNERS) or not all(_positive(table[corner]) for corner in CORNERS):
+            raise DesignError(f"{path}: kit.{section} needs positive low, typical and high")
+    switch = design["switch"]
+    if not (len(switch["source_v"]) == len(switch["slow_kohm_um"]) == len(switch["typical_kohm_um"]) >= 2):
+        raise DesignError(f"{path}: the switch tables need equal lengths of two or more")
+    if not all(_positive(value) for value in switch["slow_kohm_um"] + switch["typical_kohm_um"]):
+        raise DesignError(f"{path}: the switch tables need positive resistances")
+    if any(b <= a for a, b in zip(switch["source_v"], switch["source_v"][1:])):
+        raise DesignError(f"{path}: switch.source_v must rise")
+    for key in ("gamma", "tau_over_t"):
+        grid = design["search"][key]
+        if len(grid) != 3 or not all(_positive(value) for value in grid) or grid[1] < grid[0]:
+            raise DesignError(f"{path}: search.{key} is [first, last, step] with positive values")
+    if not design["search"]["segments"] or not all(isinstance(m, int) and m >= 2 for m in design["search"]["segments"]):
+        raise DesignError(f"{path}: search.segments needs whole numbers of 2 or more")
+    for key in ("tracking", "temperatures"):
+        if not design["spread"][key] or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in design["spread"][key]):
+            raise DesignError(f"{path}: spread.{key} needs numbers")
+    for section, key in (("dac", "capacitance_ff"), ("dac", "vref"), ("clock", "period_ns"),
+                         ("capacitor", "unit_w_um"), ("capacitor", "unit_l_um"), ("resistor", "width_um")):
+        if not _positive(design[section][key]):
+            raise DesignError(f"{path}: {section}.{key} must be positive")
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def _grid(first, last, step):
+    return [round(first + index * step, 6) for index in range(int(round((last - first) / step)) + 1)]
+
+
+# RC spread
+
+def temperature_factor(kit, temp, sheet):
+    """The res_xhigh_po body's factor at temp from the model card, which ngspice 45 drops."""
+    delta = temp - kit["tnom"]
+    return 1 + (kit["tc1"] + kit["tc1_per_ohm"] * sheet) * delta + kit["tc2"] * delta ** 2
+
+
+def head_factor(kit, temp):
+    delta = temp - kit["tnom"]
+    return 1 + kit["head_tc1"] * delta + kit["head_tc2"] * delta ** 2
+
+
+def unit_capacitance_ff(design, corner="typical"):
+    kit, unit = design["kit"], design["capacitor"]
+    grow = kit["mim_grow_um"][corner]
+    return kit["mim_ff_per_um2"][corner] * (unit["unit_w_um"] + grow) * (unit["unit_l_um"] + grow)
+
+
+def rc_points(design):
+    """RC at the nine corner points over its value at tt, 27 C: res and cap move together."""
+    kit, typical = design["kit"], design["kit"]["sheet_ohm"]["typical"]
+    room = temperature_factor(kit, ROOM, typical)
+    found = set()
+    for corner in CORNERS:
+        sheet = kit["sheet_ohm"][corner]
+        capacitance = unit_capacitance_ff(design, corner) / unit_capacitance_ff(design)
+        for temp in design["spread"]["temperatures"]:
+            found.add(round(sheet / typical * temperature_factor(kit, temp, sheet) / room * capacitance, 4))
+    return sorted(found)
+
+
+# pulse
+
+def judge(design, segments, gamma, tau_over_t):
+    """The pulse over the spread against the rows: (worst figures, rows missed, margin score)."""
+    clock, rows, search = design["clock"], design["rows"], design["search"]
+    alpha, beta = clock["alpha"], clock["beta"]
+    points = rc_points(design)
+    scr = pulse.scr_tau_over_t(rows["supp_min_db"], alpha, beta, max(points))
+    instants, constants, ripple = equiripple.instants(alpha, gamma, tau_over_t, segments)
+    worst = pulse.worst(pulse.spread(instants, constants, alpha, beta, points, design["spread"]["tracking"],
+                                     clock["clamp"], scr))
+    supp, charge, peak = (worst[key][0] for key in ("supp_db", "charge", "peak_ratio"))
+    missed = [name for name, wrong in (
+        ("suppression", supp < rows["supp_min_db"] + search["supp_margin_db"]),
+        ("charge", abs(charge - 1) > rows["charge_tol"]),
+        ("peak_vs_scr", peak > rows["peak_ratio_max"] - search["peak_margin"])) if wrong]
+    score = min((supp - rows["supp_min_db"]) / rows["supp_min_db"], (rows["peak_ratio_max"] - peak) / rows["peak_ratio_max"])
+    return dict(segments=segments, gamma=gamma, tau_over_t=tau_over_t, ripple=ripple, instants=list(instants),
+                time_constants=list(constants), scr_tau_over_t=scr, rc_points=points, worst=worst,
+                missed=missed, score=score)
+
+
+def choose_pulse(design):
+    """The segments, gamma and tau that leave the most margin on the worst point; fewer segments win a tie.
+
+    A segment shorter than the slew-controlled gate edge never turns its switch fully on, so such
+    pulses are left out.
+    """
+    clock, search = design["clock"], design["search"]
+    shortest = design["timing"]["segment_edge_ps"] * 1e-3 / clock["period_ns"]
+    best = None
+    for segments in sorted(search["segments"]):
+        for gamma in _grid(*search["gamma"]):
+            if gamma >= clock["beta"] - clock["alpha"]:
+                continue
+            for tau_over_t in _grid(*search["tau_over_t"]):
+                instants, _, _ = equiripple.instants(clock["alpha"], gamma, tau_over_t, segments)
+                if min(np.diff(instants)) < shortest:
+                    continue
+                found = judge(design, segments, gamma, tau_over_t)
+                if not found["missed"] and (best is None or found["score"] > best["score"] + 1e-9):
+                    best = found
+    if best:
+        return best
+    raise DesignError("no pulse in the search meets the suppression, charge and peak rows over the spread")
+
+
+# devices
+
+def _table(design, corner):
+    switch = design["switch"]
+    return np.array(switch["source_v"]), np.array(switch[f"{corner}_kohm_um"]) * 1e3
+
+
+def switch_ohm_um(design, corner, volts):
+    """On-resistance times width at these source voltages; past the table's ends is an error."""
+    sources, values = _table(design, corner)
+    volts = np.atleast_1d(volts)
+    if volts.min() < sources[0] - 1e-9 or volts.max() > sources[-1] + 1e-9:
+        raise DesignError(f"a switch source voltage of {volts.max():.3f} V lies outside the switch table")
+    return np.interp(volts, sources, values)
+
+
+def resistor_ohm(design, length_um, corner="typical"):
+    kit, width = design["kit"], design["resistor"]["width_um"]
+    effective = width - WIDTH_LOSS_UM
+    head = HEAD_OHM_UM / (effective + width) * kit["head_scale"][corner]
+    return 2 * head + kit["sheet_ohm"][corner] * (length_um - LENGTH_LOSS_UM) / effective
+
+
+def resistor_length_um(design, ohms):
+    kit, width = design["kit"], design["resistor"]["width_um"]
+    effective = width - WIDTH_LOSS_UM
+    head = HEAD_OHM_UM / (effective + width)
+    length = LENGTH_LOSS_UM + (ohms - 2 * head) * effective / kit["sheet_ohm"]["typical"]
+    if length < design["resistor"]["min_length_um"]:
+        raise DesignError(f"a branch of {ohms:.0f} ohm needs a resistor under the shortest drawn length")
+    return length
+
+
+def _up(value, grid=0.01):
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+def _near(value, grid=0.01):
+    return round(round(value / grid) * grid, 6)
+
+
+def top_plate_volts(design, choice, start, stop, count=200):
+    """The top plate of the half that steps up, in the ideal pulse at nominal, from start to stop (s)."""
+    clock, dac = design["clock"], design["dac"]
+    period = clock["period_ns"] * 1e-9
+    times = np.linspace(start, stop, count) / period
+    current = pulse.scsr_current(times, choice["instants"], choice["time_constants"], clock["beta"])
+    constants = np.array(choice["time_constants"])
+    segment = np.searchsorted(choice["instants"], times, side="right") - 1
+    return dac["vcm"] + dac["vref"] * current * constants[segment]
+
+
+def size_devices(design, choice):
+    clock, dac, switch = design["clock"], design["dac"], design["switch"]
+    period = clock["period_ns"] * 1e-9
+    segments = choice["segments"]
+    unit_ff = unit_capacitance_ff(design)
+    units = max(1, round(dac["capacitance_ff"] / unit_ff))
+    drawn_ff = units * unit_ff
+    instants = [t * period for t in choice["instants"]]
+    windows = [(instant, instants[-1]) for instant in instants[:-1]] + [(instants[-1], clock["beta"] * period)]
+    share = 1 / (1 + switch["branch_ratio"])
+    sources = [dac["vcm"] + (top_plate_volts(design, choice, *window) - dac["vcm"]) * share for window in windows]
+    plate_slow = switch_ohm_um(design, "slow", np.array([dac["vref"], 0.0]))
+    plate_typical = switch_ohm_um(design, "typical", np.array([dac["vref"], 0.0]))
+    slow_products = [float(np.mean(switch_ohm_um(design, "slow", volts))) for volts in sources]
+    typical_products = [float(np.mean(switch_ohm_um(design, "typical", volts))) for volts in sources]
+
+    # first guess: each switch against its whole branch on the MIM alone
+    guess = equiripple.branch_resistances(np.array(choice["time_constants"]), drawn_ff * 1e-15, period)
+    widths = [_up(max(switch["min_width_um"], slow / (switch["branch_ratio"] * total)))
+              for slow, total in zip(slow_products, guess)]
+    plate_widths = np.array([_up(max(switch["min_width_um"], value / (switch["plate_ratio"] * guess[-1])))
+                             for value in plate_slow])
+
+    # widths and parasitics settle together within a few passes
+    for _ in range(20):
+        parasitic_ff = (design["parasitics"]["switch_ff_per_um"] * (sum(widths) + switch["reset_width_um"])
+                        + design["parasitics"]["wiring_ff_per_unit"] * units)
+        total_f = (drawn_ff + parasitic_ff) * 1e-15
+        branches = equiripple.branch_resistances(np.array(choice["time_constants"]), total_f, period)
+        switch_typical = [product / width for product, width in zip(typical_products, widths)]
+        plate_ohm = float(np.mean(plate_typical / plate_widths))
+        resistors = [total - on for total, on in zip(branches, switch_typical)]
+        resistors[-1] -= plate_ohm
+        if min(resistors) <= 0:
+            raise DesignError("the switches leave no room for a resistor in some branch")
+        new = [_up(max(switch["min_width_um"], slow / (switch["branch_ratio"] * resistor)))
+               for slow, resistor in zip(slow_products, resistors)]
+        new_plate = np.array([_up(max(switch["min_width_um"], value / (switch["plate_ratio"] * resistors[-1])))
+                              for value in plate_slow])
+        if new == widths and np.array_equal(new_plate, plate_widths):
+            break
+        widths, plate_widths = new, new_plate
+    else:
+        raise DesignError("the switch widths and the top-plate parasitics do not settle")
+
+    lengths = [_near(resistor_length_um(design, ohms)) for ohms in resistors]
+    drawn = [resistor_ohm(design, length) for length in lengths]
+    tail_s = (drawn[-1] + switch_typical[-1] + plate_ohm) * total_f
+    return {
+        "capacitor": {"unit_w_um": design["capacitor"]["unit_w_um"], "unit_l_um": design["capacitor"]["unit_l_um"],
+                      "units_per_half": units, "unit_ff": round(unit_ff, 3), "drawn_ff": round(drawn_ff, 3),
+                      "parasitic_ff": round(parasitic_ff, 3)},
+        "reset": {"w_um": switch["reset_width_um"], "l_um": switch["length_um"]},
+        "plate": {"ref_w_um": float(plate_widths[0]), "vss_w_um": float(plate_widths[1]), "l_um": switch["length_um"],
+                  "typical_ohm": round(plate_ohm, 1)},
+        "branches": [{"switch_w_um": width, "switch_l_um": switch["length_um"], "resistor_w_um": design["resistor"]["width_um"],
+                      "resistor_l_um": length, "branch_ohm": round(float(total), 1), "resistor_ohm": round(ohms, 1),
+                      "switch_ohm": round(on, 1), "source_v": round(float(np.mean(volts)), 4)}
+                     for width, length, total, ohms, on, volts in zip(widths, lengths, branches, drawn, switch_typical, sources)],
+        "tail_ns": round(tail_s * 1e9, 4),
+    }
+
+
+def model_figures(design, choice, devices):
+    """The pulse model at tt, 27 C for the drawn tail: what the core bench is held to."""
+    clock = design["clock"]
+    period = clock["period_ns"] * 1e-9
+    constants = list(choice["time_constants"])
+    constants[-1] = devices["tail_ns"] * 1e-9 / period
+    figures = pulse.evaluate(choice["instants"], constants, clock["alpha"], clock["beta"],
+                             scr_tau_over_t=choice["scr_tau_over_t"])
+    return {"supp_db": round(figures.supp_db, 3), "charge": round(figures.charge, 5),
+            "peak_tq": round(figures.peak / figures.charge, 4), "peak_ratio": round(figures.peak_ratio, 4)}
+
+
+def size(design, source="design/scsr_dac.toml"):
+    choice = choose_pulse(design)
+    devices = size_devices(design, choice)
+    clock = design["clock"]
+    period_ns = clock["period_ns"]
+    worst = {key: {"value": round(float(value), 5), "rc": rc, "tracking": tracking}
+             for key, (value, rc, tracking) in choice["worst"].items()}
+    return {
+        "generator": f"{GENERATOR} from {source}; generated, do not edit",
+        "pulse": {"segments": choice["segments"], "gamma": choice["gamma"], "tau_over_t": choice["tau_over_t"],
+                  "ripple": round(choice["ripple"], 6),
+                  "instants_ns": [round(t * period_ns, 4) for t in choice["instants"]],
+                  "time_constants_ns": [round(t * period_ns, 4) for t in choice["time_constants"]],
+                  "scr_tau_over_t": round(choice["scr_tau_over_t"], 5), "rc_points": choice["rc_points"],
+                  "worst": worst},
+        "step_v": design["dac"]["vref"],
+        **{key: value for key, value in devices.items() if key != "tail_ns"},
+        "tail_ns": devices["tail_ns"],
+        "model": model_figures(design, choice, devices),
+        "timing": {"period_ns": period_ns, **design["timing"]},
+    }

@@ -1,0 +1,139 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from pukeko_shaper import sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_committed_sizes_are_the_first_pass(design):
+    fresh = sizing.size(design, "design/scsr_dac.toml")
+    committed = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
+    assert json.loads(json.dumps(fresh)) == committed
+
+
+# RC spread by hand from the model card
+
+def test_rc_spread_ends(design):
+    room = 1 + (-1.47e-3 - 5e-7 * 2000) * 2 + 2.7e-6 * 4
+    slow = 2300 / 2000 * (1 + (-1.47e-3 - 5e-7 * 2300) * -65 + 2.7e-6 * 65 ** 2) / room
+    fast = 1700 / 2000 * (1 + (-1.47e-3 - 5e-7 * 1700) * 100 + 2.7e-6 * 100 ** 2) / room
+    slow *= 2.23 * 6.245 ** 2 / (2.0 * 6.15 ** 2)
+    fast *= 1.78 * 6.055 ** 2 / (2.0 * 6.15 ** 2)
+    points = sizing.rc_points(design)
+    assert points[0] == pytest.approx(fast, abs=1e-4)
+    assert points[-1] == pytest.approx(slow, abs=1e-4)
+    assert 1.0 in points and len(points) == 9
+
+
+def test_resistor_temperature_factor_matches_the_plan(design):
+    kit = design["kit"]
+    room = sizing.temperature_factor(kit, 27, 2000)
+    assert sizing.temperature_factor(kit, -40, 2000) / room == pytest.approx(1.17, abs=0.01)
+    assert sizing.temperature_factor(kit, 125, 2000) / room == pytest.approx(0.78, abs=0.01)
+
+
+# devices by hand
+
+def test_unit_capacitance(design):
+    assert sizing.unit_capacitance_ff(design) == pytest.approx(2.0 * 6.15 ** 2)
+
+
+def test_resistor_of_the_plan(design):
+    # 10.46 kohm for w = 1.41 um, l = 7.05 um, as ngspice reads the kit's model
+    assert sizing.resistor_ohm(design, 7.05) == pytest.approx(10460, rel=0.002)
+    assert sizing.resistor_length_um(design, sizing.resistor_ohm(design, 7.05)) == pytest.approx(7.05)
+
+
+def test_resistor_too_short(design):
+    with pytest.raises(sizing.DesignError, match="shortest"):
+        sizing.resistor_length_um(design, 600.0)
+
+
+def test_switch_table_interpolates_and_refuses_outside(design):
+    assert sizing.switch_ohm_um(design, "slow", 0.0)[0] == pytest.approx(842.5)
+    assert sizing.switch_ohm_um(design, "slow", 0.025)[0] == pytest.approx((842.5 + 889.3) / 2)
+    with pytest.raises(sizing.DesignError, match="outside"):
+        sizing.switch_ohm_um(design, "slow", 0.61)
+    with pytest.raises(sizing.DesignError, match="outside"):
+        sizing.switch_ohm_um(design, "typical", -0.01)
+
+
+def test_tail_meets_its_time_constant(design):
+    sizes = sizing.size(design)
+    target = sizes["pulse"]["tau_over_t"] * sizes["timing"]["period_ns"]
+    assert sizes["tail_ns"] == pytest.approx(target, rel=0.01)
+
+
+def test_switches_hold_their_share_at_the_slow_corner(design):
+    sizes = sizing.size(design)
+    for branch in sizes["branches"]:
+        slow = sizing.switch_ohm_um(design, "slow", branch["source_v"])[0] / branch["switch_w_um"]
+        assert slow <= 0.1 * branch["resistor_ohm"] * 1.05
+
+
+def test_charge_of_a_half(design):
+    sizes = sizing.size(design)
+    charge_fc = sizes["capacitor"]["drawn_ff"] * sizes["step_v"]
+    assert charge_fc == pytest.approx(90, rel=0.02)
+
+
+# the pulse against the rows
+
+def test_review_six_rejected_on_the_peak_row(design):
+    for segments in (4, 5):
+        found = sizing.judge(design, segments, 0.15, 0.07)
+        assert "peak_vs_scr" in found["missed"]
+        assert found["worst"]["peak_ratio"][0] > design["rows"]["peak_ratio_max"]
+
+
+def test_chosen_pulse_passes(design):
+    found = sizing.choose_pulse(design)
+    assert found["missed"] == []
+    assert found["worst"]["supp_db"][0] >= 31
+    assert found["worst"]["peak_ratio"][0] <= 0.59
+
+
+def test_suppression_just_past_the_row(design):
+    chosen = sizing.choose_pulse(design)
+    design["rows"]["supp_min_db"] = chosen["worst"]["supp_db"][0] - design["search"]["supp_margin_db"] + 0.01
+    found = sizing.judge(design, chosen["segments"], chosen["gamma"], chosen["tau_over_t"])
+    assert "suppression" in found["missed"]
+
+
+def test_peak_just_past_the_row(design):
+    chosen = sizing.choose_pulse(design)
+    design["rows"]["peak_ratio_max"] = chosen["worst"]["peak_ratio"][0] + design["search"]["peak_margin"] - 0.001
+    found = sizing.judge(design, chosen["segments"], chosen["gamma"], chosen["tau_over_t"])
+    assert "peak_vs_scr" in found["missed"]
+
+
+def test_unmeetable_target(design):
+    design["rows"]["supp_min_db"] = 70.0
+    with pytest.raises(sizing.DesignError, match="no pulse"):
+        sizing.choose_pulse(design)
+
+
+# design file
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda d: d.pop("kit"), "no section"),
+    (lambda d: d.__setitem__("extra", {}), "unknown section"),
+    (lambda d: d["dac"].__setitem__("bias", 1.0), "unknown key"),
+    (lambda d: d["dac"].pop("vref"), "missing"),
+    (lambda d: d["dac"].__setitem__("vref", "high"), "must be a float"),
+    (lambda d: d["dac"].__setitem__("vref", -0.3), "positive"),
+    (lambda d: d["dac"].__setitem__("vref", math.nan), "not finite"),
+    (lambda d: d["switch"]["slow_kohm_um"].pop(), "equal lengths"),
+    (lambda d: d["switch"]["source_v"].reverse(), "rise"),
+    (lambda d: d["kit"]["sheet_ohm"].pop("high"), "low, typical and high"),
+    (lambda d: d["search"].__setitem__("gamma", [0.2, 0.1, 0.01]), "first, last, step"),
+    (lambda d: d["search"].__setitem__("segments", [1]), "2 or more"),
+])
+def test_garbled_design(design, edit, words):
+    edit(design)
+    with pytest.raises(sizing.DesignError, match=words):
+        sizing.check_design(design)

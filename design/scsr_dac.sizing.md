@@ -1,0 +1,20 @@
+# Sizing report of scsr_dac
+
+Made by pukeko-shaper size (analytic first pass) from design/scsr_dac.toml; generated, do not edit.
+
+The search chose M = 4, gamma = 0.17 and tau/T = 0.075 (ripple 0.2993). The SCR reference has tau/T = 0.10428 at tt.
+
+| worst over the spread | value | RC | tracking |
+|---|---|---|---|
+| supp_db | 31.98376 | 1.5702 | 1.15 |
+| charge | 0.99411 | 1.5702 | 1.15 |
+| peak_ratio | 0.5694 | 1.5702 | 1.15 |
+
+| branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |
+|---|---|---|---|---|---|
+| 1 | 4.07 | 4.3 | 6754.6 | 354.3 | 0.4814 |
+| 2 | 1.38 | 10.02 | 15809.6 | 961.0 | 0.441 |
+| 3 | 1.76 | 6.98 | 11077.0 | 717.1 | 0.4127 |
+| 4 | 6.61 | 1.37 | 2323.3 | 165.8 | 0.3123 |
+
+Each half has 4 MIM units of 75.645 fF and an estimated 20.238 fF on its top plate. The tail's time constant is 0.7523 ns, and the pulse model gives 59.782 dB and a peak of 4.5868 Q/T at tt for these sizes.
