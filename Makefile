@@ -39,7 +39,7 @@ benches: build/xschem/core_tb.spice
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/core_tb.spice: xschem/core_tb.sch xschem/scsr_core.sym
 	mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem xschem/core_tb.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/xschem xschem/core_tb.sch
 	test -s $@
 
 # the analytic first pass; its result is committed

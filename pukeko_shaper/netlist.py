@@ -54,7 +54,7 @@ def core_stimuli(sizes, source, supp_model_db):
     """The bench's gate sources for the bit pattern BITS, and the windows that its measures read.
 
     A nominal switch instant is where the gate ramp crosses mid-supply, except at T, where the
-    gates of branch M and of the discharge level start to fall, as they will when driven from CK180.
+    gate of branch M starts to fall, as it will when driven from CK180.
     """
     timing, instants = sizes["timing"], [t * 1e-9 for t in sizes["pulse"]["instants_ns"]]
     period = timing["period_ns"] * 1e-9
@@ -68,9 +68,15 @@ def core_stimuli(sizes, source, supp_model_db):
         return [(start + rise, start + fall) for start, bit in zip(starts, BITS) if bits is None or bit in bits]
 
     # bit 1: P precharges on VREF and steps to VSS, N the other way
-    precharge, discharge = (gap - edge / 2, quarter - gap - edge / 2), (quarter - edge / 2, period)
+    # The top plate opens one edge before the bottom plate lets go, so that the precharge switch's
+    # charge lands on the bottom plate only. The discharge level holds until branch M is off.
+    precharge = (gap - edge / 2, quarter - gap - edge / 2)
+    reset = (precharge[0], precharge[1] - edge)
+    discharge = (quarter - edge / 2, period + segment_edge)
+    if discharge[1] + edge >= period + precharge[0]:
+        raise ValueError("the gap at T is shorter than the fall of branch M and of the discharge level")
     sources = {
-        "RST": _gate(each(*precharge), edge, stop),
+        "RST": _gate(each(*reset), edge, stop),
         "BREFP": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0})), edge, stop),
         "BSSP": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1})), edge, stop),
         "BREFN": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1})), edge, stop),
