@@ -27,11 +27,15 @@ def _present(name, value):
     return value
 
 
-def _number(name, value):
+def _real(name, value):
     _present(name, value)
     if isinstance(value, bool) or not isinstance(value, Real):
         raise ValueError(f"{name} must be a real number, got {value!r}")
-    value = float(value)
+    return float(value)
+
+
+def _number(name, value):
+    value = _real(name, value)
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value}")
     return value
@@ -67,10 +71,7 @@ def _sequence(name, values):
 
 
 def _time_constant(name, value):
-    _present(name, value)
-    if isinstance(value, bool) or not isinstance(value, Real):
-        raise ValueError(f"{name} must be a real number, got {value!r}")
-    value = float(value)
+    value = _real(name, value)
     if math.isnan(value) or value <= 0:
         raise ValueError(f"{name} must be positive, got {value}")
     return value
