@@ -304,12 +304,16 @@ def size_devices(design, choice):
 
 
 def model_figures(design, choice, devices):
-    """The pulse model at tt, 27 C for the drawn tail: what the core bench is held to."""
+    """The pulse model at tt, 27 C for the drawn tail and the bench's timing: what the core bench is held to.
+
+    Branch M closes a tail gap after the others open, so the model has an open segment there.
+    """
     clock = design["clock"]
     period = clock["period_ns"] * 1e-9
-    constants = list(choice["time_constants"])
-    constants[-1] = devices["tail_ns"] * 1e-9 / period
-    figures = pulse.evaluate(choice["instants"], constants, clock["alpha"], clock["beta"],
+    gap = design["timing"]["tail_gap_ps"] * 1e-12 / period
+    instants = list(choice["instants"]) + [choice["instants"][-1] + gap]
+    constants = list(choice["time_constants"][:-1]) + [math.inf, devices["tail_ns"] * 1e-9 / period]
+    figures = pulse.evaluate(instants, constants, clock["alpha"], clock["beta"],
                              scr_tau_over_t=choice["scr_tau_over_t"])
     return {"supp_db": round(figures.supp_db, 3), "charge": round(figures.charge, 5),
             "peak_tq": round(figures.peak / figures.charge, 4), "peak_ratio": round(figures.peak_ratio, 4)}

@@ -77,10 +77,10 @@ C {devices/code_shown.sym} 40 -920 0 0 {name=bench only_toplevel=false value="
 * The reset-edge current is about 1/1000 of the peak, so the step is held to 2 ps.
 .tran 1p \{stop\} 0 2p
 
-* charge
+* charge, positive for the measured bit
 .meas tran q integ v(idiff) from=\{measured_from\} to=\{measured_to\}
 .meas tran qref integ i(vcref) from=0.2n to=1.2n
-.meas tran charge_ratio param='abs(q) / (2 * units * abs(qref))'
+.meas tran charge_ratio param='q / (2 * units * abs(qref))'
 
 * reset edge
 .meas tran ireset find v(idiff) at=\{reset_at\}

@@ -17,4 +17,4 @@ The search chose M = 4, gamma = 0.17 and tau/T = 0.075 (ripple 0.2993). The SCR 
 | 3 | 1.76 | 6.98 | 11077.0 | 717.1 | 0.4127 |
 | 4 | 6.61 | 1.37 | 2323.3 | 165.8 | 0.3123 |
 
-Each half has 4 MIM units of 75.645 fF and an estimated 20.238 fF on its top plate. The tail's time constant is 0.7523 ns, and the pulse model gives 59.782 dB and a peak of 4.5868 Q/T at tt for these sizes.
+Each half has 4 MIM units of 75.645 fF and an estimated 20.238 fF on its top plate. The tail's time constant is 0.7523 ns, and the pulse model gives 59.09 dB and a peak of 4.5869 Q/T at tt for these sizes.
