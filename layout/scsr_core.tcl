@@ -1,0 +1,632 @@
+# Layout of scsr_core, both halves of the SCSR feedback DAC.
+#
+# Every size and count comes from design/scsr_dac.sizes.json and every device
+# is drawn by the kit's generators. The MIM units of the two halves sit in a
+# two-row common centroid inside a ring of dummy units; the switches form one
+# row below the array and the res_xhigh_po fingers a row below the switches.
+
+package require json
+
+set sizes_path design/scsr_dac.sizes.json
+set out_dir build/layout
+set top_cell scsr_core
+
+# Drawing helpers
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[format %.3f [on_grid $value]]um"
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Cuts are painted after all metal, so that no later metal paint lands on one.
+set cuts {}
+
+proc via {type cx cy {pad_x ""} {pad_y ""}} {
+    global cuts
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $type]
+    set pad [dict get {via1 0.19 via2 0.2 via3 0.22} $type]
+    if {$pad_x eq ""} { set pad_x $pad }
+    if {$pad_y eq ""} { set pad_y $pad }
+    foreach layer [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
+        rect $layer [expr {$cx - $pad_x}] [expr {$cy - $pad_y}] [expr {$cx + $pad_x}] [expr {$cy + $pad_y}]
+    }
+    lappend cuts [list $type [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach cut $cuts {
+        rect {*}$cut
+    }
+    set cuts {}
+}
+
+# p+ substrate tap along the longer side of the rectangle, with li and met1
+proc tap {x0 y0 x1 y1} {
+    global cuts
+    rect psd $x0 $y0 $x1 $y1
+    if {abs($x1 - $x0) >= abs($y1 - $y0)} {
+        set c [expr {($y0 + $y1) / 2.0}]
+        rect li [expr {$x0 + 0.12}] [expr {$c - 0.085}] [expr {$x1 - 0.12}] [expr {$c + 0.085}]
+        rect m1 [expr {$x0 + 0.11}] [expr {$c - 0.145}] [expr {$x1 - 0.11}] [expr {$c + 0.145}]
+        set core [list [expr {$x0 + 0.2}] [expr {$c - 0.085}] [expr {$x1 - 0.2}] [expr {$c + 0.085}]]
+    } else {
+        set c [expr {($x0 + $x1) / 2.0}]
+        rect li [expr {$c - 0.085}] [expr {$y0 + 0.12}] [expr {$c + 0.085}] [expr {$y1 - 0.12}]
+        rect m1 [expr {$c - 0.145}] [expr {$y0 + 0.11}] [expr {$c + 0.145}] [expr {$y1 - 0.11}]
+        set core [list [expr {$c - 0.085}] [expr {$y0 + 0.2}] [expr {$c + 0.085}] [expr {$y1 - 0.2}]]
+    }
+    lappend cuts [list psc {*}$core] [list mcon {*}$core]
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make
+}
+
+proc span {values {margin 0.0}} {
+    return [list [expr {[tcl::mathfunc::min {*}$values] - $margin}] [expr {[tcl::mathfunc::max {*}$values] + $margin}]]
+}
+
+# Device cells
+
+set generated {}
+
+proc device_cell {generator args} {
+    global generated
+    set key [list $generator {*}$args]
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell $generator {*}$args]
+    }
+    return [dict get $generated $key]
+}
+
+proc layer_bbox {cell layer} {
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layer
+    set found [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $found
+}
+
+proc place {cell x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+# Splits a switch into fingers of at most 4.5 um, on the 10 nm grid where a
+# count up to two more fingers allows it, and measures where the generator
+# put the diffusion strips, which the wiring lands on.
+proc switch_device {w l} {
+    set nf [expr {max(1, int(ceil($w / 4.5 - 1e-9)))}]
+    foreach count [list $nf [expr {$nf + 1}] [expr {$nf + 2}]] {
+        if {abs($w / $count * 100.0 - round($w / $count * 100.0)) < 1e-6} {
+            set nf $count
+            break
+        }
+    }
+    set wf [expr {round($w / $nf * 100.0) / 100.0}]
+    set cell [device_cell sky130::sky130_fd_pr__nfet_01v8 w $wf l $l nf $nf guard 0]
+    lassign [layer_bbox $cell ndiffc] x0 - x1 -
+    set first [expr {$x0 + 0.085}]
+    set pitch [expr {($x1 - 0.085 - $first) / $nf}]
+    return [dict create cell $cell nf $nf wf $wf first $first pitch $pitch \
+        left [expr {$first - 0.2}] right [expr {$first + $nf * $pitch + 0.75}]]
+}
+
+# Places a switch centred on (x, y), ties its gate contacts and straps its
+# strips on met2: even strips (the plate or top-plate side) at the top, odd
+# strips at the bottom. Adds where each of its three nets leaves it.
+proc lay_switch {device x y} {
+    dict with device {}
+    place $cell $x $y
+    set top [expr {$y + $wf / 2.0}]
+    set bottom [expr {$y - $wf / 2.0}]
+    set last [expr {$x + $first + $nf * $pitch}]
+    set gate_left [expr {$x + $first + $pitch / 2.0 - 0.145}]
+
+    # gate contacts
+    rect m1 $gate_left [expr {$top + 0.16}] [expr {$last + 0.7}] [expr {$top + 0.39}]
+    rect m1 $gate_left [expr {$bottom - 0.62}] [expr {$last + 0.7}] [expr {$bottom - 0.16}]
+    rect m1 [expr {$last + 0.3}] [expr {$bottom - 0.62}] [expr {$last + 0.7}] [expr {$top + 0.39}]
+    via via1 [expr {$last + 0.5}] [expr {$bottom - 0.39}]
+    dict set device gate [list [expr {$last + 0.5}] [expr {$bottom - 0.39}]]
+
+    # diffusion straps; the cut pads stay as narrow as the cut, since the
+    # next strip is only 0.2 um away
+    foreach parity {0 1} cy [list [expr {$top - 0.2}] [expr {$bottom + 0.2}]] {
+        set strips {}
+        for {set i $parity} {$i <= $nf} {incr i 2} {
+            lappend strips [expr {$x + $first + $i * $pitch}]
+            via via1 [lindex $strips end] $cy 0.13 0.19
+        }
+        rect m2 [expr {[lindex $strips 0] - 0.13}] [expr {$cy - 0.19}] [expr {[lindex $strips end] + 0.13}] [expr {$cy + 0.19}]
+        dict set device strap$parity [list [lindex $strips 0] $cy]
+    }
+    return $device
+}
+
+# met2 riser from a point to a level, ending in a via up to met3 or down to met1
+proc riser {point level {cut via2}} {
+    lassign $point x y
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $level
+    if {$cut ne ""} {
+        via $cut $x $level
+    }
+}
+
+# Row A of the capacitor array. Both ends are N, so that each half leaves the
+# array on its own side without crossing the other, and row B is the
+# complement, so every column holds one unit of each half. Among such rows
+# the one closest to half P, then mirror-symmetric, then centred is taken.
+proc row_pattern {n} {
+    if {$n <= 2} {
+        return [lrepeat $n N]
+    }
+    set inner [expr {min($n - 2, 14)}]
+    set best {}
+    for {set code 0} {$code < (1 << $inner)} {incr code} {
+        set row N
+        for {set i 0} {$i < $n - 2} {incr i} {
+            lappend row [expr {$i < $inner && (($code >> $i) & 1) ? "P" : "N"}]
+        }
+        lappend row N
+        set moment 0.0
+        foreach i [lsearch -all $row P] {
+            set moment [expr {$moment + $i - ($n - 1) / 2.0}]
+        }
+        set score [list [expr {abs([llength [lsearch -all $row P]] - $n / 2.0)}] \
+            [expr {$row eq [lreverse $row] ? 0 : 1}] [expr {abs($moment)}]]
+        if {$best eq {} || [score_below $score $best_score]} {
+            set best $row
+            set best_score $score
+        }
+    }
+    return $best
+}
+
+proc score_below {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-9} { return 1 }
+        if {$x > $y + 1e-9} { return 0 }
+    }
+    return 0
+}
+
+proc build {} {
+    global sizes_path out_dir top_cell generated
+
+    set file [open $sizes_path]
+    set sizes [json::json2dict [read $file]]
+    close $file
+
+    set cap_w [dict get $sizes capacitor unit_w_um]
+    set cap_l [dict get $sizes capacitor unit_l_um]
+    set units [dict get $sizes capacitor units_per_half]
+    set branches [dict get $sizes branches]
+    set m [llength $branches]
+    foreach branch $branches {
+        if {abs([dict get $branch resistor_w_um] - 1.41) > 1e-6} {
+            error "res_xhigh_po_1p41 is 1.41 um wide, the sizes ask for [dict get $branch resistor_w_um]"
+        }
+    }
+
+    drc off
+    load $top_cell
+
+    # Device cells
+
+    set unit_cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
+    set devices {}
+    foreach half {P N} {
+        dict set devices RST$half [switch_device [dict get $sizes reset w_um] [dict get $sizes reset l_um]]
+        dict set devices BREF$half [switch_device [dict get $sizes plate ref_w_um] [dict get $sizes plate l_um]]
+        dict set devices BSS$half [switch_device [dict get $sizes plate vss_w_um] [dict get $sizes plate l_um]]
+        set k 0
+        foreach branch $branches {
+            incr k
+            dict set devices S$half$k [switch_device [dict get $branch switch_w_um] [dict get $branch switch_l_um]]
+        }
+    }
+    set fingers {}
+    foreach branch $branches {
+        set length [expr {round([dict get $branch resistor_l_um] * 100.0) / 100.0}]
+        set cell [device_cell sky130::sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l $length guard 0]
+        lassign [layer_bbox $cell xpolycontact] - - - end
+        lassign [layer_bbox $cell xpolyres] - - - body
+        lappend fingers [dict create cell $cell half $end head [expr {$end - $body}]]
+    }
+    load $top_cell
+
+    # Capacitor array geometry
+    #
+    # The generator puts the capm 0.73 um left of the unit origin and the
+    # bottom-plate contact strip on the right. Unrelated met3 must keep
+    # 1.34 um from a capm, hence 1.14 um between plates; a channel holds one
+    # met4 track by the plate and met3 tracks 1.14 um clear of any plate.
+
+    set hx [expr {$cap_w / 2.0 + 0.93}]
+    set hy [expr {$cap_l / 2.0 + 0.2}]
+    set capm_x -0.73
+    set cols [expr {$units + 2}]
+    set xs [list 0.0]
+    for {set c 1} {$c < $cols} {incr c} {
+        set gap [expr {($c == 1 || $c == $cols - 1) ? 2.1 : 1.14}]
+        lappend xs [expr {[lindex $xs end] + 2 * $hx + $gap}]
+    }
+    set x0 [lindex $xs 0]
+    set x1 [lindex $xs 1]
+    set xn [lindex $xs $units]
+    set xe [lindex $xs end]
+    set y_t 0.0
+    set y_a [expr {$y_t - 2 * $hy - 2.78}]
+    set y_b [expr {$y_a - 2 * $hy - 3.58}]
+    set y_m [expr {$y_b - 2 * $hy - 2.78}]
+    set row_a [row_pattern $units]
+    set row_b [lmap half $row_a {expr {$half eq "P" ? "N" : "P"}}]
+
+    set top_m4 [list [expr {-$cap_w / 2.0 - 0.535}] [expr {$cap_w / 2.0 - 0.925}]]
+    set top_m4_half [expr {$cap_l / 2.0 - 0.195}]
+    set strip_right [expr {$cap_w / 2.0 + 0.91}]
+    set m4_stub [list [expr {$capm_x - 0.5}] [expr {$capm_x + 0.5}]]
+    set m3_stub [list [expr {$cap_w / 2.0 + 0.3}] [expr {$cap_w / 2.0 + 0.8}]]
+
+    # tracks of each channel: met4 low high, met3 low high
+    set tracks [dict create \
+        n_upper [list [expr {$y_a + $hy + 0.35}] [expr {$y_a + $hy + 0.85}] [expr {$y_a + $hy + 1.14}] [expr {$y_a + $hy + 1.64}]] \
+        p_middle [list [expr {$y_a - $hy - 0.85}] [expr {$y_a - $hy - 0.35}] [expr {$y_a - $hy - 1.64}] [expr {$y_a - $hy - 1.14}]] \
+        n_middle [list [expr {$y_b + $hy + 0.35}] [expr {$y_b + $hy + 0.85}] [expr {$y_b + $hy + 1.14}] [expr {$y_b + $hy + 1.64}]] \
+        p_lower [list [expr {$y_b - $hy - 0.85}] [expr {$y_b - $hy - 0.35}] [expr {$y_b - $hy - 1.64}] [expr {$y_b - $hy - 1.14}]]]
+
+    # spines join a half's two channels, exits leave the ring at the sides
+    set p_spine_m4 [list [expr {$x1 - $hx - 0.6}] [expr {$x1 - $hx - 0.1}]]
+    set p_spine_m3 [list [expr {$x0 + $hx + 0.45}] [expr {$x0 + $hx + 0.95}]]
+    set n_spine_m4 [list [expr {$xe - $hx - 0.6}] [expr {$xe - $hx - 0.1}]]
+    set n_spine_m3 [list [expr {$xn + $hx + 0.45}] [expr {$xn + $hx + 0.95}]]
+    set p_exit_m4 [list [expr {$x0 - $hx - 0.6}] [expr {$x0 - $hx - 0.1}]]
+    set p_exit_m3 [list [expr {$x0 - $hx - 1.64}] [expr {$x0 - $hx - 1.14}]]
+    set n_exit_m4 [list [expr {$xe + $hx + 0.45}] [expr {$xe + $hx + 0.95}]]
+    set n_exit_m3 [list [expr {$xe + $hx + 1.14}] [expr {$xe + $hx + 1.64}]]
+    set reach [dict create \
+        p_middle [list [concat $p_exit_m4 $p_spine_m4] [concat $p_exit_m3 $p_spine_m3]] \
+        p_lower [list $p_spine_m4 $p_spine_m3] \
+        n_middle [list [concat $n_exit_m4 $n_spine_m4] [concat $n_exit_m3 $n_spine_m3]] \
+        n_upper [list $n_spine_m4 $n_spine_m3]]
+
+    # Lower region geometry
+
+    set slots [expr {2 * $m + 2}]
+    set slot_pitch 2.2
+    for {set k 1} {$k <= $m} {incr k} {
+        foreach half {P N} {
+            set device [dict get $devices S$half$k]
+            set need [expr {2 * max([dict get $device right], -[dict get $device left]) + 0.6}]
+            set slot_pitch [expr {max($slot_pitch, $need)}]
+        }
+    }
+    set slot_pitch [on_grid [expr {ceil($slot_pitch * 20.0) / 20.0}]]
+    set centre [on_grid [expr {($x0 + $xe) / 2.0}]]
+    set slot_x {}
+    for {set s 0} {$s < $slots} {incr s} {
+        lappend slot_x [expr {$centre + ($s - ($slots - 1) / 2.0) * $slot_pitch}]
+    }
+    set ring_left [expr {[lindex $slot_x 0] - 0.705 - 0.75 - 0.5}]
+    set ring_right [expr {[lindex $slot_x end] + 0.705 + 0.75 + 0.5}]
+
+    # plate and reset switches beside the branch slots, P side mirrored to N
+    set cursor [expr {min([lindex $slot_x 0] - $slot_pitch / 2.0, $ring_left) - 0.6}]
+    foreach name {RSTP BSSP BREFP} {
+        set device [dict get $devices $name]
+        dict set devices $name xc [on_grid [expr {$cursor - [dict get $device right]}]]
+        set cursor [expr {[dict get $devices $name xc] + [dict get $device left] - 0.8}]
+    }
+    set row_left [expr {$cursor + 0.8 - 0.6 - 0.5}]
+    set cursor [expr {max([lindex $slot_x end] + $slot_pitch / 2.0, $ring_right) + 0.6}]
+    foreach name {RSTN BSSN BREFN} {
+        set device [dict get $devices $name]
+        dict set devices $name xc [on_grid [expr {$cursor - [dict get $device left]}]]
+        set cursor [expr {[dict get $devices $name xc] + [dict get $device right] + 0.8}]
+    }
+    set row_right [expr {$cursor - 0.8 + 0.6 + 0.5}]
+    for {set k 1} {$k <= $m} {incr k} {
+        dict set devices SP$k xc [lindex $slot_x [expr {2 * $k - 1}]]
+        dict set devices SN$k xc [lindex $slot_x [expr {2 * $k}]]
+    }
+
+    # levels below the array
+    set y_edge [expr {$y_m - $hy}]
+    set y_jog [expr {$y_edge - 0.5}]
+    set y_plate [expr {$y_edge - 1.5}]
+    set y_topn [expr {$y_edge - 2.4}]
+    set y_topp [expr {$y_edge - 3.3}]
+    set y_tap_top [expr {$y_edge - 4.1}]
+    set y_row [expr {$y_tap_top - 0.6}]
+    set y_low $y_row
+    dict for {name device} $devices {
+        set wf [dict get $device wf]
+        dict set devices $name yc [on_grid [expr {$y_row - $wf / 2.0 - 0.44}]]
+        set y_low [expr {min($y_low, [dict get $devices $name yc] - $wf / 2.0 - 0.62)}]
+    }
+    set y_tap_mid [expr {$y_low - 0.45}]
+    set y_res [expr {$y_tap_mid - 1.0}]
+    set res_bottom $y_res
+    foreach finger $fingers {
+        set res_bottom [expr {min($res_bottom, $y_res - 2 * [dict get $finger half])}]
+    }
+    set y_tap_low [expr {$res_bottom - 1.0}]
+    set bus_names {OUTP OUTN VREF VCM RST VSS}
+    set bus_y {}
+    foreach name $bus_names {
+        dict set bus_y $name [expr {$y_tap_low - 1.0 - [llength $bus_y] * 0.8}]
+    }
+    set y_bottom [expr {[dict get $bus_y VSS] - 0.75}]
+    set x_min [expr {min([lindex $p_exit_m3 0], $row_left - 0.2)}]
+    set x_max [expr {max([lindex $n_exit_m3 1], $row_right + 0.2)}]
+
+    # Capacitor array
+
+    foreach y [list $y_t $y_a $y_b $y_m] {
+        foreach x $xs {
+            place $unit_cell $x $y
+        }
+    }
+
+    # stubs from each active unit into its half's channel
+    foreach row [list $row_a $row_b] y [list $y_a $y_b] name {a b} {
+        for {set c 1} {$c <= $units} {incr c} {
+            set x [lindex $xs $c]
+            set channel [dict get {aP p_middle aN n_upper bN n_middle bP p_lower} $name[lindex $row [expr {$c - 1}]]]
+            lassign [dict get $tracks $channel] m4_low m4_high m3_low m3_high
+            if {$y > $m4_high} {
+                rect m4 [expr {$x + [lindex $m4_stub 0]}] [expr {$y - $top_m4_half}] [expr {$x + [lindex $m4_stub 1]}] $m4_low
+                rect m3 [expr {$x + [lindex $m3_stub 0]}] [expr {$y - $hy}] [expr {$x + [lindex $m3_stub 1]}] $m3_low
+            } else {
+                rect m4 [expr {$x + [lindex $m4_stub 0]}] [expr {$y + $top_m4_half}] [expr {$x + [lindex $m4_stub 1]}] $m4_high
+                rect m3 [expr {$x + [lindex $m3_stub 0]}] [expr {$y + $hy}] [expr {$x + [lindex $m3_stub 1]}] $m3_high
+            }
+            lassign [dict get $reach $channel] m4_reach m3_reach
+            dict set reach $channel [list [concat $m4_reach [lmap v $m4_stub {expr {$x + $v}}]] \
+                [concat $m3_reach [lmap v $m3_stub {expr {$x + $v}}]]]
+        }
+    }
+
+    # channel tracks and spines
+    dict for {channel levels} $tracks {
+        lassign $levels m4_low m4_high m3_low m3_high
+        lassign [dict get $reach $channel] m4_reach m3_reach
+        lassign [span $m4_reach] left right
+        rect m4 $left $m4_low $right $m4_high
+        lassign [span $m3_reach] left right
+        rect m3 $left $m3_low $right $m3_high
+    }
+    lassign [dict get $tracks p_middle] - p_m4_top - p_m3_top
+    lassign [dict get $tracks p_lower] p_m4_bottom - p_m3_bottom -
+    lassign [dict get $tracks n_middle] n_m4_bottom - n_m3_bottom -
+    lassign [dict get $tracks n_upper] - n_m4_top - n_m3_top
+    rect m4 [lindex $p_spine_m4 0] $p_m4_bottom [lindex $p_spine_m4 1] $p_m4_top
+    rect m3 [lindex $p_spine_m3 0] $p_m3_bottom [lindex $p_spine_m3 1] $p_m3_top
+    rect m4 [lindex $n_spine_m4 0] $n_m4_bottom [lindex $n_spine_m4 1] $n_m4_top
+    rect m3 [lindex $n_spine_m3 0] $n_m3_bottom [lindex $n_spine_m3 1] $n_m3_top
+
+    # exits down the sides to the buses under the array
+    lassign [dict get $tracks n_middle] - n_exit_m4_top - n_exit_m3_top
+    rect m4 [lindex $p_exit_m4 0] [expr {$y_topp - 0.25}] [lindex $p_exit_m4 1] $p_m4_top
+    rect m3 [lindex $p_exit_m3 0] [expr {$y_plate - 0.25}] [lindex $p_exit_m3 1] $p_m3_top
+    rect m4 [lindex $n_exit_m4 0] [expr {$y_topn - 0.25}] [lindex $n_exit_m4 1] $n_exit_m4_top
+    rect m3 [lindex $n_exit_m3 0] [expr {$y_plate - 0.25}] [lindex $n_exit_m3 1] $n_exit_m3_top
+
+    # Dummy ring, both plates of every dummy on VSS
+    #
+    # Met4 bars run along the dummy rows and up the dummy columns; where the
+    # exits cross a dummy column the ring continues on met2 under them.
+
+    foreach y [list $y_t $y_m] {
+        rect m4 [expr {$x0 + [lindex $top_m4 0]}] [expr {$y - 0.5}] [expr {$xe + $strip_right}] [expr {$y + 0.5}]
+    }
+    foreach x [list $x0 $xe] {
+        rect m4 [expr {$x + $capm_x - 0.5}] $y_a [expr {$x + $capm_x + 0.5}] $y_t
+        rect m4 [expr {$x + $capm_x - 0.5}] $y_m [expr {$x + $capm_x + 0.5}] $y_b
+        foreach y [list $y_a $y_b] {
+            rect m4 [expr {$x + $capm_x}] [expr {$y - 0.5}] [expr {$x + $strip_right}] [expr {$y + 0.5}]
+        }
+        set bridge_x [expr {$x + $cap_w / 2.0 - 0.2}]
+        via via2 $bridge_x [expr {$y_a - $hy + 0.25}]
+        via via2 $bridge_x [expr {$y_b + $hy - 0.25}]
+        rect m2 [expr {$bridge_x - 0.2}] [expr {$y_b + $hy - 0.25}] [expr {$bridge_x + 0.2}] [expr {$y_a - $hy + 0.25}]
+    }
+
+    # ring to the switch row's taps, dropped in the two dummy resistor slots
+    foreach target [list [lindex $slot_x 0] [lindex $slot_x end]] {
+        set best {}
+        foreach x $xs {
+            set tab_x [expr {$x + $cap_w / 2.0 + 0.55}]
+            if {$best eq {} || abs($tab_x - $target) < abs($best - $target)} {
+                set best $tab_x
+            }
+        }
+        rect m3 [expr {$best - 0.3}] [expr {$y_edge - 0.75}] [expr {$best + 0.3}] $y_edge
+        via via2 $best $y_jog
+        rect m2 [expr {min($best, $target) - 0.2}] [expr {$y_jog - 0.2}] [expr {max($best, $target) + 0.2}] [expr {$y_jog + 0.2}]
+        riser [list $target $y_jog] $y_tap_top via1
+    }
+
+    # Switch row
+
+    set placed {}
+    dict for {name device} $devices {
+        dict set placed $name [lay_switch $device [dict get $device xc] [dict get $device yc]]
+    }
+    tap $row_left [expr {$y_tap_top - 0.25}] $row_right [expr {$y_tap_top + 0.25}]
+    tap $row_left [expr {$y_tap_mid - 0.25}] $row_right [expr {$y_tap_mid + 0.25}]
+    tap $row_left [expr {$y_tap_mid - 0.25}] [expr {$row_left + 0.5}] [expr {$y_tap_top + 0.25}]
+    tap [expr {$row_right - 0.5}] [expr {$y_tap_mid - 0.25}] $row_right [expr {$y_tap_top + 0.25}]
+
+    # Top-plate and bottom-plate buses
+    #
+    # Both run on met3 here: the met4 exits come down across the other
+    # half's bus, which can reach past them when the switch row is wider
+    # than the array.
+    foreach half {P N} {
+        set top_y [expr {$half eq "P" ? $y_topp : $y_topn}]
+        set xs_top [expr {$half eq "P" ? $p_exit_m4 : $n_exit_m4}]
+        foreach name [concat RST$half [lsearch -all -inline [dict keys $placed] S$half*]] {
+            set point [dict get $placed $name strap0]
+            riser $point $top_y
+            lappend xs_top [expr {[lindex $point 0] - 0.25}] [expr {[lindex $point 0] + 0.25}]
+        }
+        lassign [span $xs_top] left right
+        rect m3 $left [expr {$top_y - 0.25}] $right [expr {$top_y + 0.25}]
+        via via3 [expr {([lindex $xs_top 0] + [lindex $xs_top 1]) / 2.0}] $top_y
+
+        set xs_plate [expr {$half eq "P" ? $p_exit_m3 : $n_exit_m3}]
+        foreach name [list BREF$half BSS$half] {
+            set point [dict get $placed $name strap0]
+            riser $point $y_plate
+            lappend xs_plate [expr {[lindex $point 0] - 0.2}] [expr {[lindex $point 0] + 0.2}]
+        }
+        lassign [span $xs_plate] left right
+        rect m3 $left [expr {$y_plate - 0.25}] $right [expr {$y_plate + 0.25}]
+    }
+
+    # Resistor row
+    #
+    # Fingers of one width, tops aligned at the switches, interleaved
+    # P1 N1 P2 N2 ... with a dummy at each end that copies its neighbour.
+
+    set row_fingers [list [lindex $fingers 0]]
+    foreach finger $fingers {
+        lappend row_fingers $finger $finger
+    }
+    lappend row_fingers [lindex $fingers end]
+    set finger_ends {}
+    foreach finger $row_fingers x $slot_x {
+        dict with finger {}
+        place $cell $x [expr {$y_res - $half}]
+        lappend finger_ends [list [expr {$y_res - $head / 2.0}] [expr {$y_res - 2 * $half + $head / 2.0}]]
+    }
+    tap $ring_left [expr {$y_tap_low - 0.25}] $ring_right [expr {$y_tap_low + 0.25}]
+    tap $ring_left [expr {$y_tap_low - 0.25}] [expr {$ring_left + 0.5}] [expr {$y_tap_mid + 0.25}]
+    tap [expr {$ring_right - 0.5}] [expr {$y_tap_low - 0.25}] $ring_right [expr {$y_tap_mid + 0.25}]
+
+    foreach s [list 0 [expr {$slots - 1}]] {
+        set x [lindex $slot_x $s]
+        lassign [lindex $finger_ends $s] upper lower
+        rect m1 [expr {$x - 0.3}] $upper [expr {$x + 0.3}] $y_tap_mid
+        rect m1 [expr {$x - 0.3}] $y_tap_low [expr {$x + 0.3}] $lower
+    }
+
+    # branches: switch to its finger, finger to the output bus, gates down
+    set pair_x {}
+    for {set k 1} {$k <= $m} {incr k} {
+        set gate_xs {}
+        foreach half {P N} s [list [expr {2 * $k - 1}] [expr {2 * $k}]] {
+            set device [dict get $placed S$half$k]
+            set x [lindex $slot_x $s]
+            lassign [lindex $finger_ends $s] upper lower
+            lassign [dict get $device strap1] sx sy
+            rect m2 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] $upper
+            rect m2 [expr {min($sx, $x) - 0.13}] [expr {$upper - 0.19}] [expr {max($sx, $x) + 0.13}] [expr {$upper + 0.19}]
+            via via1 $x $upper
+            via via1 $x $lower
+            riser [list $x $lower] [dict get $bus_y OUT$half]
+            riser [dict get $device gate] $y_tap_mid
+            lappend gate_xs [lindex [dict get $device gate] 0]
+        }
+        set x [expr {([lindex $slot_x [expr {2 * $k - 1}]] + [lindex $slot_x [expr {2 * $k}]]) / 2.0}]
+        lappend pair_x $x
+        lassign [span [concat $gate_xs $x] 0.25] left right
+        rect m3 $left [expr {$y_tap_mid - 0.25}] $right [expr {$y_tap_mid + 0.25}]
+        via via3 $x $y_tap_mid
+        rect m4 [expr {$x - 0.25}] $y_bottom [expr {$x + 0.25}] $y_tap_mid
+    }
+
+    # reset and plate switches to their supplies and gate lines
+    foreach half {P N} {
+        riser [dict get $placed RST$half strap1] [dict get $bus_y VCM]
+        riser [dict get $placed RST$half gate] [dict get $bus_y RST]
+        riser [dict get $placed BREF$half strap1] [dict get $bus_y VREF]
+        riser [dict get $placed BSS$half strap1] $y_tap_mid via1
+        foreach name [list BREF$half BSS$half] {
+            riser [dict get $placed $name gate] $y_bottom ""
+        }
+    }
+
+    # VSS bus tied to the resistor ring at both ends
+    foreach x [list [expr {[lindex $slot_x 0] + $slot_pitch / 2.0}] [expr {[lindex $slot_x end] - $slot_pitch / 2.0}]] {
+        via via1 $x $y_tap_low
+        riser [list $x $y_tap_low] [dict get $bus_y VSS]
+    }
+
+    # Buses and ports along the bottom
+
+    set last_p [lindex $slot_x [expr {2 * $m - 1}]]
+    set first_n [lindex $slot_x 2]
+    dict for {name y} $bus_y {
+        set left $x_min
+        set right $x_max
+        if {$name eq "OUTP"} { set right [expr {$last_p + 0.25}] }
+        if {$name eq "OUTN"} { set left [expr {$first_n - 0.25}] }
+        rect m3 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    }
+    paint_cuts
+
+    foreach name {OUTP OUTN VCM VREF VSS RST} {
+        set y [dict get $bus_y $name]
+        if {$name eq "OUTN"} {
+            pin $name m3 [expr {$x_max - 1.0}] [expr {$y - 0.25}] $x_max [expr {$y + 0.25}]
+        } else {
+            pin $name m3 $x_min [expr {$y - 0.25}] [expr {$x_min + 1.0}] [expr {$y + 0.25}]
+        }
+    }
+    foreach name {BREFP BSSP BREFN BSSN} {
+        set x [lindex [dict get $placed $name gate] 0]
+        pin $name m2 [expr {$x - 0.13}] $y_bottom [expr {$x + 0.13}] [expr {$y_bottom + 0.5}]
+    }
+    set k 0
+    foreach x $pair_x {
+        incr k
+        pin G$k m4 [expr {$x - 0.25}] $y_bottom [expr {$x + 0.25}] [expr {$y_bottom + 0.5}]
+    }
+
+    # lower-left corner to the origin
+    select top cell
+    select area
+    move to 0 0
+    select clear
+
+    # Write
+
+    # Save from inside the folder: a save to a path would rename the cell.
+    file mkdir $out_dir
+    set home [pwd]
+    cd $out_dir
+    foreach cell [concat [dict values $generated] $top_cell] {
+        load $cell
+        save $cell
+    }
+    cd $home
+    load $top_cell
+    select top cell
+    gds write $out_dir/$top_cell.gds
+    lassign [lmap value [box values] {magic::i2u $value}] llx lly urx ury
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $top_cell [expr {$urx - $llx}] [expr {$ury - $lly}] \
+        [expr {($urx - $llx) * ($ury - $lly)}]]
+}
+
+if {[catch build problem]} {
+    puts stderr "scsr_core.tcl: $problem"
+    exit 1
+}
+quit -noprompt
