@@ -15,7 +15,7 @@ STAND_IN = ROOT / "tests" / "cases" / "ideal_core.spice"
 SIZES = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
 PERIOD_NS = SIZES["timing"]["period_ns"]
 FIGURES = ["charge_ratio", "supp_db", "supp_err_db", "peak_ua", "peak_tq", "tpeak_ns",
-           "sw1_ratio", "sw2_ratio", "sw3_ratio", "sw4_ratio", "plate_ratio"]
+           "sw1_ratio", "sw2_ratio", "sw3_ratio", "sw4_ratio", "plate_ratio", "tail_ns"]
 
 # stand-in values
 TEXT = STAND_IN.read_text()
@@ -142,3 +142,7 @@ def test_swapped_outputs_read_a_negative_charge(built, tmp_path):
     swapped = re.sub(r"(?m)^(xdut )OUTP OUTN ", r"\1OUTN OUTP ", deck)
     assert swapped != deck
     assert run_bench(tmp_path, swapped)["charge_ratio"] < -0.98
+
+
+def test_tail_time_constant_is_branch_m_alone(figures):
+    assert figures["tail_ns"] == pytest.approx(SIZES["pulse"]["time_constants_ns"][-1], rel=5e-3)

@@ -112,4 +112,9 @@ C {devices/code_shown.sym} 40 -920 0 0 {name=bench only_toplevel=false value="
 .meas tran plate_drive avg par('v(xdut.botp)-v(vref)') from=\{plate_from\} to=\{plate_to\}
 .meas tran plate_resistor avg par('v(xdut.mp4)-v(outp)') from=\{plate_from\} to=\{plate_to\}
 .meas tran plate_ratio param='abs(plate_drive) / abs(plate_resistor)'
+
+* time constant of the tail
+.meas tran tail_start find v(idiff) at=\{plate_from\}
+.meas tran tail_end find v(idiff) at=\{plate_to\}
+.meas tran tail_ns param='(plate_to - plate_from) / ln(tail_start / tail_end) * 1e9'
 "}
