@@ -42,6 +42,18 @@ proc via {type cx cy {pad_x ""} {pad_y ""}} {
     lappend cuts [list $type [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]]
 }
 
+# via of several cuts in x by several in y, centred on (cx, cy)
+proc via_array {type cx cy columns rows} {
+    global cuts
+    set pitch [dict get {via1 0.32 via2 0.4 via3 0.4} $type]
+    set half_x [expr {[dict get {via1 0.13 via2 0.14 via3 0.16} $type] + ($columns - 1) * $pitch / 2.0}]
+    set half_y [expr {[dict get {via1 0.13 via2 0.14 via3 0.16} $type] + ($rows - 1) * $pitch / 2.0}]
+    foreach layer [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
+        rect $layer [expr {$cx - $half_x - 0.06}] [expr {$cy - $half_y - 0.06}] [expr {$cx + $half_x + 0.06}] [expr {$cy + $half_y + 0.06}]
+    }
+    lappend cuts [list $type [expr {$cx - $half_x}] [expr {$cy - $half_y}] [expr {$cx + $half_x}] [expr {$cy + $half_y}]]
+}
+
 proc paint_cuts {} {
     global cuts
     foreach cut $cuts {
@@ -159,10 +171,12 @@ proc lay_switch {device x y} {
 }
 
 # met2 riser from a point to a level, ending in a via up to met3 or down to met1
-proc riser {point level {cut via2}} {
+proc riser {point level {cut via2} {width 0.26} {count 1}} {
     lassign $point x y
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $level
-    if {$cut ne ""} {
+    rect m2 [expr {$x - $width / 2.0}] $y [expr {$x + $width / 2.0}] $level
+    if {$cut ne "" && $count > 1} {
+        via_array $cut $x $level $count 1
+    } elseif {$cut ne ""} {
         via $cut $x $level
     }
 }
@@ -228,7 +242,12 @@ proc build {} {
 
     # Device cells
 
-    set unit_cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
+    # The extraction style orders capm after metal5, so it counts met4 over
+    # the capm as met4-to-met3 capacitance between the plates. The top-plate
+    # contact is cut to its 0.32 um minimum, one column of via3 the length of
+    # the unit, which carries the top plate's 100 uA at under 10 uA a cut.
+    set ccov [expr {ceil(32.0 / ($cap_w - 0.4) * 100.0) / 100.0}]
+    set unit_cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l ccov $ccov]
     set devices {}
     foreach half {P N} {
         dict set devices RST$half [switch_device [dict get $sizes reset w_um] [dict get $sizes reset l_um]]
@@ -271,9 +290,9 @@ proc build {} {
     set xn [lindex $xs $units]
     set xe [lindex $xs end]
     set y_t 0.0
-    set y_a [expr {$y_t - 2 * $hy - 2.78}]
-    set y_b [expr {$y_a - 2 * $hy - 3.58}]
-    set y_m [expr {$y_b - 2 * $hy - 2.78}]
+    set y_a [expr {$y_t - 2 * $hy - 3.38}]
+    set y_b [expr {$y_a - 2 * $hy - 4.78}]
+    set y_m [expr {$y_b - 2 * $hy - 3.38}]
     set row_a [row_pattern $units]
     set row_b [lmap half $row_a {expr {$half eq "P" ? "N" : "P"}}]
 
@@ -283,21 +302,23 @@ proc build {} {
     set m4_stub [list [expr {$capm_x - 0.5}] [expr {$capm_x + 0.5}]]
     set m3_stub [list [expr {$cap_w / 2.0 + 0.3}] [expr {$cap_w / 2.0 + 0.8}]]
 
-    # tracks of each channel: met4 low high, met3 low high
+    # tracks of each channel: met4 low high, met3 low high. The met3 track
+    # keeps 0.89 um from the met4 track, since the two couple top plate to
+    # bottom plate along the whole row.
     set tracks [dict create \
-        n_upper [list [expr {$y_a + $hy + 0.35}] [expr {$y_a + $hy + 0.85}] [expr {$y_a + $hy + 1.14}] [expr {$y_a + $hy + 1.64}]] \
-        p_middle [list [expr {$y_a - $hy - 0.85}] [expr {$y_a - $hy - 0.35}] [expr {$y_a - $hy - 1.64}] [expr {$y_a - $hy - 1.14}]] \
-        n_middle [list [expr {$y_b + $hy + 0.35}] [expr {$y_b + $hy + 0.85}] [expr {$y_b + $hy + 1.14}] [expr {$y_b + $hy + 1.64}]] \
-        p_lower [list [expr {$y_b - $hy - 0.85}] [expr {$y_b - $hy - 0.35}] [expr {$y_b - $hy - 1.64}] [expr {$y_b - $hy - 1.14}]]]
+        n_upper [list [expr {$y_a + $hy + 0.35}] [expr {$y_a + $hy + 0.85}] [expr {$y_a + $hy + 1.74}] [expr {$y_a + $hy + 2.24}]] \
+        p_middle [list [expr {$y_a - $hy - 0.85}] [expr {$y_a - $hy - 0.35}] [expr {$y_a - $hy - 2.24}] [expr {$y_a - $hy - 1.74}]] \
+        n_middle [list [expr {$y_b + $hy + 0.35}] [expr {$y_b + $hy + 0.85}] [expr {$y_b + $hy + 1.74}] [expr {$y_b + $hy + 2.24}]] \
+        p_lower [list [expr {$y_b - $hy - 0.85}] [expr {$y_b - $hy - 0.35}] [expr {$y_b - $hy - 2.24}] [expr {$y_b - $hy - 1.74}]]]
 
     # spines join a half's two channels, exits leave the ring at the sides
     set p_spine_m4 [list [expr {$x1 - $hx - 0.6}] [expr {$x1 - $hx - 0.1}]]
     set p_spine_m3 [list [expr {$x0 + $hx + 0.45}] [expr {$x0 + $hx + 0.95}]]
     set n_spine_m4 [list [expr {$xe - $hx - 0.6}] [expr {$xe - $hx - 0.1}]]
     set n_spine_m3 [list [expr {$xn + $hx + 0.45}] [expr {$xn + $hx + 0.95}]]
-    set p_exit_m4 [list [expr {$x0 - $hx - 0.6}] [expr {$x0 - $hx - 0.1}]]
+    set p_exit_m4 [list [expr {$x0 - $hx - 2.94}] [expr {$x0 - $hx - 2.44}]]
     set p_exit_m3 [list [expr {$x0 - $hx - 1.64}] [expr {$x0 - $hx - 1.14}]]
-    set n_exit_m4 [list [expr {$xe + $hx + 0.45}] [expr {$xe + $hx + 0.95}]]
+    set n_exit_m4 [list [expr {$xe + $hx + 2.44}] [expr {$xe + $hx + 2.94}]]
     set n_exit_m3 [list [expr {$xe + $hx + 1.14}] [expr {$xe + $hx + 1.64}]]
     set reach [dict create \
         p_middle [list [concat $p_exit_m4 $p_spine_m4] [concat $p_exit_m3 $p_spine_m3]] \
@@ -349,9 +370,9 @@ proc build {} {
     set y_edge [expr {$y_m - $hy}]
     set y_jog [expr {$y_edge - 0.5}]
     set y_plate [expr {$y_edge - 1.5}]
-    set y_topn [expr {$y_edge - 2.4}]
-    set y_topp [expr {$y_edge - 3.3}]
-    set y_tap_top [expr {$y_edge - 4.1}]
+    set y_topn [expr {$y_edge - 2.7}]
+    set y_topp [expr {$y_edge - 4.0}]
+    set y_tap_top [expr {$y_edge - 5.0}]
     set y_row [expr {$y_tap_top - 0.6}]
     set y_low $y_row
     dict for {name device} $devices {
@@ -372,8 +393,8 @@ proc build {} {
         dict set bus_y $name [expr {$y_tap_low - 1.0 - [llength $bus_y] * 0.8}]
     }
     set y_bottom [expr {[dict get $bus_y VSS] - 0.75}]
-    set x_min [expr {min([lindex $p_exit_m3 0], $row_left - 0.2)}]
-    set x_max [expr {max([lindex $n_exit_m3 1], $row_right + 0.2)}]
+    set x_min [expr {min([lindex $p_exit_m4 0], $row_left - 0.2)}]
+    set x_max [expr {max([lindex $n_exit_m4 1], $row_right + 0.2)}]
 
     # Capacitor array
 
@@ -483,18 +504,18 @@ proc build {} {
         set xs_top [expr {$half eq "P" ? $p_exit_m4 : $n_exit_m4}]
         foreach name [concat RST$half [lsearch -all -inline [dict keys $placed] S$half*]] {
             set point [dict get $placed $name strap0]
-            riser $point $top_y
+            riser $point $top_y via2 0.26 2
             lappend xs_top [expr {[lindex $point 0] - 0.25}] [expr {[lindex $point 0] + 0.25}]
         }
         lassign [span $xs_top] left right
         rect m3 $left [expr {$top_y - 0.25}] $right [expr {$top_y + 0.25}]
-        via via3 [expr {([lindex $xs_top 0] + [lindex $xs_top 1]) / 2.0}] $top_y
+        via_array via3 [expr {([lindex $xs_top 0] + [lindex $xs_top 1]) / 2.0}] $top_y 2 2
 
         set xs_plate [expr {$half eq "P" ? $p_exit_m3 : $n_exit_m3}]
         foreach name [list BREF$half BSS$half] {
             set point [dict get $placed $name strap0]
-            riser $point $y_plate
-            lappend xs_plate [expr {[lindex $point 0] - 0.2}] [expr {[lindex $point 0] + 0.2}]
+            riser $point $y_plate via2 0.5 2
+            lappend xs_plate [expr {[lindex $point 0] - 0.4}] [expr {[lindex $point 0] + 0.4}]
         }
         lassign [span $xs_plate] left right
         rect m3 $left [expr {$y_plate - 0.25}] $right [expr {$y_plate + 0.25}]
@@ -538,9 +559,9 @@ proc build {} {
             lassign [dict get $device strap1] sx sy
             rect m2 [expr {$sx - 0.13}] $sy [expr {$sx + 0.13}] $upper
             rect m2 [expr {min($sx, $x) - 0.13}] [expr {$upper - 0.19}] [expr {max($sx, $x) + 0.13}] [expr {$upper + 0.19}]
-            via via1 $x $upper
-            via via1 $x $lower
-            riser [list $x $lower] [dict get $bus_y OUT$half]
+            via_array via1 $x $upper 3 1
+            via_array via1 $x $lower 3 1
+            riser [list $x $lower] [dict get $bus_y OUT$half] via2 0.5 2
             riser [dict get $device gate] $y_tap_mid
             lappend gate_xs [lindex [dict get $device gate] 0]
         }
@@ -556,8 +577,9 @@ proc build {} {
     foreach half {P N} {
         riser [dict get $placed RST$half strap1] [dict get $bus_y VCM]
         riser [dict get $placed RST$half gate] [dict get $bus_y RST]
-        riser [dict get $placed BREF$half strap1] [dict get $bus_y VREF]
-        riser [dict get $placed BSS$half strap1] $y_tap_mid via1
+        riser [dict get $placed BREF$half strap1] [dict get $bus_y VREF] via2 0.5 2
+        riser [dict get $placed BSS$half strap1] $y_tap_mid via1 0.5
+        riser [dict get $placed BSS$half strap1] [dict get $bus_y VSS] via2 0.5 2
         foreach name [list BREF$half BSS$half] {
             riser [dict get $placed $name gate] $y_bottom ""
         }

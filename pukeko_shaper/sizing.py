@@ -28,7 +28,7 @@ SCHEMA = {
     "resistor": {"width_um": float, "min_length_um": float},
     "switch": {"length_um": float, "min_width_um": float, "branch_ratio": float, "plate_ratio": float,
                "reset_width_um": float, "source_v": list, "slow_kohm_um": list, "typical_kohm_um": list},
-    "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float},
+    "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
 }
 CORNERS = ("low", "typical", "high")
 ROOM = 27.0
@@ -268,11 +268,15 @@ def size_devices(design, choice):
         parasitic_ff = (design["parasitics"]["switch_ff_per_um"] * (sum(widths) + switch["reset_width_um"])
                         + design["parasitics"]["wiring_ff_per_unit"] * units)
         total_f = (drawn_ff + parasitic_ff) * 1e-15
-        branches = equiripple.branch_resistances(np.array(choice["time_constants"]), total_f, period)
-        switch_typical = [product / width for product, width in zip(typical_products, widths)]
+        # the bottom-plate drive and the wiring are in series with every segment's network
         plate_ohm = float(np.mean(plate_typical / plate_widths))
+        series_ohm = plate_ohm + design["parasitics"]["series_ohm"]
+        network = np.array(choice["time_constants"]) - series_ohm * total_f / period
+        if network.min() <= 0:
+            raise DesignError("the series resistance alone exceeds the tail's time constant")
+        branches = equiripple.branch_resistances(network, total_f, period)
+        switch_typical = [product / width for product, width in zip(typical_products, widths)]
         resistors = [total - on for total, on in zip(branches, switch_typical)]
-        resistors[-1] -= plate_ohm
         if min(resistors) <= 0:
             raise DesignError("the switches leave no room for a resistor in some branch")
         new = [_up(max(switch["min_width_um"], slow / (switch["branch_ratio"] * resistor)))
@@ -287,12 +291,13 @@ def size_devices(design, choice):
 
     lengths = [_near(resistor_length_um(design, ohms)) for ohms in resistors]
     drawn = [resistor_ohm(design, length) for length in lengths]
-    tail_s = (drawn[-1] + switch_typical[-1] + plate_ohm) * total_f
+    tail_s = (drawn[-1] + switch_typical[-1] + series_ohm) * total_f
     return {
         "capacitor": {"unit_w_um": design["capacitor"]["unit_w_um"], "unit_l_um": design["capacitor"]["unit_l_um"],
                       "units_per_half": units, "unit_ff": round(unit_ff, 3), "drawn_ff": round(drawn_ff, 3),
                       "parasitic_ff": round(parasitic_ff, 3)},
         "reset": {"w_um": switch["reset_width_um"], "l_um": switch["length_um"]},
+        "series_ohm": round(series_ohm, 1),
         "plate": {"ref_w_um": float(plate_widths[0]), "vss_w_um": float(plate_widths[1]), "l_um": switch["length_um"],
                   "typical_ohm": round(plate_ohm, 1)},
         "branches": [{"switch_w_um": width, "switch_l_um": switch["length_um"], "resistor_w_um": design["resistor"]["width_um"],
