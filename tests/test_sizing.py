@@ -137,3 +137,30 @@ def test_garbled_design(design, edit, words):
     edit(design)
     with pytest.raises(sizing.DesignError, match=words):
         sizing.check_design(design)
+
+
+def test_committed_report_is_the_first_pass(design):
+    from pukeko_shaper import cli
+    fresh = json.loads(json.dumps(sizing.size(design, "design/scsr_dac.toml")))
+    assert cli.report(fresh) == (ROOT / "design" / "scsr_dac.sizing.md").read_text()
+
+
+def test_review_four_faults_on_the_committed_sizes(design):
+    from pukeko_shaper import pulse
+    sizes = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
+    period = sizes["timing"]["period_ns"]
+    instants = [t / period for t in sizes["pulse"]["instants_ns"]]
+    constants = [t / period for t in sizes["pulse"]["time_constants_ns"]]
+    clock, rows = design["clock"], design["rows"]
+
+    def worst(taus):
+        return pulse.worst(pulse.spread(instants, taus, clock["alpha"], clock["beta"], sizing.rc_points(design),
+                                        design["spread"]["tracking"], clock["clamp"], sizes["pulse"]["scr_tau_over_t"]))
+
+    clean = worst(constants)
+    assert clean["supp_db"][0] >= rows["supp_min_db"] and clean["charge"][0] >= 1 - rows["charge_tol"]
+    assert clean["peak_ratio"][0] <= rows["peak_ratio_max"]
+    assert worst(constants[:-1] + [2 * constants[-1]])["supp_db"][0] < rows["supp_min_db"]
+    points = pulse.spread(instants, constants[:-1] + [float("inf")], clock["alpha"], clock["beta"],
+                          sizing.rc_points(design), design["spread"]["tracking"], clock["clamp"], sizes["pulse"]["scr_tau_over_t"])
+    assert all(figures.charge < 1 - rows["charge_tol"] for _, _, figures in points)

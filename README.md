@@ -19,6 +19,22 @@ make check    # pytest, then the sign-off, then the list of open items
 
 The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`.
 
+## First light of the core
+
+The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants for the bit pattern 1, 0, 0 and reads the third period. These figures come from `signoff run signoff/scsr_dac.toml` on the Magic R+C extraction at tt, 1.8 V, 27 °C, for the committed sizes.
+
+| figure | value | limit or budget |
+|---|---|---|
+| charge over the drawn capacitor times the step | 1.0104 | 0.98 to 1.02 |
+| PW-jitter suppression | 58.59 dB | within 3 dB of the pulse model's 59.13 dB |
+| peak differential current | 83.5 uA, 4.55 Q/T, 2.63 ns into the period | |
+| time constant of the tail | 0.750 ns | 0.752 ns designed |
+| switch over resistor, branches 1 to 4 | 0.058, 0.064, 0.070, 0.083 | 0.1 |
+| bottom-plate drive over branch 4 | 0.049 | 0.05 |
+| area of scsr_core | 4415 um2 | |
+
+The limits of the first two rows are the project's own, on top of the specification. The switch figures are the half whose top plate rises to 0.6 V, which sees the higher source voltage. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`.
+
 ## Cells
 
 | cell | holds | state |
