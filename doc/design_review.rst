@@ -104,8 +104,8 @@ Cases of the second reading
 Found while drawing the core
 ----------------------------
 
-The first extraction of ``scsr_core`` read a charge ratio of 1.043 and a tail 22% longer than designed, on the first-light bench at tt. Two causes stood out.
+The first extraction of ``scsr_core`` read a charge ratio of 1.043 and a tail 22% longer than designed, on the first-light bench at tt (run: ``signoff run signoff/scsr_dac.toml`` on the first layout, with the tail's time constant read from two points of that run's deck). Two causes stood out.
 
-Magic's extraction style for sky130A puts the MIM plane after metal5 in its plane order, so it counts the met4-over-met3 overlap across the capm area, where in silicon the top plate shields met3 from met4. On one 6 um unit drawn by the kit's generator, Magic reported 3.65 fF between the plates on top of the device at the generator's default contact coverage, and 0.69 fF from a copy of the technology file with the planes in their physical order (both runs extract the bare unit with ``ext2spice cthresh 0``). The kit's file is not ours to change, so we keep it in this list. We draw the top-plate contact at its smallest width, one column of via3 cuts, where the same comparison reads 0.99 fF against 0.14 fF a unit. The overcount left in the charge ratio is therefore about 3.4 fF a half, roughly 1% of the capacitor.
+Magic's extraction style for sky130A puts the MIM plane after metal5 in its plane order, so it counts the met4-over-met3 overlap across the capm area, where in silicon the top plate shields met3 from met4. On one 6 um unit drawn by the kit's generator, Magic reported 3.65 fF between the plates on top of the device at the generator's default contact coverage, and 0.69 fF from a copy of the technology file with the planes in their physical order (runs made by hand: a Magic script that draws the unit with ``sky130::sky130_fd_pr__cap_mim_m3_1_draw`` and extracts it with ``extract all`` and ``ext2spice cthresh 0``, once with the kit's technology file and once with a copy whose ``planeorder`` puts cap1 between metal3 and metal4; the script is not kept in the repository). The kit's file is not ours to change, so we keep it in this list. We draw the top-plate contact at its smallest width, one column of via3 cuts, where the same comparison reads 0.99 fF against 0.14 fF a unit. The overcount left in the charge ratio is therefore about 3.4 fF a half, roughly 1% of the capacitor.
 
 The rest was real wiring. We moved the met4 top-plate tracks away from the met3 bottom-plate tracks and doubled the vias in the tail path. The sizing's estimate of the top-plate parasitics and of the series wiring resistance is now fitted to the tail's time constant that the core bench reads on the schematic and on the extraction, and the extracted tail then came within 0.3% of the designed one.

@@ -58,7 +58,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         size(arguments)
-    except (sizing.DesignError, ValueError) as error:
+    except ValueError as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
     return 0

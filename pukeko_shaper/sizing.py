@@ -340,8 +340,7 @@ def size(design, source="design/scsr_dac.toml"):
                   "scr_tau_over_t": round(choice["scr_tau_over_t"], 5), "rc_points": choice["rc_points"],
                   "worst": worst},
         "step_v": design["dac"]["vref"],
-        **{key: value for key, value in devices.items() if key != "tail_ns"},
-        "tail_ns": devices["tail_ns"],
+        **devices,
         "model": model_figures(design, choice, devices),
         "timing": {"period_ns": period_ns, **design["timing"]},
     }
