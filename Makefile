@@ -21,9 +21,9 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # netlists
-netlists: build/netlist/scsr_core.spice build/bench/core_stimuli.spice
+netlists: build/netlist/scsr_core.spice build/bench/core_bench.spice
 
-build/netlist/scsr_core.spice build/bench/core_stimuli.spice &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
+build/netlist/scsr_core.spice build/bench/core_bench.spice &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
 	$(PY) -m pukeko_shaper.netlist $(SIZES) build
 
 # layouts

@@ -7,8 +7,16 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-BITS = (1, 0, 0)
-MEASURED = 2
+
+# Each measured period lies between two of the same bit: both plates flip at its reset, and
+# its charge is read between two equal states of every gate, so no coupled gate edge is
+# counted once only.
+BITS = (1, 1, 1, 0, 0, 0)
+MEASURED = {1: 1, 0: 4}
+HALVES = ("p", "n")
+
+# The tail's time constant is read over its first nanosecond, well above the current at T.
+TAIL_FIT = 1e-9
 
 
 def environment():
@@ -42,7 +50,8 @@ def _gate(windows, edge, stop):
         if fall < rise + edge:
             raise ValueError(f"a gate window from {rise:.4e} s is shorter than its {edge:.1e} s edge")
         points += [(rise, "0"), (rise + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, "0")]
-    points.append((stop, "0"))
+    if stop > points[-1][0]:
+        points.append((stop, "0"))
     for before, after in zip(points, points[1:]):
         if after[0] < before[0] or after[0] == before[0] and after[1] != before[1]:
             raise ValueError(f"gate windows overlap near {after[0]:.4e} s")
@@ -50,29 +59,38 @@ def _gate(windows, edge, stop):
     return " ".join(f"{time:.6e} {level}" for time, level in kept)
 
 
-def core_stimuli(sizes, source, supp_model_db):
-    """The bench's gate sources for the bit pattern BITS, and the windows that its measures read.
+def _times(values):
+    return [f"{value:.6e}" for value in values]
+
+
+def core_bench(sizes, source):
+    """The core bench's gate sources for the bit pattern BITS, and the measures of its two measured periods.
 
     A nominal switch instant is where the gate ramp crosses mid-supply, except at T, where the
-    gate of branch M starts to fall, as it will when driven from CK180.
+    gate of branch M starts to fall, as it will when driven from CK180. The reset ends at T/4,
+    the precharge half an edge later, and the discharge and branch 1 start a break after T/4.
     """
     timing, instants = sizes["timing"], [t * 1e-9 for t in sizes["pulse"]["instants_ns"]]
     period = timing["period_ns"] * 1e-9
-    gap, edge = _seconds(timing["gap_ps"]), _seconds(timing["edge_ps"])
+    gap, edge, pause = _seconds(timing["gap_ps"]), _seconds(timing["edge_ps"]), _seconds(timing["break_ps"])
     segment_edge, tail_gap = _seconds(timing["segment_edge_ps"]), _seconds(timing["tail_gap_ps"])
     quarter, last = period / 4, instants[-1]
-    stop = len(BITS) * period + period / 8
+    if abs(instants[0] - (quarter + pause)) > 1e-13:
+        raise ValueError(f"branch 1 starts at {instants[0]:.4e} s, not a break after T/4")
+    stop = (max(MEASURED.values()) + 1) * period + period / 8
     starts = [index * period for index in range(len(BITS))]
 
     def each(rise, fall, bits=None):
         return [(start + rise, start + fall) for start, bit in zip(starts, BITS) if bits is None or bit in bits]
 
     # bit 1: P precharges on VREF and steps to VSS, N the other way
-    # The top plate opens one edge before the bottom plate lets go, so that the precharge switch's
-    # charge lands on the bottom plate only. The discharge level holds until branch M is off.
-    precharge = (gap - edge / 2, quarter - gap - edge / 2)
-    reset = (precharge[0], precharge[1] - edge)
-    discharge = (quarter - edge / 2, period + segment_edge)
+    # The top plate opens half an edge before the bottom plate lets go, so that the precharge
+    # switch's charge lands on the bottom plate only. The discharge level holds until branch M is off.
+    reset = (gap - edge / 2, quarter - edge / 2)
+    precharge = (gap - edge / 2, quarter)
+    discharge = (quarter + pause - edge / 2, period + segment_edge)
+    if precharge[1] + edge > discharge[0]:
+        raise ValueError("the break at T/4 is shorter than the fall of the precharge")
     if discharge[1] + edge >= period + precharge[0]:
         raise ValueError("the gap at T is shorter than the fall of branch M and of the discharge level")
     sources = {
@@ -88,18 +106,34 @@ def core_stimuli(sizes, source, supp_model_db):
     for index, (rise, fall) in enumerate(segments):
         sources[f"G{index + 1}"] = _gate(each(rise, fall), segment_edge, stop)
 
-    # fully on: from the end of the rise to the start of the fall
-    begin = starts[MEASURED]
-    windows = [(begin + rise + segment_edge, begin + fall) for rise, fall in segments]
-    return environment().get_template("core_stimuli.spice.j2").render(
-        source=source, period=f"{period:.6e}", step=sizes["step_v"],
-        units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
+    # A switch is fully on from the end of its rise to the start of its fall, and a segment's
+    # network is read while no gate moves. Switches, drive and networks are read on the half
+    # whose top plate rises: its switches see the higher source voltage, and the other half's
+    # current can be mostly common-mode charge late in the pulse.
+    closes = [rise + segment_edge for rise, _ in segments]
+    opens = [min(fall, after) for (_, fall), after in zip(segments, [rise for rise, _ in segments[1:]] + [period])]
+    spans = list(zip(closes, opens))
+    for index, (begin, end) in enumerate(spans):
+        if end <= begin:
+            raise ValueError(f"segment {index + 1} has no time with its gates still")
+    measured = []
+    for bit, index in MEASURED.items():
+        begin = starts[index]
+        windows = [(begin + close, begin + fall) for close, (_, fall) in zip(closes, segments)]
+        measured.append({
+            "bit": bit, "start": f"{begin:.6e}",
+            "charge_window": _times([begin + period / 8, begin + period + period / 8]),
+            "reset_end": f"{begin + reset[1]:.6e}", "reset_edge": f"{begin + period:.6e}",
+            "windows": [_times(window) for window in windows],
+            "tail_fit": _times((windows[-1][0], min(windows[-1][0] + TAIL_FIT, windows[-1][1]))),
+            "segment_windows": [_times((begin + a, begin + b)) for a, b in spans],
+            "rising": "n" if bit else "p",
+        })
+    return environment().get_template("core_bench.spice.j2").render(
+        source=source, period=f"{period:.6e}", stop=f"{stop:.6e}", halves=HALVES, measured=measured,
+        step=sizes["step_v"], units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
         unit_l=sizes["capacitor"]["unit_l_um"],
-        measured_from=f"{begin + period / 8:.6e}", measured_to=f"{begin + period + period / 8:.6e}",
-        period_start=f"{begin:.6e}", reset_at=f"{begin + period:.6e}", stop=f"{stop:.6e}",
-        supp_model_db=f"{supp_model_db:.3f}",
-        windows=[(f"{a:.6e}", f"{b:.6e}") for a, b in windows], plate_window=(f"{windows[-1][0]:.6e}", f"{windows[-1][1]:.6e}"),
-        sources=[{"name": name, "points": points} for name, points in sources.items()])
+        segments=len(segments), sources=[{"name": name, "points": points} for name, points in sources.items()])
 
 
 def main(argv):
@@ -110,11 +144,11 @@ def main(argv):
     try:
         sizes = read_sizes(sizes_path)
         core = core_netlist(sizes, str(sizes_path))
-        stimuli = core_stimuli(sizes, str(sizes_path), sizes["model"]["supp_db"])
+        bench = core_bench(sizes, str(sizes_path))
     except (ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
-    for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_stimuli.spice", stimuli)):
+    for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_bench.spice", bench)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(text)
     return 0

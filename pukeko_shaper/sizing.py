@@ -23,15 +23,20 @@ SCHEMA = {
     "spread": {"tracking": list, "temperatures": list},
     "kit": {"sheet_ohm": dict, "head_scale": dict, "tc1": float, "tc1_per_ohm": float, "tc2": float,
             "head_tc1": float, "head_tc2": float, "tnom": float, "mim_ff_per_um2": dict, "mim_grow_um": dict},
-    "timing": {"gap_ps": float, "edge_ps": float, "segment_edge_ps": float, "tail_gap_ps": float},
+    "timing": {"gap_ps": float, "break_ps": float, "edge_ps": float, "segment_edge_ps": float, "tail_gap_ps": float},
     "capacitor": {"unit_w_um": float, "unit_l_um": float},
     "resistor": {"width_um": float, "min_length_um": float},
     "switch": {"length_um": float, "min_width_um": float, "branch_ratio": float, "plate_ratio": float,
-               "reset_width_um": float, "source_v": list, "slow_kohm_um": list, "typical_kohm_um": list},
+               "settle_error": float, "settle_share": float, "wiring_ohm": float, "source_v": list,
+               "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
 }
 CORNERS = ("low", "typical", "high")
+TABLES = ("slow", "hot", "typical")
 ROOM = 27.0
+
+# switch tables checked against the resistor at res high and the table's temperature
+SWITCH_POINTS = (("slow", -40.0), ("hot", 125.0))
 
 # res_xhigh_po geometry of the kit's model
 LENGTH_LOSS_UM = 0.0592
@@ -80,10 +85,15 @@ def check_design(design, path="design"):
         if sorted(table) != sorted(CORNERS) or not all(_positive(table[corner]) for corner in CORNERS):
             raise DesignError(f"{path}: kit.{section} needs positive low, typical and high")
     switch = design["switch"]
-    if not (len(switch["source_v"]) == len(switch["slow_kohm_um"]) == len(switch["typical_kohm_um"]) >= 2):
+    if len(switch["source_v"]) < 2 or any(len(switch[f"{table}_kohm_um"]) != len(switch["source_v"]) for table in TABLES):
         raise DesignError(f"{path}: the switch tables need equal lengths of two or more")
-    if not all(_positive(value) for value in switch["slow_kohm_um"] + switch["typical_kohm_um"]):
+    if not all(_positive(value) for table in TABLES for value in switch[f"{table}_kohm_um"]):
         raise DesignError(f"{path}: the switch tables need positive resistances")
+    for key in ("settle_error", "settle_share"):
+        if not 0 < switch[key] <= 1:
+            raise DesignError(f"{path}: switch.{key} must lie between 0 and 1")
+    if switch["wiring_ohm"] < 0:
+        raise DesignError(f"{path}: switch.wiring_ohm must not be negative")
     if any(b <= a for a, b in zip(switch["source_v"], switch["source_v"][1:])):
         raise DesignError(f"{path}: switch.source_v must rise")
     for key in ("gamma", "tau_over_t"):
@@ -128,6 +138,19 @@ def unit_capacitance_ff(design, corner="typical"):
     return kit["mim_ff_per_um2"][corner] * (unit["unit_w_um"] + grow) * (unit["unit_l_um"] + grow)
 
 
+def resistor_scale(design, corner, temp):
+    """A res_xhigh_po body at this corner and temperature over its value at typical, 27 C."""
+    kit, typical = design["kit"], design["kit"]["sheet_ohm"]["typical"]
+    sheet = kit["sheet_ohm"][corner]
+    return sheet / typical * temperature_factor(kit, temp, sheet) / temperature_factor(kit, ROOM, typical)
+
+
+def pulse_start(design):
+    """The start of the discharge as a fraction of T: alpha plus the break after the reset."""
+    clock = design["clock"]
+    return clock["alpha"] + design["timing"]["break_ps"] * 1e-3 / clock["period_ns"]
+
+
 def rc_points(design):
     """RC at the nine corner points over its value at tt, 27 C: res and cap move together."""
     kit, typical = design["kit"], design["kit"]["sheet_ohm"]["typical"]
@@ -146,7 +169,7 @@ def rc_points(design):
 def judge(design, segments, gamma, tau_over_t):
     """The pulse over the spread against the rows: (worst figures, rows missed, margin score)."""
     clock, rows, search = design["clock"], design["rows"], design["search"]
-    alpha, beta = clock["alpha"], clock["beta"]
+    alpha, beta = pulse_start(design), clock["beta"]
     points = rc_points(design)
     scr = pulse.scr_tau_over_t(rows["supp_min_db"], alpha, beta, max(points))
     instants, constants, ripple = equiripple.instants(alpha, gamma, tau_over_t, segments)
@@ -170,14 +193,15 @@ def choose_pulse(design):
     pulses are left out.
     """
     clock, search = design["clock"], design["search"]
+    start = pulse_start(design)
     shortest = design["timing"]["segment_edge_ps"] * 1e-3 / clock["period_ns"]
     best = None
     for segments in sorted(search["segments"]):
         for gamma in _grid(*search["gamma"]):
-            if gamma >= clock["beta"] - clock["alpha"]:
+            if gamma >= clock["beta"] - start:
                 continue
             for tau_over_t in _grid(*search["tau_over_t"]):
-                instants, _, _ = equiripple.instants(clock["alpha"], gamma, tau_over_t, segments)
+                instants, _, _ = equiripple.instants(start, gamma, tau_over_t, segments)
                 if min(np.diff(instants)) < shortest:
                     continue
                 found = judge(design, segments, gamma, tau_over_t)
@@ -240,6 +264,34 @@ def top_plate_volts(design, choice, start, stop, count=200):
     return dac["vcm"] + dac["vref"] * current * constants[segment]
 
 
+def _widest(products, resistor, ratio, least, wiring=0.0):
+    """The narrowest width that holds a switch and its wiring to ratio of its resistor at every switch point."""
+    widths = [least]
+    for table, scale in products["scales"]:
+        room = ratio * resistor * scale - wiring
+        if room <= 0:
+            raise DesignError(f"the wiring alone takes a {ratio} share of a {resistor:.0f} ohm resistor")
+        widths.append(products[table] / room)
+    return _up(max(widths))
+
+
+def reset_width_um(design, capacitance_f, plate_ohm):
+    """The reset switch that settles the top plate's kick to settle_error within settle_share of the reset window.
+
+    The kick decays through the reset switch, the capacitor and the bottom-plate drive in series,
+    all at ss, 1.62 V, 125 C, where the switches are weakest.
+    """
+    clock, timing, switch, dac = design["clock"], design["timing"], design["switch"], design["dac"]
+    window = (clock["alpha"] * clock["period_ns"] * 1e3 - timing["gap_ps"] - timing["edge_ps"]) * 1e-12
+    window *= switch["settle_share"]
+    if window <= 0:
+        raise DesignError("the reset window is closed by its gap and edges")
+    allowed = window / (math.log(1 / switch["settle_error"]) * capacitance_f) - plate_ohm
+    if allowed <= 0:
+        raise DesignError("the bottom-plate drive alone keeps the top plate from settling in the reset window")
+    return _up(max(switch["min_width_um"], float(switch_ohm_um(design, "hot", dac["vcm"])[0]) / allowed))
+
+
 def size_devices(design, choice):
     clock, dac, switch = design["clock"], design["dac"], design["switch"]
     period = clock["period_ns"] * 1e-9
@@ -247,29 +299,34 @@ def size_devices(design, choice):
     unit_ff = unit_capacitance_ff(design)
     units = max(1, round(dac["capacitance_ff"] / unit_ff))
     drawn_ff = units * unit_ff
+    high_ff = units * unit_capacitance_ff(design, "high")
     instants = [t * period for t in choice["instants"]]
     windows = [(instant, instants[-1]) for instant in instants[:-1]] + [(instants[-1], clock["beta"] * period)]
     share = 1 / (1 + switch["branch_ratio"])
     sources = [dac["vcm"] + (top_plate_volts(design, choice, *window) - dac["vcm"]) * share for window in windows]
-    plate_slow = switch_ohm_um(design, "slow", np.array([dac["vref"], 0.0]))
+    scales = [(table, resistor_scale(design, "high", temp)) for table, temp in SWITCH_POINTS]
+    branch_products = [{"scales": scales, **{table: float(np.mean(switch_ohm_um(design, table, volts)))
+                                             for table, _ in SWITCH_POINTS}} for volts in sources]
+    plate_products = [{"scales": scales, **{table: float(switch_ohm_um(design, table, level)[0])
+                                            for table, _ in SWITCH_POINTS}} for level in (dac["vref"], 0.0)]
     plate_typical = switch_ohm_um(design, "typical", np.array([dac["vref"], 0.0]))
-    slow_products = [float(np.mean(switch_ohm_um(design, "slow", volts))) for volts in sources]
     typical_products = [float(np.mean(switch_ohm_um(design, "typical", volts))) for volts in sources]
 
     # first guess: each switch against its whole branch on the MIM alone
     guess = equiripple.branch_resistances(np.array(choice["time_constants"]), drawn_ff * 1e-15, period)
-    widths = [_up(max(switch["min_width_um"], slow / (switch["branch_ratio"] * total)))
-              for slow, total in zip(slow_products, guess)]
-    plate_widths = np.array([_up(max(switch["min_width_um"], value / (switch["plate_ratio"] * guess[-1])))
-                             for value in plate_slow])
+    widths = [_widest(products, total, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
+              for products, total in zip(branch_products, guess)]
+    plate_widths = [_widest(products, guess[-1], switch["plate_ratio"], switch["min_width_um"])
+                    for products in plate_products]
+    reset_w = switch["min_width_um"]
 
     # widths and parasitics settle together within a few passes
     for _ in range(20):
-        parasitic_ff = (design["parasitics"]["switch_ff_per_um"] * (sum(widths) + switch["reset_width_um"])
+        parasitic_ff = (design["parasitics"]["switch_ff_per_um"] * (sum(widths) + reset_w)
                         + design["parasitics"]["wiring_ff_per_unit"] * units)
         total_f = (drawn_ff + parasitic_ff) * 1e-15
         # the bottom-plate drive and the wiring are in series with every segment's network
-        plate_ohm = float(np.mean(plate_typical / plate_widths))
+        plate_ohm = float(np.mean(plate_typical / np.array(plate_widths)))
         series_ohm = plate_ohm + design["parasitics"]["series_ohm"]
         network = np.array(choice["time_constants"]) - series_ohm * total_f / period
         if network.min() <= 0:
@@ -279,13 +336,15 @@ def size_devices(design, choice):
         resistors = [total - on for total, on in zip(branches, switch_typical)]
         if min(resistors) <= 0:
             raise DesignError("the switches leave no room for a resistor in some branch")
-        new = [_up(max(switch["min_width_um"], slow / (switch["branch_ratio"] * resistor)))
-               for slow, resistor in zip(slow_products, resistors)]
-        new_plate = np.array([_up(max(switch["min_width_um"], value / (switch["plate_ratio"] * resistors[-1])))
-                              for value in plate_slow])
-        if new == widths and np.array_equal(new_plate, plate_widths):
+        new = [_widest(products, resistor, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
+               for products, resistor in zip(branch_products, resistors)]
+        new_plate = [_widest(products, resistors[-1], switch["plate_ratio"], switch["min_width_um"])
+                     for products in plate_products]
+        plate_hot = max(products["hot"] / width for products, width in zip(plate_products, new_plate))
+        new_reset = reset_width_um(design, (high_ff + parasitic_ff) * 1e-15, plate_hot)
+        if new == widths and new_plate == plate_widths and new_reset == reset_w:
             break
-        widths, plate_widths = new, new_plate
+        widths, plate_widths, reset_w = new, new_plate, new_reset
     else:
         raise DesignError("the switch widths and the top-plate parasitics do not settle")
 
@@ -296,9 +355,9 @@ def size_devices(design, choice):
         "capacitor": {"unit_w_um": design["capacitor"]["unit_w_um"], "unit_l_um": design["capacitor"]["unit_l_um"],
                       "units_per_half": units, "unit_ff": round(unit_ff, 3), "drawn_ff": round(drawn_ff, 3),
                       "parasitic_ff": round(parasitic_ff, 3)},
-        "reset": {"w_um": switch["reset_width_um"], "l_um": switch["length_um"]},
+        "reset": {"w_um": reset_w, "l_um": switch["length_um"]},
         "series_ohm": round(series_ohm, 1),
-        "plate": {"ref_w_um": float(plate_widths[0]), "vss_w_um": float(plate_widths[1]), "l_um": switch["length_um"],
+        "plate": {"ref_w_um": plate_widths[0], "vss_w_um": plate_widths[1], "l_um": switch["length_um"],
                   "typical_ohm": round(plate_ohm, 1)},
         "branches": [{"switch_w_um": width, "switch_l_um": switch["length_um"], "resistor_w_um": design["resistor"]["width_um"],
                       "resistor_l_um": length, "branch_ohm": round(float(total), 1), "resistor_ohm": round(ohms, 1),
@@ -318,7 +377,7 @@ def model_figures(design, choice, devices):
     gap = design["timing"]["tail_gap_ps"] * 1e-12 / period
     instants = list(choice["instants"]) + [choice["instants"][-1] + gap]
     constants = list(choice["time_constants"][:-1]) + [math.inf, devices["tail_ns"] * 1e-9 / period]
-    figures = pulse.evaluate(instants, constants, clock["alpha"], clock["beta"],
+    figures = pulse.evaluate(instants, constants, pulse_start(design), clock["beta"],
                              scr_tau_over_t=choice["scr_tau_over_t"])
     return {"supp_db": round(figures.supp_db, 3), "charge": round(figures.charge, 5),
             "peak_tq": round(figures.peak / figures.charge, 4), "peak_ratio": round(figures.peak_ratio, 4)}

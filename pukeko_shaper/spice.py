@@ -121,6 +121,7 @@ def main(argv):
     design = sizing.load_design("design/scsr_dac.toml")
     sources = design["switch"]["source_v"]
     print(f"slow_kohm_um = {switch_table('ss', -40, 1.62, sources)}")
+    print(f"hot_kohm_um = {switch_table('ss', 125, 1.62, sources)}")
     print(f"typical_kohm_um = {switch_table('tt', 27, 1.8, sources)}")
     return 0
 

@@ -35,37 +35,84 @@ def test_symbol_pins_follow_the_netlist(sizes):
     assert pins == ports
 
 
-def test_stimuli_break_before_make(sizes):
-    text = netlist.core_stimuli(sizes, "sizes", 60.0)
+def points(text, name):
+    found = re.search(rf"(?m)^v{name.lower()} {name} 0 pwl\((.*)\)$", text)[1].split()
+    return [(float(time), level) for time, level in zip(found[::2], found[1::2])]
+
+
+def crossings(text, name, period):
+    """Mid-supply crossings of a gate in period 0, as (time, 'rise' or 'fall')."""
+    found, before = [], points(text, name)
+    for (t0, l0), (t1, l1) in zip(before, before[1:]):
+        if l0 != l1 and t1 < period:
+            found.append(((t0 + t1) / 2, "rise" if l1 == "{vdd}" else "fall"))
+    return found
+
+
+def test_bench_breaks_before_make_at_t_m(sizes):
+    text = netlist.core_bench(sizes, "sizes")
     segments = sizes["pulse"]["segments"]
     timing = sizes["timing"]
     last = sizes["pulse"]["instants_ns"][-1] * 1e-9
     edge = timing["segment_edge_ps"] * 1e-12
 
-    def points(name):
-        found = re.search(rf"(?m)^v{name.lower()} {name} 0 pwl\((.*)\)$", text)[1].split()
-        return [(float(time), level) for time, level in zip(found[::2], found[1::2])]
-
     # in the first period the earlier branches start to fall half an edge before t_M
-    falls = [time for time, level in points("G1") if level == "{vdd}" and abs(time - (last - edge / 2)) < 1e-15]
+    falls = [time for time, level in points(text, "G1") if level == "{vdd}" and abs(time - (last - edge / 2)) < 1e-15]
     assert falls
-    rise = next(time for time, level in points(f"G{segments}") if level == "0" and time > 0)
+    rise = next(time for time, level in points(text, f"G{segments}") if level == "0" and time > 0)
     assert rise == pytest.approx(last + timing["tail_gap_ps"] * 1e-12 - edge / 2)
 
 
-def test_stimuli_windows_lie_inside_the_measured_period(sizes):
-    text = netlist.core_stimuli(sizes, "sizes", 60.0)
-    params = dict(re.findall(r"(\w+)=([-+0-9.e]+)", " ".join(re.findall(r"(?m)^\.param (.*)$", text))))
-    start, stop = float(params["period_start"]), float(params["reset_at"])
-    for k in range(1, sizes["pulse"]["segments"] + 1):
-        assert start < float(params[f"sw{k}_from"]) < float(params[f"sw{k}_to"]) <= stop
+def test_reset_ends_at_a_quarter_and_the_discharge_a_break_later(sizes):
+    text = netlist.core_bench(sizes, "sizes")
+    timing = sizes["timing"]
+    period = timing["period_ns"] * 1e-9
+    quarter, pause, edge = period / 4, timing["break_ps"] * 1e-12, timing["edge_ps"] * 1e-12
+    assert crossings(text, "RST", period)[-1] == (pytest.approx(quarter), "fall")
+    # bit 1 in period 0: P precharges on VREF and discharges to VSS
+    assert crossings(text, "BREFP", period)[-1] == (pytest.approx(quarter + edge / 2), "fall")
+    assert crossings(text, "BSSP", period)[0] == (pytest.approx(quarter + pause), "rise")
+    assert crossings(text, "G1", period)[0] == (pytest.approx(quarter + pause), "rise")
+    assert sizes["pulse"]["instants_ns"][0] * 1e-9 == pytest.approx(quarter + pause)
+
+
+def test_measured_periods_lie_between_equal_bits():
+    for bit, index in netlist.MEASURED.items():
+        assert netlist.BITS[index - 1] == netlist.BITS[index] == netlist.BITS[index + 1] == bit
+
+
+def test_measures_lie_inside_their_periods(sizes):
+    text = netlist.core_bench(sizes, "sizes")
+    period = sizes["timing"]["period_ns"] * 1e-9
+    found = 0
+    for bit, index in netlist.MEASURED.items():
+        start = index * period
+        for begin, end in re.findall(rf"(?m)^\.meas tran \w+_b{bit}\w* .* from=(\S+) to=(\S+)$", text):
+            assert start < float(begin) < float(end) <= start + period * 1.125
+            found += 1
+    assert found > 20
 
 
 def test_segment_shorter_than_its_edge(sizes):
     short = copy.deepcopy(sizes)
     short["pulse"]["instants_ns"][-2] = short["pulse"]["instants_ns"][-1] - 0.25
     with pytest.raises(ValueError, match="shorter than its"):
-        netlist.core_stimuli(short, "sizes", 60.0)
+        netlist.core_bench(short, "sizes")
+
+
+def test_break_shorter_than_the_precharge_fall(sizes):
+    short = copy.deepcopy(sizes)
+    short["timing"]["break_ps"] = 120.0
+    short["pulse"]["instants_ns"][0] = 2.62
+    with pytest.raises(ValueError, match="break at T/4"):
+        netlist.core_bench(short, "sizes")
+
+
+def test_first_instant_off_the_break(sizes):
+    moved = copy.deepcopy(sizes)
+    moved["pulse"]["instants_ns"][0] = 2.5
+    with pytest.raises(ValueError, match="not a break after T/4"):
+        netlist.core_bench(moved, "sizes")
 
 
 def test_overlapping_windows():

@@ -68,11 +68,76 @@ def test_tail_meets_its_time_constant(design):
     assert sizes["tail_ns"] == pytest.approx(target, rel=0.01)
 
 
-def test_switches_hold_their_share_at_the_slow_corner(design):
+def test_resistor_scale_by_hand(design):
+    room = 1 + (-1.47e-3 - 5e-7 * 2000) * 2 + 2.7e-6 * 4
+    hot = 2300 / 2000 * (1 + (-1.47e-3 - 5e-7 * 2300) * 100 + 2.7e-6 * 100 ** 2) / room
+    assert sizing.resistor_scale(design, "high", 125) == pytest.approx(hot, rel=1e-9)
+    assert sizing.resistor_scale(design, "typical", 27) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_switches_hold_their_share_cold_and_hot(design):
     sizes = sizing.size(design)
-    for branch in sizes["branches"]:
-        slow = sizing.switch_ohm_um(design, "slow", branch["source_v"])[0] / branch["switch_w_um"]
-        assert slow <= 0.1 * branch["resistor_ohm"] * 1.05
+    tail = sizes["branches"][-1]["resistor_ohm"]
+    for table, temp in (("slow", -40), ("hot", 125)):
+        resistor_scale = sizing.resistor_scale(design, "high", temp)
+        for branch in sizes["branches"]:
+            switch = sizing.switch_ohm_um(design, table, branch["source_v"])[0] / branch["switch_w_um"]
+            assert switch <= 0.1 * branch["resistor_ohm"] * resistor_scale * 1.05
+        for level, width in ((0.3, sizes["plate"]["ref_w_um"]), (0.0, sizes["plate"]["vss_w_um"])):
+            drive = sizing.switch_ohm_um(design, table, level)[0] / width
+            assert drive <= 0.05 * tail * resistor_scale * 1.01
+
+
+def test_hot_switch_binds(design):
+    # At ss, 125 C the switch is weaker and the resistor 35% smaller than at -40 C.
+    sizes = sizing.size(design)
+    branch = sizes["branches"][0]
+    cold_scale, hot_scale = sizing.resistor_scale(design, "high", -40), sizing.resistor_scale(design, "high", 125)
+    cold = sizing.switch_ohm_um(design, "slow", branch["source_v"])[0] / cold_scale
+    hot = sizing.switch_ohm_um(design, "hot", branch["source_v"])[0] / hot_scale
+    assert hot > 1.5 * cold
+    # The sizing averages the switch over its window, the figure here takes it at the mean voltage.
+    room = 0.1 * branch["resistor_ohm"] * hot_scale - design["switch"]["wiring_ohm"]
+    assert branch["switch_w_um"] == pytest.approx(hot * hot_scale / room, rel=0.05)
+
+
+def test_wiring_counts_with_the_switch(design):
+    products = {"scales": [("slow", 1.0), ("hot", 0.8)], "slow": 1000.0, "hot": 1500.0}
+    # hot: 1500 / (0.1 * 2000 * 0.8 - 30) = 11.54 um; slow: 1000 / (200 - 30) = 5.88 um
+    assert sizing._widest(products, 2000.0, 0.1, 0.42, 30.0) == 11.54
+    products["slow"], products["hot"] = 3000.0, 1000.0
+    assert sizing._widest(products, 2000.0, 0.1, 0.42, 30.0) == 17.65
+    with pytest.raises(sizing.DesignError, match="wiring alone"):
+        sizing._widest(products, 2000.0, 0.1, 0.42, 160.0)
+
+
+def test_reset_settles_by_hand(design):
+    # 1.7 ns of reset window, three quarters of it for settling, 400 fF and 80 ohm of drive:
+    # 6.91 time constants to 0.1%
+    design["timing"]["edge_ps"] = 300.0
+    allowed = 0.75 * 1.7e-9 / (math.log(1000) * 400e-15) - 80.0
+    width = sizing.reset_width_um(design, 400e-15, 80.0)
+    assert width == pytest.approx(2034.6 / allowed, abs=0.011)
+    assert width * allowed >= 2034.6
+
+
+def test_reset_window_closed(design):
+    design["timing"]["gap_ps"] = 2450.0
+    with pytest.raises(sizing.DesignError, match="reset window"):
+        sizing.reset_width_um(design, 400e-15, 80.0)
+
+
+def test_reset_left_no_room_by_the_drive(design):
+    with pytest.raises(sizing.DesignError, match="bottom-plate drive"):
+        sizing.reset_width_um(design, 400e-15, 1000.0)
+
+
+def test_sizes_settle_the_reset_with_the_drawn_parasitics(design):
+    sizes = sizing.size(design)
+    capacitance = (4 * sizing.unit_capacitance_ff(design, "high") + sizes["capacitor"]["parasitic_ff"]) * 1e-15
+    plate = max(sizing.switch_ohm_um(design, "hot", 0.3)[0] / sizes["plate"]["ref_w_um"],
+                sizing.switch_ohm_um(design, "hot", 0.0)[0] / sizes["plate"]["vss_w_um"])
+    assert sizes["reset"]["w_um"] == sizing.reset_width_um(design, capacitance, plate)
 
 
 def test_charge_of_a_half(design):
@@ -84,6 +149,8 @@ def test_charge_of_a_half(design):
 # the pulse against the rows
 
 def test_review_six_rejected_on_the_peak_row(design):
+    # the review's case starts the discharge at T/4 itself
+    design["timing"]["break_ps"] = 0.0
     for segments in (4, 5):
         found = sizing.judge(design, segments, 0.15, 0.07)
         assert "peak_vs_scr" in found["missed"]
@@ -128,6 +195,8 @@ def test_unmeetable_target(design):
     (lambda d: d["dac"].__setitem__("vref", -0.3), "positive"),
     (lambda d: d["dac"].__setitem__("vref", math.nan), "not finite"),
     (lambda d: d["switch"]["slow_kohm_um"].pop(), "equal lengths"),
+    (lambda d: d["switch"]["hot_kohm_um"].pop(), "equal lengths"),
+    (lambda d: d["switch"].__setitem__("settle_error", 1.5), "settle_error"),
     (lambda d: d["switch"]["source_v"].reverse(), "rise"),
     (lambda d: d["kit"]["sheet_ohm"].pop("high"), "low, typical and high"),
     (lambda d: d["search"].__setitem__("gamma", [0.2, 0.1, 0.01]), "first, last, step"),
@@ -154,13 +223,13 @@ def test_review_four_faults_on_the_committed_sizes(design):
     clock, rows = design["clock"], design["rows"]
 
     def worst(taus):
-        return pulse.worst(pulse.spread(instants, taus, clock["alpha"], clock["beta"], sizing.rc_points(design),
+        return pulse.worst(pulse.spread(instants, taus, sizing.pulse_start(design), clock["beta"], sizing.rc_points(design),
                                         design["spread"]["tracking"], clock["clamp"], sizes["pulse"]["scr_tau_over_t"]))
 
     clean = worst(constants)
     assert clean["supp_db"][0] >= rows["supp_min_db"] and clean["charge"][0] >= 1 - rows["charge_tol"]
     assert clean["peak_ratio"][0] <= rows["peak_ratio_max"]
     assert worst(constants[:-1] + [2 * constants[-1]])["supp_db"][0] < rows["supp_min_db"]
-    points = pulse.spread(instants, constants[:-1] + [float("inf")], clock["alpha"], clock["beta"],
+    points = pulse.spread(instants, constants[:-1] + [float("inf")], sizing.pulse_start(design), clock["beta"],
                           sizing.rc_points(design), design["spread"]["tracking"], clock["clamp"], sizes["pulse"]["scr_tau_over_t"])
     assert all(figures.charge < 1 - rows["charge_tol"] for _, _, figures in points)

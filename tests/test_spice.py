@@ -19,6 +19,7 @@ def test_restored_resistor_at_room_temperature_by_hand(design):
 def test_committed_switch_table_matches_a_fresh_run(design):
     sources = design["switch"]["source_v"]
     assert spice.switch_table("ss", -40, 1.62, sources) == pytest.approx(design["switch"]["slow_kohm_um"], rel=0.002)
+    assert spice.switch_table("ss", 125, 1.62, sources)[6] == pytest.approx(design["switch"]["hot_kohm_um"][6], rel=0.002)
     assert spice.switch_table("tt", 27, 1.8, sources)[6] == pytest.approx(design["switch"]["typical_kohm_um"][6], rel=0.002)
 
 

@@ -5,9 +5,9 @@ K {}
 V {}
 S {}
 E {}
-T {scsr_core first light: ideal gate drives, bit pattern 1, 0, 0, third period measured} 40 -980 0 0 0.4 0.4 {}
+T {scsr_core with ideal gate drives: bit pattern 1, 1, 0, 0, second and fourth periods measured} 40 -980 0 0 0.4 0.4 {}
 T {virtual grounds} 660 -560 0 0 0.3 0.3 {}
-T {gate drives come from core_stimuli.spice} 100 -440 0 0 0.3 0.3 {}
+T {gate drives and measures come from core_bench.spice} 100 -440 0 0 0.3 0.3 {}
 T {supplies and references} 660 -300 0 0 0.3 0.3 {}
 T {reference MIM unit} 1060 -300 0 0 0.3 0.3 {}
 N 700 -490 700 -470 {lab=OUTP}
@@ -66,55 +66,17 @@ C {devices/lab_pin.sym} 1100 -230 0 0 {name=p23 lab=cref}
 C {devices/gnd.sym} 1100 -130 0 0 {name=l5 lab=GND}
 C {devices/gnd.sym} 1220 -130 0 0 {name=l6 lab=GND}
 C {devices/code_shown.sym} 40 -920 0 0 {name=bench only_toplevel=false value="
-* defaults for hand runs; signoff sets vdd after this line
+* defaults for hand runs; the bench script sets vdd after the deck
 .param vdd=1.8 vcm_level=0.3 vref_level=0.3
-.include $ROOT/build/bench/core_stimuli.spice
+.include $ROOT/build/bench/core_bench.spice
 
-* hand runs only; signoff drops both lines
+* hand runs only; the bench script drops both lines
 .include $ROOT/build/netlist/scsr_core.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * The reset-edge current is about 1/1000 of the peak, so the step is held to 2 ps.
 .tran 1p \{stop\} 0 2p
 
-* charge, positive for the measured bit
-.meas tran q integ v(idiff) from=\{measured_from\} to=\{measured_to\}
+* charge of one reference unit
 .meas tran qref integ i(vcref) from=0.2n to=1.2n
-.meas tran charge_ratio param='q / (2 * units * abs(qref))'
-
-* reset edge
-.meas tran ireset find v(idiff) at=\{reset_at\}
-.meas tran supp_db param='20 * log10(2 * abs(q) / (period * abs(ireset)))'
-.meas tran supp_err_db param='abs(supp_db - supp_model_db)'
-
-* peak
-.meas tran peak max v(idiff) from=\{measured_from\} to=\{measured_to\}
-.meas tran tpeak max_at v(idiff) from=\{measured_from\} to=\{measured_to\}
-.meas tran peak_ua param='peak * 1e6'
-.meas tran peak_tq param='peak * period / abs(q)'
-.meas tran tpeak_ns param='(tpeak - period_start) * 1e9'
-
-* switch against resistor, half P
-.meas tran sw1_switch avg par('v(xdut.topp)-v(xdut.mp1)') from=\{sw1_from\} to=\{sw1_to\}
-.meas tran sw1_resistor avg par('v(xdut.mp1)-v(outp)') from=\{sw1_from\} to=\{sw1_to\}
-.meas tran sw1_ratio param='abs(sw1_switch) / abs(sw1_resistor)'
-.meas tran sw2_switch avg par('v(xdut.topp)-v(xdut.mp2)') from=\{sw2_from\} to=\{sw2_to\}
-.meas tran sw2_resistor avg par('v(xdut.mp2)-v(outp)') from=\{sw2_from\} to=\{sw2_to\}
-.meas tran sw2_ratio param='abs(sw2_switch) / abs(sw2_resistor)'
-.meas tran sw3_switch avg par('v(xdut.topp)-v(xdut.mp3)') from=\{sw3_from\} to=\{sw3_to\}
-.meas tran sw3_resistor avg par('v(xdut.mp3)-v(outp)') from=\{sw3_from\} to=\{sw3_to\}
-.meas tran sw3_ratio param='abs(sw3_switch) / abs(sw3_resistor)'
-.meas tran sw4_switch avg par('v(xdut.topp)-v(xdut.mp4)') from=\{sw4_from\} to=\{sw4_to\}
-.meas tran sw4_resistor avg par('v(xdut.mp4)-v(outp)') from=\{sw4_from\} to=\{sw4_to\}
-.meas tran sw4_ratio param='abs(sw4_switch) / abs(sw4_resistor)'
-
-* bottom-plate drive against branch 4, half P
-.meas tran plate_drive avg par('v(xdut.botp)-v(vref)') from=\{plate_from\} to=\{plate_to\}
-.meas tran plate_resistor avg par('v(xdut.mp4)-v(outp)') from=\{plate_from\} to=\{plate_to\}
-.meas tran plate_ratio param='abs(plate_drive) / abs(plate_resistor)'
-
-* time constant of the tail
-.meas tran tail_start find v(idiff) at=\{plate_from\}
-.meas tran tail_end find v(idiff) at=\{plate_to\}
-.meas tran tail_ns param='(plate_to - plate_from) / ln(tail_start / tail_end) * 1e9'
 "}

@@ -1,0 +1,310 @@
+"""Command benches that signoff runs on an extracted cell, with the resistor coefficient restored.
+
+signoff runs the command once for each corner point and sample, with SIGNOFF_* set. The script
+takes an xschem deck, puts the point's header and the extracted netlist, every res_xhigh_po
+lengthened or shortened for the point's temperature, in place of the deck's hand-run model and
+cell lines, runs ngspice on one thread in the point's folder and prints the bench's figures.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import netlist, sizing, spice
+
+ROOT = Path.cwd()
+DESIGN = Path("design/scsr_dac.toml")
+SIZES = Path("design/scsr_dac.sizes.json")
+MIM_UNIT = Path("build/layout/mim_unit.spice")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+CORNERS = {"low": "low", "typ": "typical", "typical": "typical", "high": "high"}
+HAND_RUN = re.compile(r"(?im)^\s*(\.lib\s.*|\.include\s+\S*/build/netlist/\S+)\s*$")
+XHIGH = re.compile(r"(?im)^x\S*\s.*\bsky130_fd_pr__res_xhigh_po\w*")
+ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas\b.*\bfailed\b.*$")
+CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
+SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+
+
+class BenchError(RuntimeError):
+    """A bench that can't run or can't be read: never a pass."""
+
+
+# the point
+
+def point(environ):
+    names = ("DIR", "HEADER", "NETLIST", "TEMP", "RES", "CAP")
+    missing = [f"SIGNOFF_{name}" for name in names if not environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    found = {name.lower(): environ[f"SIGNOFF_{name}"] for name in names}
+    try:
+        found["temp"] = float(found["temp"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {found['temp']!r}") from None
+    for key in ("res", "cap"):
+        if found[key].lower() not in CORNERS:
+            raise BenchError(f"SIGNOFF_{key.upper()} is {found[key]!r}, not low, typical or high")
+        found[key] = CORNERS[found[key].lower()]
+    return found
+
+
+# the deck
+
+def restore(text, design, temp, corner):
+    """The netlist with every res_xhigh_po_1p41 restored to temp; any other res_xhigh_po is an error."""
+    total = len(XHIGH.findall(text))
+    if total == 0:
+        raise BenchError("the netlist has no res_xhigh_po, so there is no coefficient to restore")
+    restored, count = spice.restore_temperature(text, design, temp, corner)
+    if count != total:
+        raise BenchError(f"{total - count} of {total} res_xhigh_po lines could not be restored")
+    return restored
+
+
+def assemble(deck, header, cells, root):
+    """The deck with the header and the cells after its title, its hand-run lines out, and the header's
+    parameters stated again at the end so that they override the deck's defaults."""
+    lines = deck.splitlines()
+    if not lines or lines[0].lstrip().startswith("."):
+        raise BenchError("the deck has no title line")
+    body = HAND_RUN.sub("* dropped by the bench script", "\n".join(lines[1:])).replace("$ROOT", str(root))
+    ending = re.search(r"(?im)^\s*\.end\s*$", body)
+    if not ending:
+        raise BenchError("the deck has no .end line")
+    params = "\n".join(line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param"))
+    return (f"{lines[0]}\n.include {header}\n.include {cells}\n{body[:ending.start()]}"
+            f"* header parameters again, after the deck's defaults\n{params}\n.end\n")
+
+
+def run(folder, deck, name="bench"):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.spice").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.spice"], cwd=folder,
+                              capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the path") from None
+    log_path = folder / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    log += done.stdout + done.stderr
+    errors = ERROR.findall(log)
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[0].strip() if errors else log[-400:]}")
+    return log
+
+
+def measures(log, names):
+    try:
+        return spice.values(log, names)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
+# picks
+
+def farthest(values, centre):
+    """The value farthest from centre; the first of a tie."""
+    if not values:
+        raise BenchError("nothing to pick from")
+    return max(values, key=lambda value: abs(value - centre))
+
+
+def greatest(values):
+    if not values:
+        raise BenchError("nothing to pick from")
+    return max(values)
+
+
+def least(values):
+    if not values:
+        raise BenchError("nothing to pick from")
+    return min(values)
+
+
+# core bench
+
+def core_names(segments):
+    names = ["qref"]
+    for bit in netlist.MEASURED:
+        tag = f"b{bit}"
+        names += [f"ireset_{tag}", f"peak_{tag}", f"tpeak_{tag}", f"start_{tag}", f"tail_start_{tag}",
+                  f"tail_end_{tag}", f"tail_from_{tag}", f"tail_to_{tag}", f"plate_{tag}_drive"]
+        names += [f"{name}_{half}_{tag}" for half in netlist.HALVES for name in ("q", "settle")]
+        for k in range(1, segments + 1):
+            names += [f"sw{k}_{tag}_switch", f"sw{k}_{tag}_resistor", f"seg{k}_{tag}_volts", f"seg{k}_{tag}_amps"]
+    return names
+
+
+def segment_networks(sizes):
+    """Each segment's network from top plate to output, from the drawn resistors and the switches at tt."""
+    branches = [branch["resistor_ohm"] + branch["switch_ohm"] for branch in sizes["branches"]]
+    networks = [1 / sum(1 / ohms for ohms in branches[:k]) for k in range(1, len(branches))]
+    return networks + [branches[-1]]
+
+
+def core_figures(values, sizes):
+    """The core bench's figures from its measures: each period's, and the worst of both periods and halves."""
+    period = sizes["timing"]["period_ns"] * 1e-9
+    units, step = sizes["capacitor"]["units_per_half"], sizes["step_v"]
+    segments = len(sizes["branches"])
+    qref = abs(values["qref"])
+    if qref == 0:
+        raise BenchError("the reference unit took no charge")
+    networks = segment_networks(sizes)
+    figures, each = {}, {key: [] for key in ("charge", "supp", "settle", "switch", "plate", "segment", "peak", "tail")}
+    for bit in netlist.MEASURED:
+        tag = f"b{bit}"
+        sign = -1.0 if bit else 1.0
+        charge = {half: values[f"q_{half}_{tag}"] for half in netlist.HALVES}
+        q = charge["p"] - charge["n"]
+        figures[f"charge_ratio_{tag}"] = sign * q / (2 * units * qref)
+        figures[f"charge_p_{tag}"] = sign * charge["p"] / (units * qref)
+        figures[f"charge_n_{tag}"] = -sign * charge["n"] / (units * qref)
+        if values[f"ireset_{tag}"] == 0:
+            raise BenchError(f"no current at the reset edge in the period of bit {bit}")
+        figures[f"supp_db_{tag}"] = 20 * math.log10(2 * abs(q) / (period * abs(values[f"ireset_{tag}"])))
+        each["charge"].append(figures[f"charge_ratio_{tag}"])
+        each["supp"].append(figures[f"supp_db_{tag}"])
+        each["peak"].append((abs(values[f"peak_{tag}"]), values[f"tpeak_{tag}"] - values[f"start_{tag}"], abs(q)))
+        ratio = values[f"tail_start_{tag}"] / values[f"tail_end_{tag}"]
+        if ratio <= 1:
+            raise BenchError(f"the tail does not decay in the period of bit {bit}")
+        each["tail"].append((values[f"tail_to_{tag}"] - values[f"tail_from_{tag}"]) / math.log(ratio))
+        for half in netlist.HALVES:
+            each["settle"].append(abs(values[f"settle_{half}_{tag}"]) / step)
+
+        # the rising half's switches, drive and segment networks
+        resistors, measured = [], []
+        for k in range(1, segments + 1):
+            resistor = abs(values[f"sw{k}_{tag}_resistor"])
+            amps = values[f"seg{k}_{tag}_amps"]
+            if resistor == 0 or amps == 0:
+                raise BenchError(f"no current in branch or segment {k} in the period of bit {bit}")
+            resistors.append(resistor)
+            each["switch"].append(abs(values[f"sw{k}_{tag}_switch"]) / resistor)
+            measured.append(values[f"seg{k}_{tag}_volts"] / amps)
+        each["plate"].append(abs(values[f"plate_{tag}_drive"]) / resistors[-1])
+        for k in range(2, segments + 1):
+            each["segment"].append(abs(measured[k - 1] / measured[0] / (networks[k - 1] / networks[0]) - 1))
+
+    peak, time, charge = max(each["peak"], key=lambda entry: entry[0])
+    figures.update({
+        "charge_ratio": farthest(each["charge"], 1.0),
+        "supp_db": least(each["supp"]),
+        "supp_err_db": greatest([abs(value - sizes["model"]["supp_db"]) for value in each["supp"]]),
+        "settle_error": greatest(each["settle"]),
+        "switch_ratio": greatest(each["switch"]),
+        "plate_ratio": greatest(each["plate"]),
+        "segment_error": greatest(each["segment"]),
+        "peak_ua": peak * 1e6,
+        "peak_tq": peak * period / charge,
+        "tpeak_ns": time * 1e9,
+        "tail_ns": greatest(each["tail"]) * 1e9,
+    })
+    return figures
+
+
+# coupling of the bottom plates to the top-plate side
+
+def _farads(number, unit):
+    unit = unit.lower()
+    if unit not in SCALE:
+        raise BenchError(f"a capacitor value ends in {unit!r}")
+    return float(number) * SCALE[unit]
+
+
+def _net(node):
+    name = node.lower().split("__")[0]
+    return name.rsplit(".", 1)[-1]
+
+
+def side(net, segments):
+    """The half whose top-plate side (top plate, branch nodes, output) a net is on, or None."""
+    for half in netlist.HALVES:
+        if net in {f"top{half}", f"out{half}", *(f"m{half}{k}" for k in range(1, segments + 1))}:
+            return half
+    return None
+
+
+def plate_coupling_f(text, segments):
+    """Parasitic capacitance from each half's bottom plate to each half's top-plate side, summed over
+    every piece of every net: {(bottom half, side half): farads}."""
+    found = {(bottom, top): 0.0 for bottom in netlist.HALVES for top in netlist.HALVES}
+    bottoms = {f"bot{half}": half for half in netlist.HALVES}
+    seen = 0
+    for a, b, number, unit in CAPACITOR.findall(text):
+        seen += 1
+        for one, other in ((_net(a), _net(b)), (_net(b), _net(a))):
+            if one in bottoms and side(other, segments):
+                found[(bottoms[one], side(other, segments))] += _farads(number, unit)
+    if not seen:
+        raise BenchError("the netlist has no parasitic capacitors")
+    return found
+
+
+def overcount_f(text):
+    """Magic's capacitance between the plates of one drawn MIM unit, as a lone unit extracts."""
+    values = [_farads(number, unit) for a, b, number, unit in CAPACITOR.findall(text)
+              if {_net(a), _net(b)} == {"top", "bottom"}]
+    if not values:
+        raise BenchError("the lone MIM unit's extraction has no capacitor between its plates")
+    return sum(values)
+
+
+def coupling_pct(coupling, overcount, units, unit_f):
+    """Extra differential charge from the bottom plates' coupling beyond the MIM, in percent of C."""
+    own = coupling[("p", "p")] + coupling[("n", "n")]
+    cross = coupling[("p", "n")] + coupling[("n", "p")]
+    return 100 * ((own - cross) / 2 - units * overcount) / (units * unit_f)
+
+
+# entry
+
+def simulate(deck_path, where, design, name):
+    """One run of a deck at the point, on the point's netlist with the coefficient restored; the log."""
+    cells = Path(where["netlist"]).read_text()
+    restored = Path(where["dir"]) / "cells.restored.spice"
+    restored.write_text(restore(cells, design, where["temp"], where["res"]))
+    return run(where["dir"], assemble(Path(deck_path).read_text(), where["header"], restored, ROOT), name)
+
+
+def core(deck_path, environ):
+    where = point(environ)
+    design = sizing.load_design(DESIGN)
+    sizes = netlist.read_sizes(SIZES)
+    if not MIM_UNIT.exists():
+        raise BenchError(f"{MIM_UNIT} is not built; run make layout")
+    log = simulate(deck_path, where, design, "core")
+    figures = core_figures(measures(log, core_names(len(sizes["branches"]))), sizes)
+    coupling = plate_coupling_f(Path(where["netlist"]).read_text(), len(sizes["branches"]))
+    capacitor = sizes["capacitor"]
+    figures["coupling_pct"] = coupling_pct(coupling, overcount_f(MIM_UNIT.read_text()), capacitor["units_per_half"],
+                                           capacitor["unit_ff"] * 1e-15)
+    return figures
+
+
+BENCHES = {"core": core}
+
+
+def main(argv=None, environ=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in BENCHES:
+        print(f"usage: python -m pukeko_shaper.bench {{{','.join(BENCHES)}}} DECK", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](argv[1], os.environ if environ is None else environ)
+    except (BenchError, ValueError, OSError, json.JSONDecodeError) as error:
+        print(f"bench {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,283 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from pukeko_shaper import bench, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BRANCH = CASES / "extracted_branch.spice"
+BRANCH_DECK = CASES / "branch_tb.spice"
+SIZES = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
+
+
+def header(folder, temp, process="tt", rescap="typical"):
+    """A header as signoff writes it for one corner point, from the kit's combined library."""
+    kit = spice.kit_library().parent
+    parameters = {"typical": "nom"}.get(rescap, rescap)
+    lines = [f"* {process} at {temp} C", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/parameters_{name}.spice"
+              for name in (f"fet_{process}", f"res_{parameters}", f"cap_{parameters}")]
+    lines += [f".include {kit}/continuous/models_{name}.spice"
+              for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              ".option seed=1 reltol=1e-4", f".temp {temp}", ".param vdd=1.8"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def environment(folder, temp, netlist_path=BRANCH, res="typical"):
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header(folder, temp)), "SIGNOFF_NETLIST": str(netlist_path),
+            "SIGNOFF_TEMP": str(temp), "SIGNOFF_RES": res, "SIGNOFF_CAP": res}
+
+
+def branch_ohm(folder, temp, design, netlist_path=BRANCH):
+    where = bench.point(environment(folder, temp, netlist_path))
+    found = bench.measures(bench.simulate(BRANCH_DECK, where, design, "branch"), ["volts", "amps"])
+    return found["volts"] / found["amps"]
+
+
+# the point
+
+def test_point_reads_signoff_names(tmp_path):
+    found = bench.point(environment(tmp_path, -40, res="typ"))
+    assert found["temp"] == -40.0 and found["res"] == "typical"
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("SIGNOFF_HEADER", "", "unset"),
+    ("SIGNOFF_TEMP", "cold", "not a number"),
+    ("SIGNOFF_RES", "nokit", "not low, typical or high"),
+])
+def test_point_refuses(tmp_path, key, value, words):
+    where = environment(tmp_path, 27)
+    where[key] = value
+    with pytest.raises(bench.BenchError, match=words):
+        bench.point(where)
+
+
+# the extracted netlist, restored
+
+def test_extracted_branch_follows_the_model_card_cold_and_hot(tmp_path, design):
+    room = branch_ohm(tmp_path, 27, design)
+    assert room == pytest.approx(spice.resistor_ohm(design, 7.05, 27), rel=0.005)
+    assert branch_ohm(tmp_path, -40, design) / room == pytest.approx(1.17, rel=0.02)
+    assert branch_ohm(tmp_path, 125, design) / room == pytest.approx(0.78, rel=0.02)
+
+
+def test_restored_lengths_in_the_extracted_branch(design):
+    text = BRANCH.read_text()
+    cold = bench.restore(text, design, -40, "typical")
+    assert f"l={spice.restored_length(design, 7.05, -40):.5f}" in cold
+    assert "w=2 l=0.15" in cold
+
+
+def test_netlist_without_resistor(tmp_path, design):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("".join(line for line in BRANCH.read_text().splitlines(keepends=True) if "res_xhigh_po" not in line))
+    where = bench.point(environment(tmp_path, 125, bare))
+    with pytest.raises(bench.BenchError, match="no res_xhigh_po"):
+        bench.simulate(BRANCH_DECK, where, design, "branch")
+    assert not (tmp_path / "branch.log").exists()
+
+
+def test_resistor_the_script_cannot_restore(design):
+    text = BRANCH.read_text().replace("res_xhigh_po_1p41 l=7.05", "res_xhigh_po_0p35 l=7.05")
+    with pytest.raises(bench.BenchError, match="1 of 1 res_xhigh_po lines could not be restored"):
+        bench.restore(text, design, 125, "typical")
+
+
+def test_garbled_netlist_fails_the_run(tmp_path, design):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(BRANCH.read_text().replace(".ends branch\n", ""))
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        branch_ohm(tmp_path, 27, design, garbled)
+
+
+def test_deck_without_title_or_end():
+    with pytest.raises(bench.BenchError, match="title"):
+        bench.assemble(".param a=1\n.end\n", "h.spice", "c.spice", ROOT)
+    with pytest.raises(bench.BenchError, match=r"\.end"):
+        bench.assemble("* title\n.param a=1\n", "h.spice", "c.spice", ROOT)
+
+
+def test_assembled_deck_drops_hand_run_lines_and_restates_the_header(tmp_path):
+    path = header(tmp_path, -40)
+    text = bench.assemble(BRANCH_DECK.read_text(), path, "cells.spice", ROOT)
+    assert ".lib " not in text and "build/netlist" not in text
+    assert text.splitlines()[1:3] == [f".include {path}", ".include cells.spice"]
+    assert text.rstrip().endswith(".param vdd=1.8\n.end")
+
+
+def test_missing_measure_fails():
+    with pytest.raises(bench.BenchError, match="printed no qref"):
+        bench.measures("q_p_b1 = 1e-13\n", ["qref"])
+
+
+def test_unknown_bench_and_usage():
+    assert bench.main(["pulse", "deck"], {}) == 2
+    assert bench.main(["core"], {}) == 2
+
+
+def test_command_outside_signoff_fails(capsys):
+    assert bench.main(["core", str(BRANCH_DECK)], {}) == 1
+    assert "unset" in capsys.readouterr().err
+
+
+# picks
+
+def test_farthest_in_both_orders():
+    assert bench.farthest([0.985, 1.012], 1.0) == 0.985
+    assert bench.farthest([1.012, 0.985], 1.0) == 0.985
+    assert bench.farthest([1.021, 0.99], 1.0) == 1.021
+    assert bench.farthest([0.99, 1.021], 1.0) == 1.021
+
+
+def test_greatest_and_least_in_both_orders():
+    assert bench.greatest([0.04, 0.11]) == bench.greatest([0.11, 0.04]) == 0.11
+    assert bench.least([31.0, 29.5]) == bench.least([29.5, 31.0]) == 29.5
+    with pytest.raises(bench.BenchError):
+        bench.greatest([])
+
+
+# core figures by hand
+
+def measured(**changes):
+    """Measures of an ideal core at tt: each half takes C times the step, and every figure is clean."""
+    segments = len(SIZES["branches"])
+    units, step = SIZES["capacitor"]["units_per_half"], SIZES["step_v"]
+    qref = SIZES["capacitor"]["unit_ff"] * 1e-15 * step
+    half = units * qref
+    networks = bench.segment_networks(SIZES)
+    values = {"qref": qref}
+    for bit in netlist.MEASURED:
+        tag, sign = f"b{bit}", -1 if bit else 1
+        values.update({f"q_p_{tag}": sign * half, f"q_n_{tag}": -sign * half, f"ireset_{tag}": sign * 2e-9,
+                       f"peak_{tag}": sign * 90e-6, f"tpeak_{tag}": 1e-8 * bit + 2.7e-9, f"start_{tag}": 1e-8 * bit,
+                       f"tail_start_{tag}": sign * 20e-6, f"tail_end_{tag}": sign * 20e-6 / math.e,
+                       f"tail_from_{tag}": 4e-9, f"tail_to_{tag}": 4.75e-9, f"plate_{tag}_drive": 0.001,
+                       f"settle_p_{tag}": 0.0, f"settle_n_{tag}": 0.0})
+        for k in range(1, segments + 1):
+            values.update({f"sw{k}_{tag}_switch": 0.002, f"sw{k}_{tag}_resistor": 0.04,
+                           f"seg{k}_{tag}_volts": 0.1 * networks[k - 1] / networks[0], f"seg{k}_{tag}_amps": 1e-5})
+    values.update(changes)
+    return values
+
+
+def test_clean_core_figures():
+    figures = bench.core_figures(measured(), SIZES)
+    assert figures["charge_ratio"] == pytest.approx(1.0)
+    assert figures["charge_p_b0"] == pytest.approx(1.0) and figures["charge_n_b1"] == pytest.approx(1.0)
+    half = SIZES["capacitor"]["units_per_half"] * SIZES["capacitor"]["unit_ff"] * 1e-15 * SIZES["step_v"]
+    assert figures["supp_db"] == pytest.approx(20 * math.log10(4 * half / (1e-8 * 2e-9)))
+    assert figures["switch_ratio"] == pytest.approx(0.05)
+    assert figures["plate_ratio"] == pytest.approx(0.025)
+    assert figures["segment_error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["tail_ns"] == pytest.approx(0.75)
+    assert figures["tpeak_ns"] == pytest.approx(2.7)
+    assert figures["peak_tq"] == pytest.approx(90e-6 * 1e-8 / (2 * half))
+
+
+@pytest.mark.parametrize("worse", ["b1", "b0"])
+def test_charge_takes_the_worse_period(worse):
+    values = measured()
+    values[f"q_p_{worse}"] *= 1.03
+    values[f"q_n_{worse}"] *= 1.03
+    other = "b0" if worse == "b1" else "b1"
+    values[f"q_p_{other}"] *= 0.99
+    values[f"q_n_{other}"] *= 0.99
+    figures = bench.core_figures(values, SIZES)
+    assert figures["charge_ratio"] == pytest.approx(1.03)
+    assert figures[f"charge_p_{worse}"] == pytest.approx(1.03)
+
+
+@pytest.mark.parametrize("half", ["p", "n"])
+@pytest.mark.parametrize("tag", ["b1", "b0"])
+def test_settling_of_any_plate_shows(half, tag):
+    figures = bench.core_figures(measured(**{f"settle_{half}_{tag}": -0.00033}), SIZES)
+    assert figures["settle_error"] == pytest.approx(0.0011)
+
+
+@pytest.mark.parametrize("tag", ["b1", "b0"])
+def test_one_weak_switch_or_drive_shows_in_either_period(tag):
+    figures = bench.core_figures(measured(**{f"sw2_{tag}_switch": 0.0044, f"plate_{tag}_drive": 0.0021}), SIZES)
+    assert figures["switch_ratio"] == pytest.approx(0.11)
+    assert figures["plate_ratio"] == pytest.approx(0.0525)
+
+
+def test_long_middle_resistor_shows_in_the_segments():
+    values = measured()
+    values["seg3_b0_volts"] *= 1.05
+    assert bench.core_figures(values, SIZES)["segment_error"] == pytest.approx(0.05)
+
+
+def test_suppression_takes_the_worse_period():
+    values = measured(ireset_b1=-4e-9)
+    figures = bench.core_figures(values, SIZES)
+    assert figures["supp_db"] == pytest.approx(figures["supp_db_b1"])
+    assert figures["supp_db_b0"] - figures["supp_db_b1"] == pytest.approx(20 * math.log10(2))
+
+
+@pytest.mark.parametrize("name", ["qref", "ireset_b0", "seg2_b1_amps", "sw4_b0_resistor"])
+def test_zero_that_no_figure_can_divide_by(name):
+    with pytest.raises(bench.BenchError):
+        bench.core_figures(measured(**{name: 0.0}), SIZES)
+
+
+def test_tail_that_does_not_decay():
+    with pytest.raises(bench.BenchError, match="does not decay"):
+        bench.core_figures(measured(tail_end_b0=30e-6), SIZES)
+
+
+# coupling by hand
+
+PLATES = """* pieces of the plates' nets
+Cw0 botp__a_1_2t3 topp__a_5_6t0 2.0f
+Cw1 TOPP BOTP 1.0e-15
+Cw2 botp mp3__a_7_8t1 0.5f
+Cw3 botn__x1 topn 3f
+Cw4 botn outp 400a
+Cw5 botp VSS 9f
+Cw6 topp topn 2f
+"""
+
+
+def test_plate_coupling_by_net():
+    found = bench.plate_coupling_f(PLATES, 4)
+    assert found[("p", "p")] == pytest.approx(3.5e-15)
+    assert found[("n", "n")] == pytest.approx(3.0e-15)
+    assert found[("n", "p")] == pytest.approx(0.4e-15)
+    assert found[("p", "n")] == 0.0
+
+
+def test_coupling_beyond_the_mim_by_hand():
+    found = {("p", "p"): 3.5e-15, ("n", "n"): 3.0e-15, ("n", "p"): 0.4e-15, ("p", "n"): 0.0}
+    # (6.5 - 0.4) / 2 = 3.05 fF, less 4 units of 0.5 fF, over 300 fF
+    assert bench.coupling_pct(found, 0.5e-15, 4, 75e-15) == pytest.approx(100 * 1.05 / 300)
+
+
+def test_coupling_of_either_half_counts():
+    one = {("p", "p"): 3.5e-15, ("n", "n"): 0.0, ("n", "p"): 0.0, ("p", "n"): 0.0}
+    other = {("p", "p"): 0.0, ("n", "n"): 3.5e-15, ("n", "p"): 0.0, ("p", "n"): 0.0}
+    assert bench.coupling_pct(one, 0.0, 4, 75e-15) == bench.coupling_pct(other, 0.0, 4, 75e-15) > 0
+
+
+def test_netlist_without_parasitics():
+    with pytest.raises(bench.BenchError, match="no parasitic"):
+        bench.plate_coupling_f(BRANCH.read_text().replace("Cw", "* Cw"), 4)
+
+
+def test_garbled_capacitor_unit():
+    with pytest.raises(bench.BenchError, match="ends in"):
+        bench.plate_coupling_f("Cw0 botp topp 2.0q\n", 4)
+
+
+def test_lone_unit_without_plate_capacitance():
+    with pytest.raises(bench.BenchError, match="no capacitor between its plates"):
+        bench.overcount_f("Cw0 top VSS 1f\n")
