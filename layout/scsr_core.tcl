@@ -2,8 +2,10 @@
 #
 # Every size and count comes from design/scsr_dac.sizes.json and every device
 # is drawn by the kit's generators. The MIM units of the two halves sit in a
-# two-row common centroid inside a ring of dummy units; the switches form one
-# row below the array and the res_xhigh_po fingers a row below the switches.
+# two-row common centroid inside a ring of dummy units, with the switches in
+# one row below the array and the res_xhigh_po fingers a row below them. Top
+# plates gather on met4 in the channels between the rows and bottom plates on
+# met2 under the plates, so no bottom-plate wire runs beside a top-plate one.
 
 package require json
 
@@ -111,6 +113,46 @@ proc layer_bbox {cell layer} {
     set found [lmap value [select bbox] {magic::i2u $value}]
     select clear
     return $found
+}
+
+proc read_sizes {path} {
+    set file [open $path]
+    set sizes [json::json2dict [read $file]]
+    close $file
+    return $sizes
+}
+
+# The extraction style orders capm after metal5, so it counts met4 over the
+# capm as met4-to-met3 capacitance between the plates. The top-plate contact
+# is cut to its 0.32 um minimum, one column of via3 the length of the unit,
+# which carries the top plate's 100 uA at under 10 uA a cut.
+proc unit_cell {sizes} {
+    set cap_w [dict get $sizes capacitor unit_w_um]
+    set cap_l [dict get $sizes capacitor unit_l_um]
+    set ccov [expr {ceil(32.0 / ($cap_w - 0.4) * 100.0) / 100.0}]
+    return [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l ccov $ccov]
+}
+
+# Measures where the wiring meets a unit of the generated cell. It gives the
+# plate's half sizes, the capm, the centre and end of the top-plate contact,
+# the right edge of the met4 over the bottom-plate contact, and a place for
+# via2 on the plate between the capm and that contact.
+proc unit_geometry {cell} {
+    lassign [layer_bbox $cell metal3] - - hx hy
+    set capm [layer_bbox $cell mimcap]
+    lassign [layer_bbox $cell mimcc] contact_x0 - contact_x1 contact_end
+    lassign [layer_bbox $cell metal4] - - strip_right -
+    return [dict create hx $hx hy $hy capm $capm \
+        contact_x [expr {($contact_x0 + $contact_x1) / 2.0}] contact_end $contact_end \
+        strip_right $strip_right via_x [on_grid [expr {[lindex $capm 2] + 0.6}]]]
+}
+
+# met4 from the end of the top-plate contact of the unit at (x, y) to the
+# level far, above or below the unit
+proc top_stub {unit x y far} {
+    set cx [expr {$x + [dict get $unit contact_x]}]
+    set end [expr {$y + ($far > $y ? 1 : -1) * [dict get $unit contact_end]}]
+    rect m4 [expr {$cx - 0.2}] $end [expr {$cx + 0.2}] $far
 }
 
 proc place {cell x y} {
@@ -222,12 +264,8 @@ proc score_below {a b} {
 proc build {} {
     global sizes_path out_dir top_cell generated
 
-    set file [open $sizes_path]
-    set sizes [json::json2dict [read $file]]
-    close $file
-
+    set sizes [read_sizes $sizes_path]
     set cap_w [dict get $sizes capacitor unit_w_um]
-    set cap_l [dict get $sizes capacitor unit_l_um]
     set units [dict get $sizes capacitor units_per_half]
     set branches [dict get $sizes branches]
     set m [llength $branches]
@@ -242,12 +280,8 @@ proc build {} {
 
     # Device cells
 
-    # The extraction style orders capm after metal5, so it counts met4 over
-    # the capm as met4-to-met3 capacitance between the plates. The top-plate
-    # contact is cut to its 0.32 um minimum, one column of via3 the length of
-    # the unit, which carries the top plate's 100 uA at under 10 uA a cut.
-    set ccov [expr {ceil(32.0 / ($cap_w - 0.4) * 100.0) / 100.0}]
-    set unit_cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l ccov $ccov]
+    set unit_cell [unit_cell $sizes]
+    set unit [unit_geometry $unit_cell]
     set devices {}
     foreach half {P N} {
         dict set devices RST$half [switch_device [dict get $sizes reset w_um] [dict get $sizes reset l_um]]
@@ -271,60 +305,73 @@ proc build {} {
 
     # Capacitor array geometry
     #
-    # The generator puts the capm 0.73 um left of the unit origin and the
-    # bottom-plate contact strip on the right. Unrelated met3 must keep
-    # 1.34 um from a capm, hence 1.14 um between plates; a channel holds one
-    # met4 track by the plate and met3 tracks 1.14 um clear of any plate.
+    # Unrelated met3 must keep 1.34 um from a capm, hence 1.14 um between
+    # plates. The gap beside each dummy column is wider and carries one half's
+    # top-plate spine. Every met4 track keeps 1.75 um from the plates on both
+    # sides, where Magic gives about 5 aF/um between met4 and met3.
 
-    set hx [expr {$cap_w / 2.0 + 0.93}]
-    set hy [expr {$cap_l / 2.0 + 0.2}]
-    set capm_x -0.73
+    set hx [dict get $unit hx]
+    set hy [dict get $unit hy]
+    set contact_x [dict get $unit contact_x]
+    set strip_right [dict get $unit strip_right]
+    set via_x [dict get $unit via_x]
+    set track_width 0.5
+    set clear 1.75
+    set side_gap 3.5
     set cols [expr {$units + 2}]
     set xs [list 0.0]
     for {set c 1} {$c < $cols} {incr c} {
-        set gap [expr {($c == 1 || $c == $cols - 1) ? 2.1 : 1.14}]
+        set gap [expr {($c == 1 || $c == $cols - 1) ? $side_gap : 1.14}]
         lappend xs [expr {[lindex $xs end] + 2 * $hx + $gap}]
     }
     set x0 [lindex $xs 0]
-    set x1 [lindex $xs 1]
-    set xn [lindex $xs $units]
     set xe [lindex $xs end]
+    set outer_gap [expr {2 * $clear + $track_width}]
+    set middle_gap [expr {2 * $clear + 4 * $track_width}]
     set y_t 0.0
-    set y_a [expr {$y_t - 2 * $hy - 3.38}]
-    set y_b [expr {$y_a - 2 * $hy - 4.78}]
-    set y_m [expr {$y_b - 2 * $hy - 3.38}]
+    set y_a [expr {$y_t - 2 * $hy - $outer_gap}]
+    set y_b [expr {$y_a - 2 * $hy - $middle_gap}]
+    set y_m [expr {$y_b - 2 * $hy - $outer_gap}]
     set row_a [row_pattern $units]
     set row_b [lmap half $row_a {expr {$half eq "P" ? "N" : "P"}}]
 
-    set top_m4 [list [expr {-$cap_w / 2.0 - 0.535}] [expr {$cap_w / 2.0 - 0.925}]]
-    set top_m4_half [expr {$cap_l / 2.0 - 0.195}]
-    set strip_right [expr {$cap_w / 2.0 + 0.91}]
-    set m4_stub [list [expr {$capm_x - 0.5}] [expr {$capm_x + 0.5}]]
-    set m3_stub [list [expr {$cap_w / 2.0 + 0.3}] [expr {$cap_w / 2.0 + 0.8}]]
+    set track_upper [expr {$y_a + $hy + $outer_gap / 2.0}]
+    set track_middle_n [expr {$y_a - $hy - $clear - $track_width / 2.0}]
+    set track_middle_p [expr {$y_b + $hy + $clear + $track_width / 2.0}]
+    set track_lower [expr {$y_b - $hy - $outer_gap / 2.0}]
+    set spine [dict create P [expr {$x0 + $hx + $side_gap / 2.0}] N [expr {$xe - $hx - $side_gap / 2.0}]]
 
-    # tracks of each channel: met4 low high, met3 low high. The met3 track
-    # keeps 0.89 um from the met4 track, since the two couple top plate to
-    # bottom plate along the whole row.
-    set tracks [dict create \
-        n_upper [list [expr {$y_a + $hy + 0.35}] [expr {$y_a + $hy + 0.85}] [expr {$y_a + $hy + 1.74}] [expr {$y_a + $hy + 2.24}]] \
-        p_middle [list [expr {$y_a - $hy - 0.85}] [expr {$y_a - $hy - 0.35}] [expr {$y_a - $hy - 2.24}] [expr {$y_a - $hy - 1.74}]] \
-        n_middle [list [expr {$y_b + $hy + 0.35}] [expr {$y_b + $hy + 0.85}] [expr {$y_b + $hy + 1.74}] [expr {$y_b + $hy + 2.24}]] \
-        p_lower [list [expr {$y_b - $hy - 0.85}] [expr {$y_b - $hy - 0.35}] [expr {$y_b - $hy - 2.24}] [expr {$y_b - $hy - 1.74}]]]
+    # Bottom-plate branches run under the plates and trunks under the dummy
+    # columns. They are wide because they sit in series with the tail.
+    set bot_width 1.2
+    set bot_offset 1.6
+    set trunk [dict create P [expr {$x0 - $hx + 1.0 + $bot_width / 2.0}] N [expr {$xe + $hx - 1.0 - $bot_width / 2.0}]]
 
-    # spines join a half's two channels, exits leave the ring at the sides
-    set p_spine_m4 [list [expr {$x1 - $hx - 0.6}] [expr {$x1 - $hx - 0.1}]]
-    set p_spine_m3 [list [expr {$x0 + $hx + 0.45}] [expr {$x0 + $hx + 0.95}]]
-    set n_spine_m4 [list [expr {$xe - $hx - 0.6}] [expr {$xe - $hx - 0.1}]]
-    set n_spine_m3 [list [expr {$xn + $hx + 0.45}] [expr {$xn + $hx + 0.95}]]
-    set p_exit_m4 [list [expr {$x0 - $hx - 2.94}] [expr {$x0 - $hx - 2.44}]]
-    set p_exit_m3 [list [expr {$x0 - $hx - 1.64}] [expr {$x0 - $hx - 1.14}]]
-    set n_exit_m4 [list [expr {$xe + $hx + 2.44}] [expr {$xe + $hx + 2.94}]]
-    set n_exit_m3 [list [expr {$xe + $hx + 1.14}] [expr {$xe + $hx + 1.64}]]
-    set reach [dict create \
-        p_middle [list [concat $p_exit_m4 $p_spine_m4] [concat $p_exit_m3 $p_spine_m3]] \
-        p_lower [list $p_spine_m4 $p_spine_m3] \
-        n_middle [list [concat $n_exit_m4 $n_spine_m4] [concat $n_exit_m3 $n_spine_m3]] \
-        n_upper [list $n_spine_m4 $n_spine_m3]]
+    # levels below the array
+    set y_edge [expr {$y_m - $hy}]
+    set y_jog [expr {$y_edge - 0.5}]
+    set y_top [dict create N [expr {$y_edge - 1.5}] P [expr {$y_edge - 2.7}]]
+    set y_plate [expr {$y_edge - 3.9}]
+    set y_tap_top [expr {$y_edge - 5.1}]
+
+    # Where each top plate leaves its unit. The outer channels hold a half's
+    # tracks on one level, P to the left of N. The middle channel takes only
+    # row A's N units from above and row B's P units from below, each half on
+    # its own level, so no two tracks of different halves cross.
+    set p_in_a [lsearch -all $row_a P]
+    set last_p_in_a [expr {[llength $p_in_a] ? [lindex $p_in_a end] : -1}]
+    set first_n_in_b [lsearch $row_b N]
+    if {$first_n_in_b < 0} { set first_n_in_b $units }
+    set exits {}
+    for {set i 0} {$i < $units} {incr i} {
+        set x [lindex $xs [expr {$i + 1}]]
+        set half [lindex $row_a $i]
+        set level [expr {$half eq "N" && $i < $last_p_in_a ? $track_middle_n : $track_upper}]
+        lappend exits [list $x $y_a $half $level]
+        set half [lindex $row_b $i]
+        set level [expr {$half eq "P" && $i > $first_n_in_b ? $track_middle_p : $track_lower}]
+        lappend exits [list $x $y_b $half $level]
+    }
 
     # Lower region geometry
 
@@ -366,13 +413,6 @@ proc build {} {
         dict set devices SN$k xc [lindex $slot_x [expr {2 * $k}]]
     }
 
-    # levels below the array
-    set y_edge [expr {$y_m - $hy}]
-    set y_jog [expr {$y_edge - 0.5}]
-    set y_plate [expr {$y_edge - 1.5}]
-    set y_topn [expr {$y_edge - 2.7}]
-    set y_topp [expr {$y_edge - 4.0}]
-    set y_tap_top [expr {$y_edge - 5.0}]
     set y_row [expr {$y_tap_top - 0.6}]
     set y_low $y_row
     dict for {name device} $devices {
@@ -393,8 +433,8 @@ proc build {} {
         dict set bus_y $name [expr {$y_tap_low - 1.0 - [llength $bus_y] * 0.8}]
     }
     set y_bottom [expr {[dict get $bus_y VSS] - 0.75}]
-    set x_min [expr {min([lindex $p_exit_m4 0], $row_left - 0.2)}]
-    set x_max [expr {max([lindex $n_exit_m4 1], $row_right + 0.2)}]
+    set x_min [expr {min($x0 - $hx, $row_left - 0.2)}]
+    set x_max [expr {max($xe + $hx, $row_right + 0.2)}]
 
     # Capacitor array
 
@@ -404,74 +444,78 @@ proc build {} {
         }
     }
 
-    # stubs from each active unit into its half's channel
-    foreach row [list $row_a $row_b] y [list $y_a $y_b] name {a b} {
-        for {set c 1} {$c <= $units} {incr c} {
-            set x [lindex $xs $c]
-            set channel [dict get {aP p_middle aN n_upper bN n_middle bP p_lower} $name[lindex $row [expr {$c - 1}]]]
-            lassign [dict get $tracks $channel] m4_low m4_high m3_low m3_high
-            if {$y > $m4_high} {
-                rect m4 [expr {$x + [lindex $m4_stub 0]}] [expr {$y - $top_m4_half}] [expr {$x + [lindex $m4_stub 1]}] $m4_low
-                rect m3 [expr {$x + [lindex $m3_stub 0]}] [expr {$y - $hy}] [expr {$x + [lindex $m3_stub 1]}] $m3_low
-            } else {
-                rect m4 [expr {$x + [lindex $m4_stub 0]}] [expr {$y + $top_m4_half}] [expr {$x + [lindex $m4_stub 1]}] $m4_high
-                rect m3 [expr {$x + [lindex $m3_stub 0]}] [expr {$y + $hy}] [expr {$x + [lindex $m3_stub 1]}] $m3_high
+    # top plates: stubs, channel tracks and the spines down beside the array
+    set reach {}
+    foreach exit $exits {
+        lassign $exit x y half level
+        top_stub $unit $x $y $level
+        dict lappend reach [list $half $level] [expr {$x + $contact_x}]
+    }
+    set spine_top {}
+    dict for {key points} $reach {
+        lassign $key half level
+        lassign [span [concat $points [dict get $spine $half]] [expr {$track_width / 2.0}]] left right
+        rect m4 $left [expr {$level - $track_width / 2.0}] $right [expr {$level + $track_width / 2.0}]
+        dict lappend spine_top $half [expr {$level + $track_width / 2.0}]
+    }
+    foreach half {P N} {
+        set x [dict get $spine $half]
+        rect m4 [expr {$x - $track_width / 2.0}] [expr {[dict get $y_top $half] - $track_width / 2.0}] \
+            [expr {$x + $track_width / 2.0}] [tcl::mathfunc::max {*}[dict get $spine_top $half]]
+    }
+
+    # bottom plates: a via2 pair on each active unit's plate beside its
+    # capm, one met2 branch a half in each row, and the trunks
+    set trunk_top {}
+    foreach row [list $row_a $row_b] y [list $y_a $y_b] {
+        foreach half {P N} level [list [expr {$y - $bot_offset}] [expr {$y + $bot_offset}]] {
+            set points [list [dict get $trunk $half]]
+            for {set i 0} {$i < $units} {incr i} {
+                if {[lindex $row $i] eq $half} {
+                    set x [expr {[lindex $xs [expr {$i + 1}]] + $via_x}]
+                    via_array via2 $x $level 1 2
+                    lappend points $x
+                }
             }
-            lassign [dict get $reach $channel] m4_reach m3_reach
-            dict set reach $channel [list [concat $m4_reach [lmap v $m4_stub {expr {$x + $v}}]] \
-                [concat $m3_reach [lmap v $m3_stub {expr {$x + $v}}]]]
+            if {[llength $points] > 1} {
+                lassign [span $points [expr {$bot_width / 2.0}]] left right
+                rect m2 $left [expr {$level - $bot_width / 2.0}] $right [expr {$level + $bot_width / 2.0}]
+                dict lappend trunk_top $half [expr {$level + $bot_width / 2.0}]
+            }
         }
     }
-
-    # channel tracks and spines
-    dict for {channel levels} $tracks {
-        lassign $levels m4_low m4_high m3_low m3_high
-        lassign [dict get $reach $channel] m4_reach m3_reach
-        lassign [span $m4_reach] left right
-        rect m4 $left $m4_low $right $m4_high
-        lassign [span $m3_reach] left right
-        rect m3 $left $m3_low $right $m3_high
+    foreach half {P N} {
+        set x [dict get $trunk $half]
+        rect m2 [expr {$x - $bot_width / 2.0}] [expr {$y_plate - 0.4}] \
+            [expr {$x + $bot_width / 2.0}] [tcl::mathfunc::max {*}[dict get $trunk_top $half]]
+        via_array via2 $x $y_plate 2 2
     }
-    lassign [dict get $tracks p_middle] - p_m4_top - p_m3_top
-    lassign [dict get $tracks p_lower] p_m4_bottom - p_m3_bottom -
-    lassign [dict get $tracks n_middle] n_m4_bottom - n_m3_bottom -
-    lassign [dict get $tracks n_upper] - n_m4_top - n_m3_top
-    rect m4 [lindex $p_spine_m4 0] $p_m4_bottom [lindex $p_spine_m4 1] $p_m4_top
-    rect m3 [lindex $p_spine_m3 0] $p_m3_bottom [lindex $p_spine_m3 1] $p_m3_top
-    rect m4 [lindex $n_spine_m4 0] $n_m4_bottom [lindex $n_spine_m4 1] $n_m4_top
-    rect m3 [lindex $n_spine_m3 0] $n_m3_bottom [lindex $n_spine_m3 1] $n_m3_top
-
-    # exits down the sides to the buses under the array
-    lassign [dict get $tracks n_middle] - n_exit_m4_top - n_exit_m3_top
-    rect m4 [lindex $p_exit_m4 0] [expr {$y_topp - 0.25}] [lindex $p_exit_m4 1] $p_m4_top
-    rect m3 [lindex $p_exit_m3 0] [expr {$y_plate - 0.25}] [lindex $p_exit_m3 1] $p_m3_top
-    rect m4 [lindex $n_exit_m4 0] [expr {$y_topn - 0.25}] [lindex $n_exit_m4 1] $n_exit_m4_top
-    rect m3 [lindex $n_exit_m3 0] [expr {$y_plate - 0.25}] [lindex $n_exit_m3 1] $n_exit_m3_top
 
     # Dummy ring, both plates of every dummy on VSS
     #
-    # Met4 bars run along the dummy rows and up the dummy columns; where the
-    # exits cross a dummy column the ring continues on met2 under them.
+    # Met4 bars run along the dummy rows and down the dummy columns. The bar
+    # of the bottom row leaves room for the spines, and a met2 bridge under
+    # the P spine ties its middle part to the rest of the ring.
 
-    foreach y [list $y_t $y_m] {
-        rect m4 [expr {$x0 + [lindex $top_m4 0]}] [expr {$y - 0.5}] [expr {$xe + $strip_right}] [expr {$y + 0.5}]
-    }
+    rect m4 [expr {$x0 + $contact_x - 0.5}] [expr {$y_t - 0.5}] [expr {$xe + $strip_right}] [expr {$y_t + 0.5}]
     foreach x [list $x0 $xe] {
-        rect m4 [expr {$x + $capm_x - 0.5}] $y_a [expr {$x + $capm_x + 0.5}] $y_t
-        rect m4 [expr {$x + $capm_x - 0.5}] $y_m [expr {$x + $capm_x + 0.5}] $y_b
-        foreach y [list $y_a $y_b] {
-            rect m4 [expr {$x + $capm_x}] [expr {$y - 0.5}] [expr {$x + $strip_right}] [expr {$y + 0.5}]
+        rect m4 [expr {$x + $contact_x - 0.5}] $y_m [expr {$x + $contact_x + 0.5}] $y_t
+        foreach y [list $y_a $y_b $y_m] {
+            rect m4 [expr {$x + $contact_x}] [expr {$y - 0.5}] [expr {$x + $strip_right}] [expr {$y + 0.5}]
         }
-        set bridge_x [expr {$x + $cap_w / 2.0 - 0.2}]
-        via via2 $bridge_x [expr {$y_a - $hy + 0.25}]
-        via via2 $bridge_x [expr {$y_b + $hy - 0.25}]
-        rect m2 [expr {$bridge_x - 0.2}] [expr {$y_b + $hy - 0.25}] [expr {$bridge_x + 0.2}] [expr {$y_a - $hy + 0.25}]
     }
+    set x1 [lindex $xs 1]
+    rect m4 [expr {$x1 + $contact_x - 0.5}] [expr {$y_m - 0.5}] [expr {[lindex $xs $units] + $strip_right}] [expr {$y_m + 0.5}]
+    foreach x [list $x0 $x1] {
+        via_array via2 [expr {$x + $via_x}] $y_m 1 2
+    }
+    rect m2 [expr {$x0 + $via_x - 0.2}] [expr {$y_m - 0.4}] [expr {$x1 + $via_x + 0.2}] [expr {$y_m + 0.4}]
 
     # ring to the switch row's taps, dropped in the two dummy resistor slots
+    # from the nearest inner unit of the bottom row, so no jog crosses a spine
     foreach target [list [lindex $slot_x 0] [lindex $slot_x end]] {
         set best {}
-        foreach x $xs {
+        foreach x [lrange $xs 1 $units] {
             set tab_x [expr {$x + $cap_w / 2.0 + 0.55}]
             if {$best eq {} || abs($tab_x - $target) < abs($best - $target)} {
                 set best $tab_x
@@ -496,29 +540,43 @@ proc build {} {
 
     # Top-plate and bottom-plate buses
     #
-    # Both run on met3 here: the met4 exits come down across the other
-    # half's bus, which can reach past them when the switch row is wider
-    # than the array.
+    # Top plates run on met4 from the spines to the reset and branch
+    # switches, and bottom plates on met3 from the trunks to the plate
+    # switches at the ends of the row, so the two never run side by side.
+    set top_span {}
     foreach half {P N} {
-        set top_y [expr {$half eq "P" ? $y_topp : $y_topn}]
-        set xs_top [expr {$half eq "P" ? $p_exit_m4 : $n_exit_m4}]
+        set level [dict get $y_top $half]
+        set xs_top [list [expr {[dict get $spine $half] - $track_width / 2.0}] [expr {[dict get $spine $half] + $track_width / 2.0}]]
         foreach name [concat RST$half [lsearch -all -inline [dict keys $placed] S$half*]] {
             set point [dict get $placed $name strap0]
-            riser $point $top_y via2 0.26 2
-            lappend xs_top [expr {[lindex $point 0] - 0.25}] [expr {[lindex $point 0] + 0.25}]
+            riser $point $level via2 0.26 2
+            via_array via3 [lindex $point 0] $level 2 1
+            lappend xs_top [expr {[lindex $point 0] - 0.45}] [expr {[lindex $point 0] + 0.45}]
         }
         lassign [span $xs_top] left right
-        rect m3 $left [expr {$top_y - 0.25}] $right [expr {$top_y + 0.25}]
-        via_array via3 [expr {([lindex $xs_top 0] + [lindex $xs_top 1]) / 2.0}] $top_y 2 2
+        rect m4 $left [expr {$level - $track_width / 2.0}] $right [expr {$level + $track_width / 2.0}]
+        dict set top_span $half [list $left $right]
 
-        set xs_plate [expr {$half eq "P" ? $p_exit_m3 : $n_exit_m3}]
+        set xs_plate [list [expr {[dict get $trunk $half] - $bot_width / 2.0}] [expr {[dict get $trunk $half] + $bot_width / 2.0}]]
         foreach name [list BREF$half BSS$half] {
             set point [dict get $placed $name strap0]
             riser $point $y_plate via2 0.5 2
             lappend xs_plate [expr {[lindex $point 0] - 0.4}] [expr {[lindex $point 0] + 0.4}]
         }
         lassign [span $xs_plate] left right
-        rect m3 $left [expr {$y_plate - 0.25}] $right [expr {$y_plate + 0.25}]
+        rect m3 $left [expr {$y_plate - 0.4}] $right [expr {$y_plate + 0.4}]
+    }
+
+    # A switch row much wider than the array would bring a top-plate bus
+    # over a trunk or across the other half's spine.
+    lassign [dict get $top_span P] p_left -
+    lassign [dict get $top_span N] n_left n_right
+    if {$p_left < [dict get $trunk P] + $bot_width / 2.0 + 1.0 ||
+        $n_right > [dict get $trunk N] - $bot_width / 2.0 - 1.0} {
+        error "a top-plate bus reaches a bottom-plate trunk"
+    }
+    if {$n_left < [dict get $spine P] + $track_width / 2.0 + 0.3} {
+        error "the N top-plate bus reaches the P spine"
     }
 
     # Resistor row
@@ -645,6 +703,11 @@ proc build {} {
     lassign [lmap value [box values] {magic::i2u $value}] llx lly urx ury
     puts [format "%s: %.2f x %.2f um, %.0f um2" $top_cell [expr {$urx - $llx}] [expr {$ury - $lly}] \
         [expr {($urx - $llx) * ($ury - $lly)}]]
+}
+
+# layout/mim_unit.tcl reads the procedures above and draws no core
+if {[info exists procedures_only]} {
+    return
 }
 
 if {[catch build problem]} {
