@@ -33,6 +33,11 @@ build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_core.tcl </dev/null
 
+# one MIM unit as the core draws it, extracted alone for the plane-order overcount
+build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
+
 # bench decks, written by xschem
 benches: build/xschem/core_tb.spice
 
