@@ -27,7 +27,7 @@ build/netlist/scsr_core.spice build/bench/core_bench.spice &: $(SIZES) pukeko_sh
 	$(PY) -m pukeko_shaper.netlist $(SIZES) build
 
 # layouts
-layout: build/layout/scsr_core.gds
+layout: build/layout/scsr_core.gds build/layout/mim_unit.spice
 
 build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
 	mkdir -p build/layout

@@ -80,6 +80,31 @@ Findings of the review
      - minor
      - A matter for the next release's integrator, which is to use a pfet_01v8_lvt pair.
      - An operating point of the input stage, when the integrator is built.
+   * - 14
+     - The top-plate reset does not settle at ss, 1.62 V, 125 °C, and the charge row holds at tt only because a settling loss and extra wiring coupling cancel.
+     - blocker
+     - The reset now runs from a gap after T to T/4, and the tool sizes its switch from the switch table at ss, 1.62 V, 125 °C so that the bottom plate's kick settles to 0.1% in three quarters of that window, with the bottom-plate drive in series. The layout keeps the wiring between each bottom plate and its half's top-plate side small, and the core bench reads that coupling from the extraction.
+     - The rows ``core_charge`` and ``core_settling`` at the nine points, with each half's charge printed, and the row ``core_coupling``. ``doc/core_charge.rst`` splits the charge error at tt.
+   * - 15
+     - A break at t_M timed between 50% points leaves about half a nanosecond with no branch conducting.
+     - major
+     - Not in ``scsr_core``, whose gates are ports; the core bench keeps the design file's tail gap between mid-supply crossings. The conduction gap belongs to the phase cell.
+     - The ``phases_*`` rows of the phase cell, not built yet.
+   * - 16
+     - The bit D is not latched, so a change that the port timing allows returns most of the charge.
+     - major
+     - Not in ``scsr_core``. The phase cell is to latch D once a period and drive both halves from the latch.
+     - A bench case that changes D at 3T/4, with the phase cell.
+   * - 17
+     - A reset window that ends before T/4 cannot be built from the four phases.
+     - major
+     - The core bench follows the revised timing. The reset ends at T/4, the precharge half an edge later, and the discharge and branch 1 start a break b of 150 ps after T/4. The tool's search and instants count from T/4 + b.
+     - ``tests/test_netlist.py`` holds the bench's edges at T/4 and T/4 + b, and ``tests/test_sizing.py`` the search's start. The phase cell's bench is to measure b as conduction.
+   * - 18
+     - A sizing loop on schematic netlists misses about a fifth of the tail, and the SCR's suppression window needs its time constant within 1%.
+     - major
+     - Not built yet. The analytic pass takes its parasitic estimate from the extracted core's tail, and the loop that runs each candidate on its own extraction stands in ``signoff/pending``.
+     - The sizing loop's report and the ``scr_*`` rows, when they are built.
 
 Cases of the second reading
 ---------------------------

@@ -561,7 +561,16 @@ proc build {} {
         foreach name [list BREF$half BSS$half] {
             set point [dict get $placed $name strap0]
             riser $point $y_plate via2 0.5 2
-            lappend xs_plate [expr {[lindex $point 0] - 0.4}] [expr {[lindex $point 0] + 0.4}]
+
+            # A riser that lands beside the trunk is joined to it, since a notch
+            # between two pieces of one net still breaks met2 spacing.
+            set x [lindex $point 0]
+            set trunk_x [dict get $trunk $half]
+            if {abs($x - $trunk_x) < $bot_width / 2.0 + 0.25 + 0.3} {
+                rect m2 [expr {min($x - 0.25, $trunk_x - $bot_width / 2.0)}] [expr {$y_plate - 0.4}] \
+                    [expr {max($x + 0.25, $trunk_x + $bot_width / 2.0)}] [expr {$y_plate + 0.34}]
+            }
+            lappend xs_plate [expr {$x - 0.4}] [expr {$x + 0.4}]
         }
         lassign [span $xs_plate] left right
         rect m3 $left [expr {$y_plate - 0.4}] $right [expr {$y_plate + 0.4}]

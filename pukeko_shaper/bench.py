@@ -250,7 +250,7 @@ def plate_coupling_f(text, segments):
 def overcount_f(text):
     """Magic's capacitance between the plates of one drawn MIM unit, as a lone unit extracts."""
     values = [_farads(number, unit) for a, b, number, unit in CAPACITOR.findall(text)
-              if {_net(a), _net(b)} == {"top", "bottom"}]
+              if {_net(a), _net(b)} == {"top", "bot"}]
     if not values:
         raise BenchError("the lone MIM unit's extraction has no capacitor between its plates")
     return sum(values)

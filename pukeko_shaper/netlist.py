@@ -10,9 +10,11 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 # Each measured period lies between two of the same bit: both plates flip at its reset, and
 # its charge is read between two equal states of every gate, so no coupled gate edge is
-# counted once only.
-BITS = (1, 1, 1, 0, 0, 0)
-MEASURED = {1: 1, 0: 4}
+# counted once only. The run starts as a period of bit PREVIOUS ends, with its discharge
+# levels on and the top plates held, so that the first period is one of them.
+PREVIOUS = 1
+BITS = (1, 1, 0, 0, 0)
+MEASURED = {1: 0, 0: 3}
 HALVES = ("p", "n")
 
 # The tail's time constant is read over its first nanosecond, well above the current at T.
@@ -44,11 +46,17 @@ def _seconds(picoseconds):
 
 
 def _gate(windows, edge, stop):
-    """PWL points of a gate whose ramps start at each (rise, fall) pair of a window."""
+    """PWL points of a gate whose ramps start at each (rise, fall) pair of a window; a window
+    that rises before 0 holds the gate on from the start."""
     points = [(0.0, "0")]
-    for rise, fall in windows:
+    for index, (rise, fall) in enumerate(windows):
         if fall < rise + edge:
             raise ValueError(f"a gate window from {rise:.4e} s is shorter than its {edge:.1e} s edge")
+        if rise < 0:
+            if index:
+                raise ValueError("only the first window of a gate may start before 0")
+            points = [(0.0, "{vdd}"), (fall, "{vdd}"), (fall + edge, "0")]
+            continue
         points += [(rise, "0"), (rise + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, "0")]
     if stop > points[-1][0]:
         points.append((stop, "0"))
@@ -80,8 +88,9 @@ def core_bench(sizes, source):
     stop = (max(MEASURED.values()) + 1) * period + period / 8
     starts = [index * period for index in range(len(BITS))]
 
-    def each(rise, fall, bits=None):
-        return [(start + rise, start + fall) for start, bit in zip(starts, BITS) if bits is None or bit in bits]
+    def each(rise, fall, bits=None, before=False):
+        runs = ([(-period, PREVIOUS)] if before else []) + list(zip(starts, BITS))
+        return [(start + rise, start + fall) for start, bit in runs if bits is None or bit in bits]
 
     # bit 1: P precharges on VREF and steps to VSS, N the other way
     # The top plate opens half an edge before the bottom plate lets go, so that the precharge
@@ -93,12 +102,14 @@ def core_bench(sizes, source):
         raise ValueError("the break at T/4 is shorter than the fall of the precharge")
     if discharge[1] + edge >= period + precharge[0]:
         raise ValueError("the gap at T is shorter than the fall of branch M and of the discharge level")
+    resets = each(*reset)
+    resets[0] = (-edge, resets[0][1])
     sources = {
-        "RST": _gate(each(*reset), edge, stop),
-        "BREFP": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0})), edge, stop),
-        "BSSP": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1})), edge, stop),
-        "BREFN": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1})), edge, stop),
-        "BSSN": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0})), edge, stop),
+        "RST": _gate(resets, edge, stop),
+        "BREFP": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0}, True)), edge, stop),
+        "BSSP": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1}, True)), edge, stop),
+        "BREFN": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1}, True)), edge, stop),
+        "BSSN": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0}, True)), edge, stop),
     }
     half = segment_edge / 2
     segments = [(instant - half, last - half) for instant in instants[:-1]]

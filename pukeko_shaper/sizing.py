@@ -18,7 +18,7 @@ GENERATOR = "pukeko-shaper size (analytic first pass)"
 SCHEMA = {
     "clock": {"period_ns": float, "alpha": float, "beta": float, "clamp": float},
     "dac": {"capacitance_ff": float, "vref": float, "vcm": float},
-    "rows": {"supp_min_db": float, "charge_tol": float, "peak_ratio_max": float},
+    "rows": {"supp_min_db": float, "charge_tol": float, "peak_ratio_max": float, "segment_tolerance": float},
     "search": {"segments": list, "gamma": list, "tau_over_t": list, "supp_margin_db": float, "peak_margin": float},
     "spread": {"tracking": list, "temperatures": list},
     "kit": {"sheet_ohm": dict, "head_scale": dict, "tc1": float, "tc1_per_ohm": float, "tc2": float,

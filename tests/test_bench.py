@@ -281,3 +281,15 @@ def test_garbled_capacitor_unit():
 def test_lone_unit_without_plate_capacitance():
     with pytest.raises(bench.BenchError, match="no capacitor between its plates"):
         bench.overcount_f("Cw0 top VSS 1f\n")
+
+
+def test_lone_unit_overcount():
+    text = ".subckt mim_unit TOP BOT\nX0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=6 w=6\nC0 TOP BOT 1.03054f\nC1 TOP VSUBS 0.17613f\n.ends\n"
+    assert bench.overcount_f(text) == pytest.approx(1.03054e-15)
+
+
+def test_segment_row_is_the_tolerance_the_tool_states(design):
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "scsr_dac.toml").read_text())["spec"]
+    row = next(row for row in rows if row["figure"] == "core.segment_error")
+    assert row["max"] == design["rows"]["segment_tolerance"]

@@ -50,12 +50,19 @@ def stand_in(long_resistor=None, weak_switch=None):
 
 
 def run_bench(folder, cells_text, deck_text=None):
-    """The bench's measures on a stand-in, through the bench script's own deck assembly and run."""
+    """The bench's measures on a stand-in, through the bench script's own deck assembly and run.
+
+    An ideal switch closes within one time step, where a transistor closes over its gate ramp,
+    so the stand-in runs with the deck's largest step cut to 1 ps.
+    """
     if not DECK.exists():
         pytest.fail(f"{DECK} is not built; run make benches")
     cells = folder / "cells.spice"
     cells.write_text(cells_text)
-    deck = bench.assemble(deck_text or DECK.read_text(), header(folder, 27), cells, ROOT)
+    text = deck_text or DECK.read_text()
+    fine = re.sub(r"(?m)^(\.tran \S+ \S+ 0) \S+$", r"\1 1p", text)
+    assert fine != text, "the deck's .tran line has changed"
+    deck = bench.assemble(fine, header(folder, 27), cells, ROOT)
     return bench.measures(bench.run(folder, deck, "core"), bench.core_names(len(SIZES["branches"])))
 
 

@@ -68,17 +68,26 @@ def test_reset_ends_at_a_quarter_and_the_discharge_a_break_later(sizes):
     timing = sizes["timing"]
     period = timing["period_ns"] * 1e-9
     quarter, pause, edge = period / 4, timing["break_ps"] * 1e-12, timing["edge_ps"] * 1e-12
-    assert crossings(text, "RST", period)[-1] == (pytest.approx(quarter), "fall")
+    assert crossings(text, "RST", period) == [(pytest.approx(quarter), "fall")]
     # bit 1 in period 0: P precharges on VREF and discharges to VSS
     assert crossings(text, "BREFP", period)[-1] == (pytest.approx(quarter + edge / 2), "fall")
-    assert crossings(text, "BSSP", period)[0] == (pytest.approx(quarter + pause), "rise")
+    assert [time for time, sense in crossings(text, "BSSP", period) if sense == "rise"] == [pytest.approx(quarter + pause)]
     assert crossings(text, "G1", period)[0] == (pytest.approx(quarter + pause), "rise")
     assert sizes["pulse"]["instants_ns"][0] * 1e-9 == pytest.approx(quarter + pause)
 
 
 def test_measured_periods_lie_between_equal_bits():
+    bits = (netlist.PREVIOUS,) + netlist.BITS
     for bit, index in netlist.MEASURED.items():
-        assert netlist.BITS[index - 1] == netlist.BITS[index] == netlist.BITS[index + 1] == bit
+        assert bits[index] == bits[index + 1] == bits[index + 2] == bit
+
+
+def test_run_starts_as_a_period_of_the_previous_bit_ends(sizes):
+    text = netlist.core_bench(sizes, "sizes")
+    # bit 1 ends with P on VSS and N on VREF, and the reset holds both top plates
+    on = {name: points(text, name)[0] == (0.0, "{vdd}") for name in ("RST", "BREFP", "BSSP", "BREFN", "BSSN")}
+    assert on == {"RST": True, "BREFP": False, "BSSP": True, "BREFN": True, "BSSN": False}
+    assert all(points(text, f"G{k}")[0] == (0.0, "0") for k in range(1, sizes["pulse"]["segments"] + 1))
 
 
 def test_measures_lie_inside_their_periods(sizes):

@@ -74,8 +74,9 @@ C {devices/code_shown.sym} 40 -920 0 0 {name=bench only_toplevel=false value="
 .include $ROOT/build/netlist/scsr_core.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* The reset-edge current is about 1/1000 of the peak, so the step is held to 2 ps.
-.tran 1p \{stop\} 0 2p
+* The step is held to 5 ps. Against 2 ps at tt it moved the charge by 0.07% and the
+* suppression by 0.03 dB, and took less than half the time.
+.tran 1p \{stop\} 0 5p
 
 * charge of one reference unit
 .meas tran qref integ i(vcref) from=0.2n to=1.2n
