@@ -18,13 +18,13 @@ Findings of the review
    * - 1
      - Transmission gates at a 0.9 V virtual ground barely conduct at ss, 1.62 V, -40 °C, so the tail loses far more than its margin.
      - blocker
-     - Virtual grounds, VCM and VREF sit at 0.3 V and every switch in ``scsr_core`` is an nfet_01v8 whose terminals stay at 0.6 V or below, sized from its on-resistance at ss, 1.62 V, -40 °C.
-     - ``tests/test_sizing.py`` holds each switch to its share at the slow corner. The core bench prints each switch's resistance over its resistor's at tt. The goals at every corner come with the pulse bench of ``scsr_dac``, not built yet.
+     - Virtual grounds, VCM and VREF sit at 0.3 V and every switch in ``scsr_core`` is an nfet_01v8 whose terminals stay at 0.6 V or below. Each switch is sized from its on-resistance at ss, 1.62 V, -40 °C and at ss, 1.62 V, 125 °C, against its resistor at the same point with the coefficient restored. The hot point binds, because the switch is weaker there and the resistor 35% smaller than at -40 °C.
+     - ``tests/test_sizing.py`` holds each switch to its share at both points. The rows ``core_switches`` and ``core_plate_drive`` hold the extracted core at the nine points.
    * - 2
      - Parasitics on a swinging top plate and precharge injection add charge that the charge row does not count.
      - blocker
      - The top plate is reset to VCM and the bottom plate is stepped, so the top plate and resistor nodes start and end each period at VCM. The reset switch injects the same charge for either bit.
-     - The core bench's row ``core_charge`` at tt. The charge row at the nine points waits for ``scsr_dac``.
+     - The core bench's row ``core_charge`` at the nine points. The charge row of the DAC waits for ``scsr_dac``.
    * - 3
      - Delay-line taps keep a branch on past T when the line is slow, and there is no break at T/4.
      - major
@@ -39,7 +39,7 @@ Findings of the review
      - ngspice 45 drops the res_xhigh_po temperature coefficient, so the -40 and 125 °C points do not move the resistor.
      - major
      - The tool's deck writer restores the coefficient by changing each resistor's length, and the sizing takes its RC spread from the model card.
-     - ``tests/test_spice.py`` reads one resistor at 1.17 and 0.78 of its 27 °C value. The nine-point run of the extracted DAC stands as a 'tool:' row in ``signoff/pending``.
+     - ``tests/test_spice.py`` reads one resistor at 1.17 and 0.78 of its 27 °C value, and ``tests/test_bench.py`` does the same through the bench script on a netlist in the form that Magic writes. The core bench runs through that script at the nine points. The pulse bench of ``scsr_dac`` is to run the same way, and until it does a 'tool:' row stands in ``signoff/pending``.
    * - 6
      - Against the SCR that the specification defines, gamma = 0.15 with tau = 0.07 T fails the peak row.
      - major
@@ -53,7 +53,7 @@ Findings of the review
    * - 8
      - The CI time does not close on two cores.
      - major
-     - ``make check`` prints the wall time of its stages. The first-light bench runs three periods at one corner.
+     - ``make check`` prints the wall time of its stages. The core bench starts its run as a period ends, so it measures one period of each bit in four periods of simulation, at a largest step of 5 ps.
      - The stage times of ``make check``. The 45-minute ceiling is measured when the pulse bench exists.
    * - 9
      - Switches at the virtual-ground end dump their node's charge into the virtual ground, so glitches set the peak.

@@ -82,6 +82,8 @@ def assemble(deck, header, cells, root):
 
 def run(folder, deck, name="bench"):
     folder = Path(folder)
+    log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.spice").write_text(deck)
     try:
@@ -89,7 +91,6 @@ def run(folder, deck, name="bench"):
                               capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise BenchError("ngspice is not on the path") from None
-    log_path = folder / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += done.stdout + done.stderr
     errors = ERROR.findall(log)
