@@ -16,7 +16,7 @@ FARADS = SIZES["capacitor"]["units_per_half"] * SIZES["capacitor"]["unit_ff"] * 
 RESET_OHM, PLATE_OHM, BRANCH_OHM = 50.0, 25.0, 50.0
 
 
-def stand_in(long_resistor=None, weak_switch=None):
+def stand_in(long_resistor=None, weak_switch=None, reset_ohm=RESET_OHM):
     """scsr_core from ideal elements: the MIM units of tt, switches that close at mid-supply and
     resistors that give each branch the drawn resistor plus the switch at tt of the sizes.
 
@@ -41,7 +41,7 @@ def stand_in(long_resistor=None, weak_switch=None):
             lines += [f"S{half}{k} TOP{half} M{half}{k} G{k} VSS {model}", f"R{half}{k} M{half}{k} OUT{half} {ohms:.3f}"]
     factor = weak_switch[2] if weak_switch else 1.0
     lines += ["* switches close at mid-supply",
-              f".model reset_switch sw vt={{vdd/2}} vh=0 ron={RESET_OHM} roff=1e12",
+              f".model reset_switch sw vt={{vdd/2}} vh=0 ron={reset_ohm} roff=1e12",
               f".model plate_switch sw vt={{vdd/2}} vh=0 ron={PLATE_OHM} roff=1e12",
               f".model branch_switch sw vt={{vdd/2}} vh=0 ron={BRANCH_OHM} roff=1e12",
               f".model weak_switch sw vt={{vdd/2}} vh=0 ron={BRANCH_OHM * factor} roff=1e12",
@@ -126,6 +126,15 @@ def test_switch_and_drive_ratios_are_on_resistance_over_resistor(values):
 def test_segments_and_settling_of_the_clean_stand_in(figures):
     assert figures["segment_error"] < 2e-3
     assert figures["settle_error"] < 1e-5
+
+
+def test_slow_reset_settles_as_one_time_constant(tmp_path):
+    # The kick arrives as the precharge gate crosses mid-supply, a gap after the period's start,
+    # and is read where the reset gate starts to fall.
+    timing = SIZES["timing"]
+    held = (PERIOD_NS * 250 - timing["gap_ps"] - timing["edge_ps"] / 2) * 1e-12
+    figures = bench.core_figures(run_bench(tmp_path, stand_in(reset_ohm=2000.0)), SIZES)
+    assert figures["settle_error"] == pytest.approx(math.exp(-held / ((2000.0 + PLATE_OHM) * FARADS)), rel=0.05)
 
 
 def test_tail_time_constant_is_branch_m_alone(figures):
