@@ -23,7 +23,8 @@ proc measure {} {
     flatten mim_unit
     load mim_unit
     set x [dict get $unit contact_x]
-    pin TOP m4 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
+    set y [dict get $unit contact_y]
+    pin TOP m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     set x [dict get $unit via_x]
     pin BOT m3 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
 

@@ -1,11 +1,12 @@
 # Layout of scsr_core, both halves of the SCSR feedback DAC.
 #
-# Every size and count comes from design/scsr_dac.sizes.json and every device
-# is drawn by the kit's generators. The MIM units of the two halves sit in a
-# two-row common centroid inside a ring of dummy units, with the switches in
-# one row below the array and the res_xhigh_po fingers a row below them. Top
-# plates gather on met4 in the channels between the rows and bottom plates on
-# met2 under the plates, so no bottom-plate wire runs beside a top-plate one.
+# Every size and count comes from design/scsr_dac.sizes.json, and the kit's
+# generators draw every device but the MIM unit. The MIM units of the two
+# halves sit in a two-row common centroid inside a ring of dummy units, with
+# the switches in one row below the array and the res_xhigh_po fingers a row
+# below them. Top plates gather on met4 in the channels between the rows and
+# bottom plates on met2 under the plates, so no bottom-plate wire runs beside
+# a top-plate one.
 
 package require json
 
@@ -122,28 +123,65 @@ proc read_sizes {path} {
     return $sizes
 }
 
-# The extraction style orders capm after metal5, so it counts met4 over the
-# capm as met4-to-met3 capacitance between the plates. The top-plate contact
-# is cut to its 0.32 um minimum, one column of via3 the length of the unit,
-# which carries the top plate's 100 uA at under 10 uA a cut.
+# The MIM unit is drawn here, since the kit's generator always runs the
+# top-plate contact the length of the capm. Magic's extraction style orders
+# capm after metal5 and counts every bit of met4 over a capm as capacitance
+# between the plates, which silicon shields. The unit keeps the generator's
+# capm, plate and bottom-plate contact for sky130_fd_pr__cap_mim_m3_1 at the
+# same W and L, and takes a contact of a few via3 cuts at the upper end of
+# the capm. A unit whose top plate leaves downward is placed upside down.
+set top_cuts 3
+
 proc unit_cell {sizes} {
-    set cap_w [dict get $sizes capacitor unit_w_um]
-    set cap_l [dict get $sizes capacitor unit_l_um]
-    set ccov [expr {ceil(32.0 / ($cap_w - 0.4) * 100.0) / 100.0}]
-    return [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l ccov $ccov]
+    global generated top_cuts
+    set w [dict get $sizes capacitor unit_w_um]
+    set l [dict get $sizes capacitor unit_l_um]
+    set key [list mim_unit $w $l $top_cuts]
+    if {[dict exists $generated $key]} {
+        return [dict get $generated $key]
+    }
+    set cell scsr_mim_unit
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    erase *
+
+    set hx [on_grid [expr {($w + 1.86) / 2.0}]]
+    set hy [expr {$l / 2.0 + 0.2}]
+    set left [expr {0.2 - $hx}]
+    set right [expr {$left + $w}]
+    set mid [on_grid [expr {($left + $right) / 2.0}]]
+    set upper [expr {$l / 2.0 - 0.2}]
+    set lower [expr {$upper - 0.4 * $top_cuts + 0.08}]
+    set strip [expr {$right + 1.4}]
+
+    # plate and capacitor
+    rect m3 [expr {-$hx}] [expr {-$hy}] $hx $hy
+    rect mimcap $left [expr {-$l / 2.0}] $right [expr {$l / 2.0}]
+
+    # top-plate contact
+    rect m4 [expr {$mid - 0.165}] [expr {$lower - 0.005}] [expr {$mid + 0.165}] [expr {$upper + 0.005}]
+    rect mimcc [expr {$mid - 0.16}] $lower [expr {$mid + 0.16}] $upper
+
+    # bottom-plate contact beside the capm
+    rect m4 [expr {$strip - 0.24}] [expr {0.06 - $hy}] [expr {$strip + 0.24}] [expr {$hy - 0.06}]
+    rect via3 [expr {$strip - 0.16}] [expr {0.14 - $hy}] [expr {$strip + 0.16}] [expr {$hy - 0.14}]
+
+    dict set generated $key $cell
+    return $cell
 }
 
-# Measures where the wiring meets a unit of the generated cell. It gives the
-# plate's half sizes, the capm, the centre and end of the top-plate contact,
-# the right edge of the met4 over the bottom-plate contact, and a place for
-# via2 on the plate between the capm and that contact.
+# Measures where the wiring meets a unit, upright. It gives the plate's half
+# sizes, the capm, the centre and upper end of the top-plate contact, the
+# right edge of the met4 over the bottom-plate contact, and a place for via2
+# on the plate between the capm and that contact.
 proc unit_geometry {cell} {
     lassign [layer_bbox $cell metal3] - - hx hy
     set capm [layer_bbox $cell mimcap]
-    lassign [layer_bbox $cell mimcc] contact_x0 - contact_x1 contact_end
+    lassign [layer_bbox $cell mimcc] contact_x0 contact_y0 contact_x1 contact_end
     lassign [layer_bbox $cell metal4] - - strip_right -
     return [dict create hx $hx hy $hy capm $capm \
-        contact_x [expr {($contact_x0 + $contact_x1) / 2.0}] contact_end $contact_end \
+        contact_x [expr {($contact_x0 + $contact_x1) / 2.0}] \
+        contact_y [expr {($contact_y0 + $contact_end) / 2.0}] contact_end $contact_end \
         strip_right $strip_right via_x [on_grid [expr {[lindex $capm 2] + 0.6}]]]
 }
 
@@ -155,9 +193,27 @@ proc top_stub {unit x y far} {
     rect m4 [expr {$cx - 0.2}] $end [expr {$cx + 0.2}] $far
 }
 
-proc place {cell x y} {
+# Places a cell's origin at (x, y), flipped by "upsidedown" or "sideways"
+# if asked. Magic flips a selection inside its own bounding box, so a cell
+# that is not centred on its origin is moved back after the flip.
+proc place {cell x y {flip ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
+    if {$flip eq ""} {
+        return
+    }
+    lassign [lmap value [select bbox] {magic::i2u $value}] x0 y0 x1 y1
+    $flip
+    if {$flip eq "sideways"} {
+        set shift [expr {2 * $x - $x0 - $x1}]
+        set directions {e w}
+    } else {
+        set shift [expr {2 * $y - $y0 - $y1}]
+        set directions {n s}
+    }
+    if {abs($shift) > 0.001} {
+        move [lindex $directions [expr {$shift < 0}]] [um [expr {abs($shift)}]]
+    }
 }
 
 # Splits a switch into fingers of at most 4.5 um, on the 10 nm grid where a
@@ -438,10 +494,19 @@ proc build {} {
 
     # Capacitor array
 
-    foreach y [list $y_t $y_a $y_b $y_m] {
-        foreach x $xs {
-            place $unit_cell $x $y
-        }
+    # Each active unit turns its contact toward its channel. The dummy rows
+    # turn theirs away from the array, and the dummy columns follow the rows.
+    foreach x $xs {
+        place $unit_cell $x $y_t
+        place $unit_cell $x $y_m upsidedown
+    }
+    foreach x [list $x0 $xe] {
+        place $unit_cell $x $y_a
+        place $unit_cell $x $y_b upsidedown
+    }
+    foreach exit $exits {
+        lassign $exit x y half level
+        place $unit_cell $x $y [expr {$level > $y ? "" : "upsidedown"}]
     }
 
     # top plates: stubs, channel tracks and the spines down beside the array
@@ -493,19 +558,21 @@ proc build {} {
 
     # Dummy ring, both plates of every dummy on VSS
     #
-    # Met4 bars run along the dummy rows and down the dummy columns. The bar
-    # of the bottom row leaves room for the spines, and a met2 bridge under
-    # the P spine ties its middle part to the rest of the ring.
+    # Met4 bars run through the contacts of the dummy rows and down the dummy
+    # columns. The bar of the bottom row leaves room for the spines, and a met2
+    # bridge under the P spine ties its middle part to the rest of the ring.
 
-    rect m4 [expr {$x0 + $contact_x - 0.5}] [expr {$y_t - 0.5}] [expr {$xe + $strip_right}] [expr {$y_t + 0.5}]
+    set ring_top [expr {$y_t + [dict get $unit contact_y]}]
+    set ring_bottom [expr {$y_m - [dict get $unit contact_y]}]
+    rect m4 [expr {$x0 + $contact_x - 0.5}] [expr {$ring_top - 0.25}] [expr {$xe + $strip_right}] [expr {$ring_top + 0.25}]
     foreach x [list $x0 $xe] {
-        rect m4 [expr {$x + $contact_x - 0.5}] $y_m [expr {$x + $contact_x + 0.5}] $y_t
+        rect m4 [expr {$x + $contact_x - 0.5}] [expr {$ring_bottom - 0.25}] [expr {$x + $contact_x + 0.5}] [expr {$ring_top + 0.25}]
         foreach y [list $y_a $y_b $y_m] {
             rect m4 [expr {$x + $contact_x}] [expr {$y - 0.5}] [expr {$x + $strip_right}] [expr {$y + 0.5}]
         }
     }
     set x1 [lindex $xs 1]
-    rect m4 [expr {$x1 + $contact_x - 0.5}] [expr {$y_m - 0.5}] [expr {[lindex $xs $units] + $strip_right}] [expr {$y_m + 0.5}]
+    rect m4 [expr {$x1 + $contact_x - 0.5}] [expr {$ring_bottom - 0.25}] [expr {[lindex $xs $units] + $strip_right}] [expr {$ring_bottom + 0.25}]
     foreach x [list $x0 $x1] {
         via_array via2 [expr {$x + $via_x}] $y_m 1 2
     }
