@@ -232,37 +232,49 @@ proc switch_device {w l} {
     lassign [layer_bbox $cell ndiffc] x0 - x1 -
     set first [expr {$x0 + 0.085}]
     set pitch [expr {($x1 - 0.085 - $first) / $nf}]
-    return [dict create cell $cell nf $nf wf $wf first $first pitch $pitch \
+    return [dict create cell $cell nf $nf wf $wf first $first pitch $pitch side 1 \
         left [expr {$first - 0.2}] right [expr {$first + $nf * $pitch + 0.75}]]
 }
 
-# Places a switch centred on (x, y), ties its gate contacts and straps its
-# strips on met2: even strips (the plate or top-plate side) at the top, odd
-# strips at the bottom. Adds where each of its three nets leaves it.
+# left and right ends of a switch about its centre, as placed
+proc extent {device} {
+    if {[dict get $device side] > 0} {
+        return [list [dict get $device left] [dict get $device right]]
+    }
+    return [list [expr {-[dict get $device right]}] [expr {-[dict get $device left]}]]
+}
+
+# Places a switch centred on (x, y), mirrored left to right where its side
+# is -1, ties its gate contacts and straps its strips on met2: even strips
+# (the plate or top-plate side) at the top, odd strips at the bottom. The
+# gate leaves on the side that the device faces. Adds where each of its
+# three nets leaves it.
 proc lay_switch {device x y} {
     dict with device {}
-    place $cell $x $y
+    place $cell $x $y [expr {$side < 0 ? "sideways" : ""}]
     set top [expr {$y + $wf / 2.0}]
     set bottom [expr {$y - $wf / 2.0}]
-    set last [expr {$x + $first + $nf * $pitch}]
-    set gate_left [expr {$x + $first + $pitch / 2.0 - 0.145}]
+    set last [expr {$x + $side * ($first + $nf * $pitch)}]
+    set gate_end [expr {$x + $side * ($first + $pitch / 2.0 - 0.145)}]
+    set gate_x [expr {$last + $side * 0.5}]
 
     # gate contacts
-    rect m1 $gate_left [expr {$top + 0.16}] [expr {$last + 0.7}] [expr {$top + 0.39}]
-    rect m1 $gate_left [expr {$bottom - 0.62}] [expr {$last + 0.7}] [expr {$bottom - 0.16}]
-    rect m1 [expr {$last + 0.3}] [expr {$bottom - 0.62}] [expr {$last + 0.7}] [expr {$top + 0.39}]
-    via via1 [expr {$last + 0.5}] [expr {$bottom - 0.39}]
-    dict set device gate [list [expr {$last + 0.5}] [expr {$bottom - 0.39}]]
+    rect m1 $gate_end [expr {$top + 0.16}] [expr {$last + $side * 0.7}] [expr {$top + 0.39}]
+    rect m1 $gate_end [expr {$bottom - 0.62}] [expr {$last + $side * 0.7}] [expr {$bottom - 0.16}]
+    rect m1 [expr {$last + $side * 0.3}] [expr {$bottom - 0.62}] [expr {$last + $side * 0.7}] [expr {$top + 0.39}]
+    via via1 $gate_x [expr {$bottom - 0.39}]
+    dict set device gate [list $gate_x [expr {$bottom - 0.39}]]
 
     # diffusion straps; the cut pads stay as narrow as the cut, since the
     # next strip is only 0.2 um away
     foreach parity {0 1} cy [list [expr {$top - 0.2}] [expr {$bottom + 0.2}]] {
         set strips {}
         for {set i $parity} {$i <= $nf} {incr i 2} {
-            lappend strips [expr {$x + $first + $i * $pitch}]
+            lappend strips [expr {$x + $side * ($first + $i * $pitch)}]
             via via1 [lindex $strips end] $cy 0.13 0.19
         }
-        rect m2 [expr {[lindex $strips 0] - 0.13}] [expr {$cy - 0.19}] [expr {[lindex $strips end] + 0.13}] [expr {$cy + 0.19}]
+        lassign [span $strips 0.13] left right
+        rect m2 $left [expr {$cy - 0.19}] $right [expr {$cy + 0.19}]
         dict set device strap$parity [list [lindex $strips 0] $cy]
     }
     return $device
@@ -338,8 +350,10 @@ proc build {} {
 
     set unit_cell [unit_cell $sizes]
     set unit [unit_geometry $unit_cell]
+    # The N switches are mirror images of the P switches, so that a gate line
+    # shared by the halves meets the same drawing in each.
     set devices {}
-    foreach half {P N} {
+    foreach half {P N} side {1 -1} {
         dict set devices RST$half [switch_device [dict get $sizes reset w_um] [dict get $sizes reset l_um]]
         dict set devices BREF$half [switch_device [dict get $sizes plate ref_w_um] [dict get $sizes plate l_um]]
         dict set devices BSS$half [switch_device [dict get $sizes plate vss_w_um] [dict get $sizes plate l_um]]
@@ -347,6 +361,9 @@ proc build {} {
         foreach branch $branches {
             incr k
             dict set devices S$half$k [switch_device [dict get $branch switch_w_um] [dict get $branch switch_l_um]]
+        }
+        foreach name [dict keys $devices *$half*] {
+            dict set devices $name side $side
         }
     }
     set fingers {}
@@ -452,16 +469,16 @@ proc build {} {
     # plate and reset switches beside the branch slots, P side mirrored to N
     set cursor [expr {min([lindex $slot_x 0] - $slot_pitch / 2.0, $ring_left) - 0.6}]
     foreach name {RSTP BSSP BREFP} {
-        set device [dict get $devices $name]
-        dict set devices $name xc [on_grid [expr {$cursor - [dict get $device right]}]]
-        set cursor [expr {[dict get $devices $name xc] + [dict get $device left] - 0.8}]
+        lassign [extent [dict get $devices $name]] left right
+        dict set devices $name xc [on_grid [expr {$cursor - $right}]]
+        set cursor [expr {[dict get $devices $name xc] + $left - 0.8}]
     }
     set row_left [expr {$cursor + 0.8 - 0.6 - 0.5}]
     set cursor [expr {max([lindex $slot_x end] + $slot_pitch / 2.0, $ring_right) + 0.6}]
     foreach name {RSTN BSSN BREFN} {
-        set device [dict get $devices $name]
-        dict set devices $name xc [on_grid [expr {$cursor - [dict get $device left]}]]
-        set cursor [expr {[dict get $devices $name xc] + [dict get $device right] + 0.8}]
+        lassign [extent [dict get $devices $name]] left right
+        dict set devices $name xc [on_grid [expr {$cursor - $left}]]
+        set cursor [expr {[dict get $devices $name xc] + $right + 0.8}]
     }
     set row_right [expr {$cursor - 0.8 + 0.6 + 0.5}]
     for {set k 1} {$k <= $m} {incr k} {
@@ -726,9 +743,12 @@ proc build {} {
     }
 
     # Buses and ports along the bottom
+    #
+    # Each output bus runs one slot past the other half's outermost finger, so
+    # that every gate line crosses both.
 
-    set last_p [lindex $slot_x [expr {2 * $m - 1}]]
-    set first_n [lindex $slot_x 2]
+    set last_p [lindex $slot_x [expr {2 * $m}]]
+    set first_n [lindex $slot_x 1]
     dict for {name y} $bus_y {
         set left $x_min
         set right $x_max
