@@ -258,11 +258,14 @@ proc lay_switch {device x y} {
     set gate_end [expr {$x + $side * ($first + $pitch / 2.0 - 0.145)}]
     set gate_x [expr {$last + $side * 0.5}]
 
-    # gate contacts
+    # Gate contacts. The two rows are tied on met2 beside the device rather
+    # than on met1, which would run 0.19 um from the last strip's met1 and add
+    # about 0.3 fF between the gate and that strip's net.
     rect m1 $gate_end [expr {$top + 0.16}] [expr {$last + $side * 0.7}] [expr {$top + 0.39}]
     rect m1 $gate_end [expr {$bottom - 0.62}] [expr {$last + $side * 0.7}] [expr {$bottom - 0.16}]
-    rect m1 [expr {$last + $side * 0.3}] [expr {$bottom - 0.62}] [expr {$last + $side * 0.7}] [expr {$top + 0.39}]
+    via via1 $gate_x [expr {$top + 0.275}]
     via via1 $gate_x [expr {$bottom - 0.39}]
+    rect m2 [expr {$gate_x - 0.13}] [expr {$bottom - 0.39}] [expr {$gate_x + 0.13}] [expr {$top + 0.275}]
     dict set device gate [list $gate_x [expr {$bottom - 0.39}]]
 
     # diffusion straps; the cut pads stay as narrow as the cut, since the
