@@ -368,6 +368,11 @@ proc build {} {
         foreach name [dict keys $devices *$half*] {
             dict set devices $name side $side
         }
+
+        # The resets face the other way, so that a reset's top-plate strip
+        # sits beside the branch switches and its gate beside the plate
+        # switch, whose last strip is bottom plate.
+        dict set devices RST$half side [expr {-$side}]
     }
     set fingers {}
     foreach branch $branches {
