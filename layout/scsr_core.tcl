@@ -494,6 +494,19 @@ proc build {} {
         dict set devices SN$k xc [lindex $slot_x [expr {2 * $k}]]
     }
 
+    # A switch row wider than the array would bring a top-plate bus over a
+    # trunk, so such a trunk moves out past the top-plate straps of its half.
+    foreach half {P N} sign {1 -1} {
+        foreach name [concat RST$half [lsearch -all -inline [dict keys $devices] S$half*]] {
+            set device [dict get $devices $name]
+            set strap [expr {[dict get $device xc] + [dict get $device side] * [dict get $device first]}]
+            set limit [expr {$strap - $sign * (0.45 + 1.0 + $bot_width / 2.0 + 0.05)}]
+            if {$sign * ($limit - [dict get $trunk $half]) < 0} {
+                dict set trunk $half [on_grid $limit]
+            }
+        }
+    }
+
     set y_row [expr {$y_tap_top - 0.6}]
     set y_low $y_row
     dict for {name device} $devices {
@@ -514,8 +527,8 @@ proc build {} {
         dict set bus_y $name [expr {$y_tap_low - 1.0 - [llength $bus_y] * 0.8}]
     }
     set y_bottom [expr {[dict get $bus_y VSS] - 0.75}]
-    set x_min [expr {min($x0 - $hx, $row_left - 0.2)}]
-    set x_max [expr {max($xe + $hx, $row_right + 0.2)}]
+    set x_min [expr {min($x0 - $hx, $row_left - 0.2, [dict get $trunk P] - $bot_width / 2.0 - 0.5)}]
+    set x_max [expr {max($xe + $hx, $row_right + 0.2, [dict get $trunk N] + $bot_width / 2.0 + 0.5)}]
 
     # Capacitor array
 
@@ -668,8 +681,7 @@ proc build {} {
         rect m3 $left [expr {$y_plate - 0.4}] $right [expr {$y_plate + 0.4}]
     }
 
-    # A switch row much wider than the array would bring a top-plate bus
-    # over a trunk or across the other half's spine.
+    # floorplan checks
     lassign [dict get $top_span P] p_left -
     lassign [dict get $top_span N] n_left n_right
     if {$p_left < [dict get $trunk P] + $bot_width / 2.0 + 1.0 ||
