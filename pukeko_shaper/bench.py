@@ -248,6 +248,22 @@ def plate_coupling_f(text, segments):
     return found
 
 
+def side_coupling_f(text, net, segments):
+    """Parasitic capacitance from every piece of one net to each half's top-plate side: {half: farads}."""
+    found = {half: 0.0 for half in netlist.HALVES}
+    for a, b, number, unit in CAPACITOR.findall(text):
+        for one, other in ((_net(a), _net(b)), (_net(b), _net(a))):
+            half = side(other, segments)
+            if one == net and half:
+                found[half] += _farads(number, unit)
+    return found
+
+
+def net_capacitance_f(text, net):
+    """All parasitic capacitance on every piece of one net."""
+    return sum(_farads(number, unit) for a, b, number, unit in CAPACITOR.findall(text) if net in (_net(a), _net(b)))
+
+
 def overcount_f(text):
     """Magic's capacitance between the plates of one drawn MIM unit, as a lone unit extracts."""
     values = [_farads(number, unit) for a, b, number, unit in CAPACITOR.findall(text)

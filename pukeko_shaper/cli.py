@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import netlist, sizing
+from . import bench, netlist, sizing
 
 
 def report(sizes):
@@ -48,6 +48,26 @@ def size(arguments):
           f"wrote {sizes_path} and {netlist_path}")
 
 
+def couplings(arguments):
+    sizes = netlist.read_sizes(arguments.sizes)
+    segments = len(sizes["branches"])
+    text = Path(arguments.netlist).read_text()
+    gates = [f"g{k}" for k in range(1, segments + 1)] + ["rst", "brefp", "bssp", "brefn", "bssn"]
+    lines = ["| gate | to the P side (fF) | to the N side (fF) | N less P (fF) |", "|---|---|---|---|"]
+    for gate in gates:
+        found = bench.side_coupling_f(text, gate, segments)
+        lines.append(f"| {gate.upper()} | {found['p'] * 1e15:.3f} | {found['n'] * 1e15:.3f} | "
+                     f"{(found['n'] - found['p']) * 1e15:+.3f} |")
+    capacitor = sizes["capacitor"]
+    overcount = bench.overcount_f(Path(arguments.unit).read_text())
+    pct = bench.coupling_pct(bench.plate_coupling_f(text, segments), overcount, capacitor["units_per_half"],
+                             capacitor["unit_ff"] * 1e-15)
+    top = {half: bench.net_capacitance_f(text, f"top{half}") * 1e15 for half in netlist.HALVES}
+    lines += ["", f"TOPP {top['p']:.2f} fF, TOPN {top['n']:.2f} fF; a lone MIM unit's overcount {overcount * 1e15:.3f} fF; "
+              f"coupling_pct {pct:.3f} %"]
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pukeko-shaper")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -55,10 +75,14 @@ def main(argv=None):
     verb.add_argument("--design", default="design/scsr_dac.toml")
     verb.add_argument("--sizes", default="design/scsr_dac.sizes.json")
     verb.add_argument("--netlist", default="build/netlist/scsr_core.spice")
+    verb = verbs.add_parser("couplings", help="the gate lines' and plates' couplings to each half of an extracted core")
+    verb.add_argument("netlist", nargs="?", default="build/extracted/scsr_core.spice")
+    verb.add_argument("--sizes", default="design/scsr_dac.sizes.json")
+    verb.add_argument("--unit", default="build/layout/mim_unit.spice")
     arguments = parser.parse_args(argv)
     try:
-        size(arguments)
-    except ValueError as error:
+        {"size": size, "couplings": couplings}[arguments.verb](arguments)
+    except (ValueError, OSError, bench.BenchError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
     return 0

@@ -268,6 +268,26 @@ def test_coupling_of_either_half_counts():
     assert bench.coupling_pct(one, 0.0, 4, 75e-15) == bench.coupling_pct(other, 0.0, 4, 75e-15) > 0
 
 
+GATES = """* pieces of a gate line
+Cw0 G4__label13xn1 topp__a_5_6t0 0.3f
+Cw1 mn4__a_1_2t3 g4 0.2f
+Cw2 G4 OUTN 100a
+Cw3 G4 VSS 5f
+Cw4 rst topn 0.4f
+"""
+
+
+def test_gate_coupling_by_half():
+    assert bench.side_coupling_f(GATES, "g4", 4) == pytest.approx({"p": 0.3e-15, "n": 0.3e-15})
+    assert bench.side_coupling_f(GATES, "rst", 4) == pytest.approx({"p": 0.0, "n": 0.4e-15})
+    assert bench.side_coupling_f(GATES, "g1", 4) == {"p": 0.0, "n": 0.0}
+
+
+def test_net_capacitance_sums_every_piece():
+    assert bench.net_capacitance_f(GATES, "g4") == pytest.approx(5.6e-15)
+    assert bench.net_capacitance_f(PLATES, "topp") == pytest.approx(3.0e-15 + 2.0e-15)
+
+
 def test_netlist_without_parasitics():
     with pytest.raises(bench.BenchError, match="no parasitic"):
         bench.plate_coupling_f(BRANCH.read_text().replace("Cw", "* Cw"), 4)

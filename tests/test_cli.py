@@ -38,3 +38,22 @@ def test_size_refuses_with_one_line_and_writes_nothing(tmp_path, text, words):
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1 and words in lines[0]
     assert not out.exists()
+
+
+def test_couplings_prints_each_gate_by_half(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("Cw0 G4__label13xn1 topp__a_5_6t0 0.3f\nCw1 mn4 G4 0.2f\nCw2 botp topp 1.5f\n")
+    unit = tmp_path / "unit.spice"
+    unit.write_text("C0 TOP BOT 0.25f\n")
+    done = subprocess.run([sys.executable, "-m", "pukeko_shaper.cli", "couplings", str(core), "--unit", str(unit)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "| G4 | 0.300 | 0.200 | -0.100 |" in done.stdout
+    assert "TOPP 1.80 fF" in done.stdout
+
+
+def test_couplings_refuses_a_missing_netlist(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "pukeko_shaper.cli", "couplings", str(tmp_path / "none.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1
