@@ -131,6 +131,48 @@ Found while drawing the core
 
 The first extraction of ``scsr_core`` read a charge ratio of 1.043 and a tail 22% longer than designed, on the first-light bench at tt (run: ``signoff run signoff/scsr_dac.toml`` on the first layout, with the tail's time constant read from two points of that run's deck). Two causes stood out.
 
-Magic's extraction style for sky130A puts the MIM plane after metal5 in its plane order, so it counts the met4-over-met3 overlap across the capm area, where in silicon the top plate shields met3 from met4. On one 6 um unit drawn by the kit's generator, Magic reported 3.65 fF between the plates on top of the device at the generator's default contact coverage, and 0.69 fF from a copy of the technology file with the planes in their physical order (runs made by hand: a Magic script that draws the unit with ``sky130::sky130_fd_pr__cap_mim_m3_1_draw`` and extracts it with ``extract all`` and ``ext2spice cthresh 0``, once with the kit's technology file and once with a copy whose ``planeorder`` puts cap1 between metal3 and metal4; the script is not kept in the repository). The kit's file is not ours to change, so we keep it in this list. We draw the top-plate contact at its smallest width, one column of via3 cuts, where the same comparison reads 0.99 fF against 0.14 fF a unit. The overcount left in the charge ratio is therefore about 3.4 fF a half, roughly 1% of the capacitor.
+Magic's extraction style for sky130A puts the MIM plane after metal5 in its plane order, so it counts the met4-over-met3 overlap across the capm area, where in silicon the top plate shields met3 from met4. On one 6 um unit drawn by the kit's generator, Magic reported 3.65 fF between the plates on top of the device at the generator's default contact coverage, and 0.69 fF from a copy of the technology file with the planes in their physical order (runs made by hand: a Magic script that draws the unit with ``sky130::sky130_fd_pr__cap_mim_m3_1_draw`` and extracts it with ``extract all`` and ``ext2spice cthresh 0``, once with the kit's technology file and once with a copy whose ``planeorder`` puts cap1 between metal3 and metal4; the script is not kept in the repository). The kit's file is not ours to change, so we keep it in this list and keep met4 off the capm instead.
 
 The rest was real wiring. We moved the met4 top-plate tracks away from the met3 bottom-plate tracks and doubled the vias in the tail path. The sizing's estimate of the top-plate parasitics and of the series wiring resistance is now fitted to the tail's time constant that the core bench reads on the schematic and on the extraction, and the extracted tail then came within 0.3% of the designed one.
+
+The generator always runs its top-plate contact the length of the unit, so ``layout/scsr_core.tcl`` now draws the unit itself from the generator's layers for sky130_fd_pr__cap_mim_m3_1 at the same W and L, with a contact of three via3 cuts at the end of the capm that faces the unit's channel. Units whose channel lies below are placed upside down, and the dummies are the same cell. The gate lines of the tail switch and the reset coupled unequally to the halves because the N switches were copies of the P switches rather than mirror images. They are now mirror images, every gate line crosses both output buses, each switch ties its two rows of gate contacts on met2 rather than on a met1 bar beside its last strip, and the resets face the branch switches with their top-plate strip. The bench's coupling_pct rose because the shorter contact also lost 0.35 fF of coupling to the other half's plates, which the figure subtracts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Column contact
+     - Three cuts, mirrored switches
+   * - Lone unit between the plates beside the device
+     - 1.031 fF
+     - 0.264 fF
+   * - coupling_pct
+     - 0.109%
+     - 0.136%
+   * - G4 to the P side
+     - 1.543 fF
+     - 1.404 fF
+   * - G4 to the N side
+     - 2.029 fF
+     - 1.448 fF
+   * - RST to the P side
+     - 0.690 fF
+     - 0.395 fF
+   * - RST to the N side
+     - 0.568 fF
+     - 0.396 fF
+   * - Largest difference between the halves for G1 to G3
+     - 0.064 fF
+     - 0.043 fF
+   * - TOPP and TOPN in all
+     - 28.90 and 30.14 fF
+     - 25.02 and 26.26 fF
+   * - Charge ratio over the nine points
+     - 1.0095 to 1.0199
+     - 1.0001 to 1.0065
+   * - Area of scsr_core
+     - 4997 um2
+     - 4997 um2
+
+The layouts come from ``make layout`` and pass ``signoff run signoff/scsr_dac.toml --only drc,lvs,pex``. The couplings are from ``signoff extract signoff/scsr_dac.toml scsr_core`` and then ``.venv/bin/python -m pukeko_shaper.cli couplings``, and the charge ratios from ``signoff sim signoff/scsr_dac.toml core --corner CORNER --at temp=-40,27,125`` for each of tt, ss_1v62 and ff_1v98. A switch row wider than the array now moves the bottom-plate trunks outward, and a scratch edit of the sizes with branch switches of 25, 2.9, 6.1 and 13.3 um and a 9.9 um reset passed DRC and LVS with every gate line within 0.065 fF between the halves.
