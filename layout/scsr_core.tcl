@@ -129,7 +129,8 @@ proc read_sizes {path} {
 # between the plates, which silicon shields. The unit keeps the generator's
 # capm, plate and bottom-plate contact for sky130_fd_pr__cap_mim_m3_1 at the
 # same W and L, and takes a contact of a few via3 cuts at the upper end of
-# the capm. A unit whose top plate leaves downward is placed upside down.
+# the capm. Three cuts carry a unit's peak of about 30 uA with room to spare.
+# A unit whose top plate leaves downward is placed upside down.
 set top_cuts 3
 
 proc unit_cell {sizes} {
