@@ -27,7 +27,8 @@ SCHEMA = {
     "capacitor": {"unit_w_um": float, "unit_l_um": float},
     "resistor": {"width_um": float, "min_length_um": float},
     "switch": {"length_um": float, "min_width_um": float, "branch_ratio": float, "plate_ratio": float,
-               "settle_error": float, "settle_share": float, "wiring_ohm": float, "source_v": list,
+               "settle_error": float, "settle_share": float, "wiring_ohm": float,
+               "drive_wiring_ohm": float, "source_v": list,
                "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
 }
@@ -92,8 +93,9 @@ def check_design(design, path="design"):
     for key in ("settle_error", "settle_share"):
         if not 0 < switch[key] <= 1:
             raise DesignError(f"{path}: switch.{key} must lie between 0 and 1")
-    if switch["wiring_ohm"] < 0:
-        raise DesignError(f"{path}: switch.wiring_ohm must not be negative")
+    for key in ("wiring_ohm", "drive_wiring_ohm"):
+        if switch[key] < 0:
+            raise DesignError(f"{path}: switch.{key} must not be negative")
     if any(b <= a for a, b in zip(switch["source_v"], switch["source_v"][1:])):
         raise DesignError(f"{path}: switch.source_v must rise")
     for key in ("gamma", "tau_over_t"):
@@ -316,7 +318,7 @@ def size_devices(design, choice):
     guess = equiripple.branch_resistances(np.array(choice["time_constants"]), drawn_ff * 1e-15, period)
     widths = [_widest(products, total, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
               for products, total in zip(branch_products, guess)]
-    plate_widths = [_widest(products, guess[-1], switch["plate_ratio"], switch["min_width_um"])
+    plate_widths = [_widest(products, guess[-1], switch["plate_ratio"], switch["min_width_um"], switch["drive_wiring_ohm"])
                     for products in plate_products]
     reset_w = switch["min_width_um"]
 
@@ -338,8 +340,8 @@ def size_devices(design, choice):
             raise DesignError("the switches leave no room for a resistor in some branch")
         new = [_widest(products, resistor, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
                for products, resistor in zip(branch_products, resistors)]
-        new_plate = [_widest(products, resistors[-1], switch["plate_ratio"], switch["min_width_um"])
-                     for products in plate_products]
+        new_plate = [_widest(products, resistors[-1], switch["plate_ratio"], switch["min_width_um"],
+                             switch["drive_wiring_ohm"]) for products in plate_products]
         plate_hot = max(products["hot"] / width for products, width in zip(plate_products, new_plate))
         new_reset = reset_width_um(design, (high_ff + parasitic_ff) * 1e-15, plate_hot)
         if new == widths and new_plate == plate_widths and new_reset == reset_w:

@@ -84,7 +84,7 @@ def test_switches_hold_their_share_cold_and_hot(design):
             switch = sizing.switch_ohm_um(design, table, branch["source_v"])[0] / branch["switch_w_um"]
             assert switch <= 0.1 * branch["resistor_ohm"] * resistor_scale * 1.05
         for level, width in ((0.3, sizes["plate"]["ref_w_um"]), (0.0, sizes["plate"]["vss_w_um"])):
-            drive = sizing.switch_ohm_um(design, table, level)[0] / width
+            drive = sizing.switch_ohm_um(design, table, level)[0] / width + design["switch"]["drive_wiring_ohm"]
             assert drive <= 0.05 * tail * resistor_scale * 1.01
 
 

@@ -12,9 +12,9 @@ The search chose M = 4, gamma = 0.16 and tau/T = 0.075 (ripple 0.2909). The SCR 
 
 | branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |
 |---|---|---|---|---|---|
-| 1 | 7.41 | 3.54 | 5478.5 | 195.2 | 0.4832 |
-| 2 | 2.63 | 8.42 | 12987.6 | 506.8 | 0.4439 |
-| 3 | 3.54 | 5.84 | 9029.5 | 358.5 | 0.416 |
-| 4 | 16.01 | 1.2 | 1883.5 | 68.5 | 0.3129 |
+| 1 | 7.74 | 3.48 | 5370.4 | 186.9 | 0.4832 |
+| 2 | 2.7 | 8.27 | 12754.2 | 493.6 | 0.4439 |
+| 3 | 3.65 | 5.74 | 8878.7 | 347.7 | 0.416 |
+| 4 | 17.68 | 1.18 | 1850.8 | 62.0 | 0.3129 |
 
-Each half has 4 MIM units of 75.645 fF and an estimated 74.036 fF on its top plate. The tail's time constant is 0.7523 ns, and the pulse model gives 58.202 dB and a peak of 4.7539 Q/T at tt for these sizes.
+Each half has 4 MIM units of 75.645 fF and an estimated 82.103 fF on its top plate. The tail's time constant is 0.7511 ns, and the pulse model gives 58.293 dB and a peak of 4.7539 Q/T at tt for these sizes.
