@@ -135,6 +135,8 @@ Magic's extraction style for sky130A puts the MIM plane after metal5 in its plan
 
 The rest was real wiring. We moved the met4 top-plate tracks away from the met3 bottom-plate tracks and doubled the vias in the tail path. The sizing's estimate of the top-plate parasitics and of the series wiring resistance is now fitted to the tail's time constant that the core bench reads on the schematic and on the extraction, and the extracted tail then came within 0.3% of the designed one.
 
+That layout still coupled 0.96% of C from the bottom-plate wiring to the top-plate side beyond the overcount, where the plan allows 0.5%. Each channel between the rows ran a half's met4 top-plate track 0.89 um from its own met3 bottom-plate track, every bottom-plate stub crossed under a top-plate track, and under the array the buses of the two plates ran side by side on met3. We redrew the wiring so that the two never run together. Top plates gather on met4 in the channels between the rows, 1.75 um clear of the plates, and go down spines beside the dummy columns to met4 buses over the switch row. Bottom plates gather on met2 under the plates, which shield them from above, and leave by trunks under the dummy columns to the plate switches at the ends of the row. The coupling fell to 0.10% of C, with TOPP to BOTP from 8.56 to 5.15 fF and TOPN to BOTN from 9.19 to 5.47 fF (``signoff extract signoff/scsr_dac.toml scsr_core`` on both layouts, summed as the core bench's ``coupling_pct`` sums them).
+
 The generator always runs its top-plate contact the length of the unit, so ``layout/scsr_core.tcl`` now draws the unit itself from the generator's layers for sky130_fd_pr__cap_mim_m3_1 at the same W and L, with a contact of three via3 cuts at the end of the capm that faces the unit's channel. Units whose channel lies below are placed upside down, and the dummies are the same cell. The gate lines of the tail switch and the reset coupled unequally to the halves because the N switches were copies of the P switches rather than mirror images. They are now mirror images, every gate line crosses both output buses, each switch ties its two rows of gate contacts on met2 rather than on a met1 bar beside its last strip, and the resets face the branch switches with their top-plate strip. The bench's coupling_pct rose because the shorter contact also lost 0.35 fF of coupling to the other half's plates, which the figure subtracts.
 
 .. list-table::
@@ -176,3 +178,14 @@ The generator always runs its top-plate contact the length of the unit, so ``lay
      - 4997 um2
 
 The layouts come from ``make layout`` and pass ``signoff run signoff/scsr_dac.toml --only drc,lvs,pex``. The couplings are from ``signoff extract signoff/scsr_dac.toml scsr_core`` and then ``.venv/bin/python -m pukeko_shaper.cli couplings``, and the charge ratios from ``signoff sim signoff/scsr_dac.toml core --corner CORNER --at temp=-40,27,125`` for each of tt, ss_1v62 and ff_1v98. A switch row wider than the array now moves the bottom-plate trunks outward, and a scratch edit of the sizes with branch switches of 25, 2.9, 6.1 and 13.3 um and a 9.9 um reset passed DRC and LVS with every gate line within 0.065 fF between the halves.
+
+Found while repairing the core
+------------------------------
+
+The switch shares bind at ss, 1.62 V, 125 °C, not at -40 °C as the plan has it. There the nfet is weaker, and the restored resistor is 35% smaller than at -40 °C. With the widths sized at -40 °C, the branch switches read up to 0.121 of their resistors and the tail's wiring alone added up to 38 ohm. The tool now sizes every switch at both points and counts 40 ohm of wiring with each branch switch and 15 ohm with each bottom-plate drive.
+
+The half whose top plate falls is a poor place to read a switch. The branch switches' own charge sends 13 to 26 fC into each virtual ground every period, the same for both halves, and late in the pulse the falling half's current can be mostly that charge. Its switch ratio read 0.157 where the rising half read 0.08 at ff, 1.98 V, 125 °C. The bench therefore reads switches, drive and segment networks on the rising half of each period, which also sees the higher source voltage, and the two measured periods give each half its turn. For the same reason it reads each segment's network, top plate to output, rather than its starting current, which the switch charge moved by up to 25% at tt.
+
+A period's charge must be read between two equal states of every gate, and with the bits 1, 1, 0, 0 the last measured period had no following reset to undo its gate edges. The bench now starts as a period of bit 1 ends, with that period's discharge levels on and the top plates held, and plays 1, 1, 0, 0, 0, so each measured period is followed by one of its own bit. The two bits still read 1.0165 and 1.0117 at tt after that change. The difference was a differential offset, because the gate lines of G4 and RST coupled 0.49 and 0.12 fF more to one half's top-plate side than to the other's. Once those lines were drawn to couple equally, the two bits read within 0.01% of each other.
+
+The three survivors of the random fault draw on the core are planted in ``tests/faults/`` as layout patches. Half N's VREF drive at half width reads 0.070 on ``core_plate_drive``, half N's branch-2 switch at half width 0.170 on ``core_switches`` and half P's branch-3 resistor at 1.5 times its length 0.108 on ``core_segments``, each against its row's limit (run: ``signoff run signoff/scsr_dac.toml``, faults). The draw's sixth mutant removed a dummy, which no row can see and no figure of the core depends on.

@@ -177,7 +177,8 @@ def core_figures(values, sizes):
             raise BenchError(f"the tail does not decay in the period of bit {bit}")
         each["tail"].append((values[f"tail_to_{tag}"] - values[f"tail_from_{tag}"]) / math.log(ratio))
         for half in netlist.HALVES:
-            each["settle"].append(abs(values[f"settle_{half}_{tag}"]) / step)
+            figures[f"settle_{half}_{tag}"] = values[f"settle_{half}_{tag}"] / step
+            each["settle"].append(abs(figures[f"settle_{half}_{tag}"]))
 
         # the rising half's switches, drive and segment networks
         resistors, measured = [], []

@@ -202,6 +202,7 @@ def test_charge_takes_the_worse_period(worse):
 def test_settling_of_any_plate_shows(half, tag):
     figures = bench.core_figures(measured(**{f"settle_{half}_{tag}": -0.00033}), SIZES)
     assert figures["settle_error"] == pytest.approx(0.0011)
+    assert figures[f"settle_{half}_{tag}"] == pytest.approx(-0.0011)
 
 
 @pytest.mark.parametrize("tag", ["b1", "b0"])

@@ -19,27 +19,43 @@ make check    # pytest, then the sign-off, then the list of open items
 
 The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`.
 
-## First light of the core
+## The core bench
 
-The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants for the bit pattern 1, 0, 0 and reads the third period. These figures come from `signoff run signoff/scsr_dac.toml` on the Magic R+C extraction at tt, 1.8 V, 27 °C, for the committed sizes.
+The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants. The reset ends at T/4, and the discharge and branch 1 start a break of 150 ps later, as the phase cell will time them. The run starts as a period of bit 1 ends and plays the bits 1, 1, 0, 0, 0. It reads the first period, a 1 after a 1, and the fourth, a 0 after a 0, so that both plates flip at each measured reset and each period's charge is taken between two equal states of every gate. signoff runs the bench as a command, `pukeko_shaper.bench`, which restores the res_xhigh_po temperature coefficient that ngspice drops before it runs the deck on the R+C extraction, at the three corners and -40, 27 and 125 °C. The ss corner runs with res and cap high, the ff corner with both low.
 
-| figure | value | limit or budget |
-|---|---|---|
-| charge over the drawn capacitor times the step | 1.0104 | 0.98 to 1.02 |
-| PW-jitter suppression | 58.59 dB | within 3 dB of the pulse model's 59.13 dB |
-| peak differential current | 83.5 uA, 4.55 Q/T, 2.63 ns into the period | |
-| time constant of the tail | 0.750 ns | 0.752 ns designed |
-| switch over resistor, branches 1 to 4 | 0.058, 0.064, 0.070, 0.083 | 0.1 |
-| bottom-plate drive over branch 4 | 0.049 | 0.05 |
-| area of scsr_core | 4415 um2 | |
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml`, for the committed sizes.
 
-The limits of the first two rows are the project's own, on top of the specification. The switch figures are the half whose top plate rises to 0.6 V, which sees the higher source voltage. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`.
+| row | figure | worst | at | limit |
+|---|---|---|---|---|
+| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0059 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
+| core_settling | top plate's distance from VCM at the end of the reset, over the step | 8.9e-5 | ss, 1.62 V, 125 °C | 0.001 |
+| core_switches | branch switch over its resistor, half whose top plate rises | 0.085 | ss, 1.62 V, 125 °C | 0.1 |
+| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.035 | ss, 1.62 V, 125 °C | 0.05 |
+| core_segments | each segment's network over the first's, against the sizes | 0.034 | ff, 1.98 V, 27 °C | 0.06 |
+| core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.11% of C | layout | 0.5% |
+| core_suppression | distance from the pulse model's 58.29 dB | 1.06 dB | tt, 1.8 V, 27 °C | 3 dB |
+
+The limits of these rows are the project's own, on top of the specification. The segment tolerance is the tool's, stated in `design/scsr_dac.toml`. The charge of each point, from the same run:
+
+| point | bit 1 | bit 0 | half P, half N in the period of bit 0 | suppression (dB) | tail (ns) |
+|---|---|---|---|---|---|
+| tt, -40 °C | 1.0037 | 1.0036 | 1.208, 0.799 | 49.2 | 0.855 |
+| tt, 27 °C | 1.0041 | 1.0040 | 1.210, 0.798 | 57.2 | 0.756 |
+| tt, 125 °C | 1.0043 | 1.0043 | 1.208, 0.801 | 73.7 | 0.611 |
+| ss, 1.62 V, -40 °C | 0.9999 | 0.9999 | 1.137, 0.862 | 36.0 | 1.101 |
+| ss, 1.62 V, 27 °C | 1.0018 | 1.0017 | 1.143, 0.861 | 42.2 | 0.972 |
+| ss, 1.62 V, 125 °C | 1.0029 | 1.0028 | 1.146, 0.859 | 55.1 | 0.778 |
+| ff, 1.98 V, -40 °C | 1.0053 | 1.0053 | 1.292, 0.718 | 69.1 | 0.644 |
+| ff, 1.98 V, 27 °C | 1.0056 | 1.0056 | 1.288, 0.723 | 79.0 | 0.575 |
+| ff, 1.98 V, 125 °C | 1.0059 | 1.0058 | 1.279, 0.733 | 95.5 | 0.474 |
+
+The halves differ by a common-mode charge of 13 to 26 fC each period, which the branch switches' own charge sends into both virtual grounds and the integrator of the next release must absorb. It cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
 
 ## Cells
 
 | cell | holds | state |
 |---|---|---|
-| scsr_core | both halves: capacitors, top-plate reset, bottom-plate drive, branch banks | sized, drawn, first-light bench |
+| scsr_core | both halves: capacitors, top-plate reset, bottom-plate drive, branch banks | sized, drawn, core bench at nine points |
 | scsr_ctrl | phase logic, delay line and switch drivers | not built |
 | scsr_dac | the top | not built |
 | scr_dac | the SCR reference | not built |
@@ -50,7 +66,7 @@ The limits of the first two rows are the project's own, on top of the specificat
 |---|---|
 | design/ | the design targets, the committed sizes and the sizing report |
 | pukeko_shaper/ | the tool |
-| layout/ | Magic Tcl generators |
+| layout/ | Magic Tcl generators, and one MIM unit extracted alone |
 | xschem/ | symbols and benches |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest, fault patches in tests/faults/ |
