@@ -6,7 +6,6 @@ lengthened or shortened for the point's temperature, in place of the deck's hand
 cell lines, runs ngspice on one thread in the point's folder and prints the bench's figures.
 """
 
-import json
 import math
 import os
 import re
@@ -316,7 +315,7 @@ def main(argv=None, environ=None):
         return 2
     try:
         figures = BENCHES[argv[0]](argv[1], os.environ if environ is None else environ)
-    except (BenchError, ValueError, OSError, json.JSONDecodeError) as error:
+    except (BenchError, ValueError, OSError) as error:
         print(f"bench {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -212,17 +212,35 @@ def test_one_weak_switch_or_drive_shows_in_either_period(tag):
     assert figures["plate_ratio"] == pytest.approx(0.0525)
 
 
-def test_long_middle_resistor_shows_in_the_segments():
+@pytest.mark.parametrize("tag", ["b1", "b0"])
+def test_long_middle_resistor_shows_in_the_segments(tag):
     values = measured()
-    values["seg3_b0_volts"] *= 1.05
+    values[f"seg3_{tag}_volts"] *= 1.05
+    values["seg2_b1_volts"] *= 1.01
     assert bench.core_figures(values, SIZES)["segment_error"] == pytest.approx(0.05)
 
 
-def test_suppression_takes_the_worse_period():
-    values = measured(ireset_b1=-4e-9)
+@pytest.mark.parametrize("worse, better", [("b1", "b0"), ("b0", "b1")])
+def test_suppression_takes_the_worse_period(worse, better):
+    values = measured()
+    values[f"ireset_{worse}"] *= 2
     figures = bench.core_figures(values, SIZES)
-    assert figures["supp_db"] == pytest.approx(figures["supp_db_b1"])
-    assert figures["supp_db_b0"] - figures["supp_db_b1"] == pytest.approx(20 * math.log10(2))
+    assert figures["supp_db"] == pytest.approx(figures[f"supp_db_{worse}"])
+    assert figures[f"supp_db_{better}"] - figures[f"supp_db_{worse}"] == pytest.approx(20 * math.log10(2))
+    # both lie far above the model here, so the better period is the farther
+    assert figures["supp_err_db"] == pytest.approx(figures[f"supp_db_{better}"] - SIZES["model"]["supp_db"])
+
+
+@pytest.mark.parametrize("higher", ["b1", "b0"])
+def test_peak_and_tail_take_the_greater_period(higher):
+    values = measured()
+    values[f"peak_{higher}"] *= 1.1
+    values[f"tpeak_{higher}"] += 1.5e-9
+    values[f"tail_to_{higher}"] += 0.25e-9
+    figures = bench.core_figures(values, SIZES)
+    assert figures["peak_ua"] == pytest.approx(99.0)
+    assert figures["tpeak_ns"] == pytest.approx(4.2)
+    assert figures["tail_ns"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("name", ["qref", "ireset_b0", "seg2_b1_amps", "sw4_b0_resistor"])
