@@ -182,10 +182,10 @@ The layouts come from ``make layout`` and pass ``signoff run signoff/scsr_dac.to
 Found while repairing the core
 ------------------------------
 
-The switch shares bind at ss, 1.62 V, 125 °C, not at -40 °C as the plan has it. There the nfet is weaker, and the restored resistor is 35% smaller than at -40 °C. With the widths sized at -40 °C, the branch switches read up to 0.121 of their resistors and the tail's wiring alone added up to 38 ohm. The tool now sizes every switch at both points and counts 40 ohm of wiring with each branch switch and 15 ohm with each bottom-plate drive.
+The switch shares bind at ss, 1.62 V, 125 °C, not at -40 °C as the plan has it. There the nfet is weaker, and the restored resistor is 35% smaller than at -40 °C. With the widths sized at -40 °C, the branch switches read up to 0.121 of their resistors, which puts about 38 ohm of wiring beside half N's tail switch against the switch table (run: ``signoff sim signoff/scsr_dac.toml core --corner ss_1v62 --at temp=-40,27,125`` on the layout before its redraw). The tool now sizes every switch at both points and counts 40 ohm of wiring with each branch switch and 15 ohm with each bottom-plate drive.
 
-The half whose top plate falls is a poor place to read a switch. The branch switches' own charge sends 13 to 26 fC into each virtual ground every period, the same for both halves, and late in the pulse the falling half's current can be mostly that charge. Its switch ratio read 0.157 where the rising half read 0.08 at ff, 1.98 V, 125 °C. The bench therefore reads switches, drive and segment networks on the rising half of each period, which also sees the higher source voltage, and the two measured periods give each half its turn. For the same reason it reads each segment's network, top plate to output, rather than its starting current, which the switch charge moved by up to 25% at tt.
+The half whose top plate falls is a poor place to read a switch. The branch switches' own charge sends 13 to 26 fC into each virtual ground every period, the same for both halves, and late in the pulse the falling half's current can be mostly that charge. Its switch ratio read 0.157 where the rising half read 0.08 at ff, 1.98 V, 125 °C (the same run at ff_1v98, with both halves measured). The bench therefore reads switches, drive and segment networks on the rising half of each period, which also sees the higher source voltage, and the two measured periods give each half its turn. For the same reason it reads each segment's network, top plate to output, rather than its starting current, which the switch charge moved by up to 25% at tt (the core bench's deck on the schematic netlist, run by hand with the tt header).
 
-A period's charge must be read between two equal states of every gate, and with the bits 1, 1, 0, 0 the last measured period had no following reset to undo its gate edges. The bench now starts as a period of bit 1 ends, with that period's discharge levels on and the top plates held, and plays 1, 1, 0, 0, 0, so each measured period is followed by one of its own bit. The two bits still read 1.0165 and 1.0117 at tt after that change. The difference was a differential offset, because the gate lines of G4 and RST coupled 0.49 and 0.12 fF more to one half's top-plate side than to the other's. Once those lines were drawn to couple equally, the two bits read within 0.01% of each other.
+A period's charge must be read between two equal states of every gate, and with the bits 1, 1, 0, 0 the last measured period had no following reset to undo its gate edges. The bench now starts as a period of bit 1 ends, with that period's discharge levels on and the top plates held, and plays 1, 1, 0, 0, 0, so each measured period is followed by one of its own bit. The two bits still read 1.0165 and 1.0117 at tt after that change (run: ``signoff sim signoff/scsr_dac.toml core --corner tt`` on the first redrawn layout). The difference was a differential offset, because the gate lines of G4 and RST coupled 0.49 and 0.12 fF more to one half's top-plate side than to the other's. Once those lines were drawn to couple equally, the two bits read within 0.01% of each other.
 
 The three survivors of the random fault draw on the core are planted in ``tests/faults/`` as layout patches. Half N's VREF drive at half width reads 0.070 on ``core_plate_drive``, half N's branch-2 switch at half width 0.170 on ``core_switches`` and half P's branch-3 resistor at 1.5 times its length 0.108 on ``core_segments``, each against its row's limit (run: ``signoff run signoff/scsr_dac.toml``, faults). The draw's sixth mutant removed a dummy, which no row can see and no figure of the core depends on.

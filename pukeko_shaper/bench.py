@@ -232,22 +232,6 @@ def side(net, segments):
     return None
 
 
-def plate_coupling_f(text, segments):
-    """Parasitic capacitance from each half's bottom plate to each half's top-plate side, summed over
-    every piece of every net: {(bottom half, side half): farads}."""
-    found = {(bottom, top): 0.0 for bottom in netlist.HALVES for top in netlist.HALVES}
-    bottoms = {f"bot{half}": half for half in netlist.HALVES}
-    seen = 0
-    for a, b, number, unit in CAPACITOR.findall(text):
-        seen += 1
-        for one, other in ((_net(a), _net(b)), (_net(b), _net(a))):
-            if one in bottoms and side(other, segments):
-                found[(bottoms[one], side(other, segments))] += _farads(number, unit)
-    if not seen:
-        raise BenchError("the netlist has no parasitic capacitors")
-    return found
-
-
 def side_coupling_f(text, net, segments):
     """Parasitic capacitance from every piece of one net to each half's top-plate side: {half: farads}."""
     found = {half: 0.0 for half in netlist.HALVES}
@@ -257,6 +241,15 @@ def side_coupling_f(text, net, segments):
             if one == net and half:
                 found[half] += _farads(number, unit)
     return found
+
+
+def plate_coupling_f(text, segments):
+    """Parasitic capacitance from each half's bottom plate to each half's top-plate side, summed over
+    every piece of every net: {(bottom half, side half): farads}."""
+    if not CAPACITOR.search(text):
+        raise BenchError("the netlist has no parasitic capacitors")
+    return {(bottom, half): farads for bottom in netlist.HALVES
+            for half, farads in side_coupling_f(text, f"bot{bottom}", segments).items()}
 
 
 def net_capacitance_f(text, net):

@@ -266,10 +266,14 @@ def top_plate_volts(design, choice, start, stop, count=200):
     return dac["vcm"] + dac["vref"] * current * constants[segment]
 
 
-def _widest(products, resistor, ratio, least, wiring=0.0):
-    """The narrowest width that holds a switch and its wiring to ratio of its resistor at every switch point."""
+def _widest(products, scales, resistor, ratio, least, wiring=0.0):
+    """The narrowest width that holds a switch and its wiring to ratio of its resistor at every switch point.
+
+    products holds the switch's on-resistance times width from each table, and scales the
+    resistor's value at each table's point over its value at tt, 27 C.
+    """
     widths = [least]
-    for table, scale in products["scales"]:
+    for table, scale in scales:
         room = ratio * resistor * scale - wiring
         if room <= 0:
             raise DesignError(f"the wiring alone takes a {ratio} share of a {resistor:.0f} ohm resistor")
@@ -307,19 +311,19 @@ def size_devices(design, choice):
     share = 1 / (1 + switch["branch_ratio"])
     sources = [dac["vcm"] + (top_plate_volts(design, choice, *window) - dac["vcm"]) * share for window in windows]
     scales = [(table, resistor_scale(design, "high", temp)) for table, temp in SWITCH_POINTS]
-    branch_products = [{"scales": scales, **{table: float(np.mean(switch_ohm_um(design, table, volts)))
-                                             for table, _ in SWITCH_POINTS}} for volts in sources]
-    plate_products = [{"scales": scales, **{table: float(switch_ohm_um(design, table, level)[0])
-                                            for table, _ in SWITCH_POINTS}} for level in (dac["vref"], 0.0)]
+    branch_products = [{table: float(np.mean(switch_ohm_um(design, table, volts))) for table, _ in SWITCH_POINTS}
+                       for volts in sources]
+    plate_products = [{table: float(switch_ohm_um(design, table, level)[0]) for table, _ in SWITCH_POINTS}
+                      for level in (dac["vref"], 0.0)]
     plate_typical = switch_ohm_um(design, "typical", np.array([dac["vref"], 0.0]))
     typical_products = [float(np.mean(switch_ohm_um(design, "typical", volts))) for volts in sources]
 
     # first guess: each switch against its whole branch on the MIM alone
     guess = equiripple.branch_resistances(np.array(choice["time_constants"]), drawn_ff * 1e-15, period)
-    widths = [_widest(products, total, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
+    widths = [_widest(products, scales, total, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
               for products, total in zip(branch_products, guess)]
-    plate_widths = [_widest(products, guess[-1], switch["plate_ratio"], switch["min_width_um"], switch["drive_wiring_ohm"])
-                    for products in plate_products]
+    plate_widths = [_widest(products, scales, guess[-1], switch["plate_ratio"], switch["min_width_um"],
+                            switch["drive_wiring_ohm"]) for products in plate_products]
     reset_w = switch["min_width_um"]
 
     # widths and parasitics settle together within a few passes
@@ -338,9 +342,9 @@ def size_devices(design, choice):
         resistors = [total - on for total, on in zip(branches, switch_typical)]
         if min(resistors) <= 0:
             raise DesignError("the switches leave no room for a resistor in some branch")
-        new = [_widest(products, resistor, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
+        new = [_widest(products, scales, resistor, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
                for products, resistor in zip(branch_products, resistors)]
-        new_plate = [_widest(products, resistors[-1], switch["plate_ratio"], switch["min_width_um"],
+        new_plate = [_widest(products, scales, resistors[-1], switch["plate_ratio"], switch["min_width_um"],
                              switch["drive_wiring_ohm"]) for products in plate_products]
         plate_hot = max(products["hot"] / width for products, width in zip(plate_products, new_plate))
         new_reset = reset_width_um(design, (high_ff + parasitic_ff) * 1e-15, plate_hot)

@@ -102,13 +102,12 @@ def test_hot_switch_binds(design):
 
 
 def test_wiring_counts_with_the_switch(design):
-    products = {"scales": [("slow", 1.0), ("hot", 0.8)], "slow": 1000.0, "hot": 1500.0}
+    scales = [("slow", 1.0), ("hot", 0.8)]
     # hot: 1500 / (0.1 * 2000 * 0.8 - 30) = 11.54 um; slow: 1000 / (200 - 30) = 5.88 um
-    assert sizing._widest(products, 2000.0, 0.1, 0.42, 30.0) == 11.54
-    products["slow"], products["hot"] = 3000.0, 1000.0
-    assert sizing._widest(products, 2000.0, 0.1, 0.42, 30.0) == 17.65
+    assert sizing._widest({"slow": 1000.0, "hot": 1500.0}, scales, 2000.0, 0.1, 0.42, 30.0) == 11.54
+    assert sizing._widest({"slow": 3000.0, "hot": 1000.0}, scales, 2000.0, 0.1, 0.42, 30.0) == 17.65
     with pytest.raises(sizing.DesignError, match="wiring alone"):
-        sizing._widest(products, 2000.0, 0.1, 0.42, 160.0)
+        sizing._widest({"slow": 3000.0, "hot": 1000.0}, scales, 2000.0, 0.1, 0.42, 160.0)
 
 
 def test_reset_settles_by_hand(design):
