@@ -27,11 +27,15 @@ build/netlist/scsr_core.spice build/bench/core_bench.spice &: $(SIZES) pukeko_sh
 	$(PY) -m pukeko_shaper.netlist $(SIZES) build
 
 # layouts
-layout: build/layout/scsr_core.gds build/layout/mim_unit.spice
+layout: build/layout/scsr_core.gds build/layout/mim_unit.spice build/layout/scsr_ctrl.gds
 
 build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_core.tcl </dev/null
+
+build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl build/netlist/scsr_ctrl.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_ctrl.tcl </dev/null
 
 # one MIM unit as the core draws it, extracted alone for the plane-order overcount
 build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)

@@ -1,0 +1,1194 @@
+# Layout of scsr_ctrl, the phase logic, RC delay line and switch drivers.
+#
+# The cell is drawn from build/netlist/scsr_ctrl.spice alone. Transistors
+# stand in stripes of an nfet row, a routing channel and a pfet row, and the
+# resistors and MIM units form one block in an nfet row. Each channel holds
+# one met2 track per net, reached on met1 from the row below and on met3 from
+# the row above, and nets found in more than one channel climb on met3 spines
+# beside the stripes.
+
+set netlist_path build/netlist/scsr_ctrl.spice
+set out_dir build/layout
+set top_cell scsr_ctrl
+
+# Pitches and limits
+
+set track_pitch 0.42
+set column_offset 0.44
+set p_column_offset 0.44
+set spine_pitch 0.66
+set slot_pitch 2.2
+set mim_pitch_min 2.84
+set n_finger_max 2.0
+set p_finger_max 4.0
+set segment_choices {6 8 10 12 15 20}
+set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
+
+# Drawing helpers
+
+proc on_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[format %.3f [on_grid $value]]um"
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Cuts are painted after all metal, so that no later metal paint lands on one.
+set cuts {}
+
+proc cut {type x0 y0 x1 y1} {
+    global cuts
+    lappend cuts [list $type $x0 $y0 $x1 $y1]
+}
+
+proc via {type cx cy {pad_x ""} {pad_y ""}} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $type]
+    set pad [dict get {via1 0.19 via2 0.2 via3 0.22} $type]
+    if {$pad_x eq ""} { set pad_x $pad }
+    if {$pad_y eq ""} { set pad_y $pad }
+    foreach layer [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
+        rect $layer [expr {$cx - $pad_x}] [expr {$cy - $pad_y}] [expr {$cx + $pad_x}] [expr {$cy + $pad_y}]
+    }
+    cut $type [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach item $cuts {
+        rect {*}$item
+    }
+    set cuts {}
+}
+
+# substrate tap strip along the longer side, p+ for VSS or n+ for VDD
+proc tap {x0 y0 x1 y1 {kind p}} {
+    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diffusion contact
+    rect $diffusion $x0 $y0 $x1 $y1
+    if {abs($x1 - $x0) >= abs($y1 - $y0)} {
+        set c [expr {($y0 + $y1) / 2.0}]
+        rect li [expr {$x0 + 0.12}] [expr {$c - 0.085}] [expr {$x1 - 0.12}] [expr {$c + 0.085}]
+        rect m1 [expr {$x0 + 0.11}] [expr {$c - 0.145}] [expr {$x1 - 0.11}] [expr {$c + 0.145}]
+        set core [list [expr {$x0 + 0.2}] [expr {$c - 0.085}] [expr {$x1 - 0.2}] [expr {$c + 0.085}]]
+    } else {
+        set c [expr {($x0 + $x1) / 2.0}]
+        rect li [expr {$c - 0.085}] [expr {$y0 + 0.12}] [expr {$c + 0.085}] [expr {$y1 - 0.12}]
+        rect m1 [expr {$c - 0.145}] [expr {$y0 + 0.11}] [expr {$c + 0.145}] [expr {$y1 - 0.11}]
+        set core [list [expr {$c - 0.085}] [expr {$y0 + 0.2}] [expr {$c + 0.085}] [expr {$y1 - 0.2}]]
+    }
+    cut $contact {*}$core
+    cut mcon {*}$core
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make
+}
+
+proc span {values {margin 0.0}} {
+    return [list [expr {[tcl::mathfunc::min {*}$values] - $margin}] [expr {[tcl::mathfunc::max {*}$values] + $margin}]]
+}
+
+# Places a cell's origin at (x, y), mirrored left to right if asked. Magic
+# flips a selection inside its own bounding box, so a cell that is not
+# centred on its origin is moved back after the flip.
+proc place {cell x y {flip ""}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    if {$flip eq ""} {
+        return
+    }
+    lassign [lmap value [select bbox] {magic::i2u $value}] x0 y0 x1 y1
+    sideways
+    set shift [expr {2 * $x - $x0 - $x1}]
+    if {abs($shift) > 0.001} {
+        move [expr {$shift < 0 ? "w" : "e"}] [um [expr {abs($shift)}]]
+    }
+    select clear
+}
+
+# Device cells
+
+set generated {}
+
+proc device_cell {generator args} {
+    global generated
+    set key [list $generator {*}$args]
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell $generator {*}$args]
+    }
+    return [dict get $generated $key]
+}
+
+# bounding box of one layer of a cell inside an area, or {} where there is none
+proc region_bbox {cell layers {area {-1000 -1000 1000 1000}}} {
+    load $cell
+    set found {}
+    foreach layer $layers {
+        box values {*}[lmap value $area {um $value}]
+        select clear
+        select area $layer
+        if {![llength [lindex [what -list] 0]]} {
+            continue
+        }
+        set bbox [lmap value [select bbox] {magic::i2u $value}]
+        if {$found eq {}} {
+            set found $bbox
+        } else {
+            lassign $found a b c d
+            lassign $bbox e f g h
+            set found [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+        }
+    }
+    select clear
+    return $found
+}
+
+proc centre_x {bbox} {
+    lassign $bbox x0 - x1 -
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+proc centre_y {bbox} {
+    lassign $bbox - y0 - y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
+# Netlist
+
+proc read_netlist {path cell} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $head]} {
+            continue
+        }
+        set params {}
+        set rest {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z]\w*)=(\S+)$} $word - key value]} {
+                dict set params [string tolower $key] [string trimright $value uU]
+            } else {
+                lappend rest $word
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] model [lindex $rest end] \
+            nets [lrange $rest 0 end-1] params $params]
+    }
+    if {$ports eq {}} {
+        error "no .subckt $cell in $path"
+    }
+    return [list $ports $devices]
+}
+
+proc parameter {device key} {
+    if {![dict exists $device params $key]} {
+        error "[dict get $device name] has no [string toupper $key]"
+    }
+    return [expr {double([dict get $device params $key])}]
+}
+
+# Widths of the parallel fingers of a transistor: as few as the limit
+# allows, equal and on the 10 nm grid where up to two more fingers give that.
+proc finger_widths {w limit} {
+    set count [expr {max(1, int(ceil($w / $limit - 1e-9)))}]
+    for {set k $count} {$k <= $count + 2} {incr k} {
+        set part [expr {$w / $k * 100.0}]
+        if {abs($part - round($part)) < 1e-6 && $part >= 42 - 1e-6} {
+            return [lrepeat $k [expr {round($part) / 100.0}]]
+        }
+    }
+    set part [expr {floor($w / $count * 100.0) / 100.0}]
+    set widths [lrepeat [expr {$count - 1}] $part]
+    lappend widths [expr {round(($w - $part * ($count - 1)) * 100.0) / 100.0}]
+    return $widths
+}
+
+# Transistor tiles
+#
+# A tile is one finger, with its origin at the middle of its gate. Its
+# profile gives, for each layer, how far it reaches left and right of the
+# origin; terminals are stubs that leave it for the channel. An nfet tile
+# hangs from the top line of its row and a pfet tile stands on the gate level
+# of its row.
+
+proc mos_geometry {cell type} {
+    set contact [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
+    set diff [region_bbox $cell [expr {$type eq "n" ? {ndiff ndiffc nmos} : {pdiff pdiffc pmos}}]]
+    set left [centre_x [region_bbox $cell $contact {-1000 -1000 0 1000}]]
+    set right [centre_x [region_bbox $cell $contact {0 -1000 1000 1000}]]
+    set gate [region_bbox $cell pc]
+    set poly [region_bbox $cell [list poly pc [expr {$type eq "n" ? "nmos" : "pmos"}]]]
+    return [dict create diff $diff left $left right $right gate $gate poly $poly]
+}
+
+proc n_tile {name drain gate source w l} {
+    global column_offset
+    set cell [device_cell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0]
+    set g [mos_geometry $cell n]
+    lassign [dict get $g diff] dx0 dy0 dx1 dy1
+    lassign [dict get $g gate] gx0 gy0 gx1 gy1
+    lassign [dict get $g poly] px0 - px1 -
+    set xl [dict get $g left]
+    set xr [dict get $g right]
+
+    # A strip tied to VSS goes down, so the gate column can stand over it.
+    if {$drain ne "VSS" && $source eq "VSS"} {
+        set nets [list $source $drain]
+    } else {
+        set nets [list $drain $source]
+    }
+    set column [expr {[lindex $nets 0] eq "VSS" ? $xl : $xl - $column_offset}]
+
+    # cell placed so that the top of its gate contact is on the row's top line
+    set dy [expr {-$gy1}]
+    set terminals [list [list $column $gate [expr {($gy0 + $gy1) / 2.0 + $dy}]]]
+    set rails {}
+    foreach x [list $xl $xr] net $nets {
+        if {$net eq "VSS"} {
+            lappend rails [list $x [expr {($dy0 + $dy1) / 2.0 + $dy}]]
+        } else {
+            lappend terminals [list $x $net [expr {($dy0 + $dy1) / 2.0 + $dy}]]
+        }
+    }
+    set low [expr {min($column, $xl)}]
+    set profile [dict create diff [list $dx0 $dx1] poly [list $px0 $px1] \
+        li [list [expr {$low - 0.085}] [expr {max($xr + 0.085, $gx1 + 0.08)}]] \
+        m1 [list [expr {$low - 0.145}] [expr {$xr + 0.13}]]]
+    return [dict create kind n name $name row bottom cell $cell dy $dy \
+        depth [expr {$gy1 - $dy0}] column $column gate_y [expr {($gy0 + $gy1) / 2.0 + $dy}] \
+        gate_x0 $gx0 gate_x1 $gx1 terminals $terminals rails $rails profile $profile]
+}
+
+proc p_tile {name drain gate source w l} {
+    global p_column_offset
+    set cell [device_cell sky130::sky130_fd_pr__pfet_01v8 w $w l $l nf 1 guard 0 topc 0 botc 1]
+    set g [mos_geometry $cell p]
+    lassign [dict get $g diff] dx0 dy0 dx1 dy1
+    lassign [dict get $g gate] gx0 gy0 gx1 gy1
+    lassign [dict get $g poly] px0 - px1 -
+    set xl [dict get $g left]
+    set xr [dict get $g right]
+    set pad [region_bbox $cell m1 [list -1000 -1000 1000 $dy0]]
+    lassign $pad mx0 - mx1 -
+    set nwell [region_bbox $cell nwell]
+
+    # A strip tied to VDD goes up; the other leaves on the left.
+    if {$drain eq "VDD" && $source ne "VDD"} {
+        set nets [list $source $drain]
+    } else {
+        set nets [list $drain $source]
+    }
+
+    # cell placed so that its gate contact is centred on the row's gate level
+    set dy [expr {-($gy0 + $gy1) / 2.0}]
+    set jog_y [expr {$dy0 + 0.21 + $dy}]
+    set terminals [list [list 0.0 $gate 0.17]]
+    set rails {}
+    set jogs {}
+    set columns [list 0.0]
+    foreach x [list $xl $xr] net $nets side {-1 1} {
+        if {$net eq "VDD"} {
+            lappend rails [list $x [expr {($dy0 + $dy1) / 2.0 + $dy}]]
+        } else {
+            set column [expr {$x + $side * $p_column_offset}]
+            lappend terminals [list $column $net [expr {$jog_y + 0.17}]]
+            lappend jogs [list $x $column]
+            lappend columns $column
+        }
+    }
+    set m2 [list -0.19 0.19]
+    foreach jog $jogs {
+        lassign [span $jog 0.19] a b
+        set m2 [list [expr {min($a, [lindex $m2 0])}] [expr {max($b, [lindex $m2 1])}]]
+    }
+    lassign [span $columns 0.17] c0 c1
+    set profile [dict create diff [list $dx0 $dx1] poly [list $px0 $px1] \
+        m1 [list [expr {min($xl - 0.13, $mx0, -0.16)}] [expr {max($xr + 0.13, $mx1, 0.16)}]] \
+        m2 $m2 m3 [list $c0 $c1]]
+    return [dict create kind p name $name row top cell $cell dy $dy \
+        height [expr {$dy1 + $dy}] nwell [list [lindex $nwell 0] [expr {[lindex $nwell 1] + $dy}] \
+        [lindex $nwell 2] [expr {[lindex $nwell 3] + $dy}]] \
+        jog_y $jog_y jogs $jogs terminals $terminals rails $rails profile $profile]
+}
+
+# Resistor and MIM block
+#
+# The delay line's resistors stand as fingers of one width, tops on the row's
+# top line, in netlist order between two dummy fingers tied to VSS. A
+# resistor longer than the segment limit is split into fingers in series,
+# joined alternately at the bottom and the top, which LVS merges back. Its far
+# end comes up on a met1 line in the gap after its last finger when the count
+# is odd. The MIM units follow in columns that share one VSS plate, each
+# top plate brought out on met4 to a via stack beside the column.
+
+proc resistor_geometry {} {
+    set cell [device_cell sky130::sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 4.0 guard 0]
+    lassign [region_bbox $cell xpolycontact {-1000 0 1000 1000}] hx0 - hx1 end
+    lassign [region_bbox $cell xpolyres] - - - body
+    lassign [region_bbox $cell m1 {-1000 0 1000 1000}] mx0 m_low mx1 m_high
+    return [dict create trim [expr {2.0 - $body}] head [expr {$end - $body}] half_width $hx1 \
+        pad_half_width $mx1 pad_inner [expr {$m_low - $body}] pad_outer [expr {$end - $m_high}]]
+}
+
+proc mim_geometry {w l} {
+    set cell [device_cell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set plate [region_bbox $cell m3]
+    set capm [region_bbox $cell mimcap]
+    set contact [region_bbox $cell mimcc]
+    return [dict create cell $cell plate $plate capm $capm contact $contact]
+}
+
+# lengths of the series fingers of one resistor, the last taking the remainder
+proc segment_lengths {length limit} {
+    set count [expr {max(1, int(ceil($length / $limit - 1e-9)))}]
+    set part [expr {round($length / $count * 100.0) / 100.0}]
+    set lengths [lrepeat [expr {$count - 1}] $part]
+    lappend lengths [expr {round(($length - $part * ($count - 1)) * 100.0) / 100.0}]
+    return $lengths
+}
+
+proc resistor_block {resistors capacitors limit rgeom mims} {
+    global slot_pitch mim_pitch_min
+    dict with rgeom {}
+    set pitch $slot_pitch
+
+    # fingers, from the left dummy to the right one
+    set fingers {}
+    set groups {}
+    foreach resistor $resistors {
+        lassign $resistor name a b length
+        set lengths [segment_lengths $length $limit]
+        lappend groups [list $a $b [llength $lengths] [llength $fingers]]
+        foreach part $lengths {
+            lappend fingers [list $part $name]
+        }
+    }
+    set fingers [linsert $fingers 0 [list [lindex $fingers 0 0] dummy]]
+    lappend fingers [list [lindex $fingers end 0] dummy]
+
+    set first [expr {0.15 + $pitch / 2.0}]
+    set slots {}
+    set depth 0.0
+    set placed {}
+    set i 0
+    foreach finger $fingers {
+        lassign $finger length
+        set x [expr {$first + $i * $pitch}]
+        set half [expr {$length / 2.0 - $trim + $head}]
+        lappend placed [list $x $length $half]
+        set depth [expr {max($depth, 2 * $half)}]
+        incr i
+    }
+
+    # terminals, jumpers and the return lines
+    set terminals {}
+    set jumpers {}
+    set lines {}
+    foreach group $groups {
+        lassign $group a b count start
+        set start [expr {$start + 1}]
+        set x0 [lindex $placed $start 0]
+        lappend terminals [list $x0 $a -0.3]
+        for {set j 0} {$j < $count - 1} {incr j} {
+            lappend jumpers [list [expr {$start + $j}] [expr {$j % 2 == 0 ? "bottom" : "top"}]]
+        }
+        lassign [lindex $placed [expr {$start + $count - 1}]] x - half
+        if {$count % 2 == 0} {
+            lappend terminals [list $x $b -0.3]
+        } else {
+            set bottom [expr {-2 * $half + $pad_outer}]
+            lappend lines [list $x [expr {$x + $pitch / 2.0}] $bottom]
+            lappend terminals [list [expr {$x + $pitch / 2.0}] $b [expr {$bottom + 0.1}]]
+        }
+    }
+    set left_line [expr {$first - $pitch / 2.0}]
+    set right_line [expr {[lindex $placed end 0] + $pitch / 2.0}]
+    set rails [list [list $left_line -0.03] [list $right_line -0.03]]
+    set right [expr {$right_line + 0.15}]
+
+    # MIM columns, each unit upside down in x so that its own bottom-plate
+    # strip faces left and the top plate leaves to the right
+    set columns {}
+    if {[llength $capacitors]} {
+        set plate_w 0.0
+        set plate_h 0.0
+        set capm_h 0.0
+        set capm_right 0.0
+        foreach capacitor $capacitors {
+            lassign $capacitor name top w l
+            set m [dict get $mims [list $w $l]]
+            lassign [dict get $m plate] p0 q0 p1 q1
+            lassign [dict get $m capm] c0 d0 c1 d1
+            set plate_w [expr {max($plate_w, $p1 - $p0)}]
+            set plate_h [expr {max($plate_h, $q1 - $q0)}]
+            set capm_h [expr {max($capm_h, $d1 - $d0)}]
+            set capm_right [expr {max($capm_right, -$c0)}]
+        }
+        set unit_pitch [expr {max($mim_pitch_min, $capm_h + 0.84, $plate_h)}]
+        set first_y [expr {-1.25 - $capm_h / 2.0}]
+        set per_column [expr {max(1, int(floor(($depth - 0.3 - $plate_h / 2.0 + $first_y) / $unit_pitch)) + 1)}]
+        set per_column [expr {min($per_column, [llength $capacitors])}]
+        set x [expr {$right + 0.3 + $plate_w / 2.0}]
+        for {set k 0} {$k < [llength $capacitors]} {incr k $per_column} {
+            set units {}
+            set j 0
+            foreach capacitor [lrange $capacitors $k [expr {$k + $per_column - 1}]] {
+                lassign $capacitor name top w l
+                set y [expr {$first_y - $j * $unit_pitch}]
+                set stack [expr {$x + $capm_right + 1.34 + 0.24 + $j * 0.5}]
+                lappend units [list $name $top $w $l $y $stack]
+                lappend terminals [list $stack $top $y]
+                incr j
+            }
+            lappend columns [dict create x $x units $units plate_w $plate_w plate_h $plate_h \
+                bottom [expr {$y - $plate_h / 2.0}]]
+            set depth [expr {max($depth, -$y + $plate_h / 2.0 + 0.3)}]
+            set right [expr {$stack + 0.22}]
+            set x [expr {$right + 1.16 + $plate_w / 2.0}]
+        }
+    }
+
+    set xpc_left [expr {$first - $half_width}]
+    set xpc_right [expr {[lindex $placed end 0] + $half_width}]
+    set profile [dict create \
+        diff [list [expr {$xpc_left - 0.22}] [expr {max($xpc_right + 0.22, $right)}]] \
+        poly [list [expr {$xpc_left - 0.28}] [expr {max($xpc_right + 0.28, $right)}]] \
+        li [list 0.0 $right] m1 [list 0.0 $right] m2 [list 0.0 $right] m3 [list 0.0 $right]]
+    return [dict create kind block row bottom fingers $placed jumpers $jumpers lines $lines \
+        columns $columns terminals $terminals rails $rails depth $depth profile $profile]
+}
+
+# Placement
+#
+# The tiles keep netlist order. A tile stands clear of the one before it in
+# its row and never left of the latest tile in the other row, so an nfet and
+# the pfet that follows it stay close. The sequence is cut into stripes, the
+# first at the top, and every other stripe runs right to left.
+
+proc tile_gap {a b} {
+    global spacing
+    set gap -1e9
+    dict for {layer range} [dict get $a profile] {
+        if {[dict exists $b profile $layer]} {
+            set need [expr {[lindex $range 1] + [dict get $spacing $layer] - [lindex [dict get $b profile $layer] 0]}]
+            set gap [expr {max($gap, $need)}]
+        }
+    }
+    return $gap
+}
+
+proc tile_extent {tile} {
+    set low 1e9
+    set high -1e9
+    dict for {layer range} [dict get $tile profile] {
+        set low [expr {min($low, [lindex $range 0])}]
+        set high [expr {max($high, [lindex $range 1])}]
+    }
+    return [list $low $high]
+}
+
+# Places one more tile of a run. The state holds the last tile of each row
+# and the width so far.
+proc place_next {state tile} {
+    lassign [tile_extent $tile] low high
+    set row [dict get $tile row]
+    set other [expr {$row eq "top" ? "bottom" : "top"}]
+    set x [expr {-$low}]
+    if {[dict exists $state $row]} {
+        lassign [dict get $state $row] before x_before
+        set x [expr {max($x, $x_before + [tile_gap $before $tile])}]
+    }
+    if {[dict exists $state $other]} {
+        set x [expr {max($x, [lindex [dict get $state $other] 1])}]
+    }
+    set x [expr {ceil($x * 200.0 - 1e-6) / 200.0}]
+    dict set state $row [list $tile $x]
+    dict set state x $x
+    dict set state width [expr {max([dict get $state width], $x + $high)}]
+    return $state
+}
+
+proc place_run {tiles} {
+    set state {width 0.0}
+    set xs {}
+    foreach tile $tiles {
+        set state [place_next $state $tile]
+        lappend xs [dict get $state x]
+    }
+    return [list $xs [dict get $state width]]
+}
+
+# cuts the sequence where a stripe would pass the target width
+proc cut_sequence {sequence target} {
+    set chunks {}
+    set chunk {}
+    set state {width 0.0}
+    foreach tile $sequence {
+        set next [place_next $state $tile]
+        if {[llength $chunk] && [dict get $next width] > $target} {
+            lappend chunks $chunk
+            set chunk [list $tile]
+            set state [place_next {width 0.0} $tile]
+        } else {
+            lappend chunk $tile
+            set state $next
+        }
+    }
+    lappend chunks $chunk
+    return $chunks
+}
+
+proc stripes_of {sequence count} {
+    set widest 0.0
+    set total 0.0
+    foreach tile $sequence {
+        lassign [tile_extent $tile] low high
+        set widest [expr {max($widest, $high - $low)}]
+        set total [expr {$total + $high - $low}]
+    }
+    set low $widest
+    set high [expr {$total + 1.0}]
+    for {set step 0} {$step < 20} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[llength [cut_sequence $sequence $middle]] <= $count} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set stripes {}
+    set index 0
+    foreach chunk [cut_sequence $sequence $high] {
+        if {$index % 2} {
+            set chunk [lreverse $chunk]
+        }
+        lassign [place_run $chunk] xs width
+        lappend stripes [dict create tiles $chunk xs $xs width $width]
+        incr index
+    }
+    return [lreverse $stripes]
+}
+
+# Routing
+#
+# Each channel gets its tracks by the left-edge rule, so tracks hold nets
+# whose spans do not meet. A net in several channels takes a spine on the
+# side nearer its terminals, and spines whose channels do not overlap share
+# a column.
+
+proc route {stripes} {
+    global track_pitch spine_pitch
+    set width 0.0
+    foreach stripe $stripes {
+        set width [expr {max($width, [dict get $stripe width])}]
+    }
+
+    # terminals by channel
+    set channels {}
+    set reach {}
+    set index 0
+    foreach stripe $stripes {
+        set terminals {}
+        foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+            set side [expr {[dict get $tile row] eq "bottom" ? "b" : "t"}]
+            foreach terminal [dict get $tile terminals] {
+                lassign $terminal dx net y
+                lappend terminals [list [expr {$x + $dx}] $net $side $y]
+                dict lappend reach $net [list $index [expr {$x + $dx}]]
+            }
+        }
+        lappend channels $terminals
+        incr index
+    }
+
+    # spines: VDD always, to tie the rails; VSS where a terminal needs it
+    set spines {}
+    dict for {net points} $reach {
+        set used [lsort -unique -integer [lmap point $points {lindex $point 0}]]
+        if {[llength $used] > 1 || $net in {VDD VSS}} {
+            set mean 0.0
+            foreach point $points {
+                set mean [expr {$mean + [lindex $point 1] / [llength $points]}]
+            }
+            set side [expr {$mean < $width / 2.0 || $net in {VDD VSS} ? "left" : "right"}]
+            set low [lindex $used 0]
+            set high [lindex $used end]
+            if {$net in {VDD VSS}} {
+                set low -1
+                set high [llength $stripes]
+            }
+            dict set spines $net [dict create side $side low $low high $high]
+        }
+    }
+    if {![dict exists $spines VDD]} {
+        dict set spines VDD [dict create side left low -1 high [llength $stripes]]
+    }
+    set ranked {}
+    foreach net [lsort [dict keys $spines]] {
+        lappend ranked [list [expr {[dict get $spines $net high] - [dict get $spines $net low]}] $net]
+    }
+    set order [lmap item [lsort -integer -decreasing -index 0 $ranked] {lindex $item 1}]
+    set columns {left {} right {}}
+    foreach net $order {
+        set side [dict get $spines $net side]
+        set low [dict get $spines $net low]
+        set high [dict get $spines $net high]
+        set found -1
+        set c 0
+        foreach column [dict get $columns $side] {
+            set free 1
+            foreach other $column {
+                if {!($high < [dict get $spines $other low] || $low > [dict get $spines $other high])} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                set found $c
+                break
+            }
+            incr c
+        }
+        set list [dict get $columns $side]
+        if {$found < 0} {
+            set found [llength $list]
+            lappend list {}
+        }
+        lset list $found [concat [lindex $list $found] [list $net]]
+        dict set columns $side $list
+        dict set spines $net column $found
+    }
+
+    # spine positions relative to the rows: column 0 nearest the rows
+    set gap 0.6
+    dict for {net spine} $spines {
+        set c [dict get $spine column]
+        if {[dict get $spine side] eq "left"} {
+            dict set spines $net x [expr {-$gap - 0.17 - $c * $spine_pitch}]
+        } else {
+            dict set spines $net x [expr {$width + $gap + 0.17 + $c * $spine_pitch}]
+        }
+    }
+
+    # tracks
+    set routed {}
+    set index 0
+    foreach terminals $channels {
+        set spans {}
+        foreach terminal $terminals {
+            lassign $terminal x net
+            dict lappend spans $net $x
+        }
+        dict for {net xs} $spans {
+            if {[dict exists $spines $net]} {
+                dict lappend spans $net [dict get $spines $net x]
+            }
+        }
+        set intervals {}
+        dict for {net xs} $spans {
+            lassign [span $xs] low high
+            lappend intervals [list $low $high $net]
+        }
+        set tracks {}
+        set assigned {}
+        foreach interval [lsort -real -index 0 $intervals] {
+            lassign $interval low high net
+            set t 0
+            foreach end $tracks {
+                if {$low - $end >= 0.54} {
+                    break
+                }
+                incr t
+            }
+            if {$t == [llength $tracks]} {
+                lappend tracks $high
+            } else {
+                lset tracks $t $high
+            }
+            dict set assigned $net [list $t $low $high]
+        }
+        lappend routed [dict create terminals $terminals tracks $assigned count [expr {max(1, [llength $tracks])}]]
+        incr index
+    }
+    return [dict create channels $routed spines $spines width $width \
+        left [llength [dict get $columns left]] right [llength [dict get $columns right]]]
+}
+
+# Floorplan
+#
+# Levels of each stripe from the bottom: its VSS rail, the top line of its
+# nfet row, its tracks, the gate level of its pfet row and its VDD rail. The
+# ring's bottom side is the first stripe's VSS rail.
+
+proc floorplan {stripes routing} {
+    global track_pitch spine_pitch
+    set levels {}
+    set rail 0.25
+    foreach stripe $stripes channel [dict get $routing channels] {
+        set n_depth 0.0
+        set block {}
+        set p_height 0.3
+        set nwell_low {}
+        foreach tile [dict get $stripe tiles] {
+            switch [dict get $tile kind] {
+                n { set n_depth [expr {max($n_depth, [dict get $tile depth])}] }
+                block { set block $tile }
+                p {
+                    set p_height [expr {max($p_height, [dict get $tile height])}]
+                    lappend nwell_low [lindex [dict get $tile nwell] 1]
+                }
+            }
+        }
+        if {$block ne {}} {
+            set top [expr {$rail + 0.25 + max(0.55 + [dict get $block depth], 1.4 + $n_depth)}]
+            set n_rail [expr {$top - $n_depth - 0.55}]
+        } else {
+            set top [expr {$rail + 0.55 + $n_depth}]
+            set n_rail $rail
+        }
+        set tracks {}
+        for {set t 0} {$t < [dict get $channel count]} {incr t} {
+            lappend tracks [expr {$top + 0.5 + $t * $track_pitch}]
+        }
+        set gate [expr {[lindex $tracks end] + 0.5}]
+        set vdd [expr {$gate + $p_height + 0.55}]
+        set well_low [expr {$gate + ([llength $nwell_low] ? [tcl::mathfunc::min {*}$nwell_low] : -0.2)}]
+        set well_high [expr {$vdd + 0.43}]
+        lappend levels [dict create rail $rail n_rail $n_rail top $top tracks $tracks gate $gate \
+            vdd $vdd well [list $well_low $well_high] block $block]
+        set rail [expr {$well_high + 0.42}]
+    }
+    set height [expr {$rail + 0.25}]
+
+    set left [dict get $routing left]
+    set right [dict get $routing right]
+    set x0 [expr {max(1.4, 1.84 + ($left - 1) * $spine_pitch)}]
+    set x1 [expr {$x0 + [dict get $routing width]}]
+    set width [expr {max($x1 + 0.9, $x1 + 1.44 + ($right - 1) * $spine_pitch) + 0.5}]
+    return [dict create levels $levels x0 $x0 x1 $x1 width $width height $height]
+}
+
+# Drawing
+
+proc draw_n {tile x level} {
+    set top [dict get $level top]
+    place [dict get $tile cell] $x [expr {$top + [dict get $tile dy]}]
+    set column [expr {$x + [dict get $tile column]}]
+    set y [expr {$top + [dict get $tile gate_y]}]
+    rect li [expr {min($column - 0.085, $x + [dict get $tile gate_x0])}] [expr {$y - 0.085}] \
+        [expr {max($column + 0.085, $x + [dict get $tile gate_x1])}] [expr {$y + 0.085}]
+    rect m1 [expr {$column - 0.145}] [expr {$y - 0.115}] [expr {$column + 0.145}] [expr {$y + 0.145}]
+    cut mcon [expr {$column - 0.085}] [expr {$y - 0.085}] [expr {$column + 0.085}] [expr {$y + 0.085}]
+    foreach rail [dict get $tile rails] {
+        lassign $rail dx dy
+        rect m1 [expr {$x + $dx - 0.13}] [dict get $level n_rail] [expr {$x + $dx + 0.13}] [expr {$top + $dy}]
+    }
+}
+
+proc draw_p {tile x level} {
+    set gate [dict get $level gate]
+    place [dict get $tile cell] $x [expr {$gate + [dict get $tile dy]}]
+    rect m1 [expr {$x - 0.16}] [expr {$gate - 0.13}] [expr {$x + 0.16}] [expr {$gate + 0.13}]
+    rect m2 [expr {$x - 0.19}] [expr {$gate - 0.14}] [expr {$x + 0.19}] [expr {$gate + 0.14}]
+    cut via1 [expr {$x - 0.13}] [expr {$gate - 0.13}] [expr {$x + 0.13}] [expr {$gate + 0.13}]
+    cut via2 [expr {$x - 0.14}] [expr {$gate - 0.14}] [expr {$x + 0.14}] [expr {$gate + 0.14}]
+    set y [expr {$gate + [dict get $tile jog_y]}]
+    foreach jog [dict get $tile jogs] {
+        lassign $jog strip column
+        set strip [expr {$x + $strip}]
+        set column [expr {$x + $column}]
+        rect m1 [expr {$strip - 0.13}] [expr {$y - 0.16}] [expr {$strip + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {min($strip - 0.13, $column - 0.19)}] [expr {$y - 0.16}] \
+            [expr {max($strip + 0.13, $column + 0.19)}] [expr {$y + 0.16}]
+        cut via1 [expr {$strip - 0.13}] [expr {$y - 0.13}] [expr {$strip + 0.13}] [expr {$y + 0.13}]
+        cut via2 [expr {$column - 0.14}] [expr {$y - 0.14}] [expr {$column + 0.14}] [expr {$y + 0.14}]
+    }
+    foreach rail [dict get $tile rails] {
+        lassign $rail dx dy
+        rect m1 [expr {$x + $dx - 0.13}] [expr {$gate + $dy}] [expr {$x + $dx + 0.13}] [dict get $level vdd]
+    }
+}
+
+proc draw_block {tile x level rgeom mims} {
+    dict with rgeom {}
+    set top [dict get $level top]
+    set fingers [dict get $tile fingers]
+    set bottoms {}
+    foreach finger $fingers {
+        lassign $finger dx length half
+        set cell [device_cell sky130::sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l $length guard 0]
+        place $cell [expr {$x + $dx}] [expr {$top - $half}]
+        lappend bottoms [expr {$top - 2 * $half + $pad_outer}]
+    }
+    set upper [expr {$top - $pad_outer}]
+
+    # series joints
+    foreach jumper [dict get $tile jumpers] {
+        lassign $jumper i side
+        set a [expr {$x + [lindex $fingers $i 0]}]
+        set b [expr {$x + [lindex $fingers [expr {$i + 1}] 0]}]
+        if {$side eq "top"} {
+            rect m1 $a [expr {$upper - 0.5}] $b $upper
+        } else {
+            set y [expr {max([lindex $bottoms $i], [lindex $bottoms [expr {$i + 1}]])}]
+            rect m1 $a $y $b [expr {$y + 0.5}]
+        }
+    }
+
+    # far ends to their lines
+    foreach line [dict get $tile lines] {
+        lassign $line dx line_x bottom
+        rect m1 [expr {$x + $dx}] [expr {$top + $bottom}] [expr {$x + $line_x + 0.13}] [expr {$top + $bottom + 0.5}]
+    }
+
+    # dummies: both heads to a VSS line outside the row
+    foreach i [list 0 [expr {[llength $fingers] - 1}]] rail [dict get $tile rails] {
+        set finger_x [expr {$x + [lindex $fingers $i 0]}]
+        set line_x [expr {$x + [lindex $rail 0]}]
+        rect m1 [expr {min($finger_x, $line_x - 0.13)}] [expr {$upper - 0.5}] [expr {max($finger_x, $line_x + 0.13)}] $upper
+        set y [lindex $bottoms $i]
+        rect m1 [expr {min($finger_x, $line_x - 0.13)}] $y [expr {max($finger_x, $line_x + 0.13)}] [expr {$y + 0.5}]
+        rect m1 [expr {$line_x - 0.13}] [dict get $level rail] [expr {$line_x + 0.13}] $upper
+    }
+
+    # MIM columns
+    foreach column [dict get $tile columns] {
+        set cx [expr {$x + [dict get $column x]}]
+        set half_w [expr {[dict get $column plate_w] / 2.0}]
+        set half_h [expr {[dict get $column plate_h] / 2.0}]
+        set first [lindex [dict get $column units] 0 4]
+        foreach unit [dict get $column units] {
+            lassign $unit name net w l y stack
+            set m [dict get $mims [list $w $l]]
+            set y [expr {$top + $y}]
+            set stack [expr {$x + $stack}]
+            place [dict get $m cell] $cx $y sideways
+            lassign [dict get $m contact] k0 - k1 -
+            rect m4 [expr {$cx - ($k0 + $k1) / 2.0}] [expr {$y - 0.22}] [expr {$stack + 0.22}] [expr {$y + 0.22}]
+            via via3 $stack $y
+            via via2 $stack $y
+            via via1 $stack $y
+            rect m3 [expr {$stack - 0.22}] [expr {$y - 0.3}] [expr {$stack + 0.22}] [expr {$y + 0.3}]
+        }
+        set low [expr {$top + [dict get $column bottom]}]
+        rect m3 [expr {$cx - $half_w}] $low [expr {$cx + $half_w}] [expr {$top + $first + $half_h}]
+        set rail [dict get $level rail]
+        rect m3 [expr {$cx - $half_w}] [expr {$rail - 0.2}] [expr {$cx - $half_w + 0.6}] [expr {$low + 0.1}]
+        via via2 [expr {$cx - $half_w + 0.3}] $rail
+        via via1 [expr {$cx - $half_w + 0.3}] $rail
+    }
+}
+
+# Rails, ring and wells
+proc draw_power {plan routing stripes} {
+    set levels [dict get $plan levels]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set x0 [dict get $plan x0]
+    set x1 [dict get $plan x1]
+    set vdd_x [expr {$x0 + [dict get $routing spines VDD x]}]
+
+    # guard ring
+    tap 0 0 $width 0.5
+    tap 0 [expr {$height - 0.5}] $width $height
+    tap 0 0 0.5 $height
+    tap [expr {$width - 0.5}] 0 $width $height
+
+    foreach level $levels stripe $stripes {
+        set rail [dict get $level rail]
+        if {$rail > 0.3} {
+            tap 0 [expr {$rail - 0.25}] $width [expr {$rail + 0.25}]
+        }
+
+        # nfet rails beside the block, where the block row is taller
+        set block [dict get $level block]
+        if {$block ne {}} {
+            set n_rail [dict get $level n_rail]
+            foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+                if {[dict get $tile kind] eq "block"} {
+                    lassign [dict get $tile profile diff] low high
+                    set block_low [expr {$x0 + $x + $low - 0.4}]
+                    set block_high [expr {$x0 + $x + $high + 0.4}]
+                }
+            }
+            set sides {}
+            foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+                if {[dict get $tile kind] eq "n"} {
+                    dict set sides [expr {$x0 + $x < $block_low ? "left" : "right"}] 1
+                }
+            }
+            if {[dict exists $sides left]} {
+                tap 0 [expr {$n_rail - 0.25}] $block_low [expr {$n_rail + 0.25}]
+            }
+            if {[dict exists $sides right]} {
+                tap $block_high [expr {$n_rail - 0.25}] $width [expr {$n_rail + 0.25}]
+            }
+        }
+
+        # pfet well and its VDD rail, carried on met1 to the VDD spine
+        lassign [dict get $level well] low high
+        set vdd [dict get $level vdd]
+        rect nwell [expr {$x0 - 0.3}] $low [expr {$x1 + 0.3}] $high
+        tap [expr {$x0 - 0.12}] [expr {$vdd - 0.25}] [expr {$x1 + 0.12}] [expr {$vdd + 0.25}] n
+        rect m1 [expr {$vdd_x - 0.2}] [expr {$vdd - 0.145}] [expr {$x0 + 0.2}] [expr {$vdd + 0.145}]
+    }
+}
+
+# stubs, tracks and spines
+proc draw_routing {plan routing} {
+    set levels [dict get $plan levels]
+    set x0 [dict get $plan x0]
+    set spine_points {}
+    foreach channel [dict get $routing channels] level $levels {
+        set tracks [dict get $level tracks]
+        dict for {net assigned} [dict get $channel tracks] {
+            lassign $assigned t low high
+            set y [lindex $tracks $t]
+            rect m2 [expr {$x0 + $low - 0.2}] [expr {$y - 0.14}] [expr {$x0 + $high + 0.2}] [expr {$y + 0.14}]
+            if {[dict exists $routing spines $net]} {
+                set x [expr {$x0 + [dict get $routing spines $net x]}]
+                cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                dict lappend spine_points $net $y
+            }
+        }
+        foreach terminal [dict get $channel terminals] {
+            lassign $terminal x net side dy
+            set x [expr {$x0 + $x}]
+            set y [lindex $tracks [lindex [dict get $channel tracks $net] 0]]
+            if {$side eq "b"} {
+                set start [expr {[dict get $level top] + $dy}]
+                rect m1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] [expr {$y + 0.16}]
+                cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            } else {
+                set start [expr {[dict get $level gate] + $dy}]
+                rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] $start
+                cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+        }
+    }
+
+    # supply spines also meet every rail of their supply
+    foreach level $levels {
+        foreach {net key} {VDD vdd VSS rail} {
+            if {[dict exists $routing spines $net]} {
+                set x [expr {$x0 + [dict get $routing spines $net x]}]
+                set y [dict get $level $key]
+                rect m2 [expr {$x - 0.2}] [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
+                cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                dict lappend spine_points $net $y
+            }
+        }
+    }
+    dict for {net points} $spine_points {
+        set x [expr {$x0 + [dict get $routing spines $net x]}]
+        lassign [span $points 0.17] low high
+        rect m3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+    }
+}
+
+# Where a net can carry a label: its spine, else its first track, else a rail.
+proc label_place {net plan routing} {
+    set x0 [dict get $plan x0]
+    set levels [dict get $plan levels]
+    if {$net eq "VSS"} {
+        return [list m1 0.6 0.105 1.6 0.395]
+    }
+    if {$net eq "VDD"} {
+        set y [dict get [lindex $levels 0] vdd]
+        set x [expr {$x0 + [dict get $routing spines VDD x]}]
+        return [list m1 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.5}] [expr {$y + 0.145}]]
+    }
+    foreach channel [dict get $routing channels] level $levels {
+        if {[dict exists $channel tracks $net]} {
+            lassign [dict get $channel tracks $net] t low high
+            set y [lindex [dict get $level tracks] $t]
+            if {[dict exists $routing spines $net]} {
+                set x [expr {$x0 + [dict get $routing spines $net x]}]
+                return [list m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]]
+            }
+            return [list m2 [expr {$x0 + $low - 0.2}] [expr {$y - 0.14}] [expr {$x0 + $low + 0.2}] [expr {$y + 0.14}]]
+        }
+    }
+    return {}
+}
+
+proc build {} {
+    global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max
+
+    lassign [read_netlist $netlist_path $top_cell] ports devices
+    drc off
+    load $top_cell
+
+    # Devices to tiles, in netlist order
+    set resistors {}
+    set capacitors {}
+    set sequence {}
+    set mims {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set nets [dict get $device nets]
+        switch -glob -- [dict get $device model] {
+            sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
+                lassign $nets drain gate source body
+                set type [expr {[string match *nfet* [dict get $device model]] ? "n" : "p"}]
+                set supply [expr {$type eq "n" ? "VSS" : "VDD"}]
+                if {[llength $nets] != 4 || $body ne $supply} {
+                    error "$name: a ${type}fet needs four nets with the body on $supply"
+                }
+                set l [parameter $device l]
+                set limit [expr {$type eq "n" ? $n_finger_max : $p_finger_max}]
+                foreach w [finger_widths [parameter $device w] $limit] {
+                    lappend sequence [${type}_tile $name $drain $gate $source $w $l]
+                }
+            }
+            sky130_fd_pr__res_xhigh_po_1p41 {
+                if {[llength $nets] != 3 || [lindex $nets 2] ne "VSS"} {
+                    error "$name: the resistor needs two ends and its body on VSS"
+                }
+                if {![llength $resistors] && ![llength $capacitors]} {
+                    lappend sequence block
+                }
+                lappend resistors [list $name {*}[lrange $nets 0 1] [parameter $device l]]
+            }
+            sky130_fd_pr__cap_mim_m3_1 {
+                if {[llength $nets] != 2 || [lindex $nets 1] ne "VSS"} {
+                    error "$name: the MIM unit's bottom plate must be VSS"
+                }
+                if {![llength $resistors] && ![llength $capacitors]} {
+                    lappend sequence block
+                }
+                set w [parameter $device w]
+                set l [parameter $device l]
+                lappend capacitors [list $name [lindex $nets 0] $w $l]
+                if {![dict exists $mims [list $w $l]]} {
+                    dict set mims [list $w $l] [mim_geometry $w $l]
+                }
+            }
+            default {
+                error "$name: no drawing for [dict get $device model]"
+            }
+        }
+    }
+    if {![llength $resistors] && [llength $capacitors]} {
+        error "MIM units are drawn in the resistor block, which needs a resistor"
+    }
+    set rgeom [resistor_geometry]
+
+    # Plan: every segment limit and stripe count, the smallest area kept
+    set best {}
+    foreach limit $segment_choices {
+        set tiles $sequence
+        if {[llength $resistors]} {
+            set block [resistor_block $resistors $capacitors $limit $rgeom $mims]
+            set tiles [lreplace $sequence [lsearch $sequence block] [lsearch $sequence block] $block]
+        }
+        for {set count 1} {$count <= 8} {incr count} {
+            set stripes [stripes_of $tiles $count]
+            set routing [route $stripes]
+            set plan [floorplan $stripes $routing]
+            set w [dict get $plan width]
+            set h [dict get $plan height]
+            set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
+            if {$best eq {} || $area < [lindex $best 0]} {
+                set best [list $area $stripes $routing $plan]
+            }
+        }
+    }
+    lassign $best - stripes routing plan
+
+    # Draw
+    load $top_cell
+    box values -1000um -1000um 1000um 1000um
+    erase *
+    set x0 [dict get $plan x0]
+    foreach stripe $stripes level [dict get $plan levels] {
+        foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+            set x [expr {$x0 + $x}]
+            switch [dict get $tile kind] {
+                n { draw_n $tile $x $level }
+                p { draw_p $tile $x $level }
+                block { draw_block $tile $x $level $rgeom $mims }
+            }
+        }
+    }
+    draw_power $plan $routing $stripes
+    draw_routing $plan $routing
+    paint_cuts
+
+    # Ports in the order of the netlist, then the probed inner nets
+    foreach net $ports {
+        set where [label_place $net $plan $routing]
+        if {$where eq {}} {
+            puts stderr "scsr_ctrl.tcl: port $net meets no device and is left out"
+            continue
+        }
+        pin $net {*}$where
+    }
+    foreach net {lin a2 a4 a6 s r} {
+        set where [label_place $net $plan $routing]
+        if {$where ne {} && $net ni $ports} {
+            lassign $where layer a b c d
+            box values [um $a] [um $b] [um $c] [um $d]
+            label $net c $layer
+        }
+    }
+
+    # Write
+
+    # Save from inside the folder: a save to a path would rename the cell.
+    file mkdir $out_dir
+    set home [pwd]
+    cd $out_dir
+    foreach cell [concat [dict values $generated] $top_cell] {
+        load $cell
+        save $cell
+    }
+    cd $home
+    load $top_cell
+    select top cell
+    gds write $out_dir/$top_cell.gds
+    lassign [lmap value [box values] {magic::i2u $value}] llx lly urx ury
+    puts [format "%s: %d stripes, %.2f x %.2f um, %.0f um2" $top_cell [llength $stripes] \
+        [expr {$urx - $llx}] [expr {$ury - $lly}] [expr {($urx - $llx) * ($ury - $lly)}]]
+}
+
+if {[catch build problem]} {
+    puts stderr "scsr_ctrl.tcl: $problem"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
