@@ -17,11 +17,12 @@ set track_pitch 0.42
 set column_offset 0.44
 set p_column_offset 0.44
 set spine_pitch 0.66
-set slot_pitch 2.2
+set slot_pitch 2.0
 set mim_pitch_min 2.84
 set n_finger_max 2.0
 set p_finger_max 4.0
 set segment_choices {6 8 10 12 15 20}
+set row_slack 3.0
 set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers
@@ -511,6 +512,11 @@ proc tile_gap {a b} {
     return $gap
 }
 
+proc with_extent {tile} {
+    dict set tile extent [tile_extent $tile]
+    return $tile
+}
+
 proc tile_extent {tile} {
     set low 1e9
     set high -1e9
@@ -524,7 +530,8 @@ proc tile_extent {tile} {
 # Places one more tile of a run. The state holds the last tile of each row
 # and the width so far.
 proc place_next {state tile} {
-    lassign [tile_extent $tile] low high
+    global row_slack
+    lassign [dict get $tile extent] low high
     set row [dict get $tile row]
     set other [expr {$row eq "top" ? "bottom" : "top"}]
     set x [expr {-$low}]
@@ -533,7 +540,7 @@ proc place_next {state tile} {
         set x [expr {max($x, $x_before + [tile_gap $before $tile])}]
     }
     if {[dict exists $state $other]} {
-        set x [expr {max($x, [lindex [dict get $state $other] 1])}]
+        set x [expr {max($x, [lindex [dict get $state $other] 1] - $row_slack)}]
     }
     set x [expr {ceil($x * 200.0 - 1e-6) / 200.0}]
     dict set state $row [list $tile $x]
@@ -1057,6 +1064,7 @@ proc build {} {
     set resistors {}
     set capacitors {}
     set sequence {}
+    set marks {}
     set mims {}
     foreach device $devices {
         set name [dict get $device name]
@@ -1072,25 +1080,21 @@ proc build {} {
                 set l [parameter $device l]
                 set limit [expr {$type eq "n" ? $n_finger_max : $p_finger_max}]
                 foreach w [finger_widths [parameter $device w] $limit] {
-                    lappend sequence [${type}_tile $name $drain $gate $source $w $l]
+                    lappend sequence [with_extent [${type}_tile $name $drain $gate $source $w $l]]
                 }
             }
             sky130_fd_pr__res_xhigh_po_1p41 {
                 if {[llength $nets] != 3 || [lindex $nets 2] ne "VSS"} {
                     error "$name: the resistor needs two ends and its body on VSS"
                 }
-                if {![llength $resistors] && ![llength $capacitors]} {
-                    lappend sequence block
-                }
+                lappend marks [llength $sequence]
                 lappend resistors [list $name {*}[lrange $nets 0 1] [parameter $device l]]
             }
             sky130_fd_pr__cap_mim_m3_1 {
                 if {[llength $nets] != 2 || [lindex $nets 1] ne "VSS"} {
                     error "$name: the MIM unit's bottom plate must be VSS"
                 }
-                if {![llength $resistors] && ![llength $capacitors]} {
-                    lappend sequence block
-                }
+                lappend marks [llength $sequence]
                 set w [parameter $device w]
                 set l [parameter $device l]
                 lappend capacitors [list $name [lindex $nets 0] $w $l]
@@ -1108,23 +1112,34 @@ proc build {} {
     }
     set rgeom [resistor_geometry]
 
-    # Plan: every segment limit and stripe count, the smallest area kept
+    # Plan: the block where the first, middle or last of its devices falls,
+    # every segment limit and stripe count; the smallest area is kept.
+    set positions [list 0]
+    if {[llength $marks]} {
+        set positions [lsort -unique -integer [list [lindex $marks 0] \
+            [lindex $marks [expr {[llength $marks] / 2}]] [lindex $marks end]]]
+    }
     set best {}
-    foreach limit $segment_choices {
-        set tiles $sequence
-        if {[llength $resistors]} {
-            set block [resistor_block $resistors $capacitors $limit $rgeom $mims]
-            set tiles [lreplace $sequence [lsearch $sequence block] [lsearch $sequence block] $block]
-        }
-        for {set count 1} {$count <= 8} {incr count} {
-            set stripes [stripes_of $tiles $count]
-            set routing [route $stripes]
-            set plan [floorplan $stripes $routing]
-            set w [dict get $plan width]
-            set h [dict get $plan height]
-            set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
-            if {$best eq {} || $area < [lindex $best 0]} {
-                set best [list $area $stripes $routing $plan]
+    foreach position $positions {
+        foreach limit $segment_choices {
+            set tiles $sequence
+            if {[llength $resistors]} {
+                set tiles [linsert $sequence $position \
+                    [with_extent [resistor_block $resistors $capacitors $limit $rgeom $mims]]]
+            }
+            for {set count 1} {$count <= 8} {incr count} {
+                set stripes [stripes_of $tiles $count]
+                set routing [route $stripes]
+                set plan [floorplan $stripes $routing]
+                set w [dict get $plan width]
+                set h [dict get $plan height]
+                set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
+                if {$best eq {} || $area < [lindex $best 0]} {
+                    set best [list $area $stripes $routing $plan]
+                }
+            }
+            if {![llength $resistors]} {
+                break
             }
         }
     }
