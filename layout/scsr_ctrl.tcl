@@ -157,11 +157,6 @@ proc centre_x {bbox} {
     return [expr {($x0 + $x1) / 2.0}]
 }
 
-proc centre_y {bbox} {
-    lassign $bbox - y0 - y1
-    return [expr {($y0 + $y1) / 2.0}]
-}
-
 # Netlist
 
 proc read_netlist {path cell} {
@@ -307,7 +302,8 @@ proc p_tile {name drain gate source w l} {
     lassign $pad mx0 - mx1 -
     set nwell [region_bbox $cell nwell]
 
-    # A strip tied to VDD goes up; the other leaves on the left.
+    # A strip tied to VDD goes up to the rail; where only one does, it is the
+    # right one, so that every signal strip leaves on the left.
     if {$drain eq "VDD" && $source ne "VDD"} {
         set nets [list $source $drain]
     } else {
@@ -358,11 +354,11 @@ proc p_tile {name drain gate source w l} {
 
 proc resistor_geometry {} {
     set cell [device_cell sky130::sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 4.0 guard 0]
-    lassign [region_bbox $cell xpolycontact {-1000 0 1000 1000}] hx0 - hx1 end
+    lassign [region_bbox $cell xpolycontact {-1000 0 1000 1000}] - - half_width end
     lassign [region_bbox $cell xpolyres] - - - body
-    lassign [region_bbox $cell m1 {-1000 0 1000 1000}] mx0 m_low mx1 m_high
-    return [dict create trim [expr {2.0 - $body}] head [expr {$end - $body}] half_width $hx1 \
-        pad_half_width $mx1 pad_inner [expr {$m_low - $body}] pad_outer [expr {$end - $m_high}]]
+    lassign [region_bbox $cell m1 {-1000 0 1000 1000}] - - - pad_end
+    return [dict create trim [expr {2.0 - $body}] head [expr {$end - $body}] half_width $half_width \
+        pad_outer [expr {$end - $pad_end}]]
 }
 
 proc mim_geometry {w l} {
@@ -402,7 +398,6 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
     lappend fingers [list [lindex $fingers end 0] dummy]
 
     set first [expr {0.15 + $pitch / 2.0}]
-    set slots {}
     set depth 0.0
     set placed {}
     set i 0
@@ -441,8 +436,8 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
     set rails [list [list $left_line -0.03] [list $right_line -0.03]]
     set right [expr {$right_line + 0.15}]
 
-    # MIM columns, each unit upside down in x so that its own bottom-plate
-    # strip faces left and the top plate leaves to the right
+    # MIM columns, each unit mirrored so that its own bottom-plate strip faces
+    # left and the top plate leaves to the right
     set columns {}
     if {[llength $capacitors]} {
         set plate_w 0.0
@@ -469,6 +464,8 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
             set j 0
             foreach capacitor [lrange $capacitors $k [expr {$k + $per_column - 1}]] {
                 lassign $capacitor name top w l
+
+                # The stack's met3 keeps the 1.34 um that unrelated met3 needs from a capm.
                 set y [expr {$first_y - $j * $unit_pitch}]
                 set stack [expr {$x + $capm_right + 1.34 + 0.24 + $j * 0.5}]
                 lappend units [list $name $top $w $l $y $stack]
@@ -496,8 +493,8 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
 # Placement
 #
 # The tiles keep netlist order. A tile stands clear of the one before it in
-# its row and never left of the latest tile in the other row, so an nfet and
-# the pfet that follows it stay close. The sequence is cut into stripes, the
+# its row and at most a few microns left of the latest tile in the other row,
+# so an nfet and the pfet that follows it stay close. The sequence is cut into stripes, the
 # first at the top, and every other stripe runs right to left.
 
 proc tile_gap {a b} {
@@ -579,11 +576,12 @@ proc cut_sequence {sequence target} {
     return $chunks
 }
 
+# the sequence in at most count stripes, with the narrowest cut that allows
 proc stripes_of {sequence count} {
     set widest 0.0
     set total 0.0
     foreach tile $sequence {
-        lassign [tile_extent $tile] low high
+        lassign [dict get $tile extent] low high
         set widest [expr {max($widest, $high - $low)}]
         set total [expr {$total + $high - $low}]
     }
@@ -618,7 +616,7 @@ proc stripes_of {sequence count} {
 # a column.
 
 proc route {stripes} {
-    global track_pitch spine_pitch
+    global spine_pitch
     set width 0.0
     foreach stripe $stripes {
         set width [expr {max($width, [dict get $stripe width])}]
@@ -712,7 +710,6 @@ proc route {stripes} {
 
     # tracks
     set routed {}
-    set index 0
     foreach terminals $channels {
         set spans {}
         foreach terminal $terminals {
@@ -748,7 +745,6 @@ proc route {stripes} {
             dict set assigned $net [list $t $low $high]
         }
         lappend routed [dict create terminals $terminals tracks $assigned count [expr {max(1, [llength $tracks])}]]
-        incr index
     }
     return [dict create channels $routed spines $spines width $width \
         left [llength [dict get $columns left]] right [llength [dict get $columns right]]]
@@ -800,6 +796,7 @@ proc floorplan {stripes routing} {
     }
     set height [expr {$rail + 0.25}]
 
+    # spine columns 0.4 um inside the ring and 0.6 um outside the rows
     set left [dict get $routing left]
     set right [dict get $routing right]
     set x0 [expr {max(1.4, 1.84 + ($left - 1) * $spine_pitch)}]
@@ -1069,6 +1066,13 @@ proc build {} {
     foreach device $devices {
         set name [dict get $device name]
         set nets [dict get $device nets]
+
+        # Every finger is drawn here, so the netlist must not multiply.
+        foreach key {m nf} {
+            if {[dict exists $device params $key] && [parameter $device $key] != 1} {
+                error "$name: [string toupper $key]= is not drawn; give the full width"
+            }
+        }
         switch -glob -- [dict get $device model] {
             sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
                 lassign $nets drain gate source body
@@ -1078,6 +1082,9 @@ proc build {} {
                     error "$name: a ${type}fet needs four nets with the body on $supply"
                 }
                 set l [parameter $device l]
+                if {[parameter $device w] < 0.42 || $l < 0.15} {
+                    error "$name: W below 0.42 um or L below 0.15 um"
+                }
                 set limit [expr {$type eq "n" ? $n_finger_max : $p_finger_max}]
                 foreach w [finger_widths [parameter $device w] $limit] {
                     lappend sequence [with_extent [${type}_tile $name $drain $gate $source $w $l]]
@@ -1088,6 +1095,9 @@ proc build {} {
                     error "$name: the resistor needs two ends and its body on VSS"
                 }
                 lappend marks [llength $sequence]
+                if {[parameter $device l] < 0.5} {
+                    error "$name: the resistor is shorter than the kit's 0.5 um"
+                }
                 lappend resistors [list $name {*}[lrange $nets 0 1] [parameter $device l]]
             }
             sky130_fd_pr__cap_mim_m3_1 {
@@ -1203,7 +1213,6 @@ proc build {} {
 
 if {[catch build problem]} {
     puts stderr "scsr_ctrl.tcl: $problem"
-    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
