@@ -21,9 +21,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # netlists
-netlists: build/netlist/scsr_core.spice build/bench/core_bench.spice
+NETLISTS := build/netlist/scsr_core.spice build/bench/core_bench.spice build/netlist/scsr_ctrl.spice build/bench/phases_bench.spice
 
-build/netlist/scsr_core.spice build/bench/core_bench.spice &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
 	$(PY) -m pukeko_shaper.netlist $(SIZES) build
 
 # layouts
@@ -43,12 +45,17 @@ build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
 
 # bench decks, written by xschem
-benches: build/xschem/core_tb.spice
+benches: build/xschem/core_tb.spice build/xschem/phases_tb.spice
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/core_tb.spice: xschem/core_tb.sch xschem/scsr_core.sym
 	mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/xschem xschem/core_tb.sch
+	test -s $@
+
+build/xschem/phases_tb.spice: xschem/phases_tb.sch xschem/scsr_ctrl.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/xschem xschem/phases_tb.sch
 	test -s $@
 
 # the analytic first pass; its result is committed

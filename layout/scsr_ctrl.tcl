@@ -1183,7 +1183,7 @@ proc build {} {
         }
         pin $net {*}$where
     }
-    foreach net {lin a2 a4 a6 s r} {
+    foreach net {tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 discharge reset} {
         set where [label_place $net $plan $routing]
         if {$where ne {} && $net ni $ports} {
             lassign $where layer a b c d

@@ -26,6 +26,8 @@ XHIGH = re.compile(r"(?im)^x\S*\s.*\bsky130_fd_pr__res_xhigh_po\w*")
 ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas\b.*\bfailed\b.*$")
 CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+# conduction gaps are picked farthest from the middle of their 0 to 100 ps window
+GAP_CENTRE = 50e-12
 
 
 class BenchError(RuntimeError):
@@ -79,7 +81,7 @@ def assemble(deck, header, cells, root):
             f"* header parameters again, after the deck's defaults\n{params}\n.end\n")
 
 
-def run(folder, deck, name="bench"):
+def run(folder, deck, name="bench", optional=()):
     folder = Path(folder)
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
@@ -92,7 +94,7 @@ def run(folder, deck, name="bench"):
         raise BenchError("ngspice is not on the path") from None
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += done.stdout + done.stderr
-    errors = ERROR.findall(log)
+    errors = [line for line in ERROR.findall(log) if not any(re.search(rf"\b{name}\b", line) for name in optional)]
     if done.returncode or errors:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[0].strip() if errors else log[-400:]}")
     return log
@@ -275,12 +277,45 @@ def coupling_pct(coupling, overcount, units, unit_f):
 
 # entry
 
-def simulate(deck_path, where, design, name):
-    """One run of a deck at the point, on the point's netlist with the coefficient restored; the log."""
+BENCH_INCLUDE = re.compile(r"(?im)^(\s*\.include\s+)(\S*/build/bench/(\S+))\s*$")
+
+
+def restore_includes(deck, design, where, references):
+    """The deck with each bench file that it includes copied into the run's folder with its
+    res_xhigh_po restored; the count of restored resistors in the deck and those files."""
+    total = 0
+
+    def copy(match):
+        nonlocal total
+        text = Path(match[2]).read_text()
+        restored, count = spice.restore_temperature(text, design, where["temp"], where["res"])
+        if count != len(XHIGH.findall(text)):
+            raise BenchError(f"{match[2]}: a res_xhigh_po could not be restored")
+        total += count
+        target = Path(where["dir"]) / f"restored.{match[3]}"
+        target.write_text(restored)
+        return f"{match[1]}{target}"
+
+    deck = BENCH_INCLUDE.sub(copy, deck)
+    deck, count = spice.restore_temperature(deck, design, where["temp"], where["res"])
+    return deck, total + count
+
+
+def simulate(deck_path, where, design, name, references=0, optional=()):
+    """One run of a deck at the point, on the point's netlist with the coefficient restored; the log.
+
+    A deck that carries its own res_xhigh_po references has them restored as well, and must
+    hold exactly that many.
+    """
     cells = Path(where["netlist"]).read_text()
     restored = Path(where["dir"]) / "cells.restored.spice"
     restored.write_text(restore(cells, design, where["temp"], where["res"]))
-    return run(where["dir"], assemble(Path(deck_path).read_text(), where["header"], restored, ROOT), name)
+    deck = assemble(Path(deck_path).read_text(), where["header"], restored, ROOT)
+    if references:
+        deck, count = restore_includes(deck, design, where, references)
+        if count != references:
+            raise BenchError(f"the bench holds {count} res_xhigh_po references, not {references}")
+    return run(where["dir"], deck, name, optional)
 
 
 def core(deck_path, environ):
@@ -298,7 +333,107 @@ def core(deck_path, environ):
     return figures
 
 
-BENCHES = {"core": core}
+# phases bench
+
+def phases_names(segments):
+    names = ["ref_amps", "ref_charge", "idd"] + [f"vx_{level}" for level in netlist.THRESHOLDS]
+    return names
+
+
+def _period_values(values, tag):
+    return {key[: -len(tag) - 1]: value for key, value in values.items() if key.endswith(f"_{tag}")}
+
+
+def phases_figures(values, sizes, design, vdd):
+    """The phases bench's figures from its measures, each the worst of the two measured periods."""
+    period_s = sizes["timing"]["period_ns"] * 1e-9
+    segments = len(sizes["branches"])
+    instants = [t * 1e-9 for t in sizes["pulse"]["instants_ns"]]
+    nominal = [instant - instants[0] for instant in instants[1:]]
+    charge, amps = abs(values["ref_charge"]), abs(values["ref_amps"])
+    if charge == 0 or amps == 0:
+        raise BenchError("the RC reference took no charge or no current")
+    reference = sizing.resistor_ohm(design, sizes["branches"][0]["resistor_l_um"])
+    unit = sizes["capacitor"]["unit_ff"] * 1e-15
+    rc_ratio = (0.3 / amps) * (charge / sizes["step_v"]) / (reference * unit)
+    levels = {level: values[f"vx_{level}"] for level in netlist.THRESHOLDS}
+    each = {key: [] for key in ("tracking", "edge", "lag", "t4", "tm", "t", "hold", "full", "break")}
+    for index in netlist.PHASE_MEASURED:
+        tag = f"p{index}"
+        got = _period_values(values, tag)
+
+        def need(name):
+            if name not in got:
+                raise BenchError(f"the phases bench printed no {name}_{tag}")
+            return got[name]
+
+        start = need("start")
+        for k in range(2, segments + 1):
+            each["tracking"].append((need(f"tap{k}") - start) / (nominal[k - 2] * rc_ratio))
+        for k in range(1, segments + 1):
+            # A branch whose tap comes after CK180 is skipped by the clamp at T/2 and never
+            # rises. A gate that never reaches 90% has no whole edge, and the full-on figure
+            # holds it.
+            if f"g{k}_rise10" not in got:
+                if k == 1 or k == segments:
+                    raise BenchError(f"gate {k} never rose in {tag}")
+                continue
+            if f"g{k}_rise90" in got:
+                each["edge"].append(got[f"g{k}_rise90"] - got[f"g{k}_rise10"])
+            if f"g{k}_fall90" in got:
+                each["edge"].append(need(f"g{k}_fall10") - got[f"g{k}_fall90"])
+            each["full"].append(need(f"g{k}_peak") / vdd)
+        each["lag"].append(need("lag") - need("ck180"))
+        each["break"].append(need("g1_rise50") - need("ck270"))
+        group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
+        for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
+            offs, ons = group(off), group(on)
+            if not offs or not ons:
+                raise BenchError(f"the phases bench printed no conduction instants {off}* or {on}* for {tag}")
+            each[key].append(least(ons) - greatest(offs))
+        for half in ("rising", "falling"):
+            offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
+            each["tm"].append(need(f"onm_g{segments}_{half}") - greatest(offs))
+        held_on, held_off = group("heldon_"), group("heldoff_")
+        if bool(held_on) != bool(held_off):
+            raise BenchError(f"the phases bench printed only part of the held drive levels for {tag}")
+        if held_on:
+            each["hold"].append(1.0 if least(held_on) > 0.9 * vdd and greatest(held_off) < levels["zero"] else 0.0)
+    return {
+        "tracking_min": least(each["tracking"]), "tracking_max": greatest(each["tracking"]),
+        "edge_min_ps": least(each["edge"]) * 1e12, "edge_max_ps": greatest(each["edge"]) * 1e12,
+        "full_on": least(each["full"]), "lag_ps": greatest(each["lag"]) * 1e12,
+        "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12, "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12,
+        "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12, "d_hold": least(each["hold"]),
+        "idd_ua": -values["idd"] * 1e6, "break_ps": greatest(each["break"]) * 1e12, "rc_ratio": rc_ratio,
+        "period_ns": period_s * 1e9,
+    }
+
+
+def phases(deck_path, environ):
+    where = point(environ)
+    try:
+        vdd = float(environ.get("SIGNOFF_VDD", ""))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from None
+    design = sizing.load_design(DESIGN)
+    sizes = netlist.read_sizes(SIZES)
+    segments = len(sizes["branches"])
+    optional = [f"{name}_p{index}" for k in range(2, segments) for index in netlist.PHASE_MEASURED
+                for name in (f"g{k}_rise10", f"g{k}_rise50", f"g{k}_fall10", f"g{k}_fall50",
+                             f"offm_g{k}_rising", f"offm_g{k}_falling")]
+    optional += [f"g{k}_{edge}90_p{index}" for k in range(1, segments) for index in netlist.PHASE_MEASURED
+                 for edge in ("rise", "fall")]
+    log = simulate(deck_path, where, design, "phases", references=1, optional=optional)
+    values = {key.lower(): value for key, value in spice.VALUE.findall(log)}
+    values = {key: float(value) for key, value in values.items()}
+    missing = [name for name in phases_names(segments) if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return phases_figures(values, sizes, design, vdd)
+
+
+BENCHES = {"core": core, "phases": phases}
 
 
 def main(argv=None, environ=None):

@@ -41,6 +41,14 @@ def core_netlist(sizes, source):
     return environment().get_template("scsr_core.spice.j2").render(source=source, **sizes)
 
 
+def ctrl_netlist(sizes, source):
+    if "ctrl" not in sizes:
+        raise ValueError(f"{source}: no 'ctrl' in the sizes")
+    if len(sizes["ctrl"]["gates"]) != len(sizes["branches"]) or len(sizes["ctrl"]["line"]["stages"]) != 2 * (len(sizes["branches"]) - 1):
+        raise ValueError(f"{source}: the control cell's gates and line do not match the branches")
+    return environment().get_template("scsr_ctrl.spice.j2").render(source=source, ctrl=sizes["ctrl"])
+
+
 def _seconds(picoseconds):
     return picoseconds * 1e-12
 
@@ -147,6 +155,82 @@ def core_bench(sizes, source):
         segments=len(segments), sources=[{"name": name, "points": points} for name, points in sources.items()])
 
 
+# The phases bench plays these bits, each changing at 3T/4 of the period before its own, and
+# measures the periods listed: a 0 whose bit changes at 3T/4, which must keep its drive levels,
+# and a 1 followed by a 1, whose bottom plate moves from the discharge level to the precharge
+# level at T. The run ends a quarter period after the last measured period.
+PHASE_BITS = (1, 0, 0, 1, 1)
+PHASE_MEASURED = (2, 3)
+CLOCK_EDGE = 50e-12
+# conduction levels: the threshold references' sources
+THRESHOLDS = ("zero", "mid", "rising", "falling")
+
+
+def phases_bench(sizes, source):
+    """The phases bench's stimuli and measures: the clock, the bit and two measured periods.
+
+    The discharge gates of a period are BSSP and BREFN for bit 1 and BREFP and BSSN for bit 0,
+    and the precharge gates the others. Where the next bit differs, the discharge gates are
+    the next precharge gates and stay on over T, so the gap at T is taken on branch M and the
+    reset alone. Each gate's conduction level is its switch's source
+    plus the kit's threshold: 0 V for the VSS drives, VREF or VCM for the VREF drives, the
+    reset and branch M at T, and the top plate of either half at t_M.
+    """
+    ctrl, timing = sizes["ctrl"], sizes["timing"]
+    period = timing["period_ns"] * 1e-9
+    segments = len(sizes["branches"])
+    stop = (max(PHASE_MEASURED) + 1) * period + period / 4
+    clocks = []
+    for index, name in enumerate(("CK0", "CK90", "CK180", "CK270")):
+        delay = index * period / 4 - CLOCK_EDGE / 2
+        if delay < 0:
+            delay += period
+        clocks.append({"name": name, "delay": f"{delay:.6e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}"})
+    points = [(0.0, PHASE_BITS[0])]
+    for index in range(1, len(PHASE_BITS)):
+        change = (index - 1) * period + 0.75 * period
+        points += [(change, PHASE_BITS[index - 1]), (change + CLOCK_EDGE, PHASE_BITS[index])]
+    bit_points = " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
+    gate_level = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
+
+    def levels(gates):
+        return [(gate, gate_level[gate]) for gate in gates]
+
+    periods = []
+    for index in PHASE_MEASURED:
+        bit, following = PHASE_BITS[index], PHASE_BITS[index + 1]
+        start = index * period
+        discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
+        precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
+        upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
+        periods.append({
+            "tag": f"p{index}", "bit": bit, "start": f"{start:.6e}",
+            "eighth": f"{start + period / 8:.6e}", "quarter": f"{start + period / 4:.6e}",
+            "half": f"{start + period / 2:.6e}", "change": f"{start + 0.75 * period + CLOCK_EDGE:.6e}",
+            "late": f"{start + 0.9 * period:.6e}", "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
+            "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge) + [("G1", "zero")],
+            "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
+            "on_end": levels(["RST"] + (upcoming if following == bit else [])),
+            "held_on": discharge if following != bit else [], "held_off": precharge if following != bit else [],
+        })
+    loads = []
+    for half in HALVES:
+        loads.append({"name": f"rst{half}", "gate": "RST", "level": "VCM", "w": sizes["reset"]["w_um"], "l": sizes["reset"]["l_um"]})
+        loads.append({"name": f"bref{half}", "gate": f"BREF{half.upper()}", "level": "VREF", "w": sizes["plate"]["ref_w_um"], "l": sizes["plate"]["l_um"]})
+        loads.append({"name": f"bss{half}", "gate": f"BSS{half.upper()}", "level": "VSS", "w": sizes["plate"]["vss_w_um"], "l": sizes["plate"]["l_um"]})
+        for k, branch in enumerate(sizes["branches"], start=1):
+            loads.append({"name": f"g{k}{half}", "gate": f"G{k}", "level": "VCM", "w": branch["switch_w_um"], "l": branch["switch_l_um"]})
+    reference = sizes["branches"][0]["resistor_l_um"]
+    return environment().get_template("phases_bench.spice.j2").render(
+        source=source, period=f"{period:.6e}", stop=f"{stop:.6e}", edge=f"{CLOCK_EDGE:.1e}", clocks=clocks,
+        bit_points=bit_points, rising=ctrl["source_v_at_t_m"]["rising"], falling=ctrl["source_v_at_t_m"]["falling"],
+        vcm=sizes["step_v"], reference_l=reference, unit_w=sizes["capacitor"]["unit_w_um"],
+        unit_l=sizes["capacitor"]["unit_l_um"], step=sizes["step_v"], thresholds=THRESHOLDS,
+        reference_window=["1.000000e-10", "4.000000e-10"], charge_end="2.000000e-09",
+        supply_window=[f"{min(PHASE_MEASURED) * period:.6e}", f"{(max(PHASE_MEASURED) + 1) * period:.6e}"],
+        periods=periods, taps=list(range(2, segments + 1)), gates=list(range(1, segments + 1)), loads=loads)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python -m pukeko_shaper.netlist SIZES BUILD", file=sys.stderr)
@@ -156,10 +240,13 @@ def main(argv):
         sizes = read_sizes(sizes_path)
         core = core_netlist(sizes, str(sizes_path))
         bench = core_bench(sizes, str(sizes_path))
+        ctrl = ctrl_netlist(sizes, str(sizes_path))
+        phases = phases_bench(sizes, str(sizes_path))
     except (ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
-    for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_bench.spice", bench)):
+    for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_bench.spice", bench),
+                               ("netlist", "scsr_ctrl.spice", ctrl), ("bench", "phases_bench.spice", phases)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(text)
     return 0

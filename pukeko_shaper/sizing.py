@@ -31,6 +31,11 @@ SCHEMA = {
                "drive_wiring_ohm": float, "source_v": list,
                "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
+    "line": {"mim_um": list, "driver_n_um": list, "driver_ratio": float, "sense_n_um": float, "threshold": float,
+             "gate_ff_per_um": float, "slow_input_ps": float, "offset_ps": float, "tt_tracking": float},
+    "drivers": {"edge_ps": float, "edge_max_ps": float, "full_on_share": float, "gate_ff_per_um": float,
+                "saturation": float, "driver_share": float, "segment_p_um": float, "last_n_um": float,
+                "last_p_um": float, "reset_n_um": float, "ref_n_um": float, "vss_n_um": float, "hold_inverters": int},
 }
 CORNERS = ("low", "typical", "high")
 TABLES = ("slow", "hot", "typical")
@@ -107,6 +112,20 @@ def check_design(design, path="design"):
     for key in ("tracking", "temperatures"):
         if not design["spread"][key] or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in design["spread"][key]):
             raise DesignError(f"{path}: spread.{key} needs numbers")
+    line = design["line"]
+    if len(line["mim_um"]) != len(line["driver_n_um"]) or not line["mim_um"]:
+        raise DesignError(f"{path}: line.mim_um and line.driver_n_um need one entry for each pair")
+    if not all(_positive(value) for value in line["mim_um"] + line["driver_n_um"]):
+        raise DesignError(f"{path}: the line's loads and drives must be positive")
+    if not 0 < line["threshold"] < 1:
+        raise DesignError(f"{path}: line.threshold must lie between 0 and 1")
+    drivers = design["drivers"]
+    if not 0 < drivers["driver_share"] < 1 or not 0 < drivers["full_on_share"] <= 1:
+        raise DesignError(f"{path}: drivers.driver_share and drivers.full_on_share must lie between 0 and 1")
+    if drivers["edge_max_ps"] < drivers["edge_ps"]:
+        raise DesignError(f"{path}: drivers.edge_max_ps must not lie under drivers.edge_ps")
+    if drivers["hold_inverters"] < 0 or drivers["hold_inverters"] % 2:
+        raise DesignError(f"{path}: drivers.hold_inverters must be an even count, so that the held copies keep their sense")
     for section, key in (("dac", "capacitance_ff"), ("dac", "vref"), ("clock", "period_ns"),
                          ("capacitor", "unit_w_um"), ("capacitor", "unit_l_um"), ("resistor", "width_um")):
         if not _positive(design[section][key]):
@@ -153,6 +172,16 @@ def pulse_start(design):
     return clock["alpha"] + design["timing"]["break_ps"] * 1e-3 / clock["period_ns"]
 
 
+def least_slow_rc(design):
+    """The least RC at res and cap high over the temperatures, over its value at tt, 27 C."""
+    kit, typical = design["kit"], design["kit"]["sheet_ohm"]["typical"]
+    room = temperature_factor(kit, ROOM, typical)
+    sheet = kit["sheet_ohm"]["high"]
+    capacitance = unit_capacitance_ff(design, "high") / unit_capacitance_ff(design)
+    return min(sheet / typical * temperature_factor(kit, temp, sheet) / room * capacitance
+               for temp in design["spread"]["temperatures"])
+
+
 def rc_points(design):
     """RC at the nine corner points over its value at tt, 27 C: res and cap move together."""
     kit, typical = design["kit"], design["kit"]["sheet_ohm"]["typical"]
@@ -192,11 +221,15 @@ def choose_pulse(design):
     """The segments, gamma and tau that leave the most margin on the worst point; fewer segments win a tie.
 
     A segment shorter than the slew-controlled gate edge never turns its switch fully on, so such
-    pulses are left out.
+    pulses are left out, as are those whose shortest segment at ss, at the fastest line that the
+    spread allows, does not leave a switch time to turn fully on with the greatest edge there.
     """
     clock, search = design["clock"], design["search"]
     start = pulse_start(design)
-    shortest = design["timing"]["segment_edge_ps"] * 1e-3 / clock["period_ns"]
+    drivers = design["drivers"]
+    shortest = max(design["timing"]["segment_edge_ps"],
+                   drivers["full_on_share"] * drivers["edge_max_ps"] / (least_slow_rc(design) * min(design["spread"]["tracking"])))
+    shortest *= 1e-3 / clock["period_ns"]
     best = None
     for segments in sorted(search["segments"]):
         for gamma in _grid(*search["gamma"]):
@@ -408,4 +441,130 @@ def size(design, source="design/scsr_dac.toml"):
         **devices,
         "model": model_figures(design, choice, devices),
         "timing": {"period_ns": period_ns, **design["timing"]},
+        "ctrl": size_ctrl(design, choice, devices),
+    }
+
+
+# control cell
+
+def mim_ff(design, side_um, corner="typical"):
+    kit = design["kit"]
+    grow = kit["mim_grow_um"][corner]
+    return kit["mim_ff_per_um2"][corner] * (side_um + grow) ** 2
+
+
+def line_nodes_ff(design):
+    """The load of each stage's node: its MIM unit, the next driver's gate and, after a pair, the tap's sense inverter."""
+    line = design["line"]
+    ratio, gate = line["driver_ratio"], line["gate_ff_per_um"]
+    pairs = len(line["mim_um"])
+    loads = []
+    for pair in range(pairs):
+        for stage in range(2):
+            following = pair + 1 if stage else pair
+            load = mim_ff(design, line["mim_um"][pair])
+            if following < pairs:
+                load += gate * line["driver_n_um"][following] * (1 + ratio)
+            if stage:
+                load += gate * line["sense_n_um"] * (1 + ratio)
+            loads.append(load * 1e-15)
+    return loads
+
+
+def stage_factors(design):
+    """ln(VDD/V_M) for a node that falls to the next switching point, ln(VDD/(VDD - V_M)) for one that rises."""
+    threshold = design["line"]["threshold"]
+    return math.log(1 / threshold), math.log(1 / (1 - threshold))
+
+
+def tap_delays(design, ohms):
+    """The delay of each tap after the line's start, for one resistor a pair (s)."""
+    line = design["line"]
+    loads = line_nodes_ff(design)
+    fall, rise = stage_factors(design)
+    slow = line["slow_input_ps"] * 1e-12
+    total, taps = line["offset_ps"] * 1e-12 - slow, []
+    for pair, resistance in enumerate(ohms):
+        total += resistance * (fall * loads[2 * pair] + rise * loads[2 * pair + 1]) + 2 * slow
+        taps.append(total)
+    return taps
+
+
+def size_line(design, choice):
+    """One resistor a pair of stages, so that tap k lands at the line's typical speed times its nominal delay."""
+    line = design["line"]
+    period = design["clock"]["period_ns"] * 1e-9
+    instants = np.array(choice["instants"]) * period
+    targets = (instants[1:] - instants[0]) * line["tt_tracking"]
+    if len(targets) != len(line["mim_um"]):
+        raise DesignError(f"the line has {len(line['mim_um'])} pairs for {len(targets)} taps")
+    loads = line_nodes_ff(design)
+    fall, rise = stage_factors(design)
+    slow = line["slow_input_ps"] * 1e-12
+    ohms, before = [], line["offset_ps"] * 1e-12 - slow
+    for pair, target in enumerate(targets):
+        room = target - before - 2 * slow
+        resistance = room / (fall * loads[2 * pair] + rise * loads[2 * pair + 1])
+        if resistance <= 0:
+            raise DesignError(f"tap {pair + 2} comes before its pair's fixed delays")
+        ohms.append(resistance)
+        before = target
+    lengths = [_near(resistor_length_um(design, value)) for value in ohms]
+    drawn = [resistor_ohm(design, length) for length in lengths]
+    expected = tap_delays(design, drawn)
+    return {
+        "stages": [{"mim_um": line["mim_um"][pair], "driver_n_um": line["driver_n_um"][pair],
+                    "driver_p_um": _near(line["driver_n_um"][pair] * line["driver_ratio"]),
+                    "resistor_l_um": lengths[pair]} for pair in range(len(targets)) for _ in range(2)],
+        "sense_n_um": line["sense_n_um"], "sense_p_um": _near(line["sense_n_um"] * line["driver_ratio"]),
+        "taps": [{"target_ns": round(target * 1e9, 4), "expected_ns": round(value * 1e9, 4)}
+                 for target, value in zip(targets, expected)],
+    }
+
+
+def size_drivers(design, devices):
+    """The slew resistor and the driver of each segment gate, for an edge of edge_ps on the fall at tt.
+
+    A gate carries both halves' switches. The driver's nmos takes driver_share of the fall's
+    resistance, at saturation times its table value while it slews; branch M's strong driver
+    takes almost none.
+    """
+    drivers, switch = design["drivers"], design["switch"]
+    product = float(switch_ohm_um(design, "typical", 0.0)[0]) * drivers["saturation"]
+    gates = []
+    count = len(devices["branches"])
+    for index, branch in enumerate(devices["branches"]):
+        load = 2 * branch["switch_w_um"] * drivers["gate_ff_per_um"] * 1e-15
+        total = drivers["edge_ps"] * 1e-12 / (2.2 * load)
+        if index == count - 1:
+            width, length, pull_up = drivers["last_n_um"], switch["length_um"], drivers["last_p_um"]
+            # two nmos in series
+            on = 2 * product / width
+        else:
+            width = switch["min_width_um"]
+            length = max(switch["length_um"], _near(drivers["driver_share"] * total * width / product * switch["length_um"]))
+            pull_up = drivers["segment_p_um"]
+            on = product * length / switch["length_um"] / width
+        resistor = total - on
+        if resistor <= 0:
+            raise DesignError(f"the driver of gate {index + 1} alone is slower than the edge")
+        gates.append({"driver_n_um": width, "driver_n_l_um": length, "driver_p_um": pull_up,
+                      "resistor_l_um": _near(resistor_length_um(design, resistor))})
+    return gates
+
+
+def size_ctrl(design, choice, devices):
+    """The control cell, and the switches' source voltages at t_M that its bench judges the gap against."""
+    drivers, dac = design["drivers"], design["dac"]
+    period = design["clock"]["period_ns"] * 1e-9
+    last = choice["instants"][-1] * period
+    top = float(top_plate_volts(design, choice, last - 1e-12, last, 2)[-1]) - dac["vcm"]
+    share = 1 / (1 + design["switch"]["branch_ratio"])
+    return {
+        "source_v_at_t_m": {"rising": round(dac["vcm"] + top * share, 4), "falling": round(dac["vcm"] - top, 4)},
+        "line": size_line(design, choice),
+        "gates": size_drivers(design, devices),
+        "reset_n_um": drivers["reset_n_um"], "ref_n_um": drivers["ref_n_um"], "vss_n_um": drivers["vss_n_um"],
+        "hold_inverters": drivers["hold_inverters"],
+        "edge_ps": drivers["edge_ps"], "edge_max_ps": drivers["edge_max_ps"],
     }
