@@ -384,8 +384,9 @@ def phases_figures(values, sizes, design, vdd):
                 each["edge"].append(need(f"g{k}_fall10") - got[f"g{k}_fall90"])
             each["full"].append(need(f"g{k}_peak") / vdd)
         each["lag"].append(need("lag") - need("ck180"))
-        each["break"].append(need("g1_rise50") - need("ck270"))
         group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
+        if group("on4_"):
+            each["break"].append(least(group("on4_")) - need("ck270"))
         for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
             offs, ons = group(off), group(on)
             if not offs or not ons:

@@ -170,7 +170,8 @@ def phases_bench(sizes, source):
     """The phases bench's stimuli and measures: the clock, the bit and two measured periods.
 
     The discharge gates of a period are BSSP and BREFN for bit 1 and BREFP and BSSN for bit 0,
-    and the precharge gates the others. Where the next bit differs, the discharge gates are
+    and the precharge gates the others. Branch 1 opens with CK90 and is not part of the break
+    at T/4, since it carries no current until the bottom plate steps. Where the next bit differs, the discharge gates are
     the next precharge gates and stay on over T, so the gap at T is taken on branch M and the
     reset alone. Each gate's conduction level is its switch's source
     plus the kit's threshold: 0 V for the VSS drives, VREF or VCM for the VREF drives, the
@@ -208,7 +209,7 @@ def phases_bench(sizes, source):
             "eighth": f"{start + period / 8:.6e}", "quarter": f"{start + period / 4:.6e}",
             "half": f"{start + period / 2:.6e}", "change": f"{start + 0.75 * period + CLOCK_EDGE:.6e}",
             "late": f"{start + 0.9 * period:.6e}", "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
-            "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge) + [("G1", "zero")],
+            "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge),
             "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
             "on_end": levels(["RST"] + (upcoming if following == bit else [])),
             "held_on": discharge if following != bit else [], "held_off": precharge if following != bit else [],

@@ -32,7 +32,8 @@ SCHEMA = {
                "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
     "line": {"mim_um": list, "driver_n_um": list, "driver_ratio": float, "sense_n_um": float, "threshold": float,
-             "gate_ff_per_um": float, "slow_input_ps": float, "offset_ps": float, "tt_tracking": float},
+             "gate_ff_per_um": float, "wiring_ff": float, "slow_input_ps": float, "offset_ps": float,
+             "tt_tracking": float},
     "drivers": {"edge_ps": float, "edge_max_ps": float, "full_on_share": float, "gate_ff_per_um": float,
                 "saturation": float, "driver_share": float, "segment_p_um": float, "last_n_um": float,
                 "last_p_um": float, "reset_n_um": float, "ref_n_um": float, "vss_n_um": float, "hold_inverters": int},
@@ -454,7 +455,8 @@ def mim_ff(design, side_um, corner="typical"):
 
 
 def line_nodes_ff(design):
-    """The load of each stage's node: its MIM unit, the next driver's gate and, after a pair, the tap's sense inverter."""
+    """The load of each stage's node: its MIM unit, its drawn wiring, the next driver's gate and, after a pair,
+    the tap's sense inverter."""
     line = design["line"]
     ratio, gate = line["driver_ratio"], line["gate_ff_per_um"]
     pairs = len(line["mim_um"])
@@ -462,7 +464,7 @@ def line_nodes_ff(design):
     for pair in range(pairs):
         for stage in range(2):
             following = pair + 1 if stage else pair
-            load = mim_ff(design, line["mim_um"][pair])
+            load = mim_ff(design, line["mim_um"][pair]) + line["wiring_ff"]
             if following < pairs:
                 load += gate * line["driver_n_um"][following] * (1 + ratio)
             if stage:

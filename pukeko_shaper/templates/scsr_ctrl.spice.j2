@@ -112,10 +112,11 @@ XC{{ k }} node{{ k }} VSS {{ c }} W={{ stage.mim_um }} L={{ stage.mim_um }}
 {%- endfor %}
 {{- inv("LAST", "last_n", "tap" ~ segments, 2.0, 4.0) }}
 
-* segment gates 1 to M-1: tap k and CK90 and CK0 and not tap M
+* segment gates 1 to M-1: tap k and CK90 and CK0 and not tap M; branch 1 opens with CK90,
+* since it carries no current until the bottom plate steps
 {%- for gate in ctrl.gates[:-1] %}
 {%- set k = loop.index %}
-{{- nand("GATE" ~ k, "gate" ~ k ~ "_x", ["last_n", "CK0", "CK90", "tap" ~ k], 3.0, 1.0) }}
+{{- nand("GATE" ~ k, "gate" ~ k ~ "_x", ["last_n", "CK0", "CK90"] + ([] if k == 1 else ["tap" ~ k]), 3.0, 1.0) }}
 {{- nmos("DRV" ~ k, "gate" ~ k ~ "_drive", "gate" ~ k ~ "_x", "VSS", gate.driver_n_um, gate.driver_n_l_um) }}
 {{- pmos("DRV" ~ k, "gate" ~ k ~ "_drive", "gate" ~ k ~ "_x", "VDD", gate.driver_p_um) }}
 XRG{{ k }} gate{{ k }}_drive G{{ k }} VSS {{ r }} L={{ gate.resistor_l_um }}
