@@ -1,8 +1,9 @@
 # Layout of scsr_ctrl, the phase logic, RC delay line and switch drivers.
 #
 # The cell is drawn from build/netlist/scsr_ctrl.spice alone. Transistors
-# stand in stripes of an nfet row, a routing channel and a pfet row, and the
-# resistors and MIM units form one block in an nfet row. Each channel holds
+# stand in stripes of an nfet row, a routing channel and a pfet row, and each
+# resistor with its MIM units forms a block in an nfet row beside the
+# inverter that drives it. Each channel holds
 # one met2 track per net, reached on met1 from the row below and on met3 from
 # the row above, and nets found in more than one channel climb on met3 spines
 # beside the stripes.
@@ -344,8 +345,8 @@ proc p_tile {name drain gate source w l} {
 
 # Resistor and MIM block
 #
-# The delay line's resistors stand as fingers of one width, tops on the row's
-# top line, in netlist order between two dummy fingers tied to VSS. A
+# The resistors stand as fingers of one width, tops on the row's top line, in
+# netlist order and, where asked, between two dummy fingers tied to VSS. A
 # resistor longer than the segment limit is split into fingers in series,
 # joined alternately at the bottom and the top, which LVS merges back. Its far
 # end comes up on a met1 line in the gap after its last finger when the count
@@ -378,7 +379,7 @@ proc segment_lengths {length limit} {
     return $lengths
 }
 
-proc resistor_block {resistors capacitors limit rgeom mims} {
+proc resistor_block {resistors capacitors limit rgeom mims {dummies 1}} {
     global slot_pitch mim_pitch_min
     dict with rgeom {}
     set pitch $slot_pitch
@@ -394,8 +395,10 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
             lappend fingers [list $part $name]
         }
     }
-    set fingers [linsert $fingers 0 [list [lindex $fingers 0 0] dummy]]
-    lappend fingers [list [lindex $fingers end 0] dummy]
+    if {$dummies} {
+        set fingers [linsert $fingers 0 [list [lindex $fingers 0 0] dummy]]
+        lappend fingers [list [lindex $fingers end 0] dummy]
+    }
 
     set first [expr {0.15 + $pitch / 2.0}]
     set depth 0.0
@@ -416,7 +419,7 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
     set lines {}
     foreach group $groups {
         lassign $group a b count start
-        set start [expr {$start + 1}]
+        set start [expr {$start + $dummies}]
         set x0 [lindex $placed $start 0]
         lappend terminals [list $x0 $a -0.3]
         for {set j 0} {$j < $count - 1} {incr j} {
@@ -433,7 +436,10 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
     }
     set left_line [expr {$first - $pitch / 2.0}]
     set right_line [expr {[lindex $placed end 0] + $pitch / 2.0}]
-    set rails [list [list $left_line -0.03] [list $right_line -0.03]]
+    set rails {}
+    if {$dummies} {
+        set rails [list [list $left_line -0.03] [list $right_line -0.03]]
+    }
     set right [expr {$right_line + 0.15}]
 
     # MIM columns, each unit mirrored so that its own bottom-plate strip faces
@@ -488,6 +494,58 @@ proc resistor_block {resistors capacitors limit rgeom mims} {
         li [list 0.0 $right] m1 [list 0.0 $right] m2 [list 0.0 $right] m3 [list 0.0 $right]]
     return [dict create kind block row bottom fingers $placed jumpers $jumpers lines $lines \
         columns $columns terminals $terminals rails $rails depth $depth profile $profile]
+}
+
+# Delay line
+#
+# Each resistor becomes a block of its own with the MIM units on its far end,
+# placed in the sequence right after the last transistor strip that drives
+# its near end. The netlist lists each stage's loads after its driver, so the
+# next inverter and any tap inverter follow the block and the RC node stays
+# within a few microns.
+
+proc delay_chains {resistors capacitors sequence} {
+    set chains {}
+    set claimed {}
+    foreach resistor $resistors {
+        lassign $resistor name a b
+        set position {}
+        set near $a
+        set i 0
+        foreach tile $sequence {
+            foreach terminal [lrange [dict get $tile terminals] 1 end] {
+                set net [lindex $terminal 1]
+                if {$net eq $a || $net eq $b} {
+                    set position [expr {$i + 1}]
+                    set near $net
+                }
+            }
+            incr i
+        }
+        if {$position eq {}} {
+            set position [llength $sequence]
+        }
+        set far [expr {$near eq $a ? $b : $a}]
+        set units {}
+        foreach end [list $far $near] {
+            foreach capacitor $capacitors {
+                if {[lindex $capacitor 1] eq $end && [lindex $capacitor 0] ni $claimed} {
+                    lappend units $capacitor
+                    lappend claimed [lindex $capacitor 0]
+                }
+            }
+        }
+        lappend chains [list $position [list $name $near $far [lindex $resistor 3]] $units]
+    }
+
+    # MIM units on no resistor end join the last block
+    foreach capacitor $capacitors {
+        if {[lindex $capacitor 0] ni $claimed} {
+            set last [lindex $chains end]
+            lset chains end 2 [concat [lindex $last 2] [list $capacitor]]
+        }
+    }
+    return [lsort -integer -index 0 $chains]
 }
 
 # Placement
@@ -556,19 +614,31 @@ proc place_run {tiles} {
     return [list $xs [dict get $state width]]
 }
 
-# cuts the sequence where a stripe would pass the target width
-proc cut_sequence {sequence target} {
+# Cuts the sequence where a stripe would pass the target width, but never
+# between two tiles that share a bound net, so a delay-line node stays in one
+# channel even where its stripe runs long.
+proc cut_sequence {sequence target {bound {}}} {
     set chunks {}
     set chunk {}
+    set held {}
     set state {width 0.0}
     foreach tile $sequence {
+        set nets [lmap terminal [dict get $tile terminals] {lindex $terminal 1}]
+        set tied 0
+        foreach net $nets {
+            if {$net in $bound && $net in $held} {
+                set tied 1
+            }
+        }
         set next [place_next $state $tile]
-        if {[llength $chunk] && [dict get $next width] > $target} {
+        if {[llength $chunk] && [dict get $next width] > $target && !$tied} {
             lappend chunks $chunk
             set chunk [list $tile]
+            set held $nets
             set state [place_next {width 0.0} $tile]
         } else {
             lappend chunk $tile
+            lappend held {*}$nets
             set state $next
         }
     }
@@ -577,7 +647,7 @@ proc cut_sequence {sequence target} {
 }
 
 # the sequence in at most count stripes, with the narrowest cut that allows
-proc stripes_of {sequence count} {
+proc stripes_of {sequence count {bound {}}} {
     set widest 0.0
     set total 0.0
     foreach tile $sequence {
@@ -589,7 +659,7 @@ proc stripes_of {sequence count} {
     set high [expr {$total + 1.0}]
     for {set step 0} {$step < 20} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[llength [cut_sequence $sequence $middle]] <= $count} {
+        if {[llength [cut_sequence $sequence $middle $bound]] <= $count} {
             set high $middle
         } else {
             set low $middle
@@ -597,7 +667,7 @@ proc stripes_of {sequence count} {
     }
     set stripes {}
     set index 0
-    foreach chunk [cut_sequence $sequence $high] {
+    foreach chunk [cut_sequence $sequence $high $bound] {
         if {$index % 2} {
             set chunk [lreverse $chunk]
         }
@@ -768,7 +838,11 @@ proc floorplan {stripes routing} {
         foreach tile [dict get $stripe tiles] {
             switch [dict get $tile kind] {
                 n { set n_depth [expr {max($n_depth, [dict get $tile depth])}] }
-                block { set block $tile }
+                block {
+                    if {$block eq {} || [dict get $tile depth] > [dict get $block depth]} {
+                        set block $tile
+                    }
+                }
                 p {
                     set p_height [expr {max($p_height, [dict get $tile height])}]
                     lappend nwell_low [lindex [dict get $tile nwell] 1]
@@ -816,9 +890,11 @@ proc draw_n {tile x level} {
         [expr {max($column + 0.085, $x + [dict get $tile gate_x1])}] [expr {$y + 0.085}]
     rect m1 [expr {$column - 0.145}] [expr {$y - 0.115}] [expr {$column + 0.145}] [expr {$y + 0.145}]
     cut mcon [expr {$column - 0.085}] [expr {$y - 0.085}] [expr {$column + 0.085}] [expr {$y + 0.085}]
+    # A strip may stand too near a block for the nfet rail's tap, so its line
+    # runs on down to the stripe's VSS rail.
     foreach rail [dict get $tile rails] {
         lassign $rail dx dy
-        rect m1 [expr {$x + $dx - 0.13}] [dict get $level n_rail] [expr {$x + $dx + 0.13}] [expr {$top + $dy}]
+        rect m1 [expr {$x + $dx - 0.13}] [dict get $level rail] [expr {$x + $dx + 0.13}] [expr {$top + $dy}]
     }
 }
 
@@ -879,7 +955,7 @@ proc draw_block {tile x level rgeom mims} {
     }
 
     # dummies: both heads to a VSS line outside the row
-    foreach i [list 0 [expr {[llength $fingers] - 1}]] rail [dict get $tile rails] {
+    foreach i [lrange [list 0 [expr {[llength $fingers] - 1}]] 0 [llength [dict get $tile rails]]-1] rail [dict get $tile rails] {
         set finger_x [expr {$x + [lindex $fingers $i 0]}]
         set line_x [expr {$x + [lindex $rail 0]}]
         rect m1 [expr {min($finger_x, $line_x - 0.13)}] [expr {$upper - 0.5}] [expr {max($finger_x, $line_x + 0.13)}] $upper
@@ -937,28 +1013,34 @@ proc draw_power {plan routing stripes} {
             tap 0 [expr {$rail - 0.25}] $width [expr {$rail + 0.25}]
         }
 
-        # nfet rails beside the block, where the block row is taller
+        # nfet rails between the blocks, where the block row is taller
         set block [dict get $level block]
         if {$block ne {}} {
             set n_rail [dict get $level n_rail]
+            set edges {}
+            set n_xs {}
             foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
-                if {[dict get $tile kind] eq "block"} {
-                    lassign [dict get $tile profile diff] low high
-                    set block_low [expr {$x0 + $x + $low - 0.4}]
-                    set block_high [expr {$x0 + $x + $high + 0.4}]
+                switch [dict get $tile kind] {
+                    block {
+                        lassign [dict get $tile profile diff] low high
+                        lappend edges [list [expr {$x0 + $x + $low - 0.4}] [expr {$x0 + $x + $high + 0.4}]]
+                    }
+                    n { lappend n_xs [expr {$x0 + $x}] }
                 }
             }
-            set sides {}
-            foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
-                if {[dict get $tile kind] eq "n"} {
-                    dict set sides [expr {$x0 + $x < $block_low ? "left" : "right"}] 1
+            set from 0.0
+            foreach edge [concat [lsort -real -index 0 $edges] [list [list $width $width]]] {
+                lassign $edge low high
+                set used 0
+                foreach x $n_xs {
+                    if {$x > $from && $x < $low} {
+                        set used 1
+                    }
                 }
-            }
-            if {[dict exists $sides left]} {
-                tap 0 [expr {$n_rail - 0.25}] $block_low [expr {$n_rail + 0.25}]
-            }
-            if {[dict exists $sides right]} {
-                tap $block_high [expr {$n_rail - 0.25}] $width [expr {$n_rail + 0.25}]
+                if {$used && $low - $from >= 1.0} {
+                    tap $from [expr {$n_rail - 0.25}] $low [expr {$n_rail + 0.25}]
+                }
+                set from [expr {max($from, $high)}]
             }
         }
 
@@ -1061,7 +1143,6 @@ proc build {} {
     set resistors {}
     set capacitors {}
     set sequence {}
-    set marks {}
     set mims {}
     foreach device $devices {
         set name [dict get $device name]
@@ -1094,7 +1175,6 @@ proc build {} {
                 if {[llength $nets] != 3 || [lindex $nets 2] ne "VSS"} {
                     error "$name: the resistor needs two ends and its body on VSS"
                 }
-                lappend marks [llength $sequence]
                 if {[parameter $device l] < 0.5} {
                     error "$name: the resistor is shorter than the kit's 0.5 um"
                 }
@@ -1104,7 +1184,6 @@ proc build {} {
                 if {[llength $nets] != 2 || [lindex $nets 1] ne "VSS"} {
                     error "$name: the MIM unit's bottom plate must be VSS"
                 }
-                lappend marks [llength $sequence]
                 set w [parameter $device w]
                 set l [parameter $device l]
                 lappend capacitors [list $name [lindex $nets 0] $w $l]
@@ -1118,39 +1197,49 @@ proc build {} {
         }
     }
     if {![llength $resistors] && [llength $capacitors]} {
-        error "MIM units are drawn in the resistor block, which needs a resistor"
+        error "MIM units are drawn in the resistor blocks, which need a resistor"
     }
     set rgeom [resistor_geometry]
-
-    # Plan: the block where the first, middle or last of its devices falls,
-    # every segment limit and stripe count; the smallest area is kept.
-    set positions [list 0]
-    if {[llength $marks]} {
-        set positions [lsort -unique -integer [list [lindex $marks 0] \
-            [lindex $marks [expr {[llength $marks] / 2}]] [lindex $marks end]]]
-    }
-    set best {}
-    foreach position $positions {
-        foreach limit $segment_choices {
-            set tiles $sequence
-            if {[llength $resistors]} {
-                set tiles [linsert $sequence $position \
-                    [with_extent [resistor_block $resistors $capacitors $limit $rgeom $mims]]]
+    set chains [delay_chains $resistors $capacitors $sequence]
+    set chain_nets {}
+    foreach chain $chains {
+        foreach net [lrange [lindex $chain 1] 1 2] {
+            if {$net ni $ports} {
+                lappend chain_nets $net
             }
-            for {set count 1} {$count <= 8} {incr count} {
-                set stripes [stripes_of $tiles $count]
-                set routing [route $stripes]
-                set plan [floorplan $stripes $routing]
-                set w [dict get $plan width]
-                set h [dict get $plan height]
-                set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
-                if {$best eq {} || $area < [lindex $best 0]} {
-                    set best [list $area $stripes $routing $plan]
+        }
+    }
+
+    # Plan: every segment limit and stripe count, the smallest area kept.
+    # A plan that still sends a resistor's net up a spine costs double, since
+    # the spine and its tracks load the RC node.
+    set best {}
+    foreach limit $segment_choices {
+        set tiles $sequence
+        foreach chain [lreverse $chains] {
+            lassign $chain position resistor units
+            set tiles [linsert $tiles $position \
+                [with_extent [resistor_block [list $resistor] $units $limit $rgeom $mims 0]]]
+        }
+        for {set count 1} {$count <= 8} {incr count} {
+            set stripes [stripes_of $tiles $count $chain_nets]
+            set routing [route $stripes]
+            set plan [floorplan $stripes $routing]
+            set w [dict get $plan width]
+            set h [dict get $plan height]
+            set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
+            foreach net $chain_nets {
+                if {[dict exists $routing spines $net]} {
+                    set area [expr {$area * 2.0}]
+                    break
                 }
             }
-            if {![llength $resistors]} {
-                break
+            if {$best eq {} || $area < [lindex $best 0]} {
+                set best [list $area $stripes $routing $plan]
             }
+        }
+        if {![llength $resistors]} {
+            break
         }
     }
     lassign $best - stripes routing plan
