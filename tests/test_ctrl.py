@@ -203,7 +203,7 @@ def period(start, shift=0.0, clamp=False):
                        f"g{k}_fall90": go + 1.7e-9, f"g{k}_fall10": go + 2.05e-9, f"g{k}_peak": 1.8})
     values["g1_rise50"] = go + 0.1e-9
     values.update({"off4_rst": quarter + 0.1e-9, "off4_bssp": quarter + 0.12e-9, "on4_brefp": quarter + 0.15e-9,
-                   "on4_g1": go + 0.05e-9, "offt_g4": start + 10.2e-9, "ont_rst": start + 10.26e-9})
+                   "offt_g4": start + 10.2e-9, "ont_rst": start + 10.26e-9})
     for half, gap in (("rising", 80e-12), ("falling", 20e-12)):
         for k in (1, 2, 3):
             if not (clamp and k == 3):
@@ -242,7 +242,7 @@ def test_phases_figures_by_hand(design):
     assert found["edge_min_ps"] == pytest.approx(300) and found["edge_max_ps"] == pytest.approx(350)
     assert found["lag_ps"] == pytest.approx(40) and found["gap_t4_ps"] == pytest.approx(30)
     assert found["gap_tm_ps"] == pytest.approx(80) and found["gap_t_ps"] == pytest.approx(60)
-    assert found["d_hold"] == 1 and found["idd_ua"] == pytest.approx(120) and found["break_ps"] == pytest.approx(350)
+    assert found["d_hold"] == 1 and found["idd_ua"] == pytest.approx(120) and found["break_ps"] == pytest.approx(150)
 
 
 @pytest.mark.parametrize("shift", [(0.0, 90e-12), (90e-12, 0.0)])
