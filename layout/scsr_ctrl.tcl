@@ -553,7 +553,7 @@ proc delay_chains {resistors capacitors sequence} {
 # The tiles keep netlist order. A tile stands clear of the one before it in
 # its row and at most a few microns left of the latest tile in the other row,
 # so an nfet and the pfet that follows it stay close. The sequence is cut into stripes, the
-# first at the top, and every other stripe runs right to left.
+# first at the top, and every other stripe runs right to left unit by unit.
 
 proc tile_gap {a b} {
     global spacing
@@ -646,6 +646,48 @@ proc cut_sequence {sequence target {bound {}}} {
     return $chunks
 }
 
+# Reverses a run by its units, each a stretch of tiles that shares a bound
+# net, so a gate and a resistor block keep their inner order.
+proc reverse_units {tiles bound} {
+    set first {}
+    set last {}
+    set i 0
+    foreach tile $tiles {
+        foreach terminal [dict get $tile terminals] {
+            set net [lindex $terminal 1]
+            if {$net in $bound} {
+                if {![dict exists $first $net]} {
+                    dict set first $net $i
+                }
+                dict set last $net $i
+            }
+        }
+        incr i
+    }
+    set units {}
+    set unit {}
+    set i 0
+    foreach tile $tiles {
+        lappend unit $tile
+        set open 0
+        dict for {net start} $first {
+            if {$start <= $i && $i < [dict get $last $net]} {
+                set open 1
+                break
+            }
+        }
+        if {!$open} {
+            lappend units $unit
+            set unit {}
+        }
+        incr i
+    }
+    if {[llength $unit]} {
+        lappend units $unit
+    }
+    return [concat {*}[lreverse $units]]
+}
+
 # the sequence in at most count stripes, with the narrowest cut that allows
 proc stripes_of {sequence count {bound {}}} {
     set widest 0.0
@@ -669,7 +711,7 @@ proc stripes_of {sequence count {bound {}}} {
     set index 0
     foreach chunk [cut_sequence $sequence $high $bound] {
         if {$index % 2} {
-            set chunk [lreverse $chunk]
+            set chunk [reverse_units $chunk $bound]
         }
         lassign [place_run $chunk] xs width
         lappend stripes [dict create tiles $chunk xs $xs width $width]
@@ -1210,6 +1252,23 @@ proc build {} {
         }
     }
 
+    # Nets of a single gate bind its tiles, so no stripe ends inside a gate.
+    set seen {}
+    set i 0
+    foreach tile $sequence {
+        foreach terminal [dict get $tile terminals] {
+            dict lappend seen [lindex $terminal 1] $i
+        }
+        incr i
+    }
+    set local_nets {}
+    dict for {net indices} $seen {
+        lassign [span $indices] low high
+        if {$net ni $ports && $high - $low <= 16} {
+            lappend local_nets $net
+        }
+    }
+
     # Plan: every segment limit and stripe count, the smallest area kept.
     # A plan that still sends a resistor's net up a spine costs double, since
     # the spine and its tracks load the RC node.
@@ -1222,7 +1281,7 @@ proc build {} {
                 [with_extent [resistor_block [list $resistor] $units $limit $rgeom $mims 0]]]
         }
         for {set count 1} {$count <= 8} {incr count} {
-            set stripes [stripes_of $tiles $count $chain_nets]
+            set stripes [stripes_of $tiles $count [concat $chain_nets $local_nets]]
             set routing [route $stripes]
             set plan [floorplan $stripes $routing]
             set w [dict get $plan width]
