@@ -24,6 +24,7 @@ set n_finger_max 2.0
 set p_finger_max 4.0
 set segment_choices {6 8 10 12 15 20}
 set row_slack 3.0
+set area_budget 6000.0
 set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers
@@ -757,11 +758,23 @@ proc route {stripes} {
     dict for {net points} $reach {
         set used [lsort -unique -integer [lmap point $points {lindex $point 0}]]
         if {[llength $used] > 1 || $net in {VDD VSS}} {
-            set mean 0.0
+            # the side that adds the less track, from each channel's nearest terminal
+            set near {}
             foreach point $points {
-                set mean [expr {$mean + [lindex $point 1] / [llength $points]}]
+                lassign $point c x
+                if {![dict exists $near $c]} {
+                    dict set near $c [list $x $x]
+                }
+                lassign [dict get $near $c] a b
+                dict set near $c [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
             }
-            set side [expr {$mean < $width / 2.0 || $net in {VDD VSS} ? "left" : "right"}]
+            set to_left 0.0
+            set to_right 0.0
+            dict for {c ends} $near {
+                set to_left [expr {$to_left + [lindex $ends 0]}]
+                set to_right [expr {$to_right + $width - [lindex $ends 1]}]
+            }
+            set side [expr {$to_left <= $to_right || $net in {VDD VSS} ? "left" : "right"}]
             set low [lindex $used 0]
             set high [lindex $used end]
             if {$net in {VDD VSS}} {
@@ -860,6 +873,27 @@ proc route {stripes} {
     }
     return [dict create channels $routed spines $spines width $width \
         left [llength [dict get $columns left]] right [llength [dict get $columns right]]]
+}
+
+# signal track length of a routing plus its spines, taken at the full cell height
+proc wire_length {routing height} {
+    set total 0.0
+    foreach channel [dict get $routing channels] {
+        dict for {net assigned} [dict get $channel tracks] {
+            if {$net ni {VDD VSS}} {
+                lassign $assigned - low high
+                set total [expr {$total + $high - $low}]
+            }
+        }
+    }
+    set count [llength [dict get $routing channels]]
+    dict for {net spine} [dict get $routing spines] {
+        if {$net ni {VDD VSS}} {
+            set reach [expr {[dict get $spine high] - [dict get $spine low]}]
+            set total [expr {$total + $reach * $height / $count}]
+        }
+    }
+    return $total
 }
 
 # Floorplan
@@ -1175,7 +1209,7 @@ proc label_place {net plan routing} {
 }
 
 proc build {} {
-    global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max
+    global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max area_budget
 
     lassign [read_netlist $netlist_path $top_cell] ports devices
     drc off
@@ -1269,8 +1303,9 @@ proc build {} {
         }
     }
 
-    # Plan: every segment limit and stripe count, the smallest area kept.
-    # A plan that still sends a resistor's net up a spine costs double, since
+    # Plan: every segment limit and stripe count. Of the plans within the
+    # area budget the one with the least wire is kept, else the smallest. A
+    # plan that still sends a resistor's net up a spine counts double, since
     # the spine and its tracks load the RC node.
     set best {}
     foreach limit $segment_choices {
@@ -1293,8 +1328,10 @@ proc build {} {
                     break
                 }
             }
-            if {$best eq {} || $area < [lindex $best 0]} {
-                set best [list $area $stripes $routing $plan]
+            set wire [wire_length $routing $h]
+            set score [expr {$area <= $area_budget ? $wire : 1e6 + $area}]
+            if {$best eq {} || $score < [lindex $best 0]} {
+                set best [list $score $stripes $routing $plan]
             }
         }
         if {![llength $resistors]} {
