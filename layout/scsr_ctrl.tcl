@@ -869,6 +869,27 @@ proc route {stripes} {
             }
             dict set assigned $net [list $t $low $high]
         }
+        # Tracks fed mostly from the pfet row move up and those fed from the
+        # nfet row move down, which keeps the stubs that cross other tracks short.
+        set pull [lrepeat [llength $tracks] 0.0]
+        foreach terminal $terminals {
+            lassign $terminal - net side
+            set t [lindex [dict get $assigned $net] 0]
+            lset pull $t [expr {[lindex $pull $t] + ($side eq "t" ? 1.0 : -1.0)}]
+        }
+        set order {}
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            lappend order [list $t [lindex $pull $t]]
+        }
+        set rank {}
+        set k 0
+        foreach item [lsort -real -index 1 $order] {
+            dict set rank [lindex $item 0] $k
+            incr k
+        }
+        dict for {net item} $assigned {
+            dict set assigned $net [lreplace $item 0 0 [dict get $rank [lindex $item 0]]]
+        }
         lappend routed [dict create terminals $terminals tracks $assigned count [expr {max(1, [llength $tracks])}]]
     }
     return [dict create channels $routed spines $spines width $width \
