@@ -28,8 +28,8 @@ Findings of the review
    * - 3
      - Delay-line taps keep a branch on past T when the line is slow, and there is no break at T/4.
      - major
-     - Not in ``scsr_core``, whose gates are ports. The rule is written into the pending row of ``scsr_dac``: taps gated with CK90, branch M held by CK180, gaps at T/4 and T.
-     - The lag and gap goals of the pulse bench, not built yet.
+     - ``scsr_ctrl`` gates every segment with CK90 and CK0, so branches 1 to M-1 are off by T/2, and holds branch M with CK180, which it releases through one nfet stack on the rise of CK0. The reset waits for branch M's gate to fall below its conduction level, read by an nfet whose source sits at VCM, and the bottom plate breaks before it makes at T/4.
+     - The rows ``phases_lag``, ``phases_gap_t4`` and ``phases_gap_t`` of the phases bench at the nine points, and its run at the crossings (``doc/phases.rst``). A run with the line forced 1.5 times slow was not made.
    * - 4
      - With branches adding in parallel to the end, a doubled last resistor or an open branch passes the rows.
      - major
@@ -63,8 +63,8 @@ Findings of the review
    * - 10
      - At t_M the branches make before they break.
      - major
-     - The core bench's gates break before they make, with the tail gap of the design file. The phase logic that does it in silicon is not built yet.
-     - ``tests/test_netlist.py`` holds the bench's gate order. The t_M gap goal waits for the pulse bench.
+     - Branches 1 to M-1 fall directly on tap M or on the rise of CK180, each through one NAND and its driver, and branch M's pull-up waits for copies of the same two signals held back by two inverters.
+     - The row ``phases_gap_tm`` at the nine points, which is not met (``signoff/pending``).
    * - 11
      - The slow RC corner was never run, and the tail is longer than a MIM-only sizing.
      - major
@@ -73,8 +73,8 @@ Findings of the review
    * - 12
      - The nodes of branches that open at t_M drain into the virtual ground at the peak.
      - major
-     - Each switch is sized for its own branch at the source voltage it sees while it conducts, and the segment gates have 300 ps edges. A segment shorter than the edge is refused, which is why the search chose M = 4.
-     - The peak and its time in the core bench at tt. The corners and the crossings wait for the pulse bench.
+     - Each switch is sized for its own branch at the source voltage it sees while it conducts. The segment gates of ``scsr_ctrl`` are driven through res_xhigh_po resistors for a 400 ps fall at tt, and the tool refuses a pulse whose shortest segment at ss cannot take the greatest edge it states, 520 ps.
+     - The rows ``phases_edge_min``, ``phases_edge_max`` and ``phases_full_on`` at the nine points. The peak and its time are in the core bench at tt; the peak row waits for the pulse bench.
    * - 13
      - A plain pfet_01v8 input pair does not fit a 0.3 V virtual ground.
      - minor
@@ -88,18 +88,18 @@ Findings of the review
    * - 15
      - A break at t_M timed between 50% points leaves about half a nanosecond with no branch conducting.
      - major
-     - Not in ``scsr_core``, whose gates are ports; the core bench keeps the design file's tail gap between mid-supply crossings. The conduction gap belongs to the phase cell.
-     - The ``phases_*`` rows of the phase cell, not built yet.
+     - The phases bench measures every gap as conduction, each gate against its switch's source plus a threshold read in the same run from a diode-connected nfet at 100 nA times W/L. At t_M it reads both halves, whose top plates sit at 0.40 and 0.19 V. The pulse model does not take the measured gap yet.
+     - The rows ``phases_gap_tm`` and ``phases_edge_max`` at the nine points, neither met (``signoff/pending``). "Found while building the phase cell" below gives the reason.
    * - 16
      - The bit D is not latched, so a change that the port timing allows returns most of the charge.
      - major
-     - Not in ``scsr_core``. The phase cell is to latch D once a period and drive both halves from the latch.
-     - A bench case that changes D at 3T/4, with the phase cell.
+     - ``scsr_ctrl`` latches D while CK0 and CK270, which closes at T/4, and the discharge drives take a second latch that closes as the discharge starts, so both halves' levels come from the latches.
+     - The row ``phases_d_hold`` on a period whose D changes at 3T/4, at the nine points, and the planted fault ``tests/faults/bit_not_latched.patch``, which holds both latches open and must fail that row.
    * - 17
      - A reset window that ends before T/4 cannot be built from the four phases.
      - major
      - The core bench follows the revised timing. The reset ends at T/4, the precharge half an edge later, and the discharge and branch 1 start a break b of 150 ps after T/4. The tool's search and instants count from T/4 + b.
-     - ``tests/test_netlist.py`` holds the bench's edges at T/4 and T/4 + b, and ``tests/test_sizing.py`` the search's start. The phase cell's bench is to measure b as conduction.
+     - ``tests/test_netlist.py`` holds the bench's edges at T/4 and T/4 + b, and ``tests/test_sizing.py`` the search's start. The phases bench measures b as the first discharge drive's conduction after the fall of CK270, and the row ``phases_break`` holds it to the sizing's 150 ps, which it does not meet (``signoff/pending``).
    * - 18
      - A sizing loop on schematic netlists misses about a fifth of the tail, and the SCR's suppression window needs its time constant within 1%.
      - major
