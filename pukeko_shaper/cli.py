@@ -30,6 +30,19 @@ def report(sizes):
     lines += ["", f"Each half has {capacitor['units_per_half']} MIM units of {capacitor['unit_ff']} fF and an estimated "
               f"{capacitor['parasitic_ff']} fF on its top plate. The tail's time constant is {sizes['tail_ns']} ns, and the "
               f"pulse model gives {model['supp_db']} dB and a peak of {model['peak_tq']} Q/T at tt for these sizes.", ""]
+    ctrl = sizes["ctrl"]
+    lines += ["The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal delay after the start of "
+              "the discharge times the line's typical speed.", "",
+              "| tap | target (ns) | expected by the model (ns) | resistor L of its pair (um) | MIM side (um) |",
+              "|---|---|---|---|---|"]
+    lines += [f"| {index} | {tap['target_ns']} | {tap['expected_ns']} | {stage['resistor_l_um']} | {stage['mim_um']} |"
+              for index, (tap, stage) in enumerate(zip(ctrl["line"]["taps"], ctrl["line"]["stages"][::2]), 2)]
+    lines += ["", f"Each segment gate is driven through a res_xhigh_po_1p41 for a fall of {ctrl['edge_ps']:g} ps at tt; "
+              f"the greatest edge that the shortest segment allows at ss, 1.62 V, is {ctrl['edge_max_ps']:g} ps.", "",
+              "| gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |", "|---|---|---|---|"]
+    lines += [f"| G{index} | {gate['driver_n_um']}/{gate['driver_n_l_um']} | {gate['driver_p_um']} | {gate['resistor_l_um']} |"
+              for index, gate in enumerate(ctrl["gates"], 1)]
+    lines.append("")
     return "\n".join(lines)
 
 

@@ -51,12 +51,36 @@ The limits of these rows are the project's own, on top of the specification. The
 
 The halves differ by a common-mode charge of 13 to 26 fC each period, which the branch switches' own charge sends into both virtual grounds and the integrator of the next release must absorb. It cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
 
+## The phase cell
+
+`scsr_ctrl` makes the core's gates from the four clock phases and the bit. It latches D while CK0 and CK270, resets the top plates once branch M has stopped conducting, steps the bottom plates once the reset has stopped, and switches the branches from a delay line of res_xhigh_po and MIM stages that tracks the branches' RC. The segment gates are driven through resistors for slew-controlled edges. `doc/phases.rst` explains the cell and its bench, and `pukeko-shaper size` sizes its delay line and drivers into `design/scsr_dac.sizes.json`.
+
+The bench `phases` (`xschem/phases_tb.sch`) drives the extracted cell into kit nfets of the core's switch sizes and runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points. Its rows are the project's own, named `phases_*`. Those not met stand in `signoff/pending` with their worst figures.
+
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` on the R+C extraction of the committed layout.
+
+| row | worst | at | best | limit | state |
+|---|---|---|---|---|---|
+| phases_tracking_min | 0.882 | ff, 1.98 V, -40 °C | 1.042 | at least 0.85 | met |
+| phases_tracking_max | 1.144 | ss, 1.62 V, -40 °C | 0.974 | at most 1.15 | met |
+| phases_edge_min | 389 ps | ff, 1.98 V, 125 °C | 586 ps | at least 300 ps | met |
+| phases_edge_max | 1325 ps | ss, 1.62 V, -40 °C | 693 ps | at most 520 ps | pending |
+| phases_full_on | 0.75 | ss, 1.62 V, 125 °C | 1.01 | at least 0.9 | pending |
+| phases_lag | 116 ps | ss, 1.62 V, -40 °C | 78 ps | at most 50 ps | pending |
+| phases_gap_t4 | 346 ps | ss, 1.62 V, -40 °C | 158 ps | 0 to 100 ps | pending |
+| phases_gap_tm | 644 ps | ss, 1.62 V, -40 °C | -123 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | pending |
+| phases_gap_t | 1364 ps | ss, 1.62 V, -40 °C | 420 ps | 0 to 100 ps | pending |
+| phases_break | 1197 ps | ss, 1.62 V, -40 °C | 591 ps | at most the sizing's 150 ps | pending |
+| phases_d_hold | 1 | all points | 1 | 1 | met |
+
+The cell draws 203 to 332 µA from VDD on the extraction, most at ff, 1.98 V, 125 °C. On the schematic the gaps at T/4 read 1 to 31 ps and the cell drew 106 to 188 µA, so most of the misses come from the drawn wiring of the logic nets, 17 to 39 fF each.
+
 ## Cells
 
 | cell | holds | state |
 |---|---|---|
 | scsr_core | both halves: capacitors, top-plate reset, bottom-plate drive, branch banks | sized, drawn, core bench at nine points |
-| scsr_ctrl | phase logic, delay line and switch drivers | not built |
+| scsr_ctrl | phase logic, delay line and switch drivers | sized, drawn, phases bench at nine points |
 | scsr_dac | the top | not built |
 | scr_dac | the SCR reference | not built |
 
