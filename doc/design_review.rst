@@ -189,3 +189,14 @@ The half whose top plate falls is a poor place to read a switch. The branch swit
 A period's charge must be read between two equal states of every gate, and with the bits 1, 1, 0, 0 the last measured period had no following reset to undo its gate edges. The bench now starts as a period of bit 1 ends, with that period's discharge levels on and the top plates held, and plays 1, 1, 0, 0, 0, so each measured period is followed by one of its own bit. The two bits still read 1.0165 and 1.0117 at tt after that change (run: ``signoff sim signoff/scsr_dac.toml core --corner tt`` on the first redrawn layout). The difference was a differential offset, because the gate lines of G4 and RST coupled 0.49 and 0.12 fF more to one half's top-plate side than to the other's. Once those lines were drawn to couple equally, the two bits read within 0.01% of each other.
 
 The three survivors of the random fault draw on the core are planted in ``tests/faults/`` as layout patches. Half N's VREF drive at half width reads 0.070 on ``core_plate_drive``, half N's branch-2 switch at half width 0.170 on ``core_switches`` and half P's branch-3 resistor at 1.5 times its length 0.108 on ``core_segments``, each against its row's limit (run: ``signoff run signoff/scsr_dac.toml``, faults). The draw's sixth mutant removed a dummy, which no row can see and no figure of the core depends on.
+
+Found while building the phase cell
+-----------------------------------
+
+At t_M the two halves' switches see sources of 0.40 and 0.19 V (the pulse model at nominal, for the rising and the falling top plate), so the gate voltage at which a switch starts or stops conducting differs by about 0.24 V between the halves. With gate edges of 300 ps and more, a conduction gap timed for one half is 100 to 190 ps away from the other's (run: ``signoff sim signoff/scsr_dac.toml phases --corner CORNER --schematic``). The row ``phases_gap_tm`` therefore reads the worse half and stays open. Meeting it needs either faster edges through the conduction region, which finding 12 forbids, or a rise of branch M that follows each half's own level.
+
+The kit's res_xhigh_po body carries its voltage coefficient as an expression with a square, and ngspice stopped with a time step too small inside it in about one run in ten at a largest step of 5 ps, at points that moved with any change of the deck. Replacing the slew resistors by ideal ones made the runs pass at three step limits where the kit's resistors failed at all three (run: the ss, 1.62 V, 125 °C deck of the phases bench, edited by hand). The bench runs at a largest step of 10 ps, where none of the nine points failed in the runs of this issue.
+
+Held-back copies made by an odd number of inverters turned branch M's pull-up on while the line was idle, which doubled the supply current and took branch M's gate to a 4 ns edge. The design file now refuses an odd count.
+
+The ratioed latches failed to write at tt, -40 °C with keepers of 0.42 by 1 um, and hold with 0.42 by 2 um and 2 um input pfets. The phases bench caught it, reading d_hold = 0 and a gap at T/4 of -7.4 ns.

@@ -74,3 +74,73 @@ The bench
      - 1 when the period whose D changes at 3T/4 keeps its drive levels to T
    * - idd_ua, break_ps
      - the cell's mean supply current, and the time from T/4 to the 50% rise of G1
+
+Results at the nine points
+--------------------------
+
+The worst figures of each row are in the README, from ``signoff run signoff/scsr_dac.toml`` on the R+C extraction. The tracking and the shortest edge hold, and so does a period whose D changes at 3T/4. The gaps, the lag, the longest edge, the full-on figure and the break do not, and stand in ``signoff/pending``.
+
+The same cell on its schematic netlist held every gap at T/4 within 1 to 31 ps and drew 106 to 188 µA (run: ``signoff sim signoff/scsr_dac.toml phases --corner CORNER --schematic`` for each corner, before the line's typical speed was refitted to the extraction). The extraction adds 17 to 39 fF of wiring to each of the shared logic nets (discharge, reset, bit, held, the taps and last_n), which roughly triples the logic's delay and doubles the supply current. The layout generator draws each net on its own channel track, and these nets feed gates spread along a 90 um stripe.
+
+Two misses are not the wiring's. At t_M the switches of the two halves see sources of 0.40 and 0.19 V, so their conduction levels differ by about 0.24 V. With edges of 300 ps and more, the gap of one half then exceeds the other's by 100 to 190 ps, and no timing of branch M's rise holds both in a 100 ps window. And the break from the fall of CK270 to the bottom-plate step was already 220 to 420 ps on the schematic, against the 150 ps that the sizing assumes. With the break at 200 ps the search keeps M = 4 with less margin, at 250 ps it finds no pulse, at 300 and 350 ps it picks M = 3, and at 500 ps none (``sizing.choose_pulse`` with ``timing.break_ps`` set by hand). So the chain from CK270 through the reset and its replica to the bottom-plate drive has to shorten, or the core be resized for M = 3, before the top cell can meet its rows.
+
+The crossings
+-------------
+
+We ran the phases bench on the extraction at the crossings of the specification's ranges, outside CI (run: ``signoff sim signoff/crossings.toml phases --corner NAME``, with ``--at temp=-40,125`` for the last two).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Crossing
+     - tracking
+     - edges (ps)
+     - full on
+     - gap at t_M (ps)
+     - break (ps)
+     - idd (µA)
+   * - ss, 1.62 V, -40 °C, res and cap high
+     - 1.03 to 1.14
+     - 586 to 1325
+     - 1.01
+     - 644
+     - 1197
+     - 203
+   * - ff, 1.62 V, 125 °C, res and cap low
+     - 1.18 to 1.28
+     - 393 to 638
+     - 0.89
+     - -47
+     - 775
+     - 246
+   * - ss, 1.62 V, -40 °C, res and cap low
+     - 1.32 to 1.48
+     - 489 to 986
+     - 1.01
+     - 565
+     - 1197
+     - 201
+   * - ss, 1.62 V, 125 °C, res and cap low
+     - 1.37 to 1.52
+     - 411 to 779
+     - 0.93
+     - 192
+     - 1029
+     - 225
+   * - ff, 1.98 V, -40 °C, res and cap high
+     - 0.70 to 0.76
+     - 533 to 1160
+     - 0.74
+     - -73
+     - 591
+     - 286
+   * - ff, 1.98 V, 125 °C, res and cap high
+     - 0.80 to 0.85
+     - 456 to 805
+     - 0.85
+     - -155
+     - 601
+     - 342
+
+The line tracks within the sizing's spread only where transistors and RC move together. With ss transistors and low RC it runs 32 to 52% slow, because the inverters' and the logic's delay, untracked and larger on the extraction, then weighs more against the shortened RC. At ff and 1.62 V it runs 18 to 28% slow for the same reason, and with ff transistors and high RC it runs 15 to 30% fast. The mend is the one that the nine points already ask for, a layout with short logic nets and a larger share of each stage's delay in its RC, so we list these cases rather than keep them as rows now.
