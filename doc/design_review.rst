@@ -94,7 +94,7 @@ Findings of the review
      - The bit D is not latched, so a change that the port timing allows returns most of the charge.
      - major
      - ``scsr_ctrl`` latches D while CK0 and CK270, which closes at T/4, and the discharge drives take a second latch that closes as the discharge starts, so both halves' levels come from the latches.
-     - The row ``phases_d_hold`` on a period whose D changes at 3T/4, at the nine points, and the planted fault ``tests/faults/bit_not_latched.patch``, which holds both latches open and must fail that row.
+     - The row ``phases_d_hold`` on a period whose D changes at 3T/4, at the nine points, and the planted fault ``tests/faults/bit_not_latched.patch``, which holds both latches open and must fail the same bench on the schematic at tt (``tests/test_ctrl.py``).
    * - 17
      - A reset window that ends before T/4 cannot be built from the four phases.
      - major

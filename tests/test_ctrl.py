@@ -337,3 +337,19 @@ def test_listed_measure_may_fail(tmp_path):
 def test_unlisted_measure_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="never"):
         bench.run(tmp_path, FAILING, "deck")
+
+
+# the cell itself, on its schematic netlist
+
+def test_drive_levels_hold_through_a_change_of_the_bit(tmp_path):
+    """The phases bench on the schematic netlist at tt, 27 C: the period whose D changes at 3T/4
+    keeps its drive levels, and the planted fault with both latches open must fail here."""
+    deck = ROOT / "build" / "xschem" / "phases_tb.spice"
+    if not deck.exists():
+        pytest.fail(f"{deck} is not built; run make benches")
+    cells = tmp_path / "scsr_ctrl.spice"
+    cells.write_text(netlist.ctrl_netlist(SIZES, "sizes"))
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header(tmp_path, 27)), "SIGNOFF_NETLIST": str(cells),
+               "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typical", "SIGNOFF_CAP": "typical", "SIGNOFF_VDD": "1.8"}
+    found = bench.phases(deck, environ)
+    assert found["d_hold"] == 1
