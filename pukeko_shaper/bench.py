@@ -335,9 +335,7 @@ def core(deck_path, environ):
 
 # phases bench
 
-def phases_names(segments):
-    names = ["ref_amps", "ref_charge", "idd"] + [f"vx_{level}" for level in netlist.THRESHOLDS]
-    return names
+PHASES_NAMES = ["ref_amps", "ref_charge", "idd"] + [f"vx_{level}" for level in netlist.THRESHOLDS]
 
 
 def _period_values(values, tag):
@@ -346,7 +344,6 @@ def _period_values(values, tag):
 
 def phases_figures(values, sizes, design, vdd):
     """The phases bench's figures from its measures, each the worst of the two measured periods."""
-    period_s = sizes["timing"]["period_ns"] * 1e-9
     segments = len(sizes["branches"])
     instants = [t * 1e-9 for t in sizes["pulse"]["instants_ns"]]
     nominal = [instant - instants[0] for instant in instants[1:]]
@@ -407,7 +404,6 @@ def phases_figures(values, sizes, design, vdd):
         "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12, "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12,
         "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12, "d_hold": least(each["hold"]),
         "idd_ua": -values["idd"] * 1e6, "break_ps": greatest(each["break"]) * 1e12, "rc_ratio": rc_ratio,
-        "period_ns": period_s * 1e9,
     }
 
 
@@ -428,7 +424,7 @@ def phases(deck_path, environ):
     log = simulate(deck_path, where, design, "phases", references=1, optional=optional)
     values = {key.lower(): value for key, value in spice.VALUE.findall(log)}
     values = {key: float(value) for key, value in values.items()}
-    missing = [name for name in phases_names(segments) if name not in values]
+    missing = [name for name in PHASES_NAMES if name not in values]
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)}")
     return phases_figures(values, sizes, design, vdd)
