@@ -21,7 +21,8 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # netlists
-NETLISTS := build/netlist/scsr_core.spice build/bench/core_bench.spice build/netlist/scsr_ctrl.spice build/bench/phases_bench.spice
+NETLISTS := build/netlist/scsr_core.spice build/bench/core_bench.spice build/netlist/scsr_ctrl.spice build/bench/phases_bench.spice \
+	build/netlist/scsr_dac.spice
 
 netlists: $(NETLISTS)
 

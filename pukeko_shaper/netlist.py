@@ -49,6 +49,10 @@ def ctrl_netlist(sizes, source):
     return environment().get_template("scsr_ctrl.spice.j2").render(source=source, ctrl=sizes["ctrl"])
 
 
+def dac_netlist(sizes, source):
+    return environment().get_template("scsr_dac.spice.j2").render(source=source, segments=len(sizes["branches"]))
+
+
 def _seconds(picoseconds):
     return picoseconds * 1e-12
 
@@ -243,11 +247,13 @@ def main(argv):
         bench = core_bench(sizes, str(sizes_path))
         ctrl = ctrl_netlist(sizes, str(sizes_path))
         phases = phases_bench(sizes, str(sizes_path))
+        dac = dac_netlist(sizes, str(sizes_path))
     except (ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
     for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_bench.spice", bench),
-                               ("netlist", "scsr_ctrl.spice", ctrl), ("bench", "phases_bench.spice", phases)):
+                               ("netlist", "scsr_ctrl.spice", ctrl), ("bench", "phases_bench.spice", phases),
+                               ("netlist", "scsr_dac.spice", dac)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(text)
     return 0
