@@ -30,7 +30,7 @@ $(NETLISTS) &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
 	$(PY) -m pukeko_shaper.netlist $(SIZES) build
 
 # layouts
-layout: build/layout/scsr_core.gds build/layout/mim_unit.spice build/layout/scsr_ctrl.gds
+layout: build/layout/scsr_core.gds build/layout/mim_unit.spice build/layout/scsr_ctrl.gds build/layout/scsr_dac.gds
 
 build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
 	mkdir -p build/layout
@@ -39,6 +39,9 @@ build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
 build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl build/netlist/scsr_ctrl.spice
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_ctrl.tcl </dev/null
+
+build/layout/scsr_dac.gds: layout/scsr_dac.tcl build/layout/scsr_core.gds build/layout/scsr_ctrl.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_dac.tcl </dev/null
 
 # one MIM unit as the core draws it, extracted alone for the plane-order overcount
 build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)
