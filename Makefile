@@ -22,7 +22,7 @@ $(VENV)/installed: pyproject.toml
 
 # netlists
 NETLISTS := build/netlist/scsr_core.spice build/bench/core_bench.spice build/netlist/scsr_ctrl.spice build/bench/phases_bench.spice \
-	build/netlist/scsr_dac.spice
+	build/netlist/scsr_dac.spice build/bench/pulse_bench.spice
 
 netlists: $(NETLISTS)
 
@@ -49,7 +49,7 @@ build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
 
 # bench decks, written by xschem
-benches: build/xschem/core_tb.spice build/xschem/phases_tb.spice
+benches: build/xschem/core_tb.spice build/xschem/phases_tb.spice build/xschem/pulse_tb.spice
 
 # xschem exits without a netlist where HOME has no .xschem folder
 build/xschem/core_tb.spice: xschem/core_tb.sch xschem/scsr_core.sym
@@ -60,6 +60,11 @@ build/xschem/core_tb.spice: xschem/core_tb.sch xschem/scsr_core.sym
 build/xschem/phases_tb.spice: xschem/phases_tb.sch xschem/scsr_ctrl.sym
 	mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/xschem xschem/phases_tb.sch
+	test -s $@
+
+build/xschem/pulse_tb.spice: xschem/pulse_tb.sch xschem/scsr_dac.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/xschem xschem/pulse_tb.sch
 	test -s $@
 
 # the analytic first pass; its result is committed

@@ -26,6 +26,9 @@ XHIGH = re.compile(r"(?im)^x\S*\s.*\bsky130_fd_pr__res_xhigh_po\w*")
 ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas\b.*\bfailed\b.*$")
 CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+# KLU took a quarter of the time of ngspice's default solver on the extracted phase cell, with
+# the same measures to the last printed digit.
+SOLVER = ".options klu"
 # conduction gaps are picked farthest from the middle of their 0 to 100 ps window
 GAP_CENTRE = 50e-12
 
@@ -77,7 +80,7 @@ def assemble(deck, header, cells, root):
     if not ending:
         raise BenchError("the deck has no .end line")
     params = "\n".join(line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param"))
-    return (f"{lines[0]}\n.include {header}\n.include {cells}\n{body[:ending.start()]}"
+    return (f"{lines[0]}\n.include {header}\n.include {cells}\n{SOLVER}\n{body[:ending.start()]}"
             f"* header parameters again, after the deck's defaults\n{params}\n.end\n")
 
 
@@ -301,11 +304,28 @@ def restore_includes(deck, design, where, references):
     return deck, total + count
 
 
-def simulate(deck_path, where, design, name, references=0, optional=()):
+def flatten_probes(deck, where, cells):
+    """The deck with each bench file that it includes copied into the run's folder, its probes of
+    the core's inner nets renamed as the extraction flattens them (xcore/TOPP becomes xcore_topp)."""
+    if re.search(r"(?im)^\.subckt\s+scsr_core\b", cells):
+        return deck
+    if not re.search(r"(?im)\bxcore_top[pn](?:__|\b)", cells):
+        raise BenchError("the netlist holds neither the core's subcircuit nor its flattened top plates")
+
+    def copy(match):
+        target = Path(where["dir"]) / f"flat.{match[3]}"
+        target.write_text(Path(match[2]).read_text().replace(f"{netlist.CORE}.", f"{netlist.CORE}_"))
+        return f"{match[1]}{target}"
+
+    return BENCH_INCLUDE.sub(copy, deck)
+
+
+def simulate(deck_path, where, design, name, references=0, optional=(), inner=False):
     """One run of a deck at the point, on the point's netlist with the coefficient restored; the log.
 
     A deck that carries its own res_xhigh_po references has them restored as well, and must
-    hold exactly that many.
+    hold exactly that many. A deck that probes the core inside the top cell has its probes
+    named as the netlist names them.
     """
     cells = Path(where["netlist"]).read_text()
     restored = Path(where["dir"]) / "cells.restored.spice"
@@ -315,6 +335,8 @@ def simulate(deck_path, where, design, name, references=0, optional=()):
         deck, count = restore_includes(deck, design, where, references)
         if count != references:
             raise BenchError(f"the bench holds {count} res_xhigh_po references, not {references}")
+    if inner:
+        deck = flatten_probes(deck, where, cells)
     return run(where["dir"], deck, name, optional)
 
 
@@ -430,7 +452,121 @@ def phases(deck_path, environ):
     return phases_figures(values, sizes, design, vdd)
 
 
-BENCHES = {"core": core, "phases": phases}
+# pulse bench
+
+PULSE_NAMES = ["qref", "idd"] + [f"vx_{level}" for level in netlist.THRESHOLDS]
+
+
+def limits(environ):
+    """The sample's pass limits, from the locked corner parameters."""
+    found = {}
+    for key in ("supp_min_db", "charge_tol"):
+        text = environ.get(f"SIGNOFF_{key.upper()}", "")
+        try:
+            found[key] = float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{key.upper()} is not a number: {text!r}") from None
+    return found
+
+
+def pulse_figures(values, sizes, limit):
+    """The pulse bench's figures: each measured period's, and the worst of them.
+
+    Q is the differential charge of a period, and the nominal charge twice the reference
+    capacitor's charge from the same step. A gate that never passes mid-supply in a period
+    (a branch skipped by the clamp at T/2) has no switch figure there.
+    """
+    period = sizes["timing"]["period_ns"] * 1e-9
+    segments = len(sizes["branches"])
+    qref = abs(values["qref"])
+    if qref == 0:
+        raise BenchError("the reference capacitor took no charge")
+    figures, each = {}, {key: [] for key in ("charge", "supp", "peak", "lag", "t4", "tm", "t", "switch", "tail")}
+    for index in netlist.PULSE_MEASURED:
+        tag = f"p{index}"
+        bit = netlist.PULSE_BITS[index]
+        got = _period_values(values, tag)
+
+        def need(name):
+            if name not in got:
+                raise BenchError(f"the pulse bench printed no {name}_{tag}")
+            return got[name]
+
+        start = index * period
+        sign = -1.0 if bit else 1.0
+        q = need("q_p") - need("q_n")
+        figures[f"charge_ratio_{tag}"] = sign * q / (2 * qref)
+        figures[f"charge_p_{tag}"] = sign * need("q_p") / qref
+        figures[f"charge_n_{tag}"] = -sign * need("q_n") / qref
+        if need("ireset") == 0:
+            raise BenchError(f"no current at the reset edge in {tag}")
+        figures[f"supp_db_{tag}"] = 20 * math.log10(2 * abs(q) / (period * abs(need("ireset"))))
+        each["charge"].append(figures[f"charge_ratio_{tag}"])
+        each["supp"].append(figures[f"supp_db_{tag}"])
+        each["peak"].append((abs(need("peak")), need("tpeak") - start, abs(q)))
+        each["lag"].append(need("lag") - (start + period))
+        ratio = need("tail_early") / need("tail_late")
+        if ratio <= 1:
+            raise BenchError(f"the tail does not decay in {tag}")
+        each["tail"].append((netlist.PULSE_TAIL[0] - netlist.PULSE_TAIL[1]) / math.log(ratio))
+
+        group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
+        for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
+            offs, ons = group(off), group(on)
+            if not offs or not ons:
+                raise BenchError(f"the pulse bench printed no conduction instants {off}* or {on}* for {tag}")
+            each[key].append(least(ons) - greatest(offs))
+        for half in ("rising", "falling"):
+            offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
+            each["tm"].append(need(f"onm_g{segments}_{half}") - greatest(offs))
+
+        vdd = values["vdd"]
+        for k in range(1, segments + 1):
+            if need(f"g{k}_peak") < vdd / 2:
+                if k == 1 or k == segments:
+                    raise BenchError(f"gate {k} never rose in {tag}")
+                continue
+            resistor = need(f"sw{k}_resistor")
+            if resistor == 0:
+                raise BenchError(f"no voltage across resistor {k} in {tag}")
+            figures[f"switch_ratio_{k}_{tag}"] = need(f"sw{k}_switch") / resistor
+            each["switch"].append(abs(figures[f"switch_ratio_{k}_{tag}"]))
+
+    peak, time, charge = max(each["peak"], key=lambda entry: entry[0])
+    supp, ratio = least(each["supp"]), farthest(each["charge"], 1.0)
+    figures.update({
+        "supp_db": supp, "charge_ratio": ratio, "idd_ua": -values["idd"] * 1e6,
+        "mc_pass": 1.0 if supp >= limit["supp_min_db"] and abs(ratio - 1) <= limit["charge_tol"] else 0.0,
+        "peak_ua": peak * 1e6, "peak_tq": peak * period / charge, "tpeak_ns": time * 1e9,
+        "lag_ps": greatest(each["lag"]) * 1e12, "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12,
+        "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12, "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12,
+        "switch_ratio": greatest(each["switch"]), "tail_ns": greatest(each["tail"]) * 1e9,
+    })
+    return figures
+
+
+def pulse(deck_path, environ):
+    where = point(environ)
+    limit = limits(environ)
+    try:
+        vdd = float(environ.get("SIGNOFF_VDD", ""))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from None
+    design = sizing.load_design(DESIGN)
+    sizes = netlist.read_sizes(SIZES)
+    segments = len(sizes["branches"])
+    optional = [f"{name}_p{index}" for k in range(2, segments) for index in netlist.PULSE_MEASURED
+                for name in (f"offm_g{k}_rising", f"offm_g{k}_falling")]
+    log = simulate(deck_path, where, design, "pulse", optional=optional, inner=True)
+    values = {key.lower(): float(value) for key, value in spice.VALUE.findall(log)}
+    missing = [name for name in PULSE_NAMES if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    values["vdd"] = vdd
+    return pulse_figures(values, sizes, limit)
+
+
+BENCHES = {"core": core, "phases": phases, "pulse": pulse}
 
 
 def main(argv=None, environ=None):

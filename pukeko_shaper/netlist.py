@@ -170,6 +170,17 @@ CLOCK_EDGE = 50e-12
 THRESHOLDS = ("zero", "mid", "rising", "falling")
 
 
+def clock_sources(period):
+    """The four phases, each low until its first rise; CK0 first rises at T."""
+    clocks = []
+    for index, name in enumerate(("CK0", "CK90", "CK180", "CK270")):
+        delay = index * period / 4 - CLOCK_EDGE / 2
+        if delay < 0:
+            delay += period
+        clocks.append({"name": name, "delay": f"{delay:.6e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}"})
+    return clocks
+
+
 def phases_bench(sizes, source):
     """The phases bench's stimuli and measures: the clock, the bit and two measured periods.
 
@@ -185,12 +196,7 @@ def phases_bench(sizes, source):
     period = timing["period_ns"] * 1e-9
     segments = len(sizes["branches"])
     stop = (max(PHASE_MEASURED) + 1) * period + period / 4
-    clocks = []
-    for index, name in enumerate(("CK0", "CK90", "CK180", "CK270")):
-        delay = index * period / 4 - CLOCK_EDGE / 2
-        if delay < 0:
-            delay += period
-        clocks.append({"name": name, "delay": f"{delay:.6e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}"})
+    clocks = clock_sources(period)
     points = [(0.0, PHASE_BITS[0])]
     for index in range(1, len(PHASE_BITS)):
         change = (index - 1) * period + 0.75 * period
@@ -236,6 +242,74 @@ def phases_bench(sizes, source):
         periods=periods, taps=list(range(2, segments + 1)), gates=list(range(1, segments + 1)), loads=loads)
 
 
+# The pulse bench plays these bits and measures each period after the first. The clock starts
+# low, as in the phases bench, since an operating point inside the reset phase did not converge
+# on the extracted phase cell. The first period is a warm-up with CK90, CK180 and CK270, and
+# its latches keep their operating-point states. The bit changes at 3T/4 of the period before
+# its own, the latest that the port timing allows.
+PULSE_BITS = (1, 0, 1)
+PULSE_MEASURED = (1, 2)
+# Two points of the tail, before T, where branch M alone carries the current at every point.
+PULSE_TAIL = (1.5e-9, 0.5e-9)
+# the core's inner nets as the schematic names them
+CORE = "xdut.xcore"
+
+
+def pulse_bench(sizes, source):
+    """The pulse bench's stimuli and the measures of each period after a change of the bit.
+
+    A period's charge is read from T/8, once its top plates have settled on VCM, to T/8 of the
+    next period, and the current at the reset edge at T, where CK180 falls. The gates' conduction
+    levels are those of the phases bench, so the gaps read the same in both.
+    """
+    period = sizes["timing"]["period_ns"] * 1e-9
+    segments = len(sizes["branches"])
+    stop = (max(PULSE_MEASURED) + 1) * period + period / 4
+    points = [(0.0, PULSE_BITS[0])]
+    for index in range(1, len(PULSE_BITS)):
+        change = (index - 1) * period + 0.75 * period
+        points += [(change, PULSE_BITS[index - 1]), (change + CLOCK_EDGE, PULSE_BITS[index])]
+    bit_points = " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
+    gate_level = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
+
+    def levels(gates):
+        return [(gate, gate_level[gate]) for gate in gates]
+
+    periods = []
+    for index in PULSE_MEASURED:
+        bit = PULSE_BITS[index]
+        following = PULSE_BITS[index + 1] if index + 1 < len(PULSE_BITS) else bit
+        if PULSE_BITS[index - 1] == bit:
+            raise ValueError(f"measured period {index} does not follow a change of the bit")
+        start = index * period
+        discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
+        precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
+        upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
+        rising = "n" if bit else "p"
+        periods.append({
+            "tag": f"p{index}", "bit": bit, "start": f"{start:.6e}", "rising": rising,
+            "extreme": "min" if bit else "max",
+            "charge_window": _times([start + period / 8, start + period + period / 8]),
+            "reset_edge": f"{start + period:.6e}", "eighth": f"{start + period / 8:.6e}",
+            "tail": _times([start + period - PULSE_TAIL[0], start + period - PULSE_TAIL[1]]),
+            "quarter": f"{start + period / 4:.6e}", "late": f"{start + 0.9 * period:.6e}",
+            "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
+            "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge),
+            "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
+            "on_end": levels(["RST"] + (upcoming if following == bit else [])),
+            "top": f"{CORE}.top{rising}", "nodes": [f"{CORE}.m{rising}{k}" for k in range(1, segments + 1)],
+        })
+    return environment().get_template("pulse_bench.spice.j2").render(
+        source=source, period=f"{period:.6e}", stop=f"{stop:.6e}", edge=f"{CLOCK_EDGE:.1e}",
+        clocks=clock_sources(period), bit_points=bit_points, rising=sizes["ctrl"]["source_v_at_t_m"]["rising"],
+        falling=sizes["ctrl"]["source_v_at_t_m"]["falling"], vcm=sizes["step_v"], halves=HALVES,
+        units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
+        unit_l=sizes["capacitor"]["unit_l_um"], thresholds=THRESHOLDS,
+        reference_window=["1.000000e-10", "1.200000e-09"], reference_ramp="2.000000e-10",
+        supply_window=[f"{min(PULSE_MEASURED) * period:.6e}", f"{(max(PULSE_MEASURED) + 1) * period:.6e}"],
+        periods=periods, gates=list(range(1, segments + 1)), core=CORE)
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python -m pukeko_shaper.netlist SIZES BUILD", file=sys.stderr)
@@ -248,12 +322,13 @@ def main(argv):
         ctrl = ctrl_netlist(sizes, str(sizes_path))
         phases = phases_bench(sizes, str(sizes_path))
         dac = dac_netlist(sizes, str(sizes_path))
+        pulse = pulse_bench(sizes, str(sizes_path))
     except (ValueError, KeyError, jinja2.TemplateError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
     for folder, name, text in (("netlist", "scsr_core.spice", core), ("bench", "core_bench.spice", bench),
                                ("netlist", "scsr_ctrl.spice", ctrl), ("bench", "phases_bench.spice", phases),
-                               ("netlist", "scsr_dac.spice", dac)):
+                               ("netlist", "scsr_dac.spice", dac), ("bench", "pulse_bench.spice", pulse)):
         (build / folder).mkdir(parents=True, exist_ok=True)
         (build / folder / name).write_text(text)
     return 0

@@ -1,0 +1,77 @@
+* pulse bench: four-phase clock, the bit, and the measures of the periods after each change
+* Written by pukeko-shaper from {{ source }}; do not edit.
+.param period={{ period }} stop={{ stop }}
+.param vs_rising={{ rising }} vs_falling={{ falling }} vs_tail={{ vcm }}
+
+* clock phases, 50% points on multiples of T/4
+{% for clock in clocks -%}
+v{{ clock.name|lower }} {{ clock.name }} 0 pulse(0 {vdd} {{ clock.delay }} {{ edge }} {{ edge }} {{ clock.width }} {{ period }})
+{% endfor -%}
+* the bit changes at 3T/4 of the period before its own
+vd D 0 pwl({{ bit_points }})
+* the drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF
+{% for unit in range(units) -%}
+xcref{{ unit + 1 }} cref 0 sky130_fd_pr__cap_mim_m3_1 W={{ unit_w }} L={{ unit_l }}
+{% endfor -%}
+vcref cref 0 pwl(0 0 {{ reference_window[0] }} 0 {{ reference_ramp }} {vref_level})
+
+* The branch nodes of open switches float at the operating point, where the kit's voltage
+* coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution
+* with one of them at 151 V and 5.7 mA through OUTN, so every branch node starts at VCM.
+{% for half in halves -%}
+.nodeset v({{ core }}.top{{ half }})={{ vcm }}
+{% for k in gates -%}
+.nodeset v({{ core }}.m{{ half }}{{ k }})={{ vcm }}
+{% endfor -%}
+{% endfor %}
+* The measures run in a control block, so that a crossing can be taken at a level measured
+* earlier in the same run and a window can end on a crossing.
+.control
+run
+meas tran qref integ i(vcref) from={{ reference_window[0] }} to={{ reference_window[1] }}
+{% for name in thresholds -%}
+meas tran vx_{{ name }} find v(th_{{ name }}) at={{ reference_window[1] }}
+{% endfor -%}
+meas tran idd avg i(vvdd) from={{ supply_window[0] }} to={{ supply_window[1] }}
+{%- for p in periods %}
+
+* period of bit {{ p.bit }} from {{ p.start }} s
+{% for half in halves -%}
+meas tran q_{{ half }}_{{ p.tag }} integ i(vout{{ half }}) from={{ p.charge_window[0] }} to={{ p.charge_window[1] }}
+{% endfor -%}
+meas tran ireset_{{ p.tag }} find v(idiff) at={{ p.reset_edge }}
+meas tran tail_early_{{ p.tag }} find v(idiff) at={{ p.tail[0] }}
+meas tran tail_late_{{ p.tag }} find v(idiff) at={{ p.tail[1] }}
+meas tran peak_{{ p.tag }} {{ p.extreme }} v(idiff) from={{ p.charge_window[0] }} to={{ p.charge_window[1] }}
+meas tran tpeak_{{ p.tag }} {{ p.extreme }}_at v(idiff) from={{ p.charge_window[0] }} to={{ p.charge_window[1] }}
+meas tran lag_{{ p.tag }} when v(xdut.G{{ gates[-1] }})='0.9*vdd' fall=1 from={{ p.late }}
+* conduction: each gate against its switch's source plus the threshold
+{% for gate, level in p.off_quarter -%}
+meas tran off4_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }} fall=1 from={{ p.eighth }}
+{% endfor -%}
+{% for gate, level in p.on_quarter -%}
+meas tran on4_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }} rise=1 from={{ p.eighth }}
+{% endfor -%}
+{% for half in ("rising", "falling") -%}
+{% for k in gates[:-1] -%}
+meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }}
+{% endfor -%}
+meas tran onm_g{{ gates[-1] }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ gates[-1] }})=vx_{{ half }} rise=1 from={{ p.quarter }}
+{% endfor -%}
+{% for gate, level in p.off_end -%}
+meas tran offt_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }} fall=1 from={{ p.late }}
+{% endfor -%}
+{% for gate, level in p.on_end -%}
+meas tran ont_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }} rise=1 from={{ p.late }}
+{% endfor -%}
+* each switch and its resistor in the half whose top plate rises, where the gate peaks
+{% for k in gates -%}
+meas tran g{{ k }}_peak_{{ p.tag }} max v(xdut.G{{ k }}) from={{ p.quarter }} to={{ p.end }}
+meas tran g{{ k }}_top_{{ p.tag }} max_at v(xdut.G{{ k }}) from={{ p.quarter }} to={{ p.end }}
+let across_switch = v({{ p.top }}) - v({{ p.nodes[loop.index0] }})
+let across_resistor = v({{ p.nodes[loop.index0] }}) - v(OUT{{ p.rising|upper }})
+meas tran sw{{ k }}_switch_{{ p.tag }} find across_switch at=$&g{{ k }}_top_{{ p.tag }}
+meas tran sw{{ k }}_resistor_{{ p.tag }} find across_resistor at=$&g{{ k }}_top_{{ p.tag }}
+{% endfor -%}
+{%- endfor %}
+.endc

@@ -1,0 +1,172 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from pukeko_shaper import bench, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
+LIMITS = {"supp_min_db": 30.0, "charge_tol": 0.02}
+PERIOD = SIZES["timing"]["period_ns"] * 1e-9
+SEGMENTS = len(SIZES["branches"])
+TAGS = [f"p{index}" for index in netlist.PULSE_MEASURED]
+
+
+# pulse figures by hand
+
+def measured(**changes):
+    """Measures of a clean DAC at tt: each half takes C times the step, the tail decays with
+    0.75 ns, the gates make and break on time, and every switch is a twentieth of its branch."""
+    qref = SIZES["capacitor"]["units_per_half"] * SIZES["capacitor"]["unit_ff"] * 1e-15 * SIZES["step_v"]
+    values = {"qref": qref, "idd": -150e-6, "vdd": 1.8}
+    for index, tag in zip(netlist.PULSE_MEASURED, TAGS):
+        bit, start = netlist.PULSE_BITS[index], index * PERIOD
+        sign = -1 if bit else 1
+        late = sign * 2e-9
+        values.update({f"q_p_{tag}": sign * qref, f"q_n_{tag}": -sign * qref, f"ireset_{tag}": late,
+                       f"tail_late_{tag}": late * math.exp(0.5 / 0.75), f"tail_early_{tag}": late * math.exp(1.5 / 0.75),
+                       f"peak_{tag}": sign * 90e-6, f"tpeak_{tag}": start + 3.4e-9, f"lag_{tag}": start + PERIOD + 30e-12,
+                       f"off4_rst_{tag}": start + 2.60e-9, f"on4_bssp_{tag}": start + 2.65e-9,
+                       f"offt_g{SEGMENTS}_{tag}": start + 10.05e-9, f"ont_rst_{tag}": start + 10.10e-9})
+        for half in ("rising", "falling"):
+            values.update({f"offm_g{k}_{half}_{tag}": start + 4.25e-9 for k in range(1, SEGMENTS)})
+            values[f"onm_g{SEGMENTS}_{half}_{tag}"] = start + 4.30e-9
+        for k in range(1, SEGMENTS + 1):
+            values.update({f"g{k}_peak_{tag}": 1.8, f"sw{k}_switch_{tag}": 0.002, f"sw{k}_resistor_{tag}": 0.04})
+    values.update(changes)
+    return values
+
+
+def test_clean_pulse_figures():
+    figures = bench.pulse_figures(measured(), SIZES, LIMITS)
+    qref = SIZES["capacitor"]["units_per_half"] * SIZES["capacitor"]["unit_ff"] * 1e-15 * SIZES["step_v"]
+    assert figures["charge_ratio"] == pytest.approx(1.0)
+    assert figures["supp_db"] == pytest.approx(20 * math.log10(2 * 2 * qref / (PERIOD * 2e-9)))
+    assert figures["tail_ns"] == pytest.approx(0.75)
+    assert figures["idd_ua"] == pytest.approx(150.0)
+    assert figures["mc_pass"] == 1.0
+    assert figures["lag_ps"] == pytest.approx(30.0)
+    assert figures["gap_t4_ps"] == pytest.approx(50.0)
+    assert figures["gap_tm_ps"] == pytest.approx(50.0)
+    assert figures["gap_t_ps"] == pytest.approx(50.0)
+    assert figures["switch_ratio"] == pytest.approx(0.05)
+    assert figures["tpeak_ns"] == pytest.approx(3.4)
+    for tag in TAGS:
+        assert figures[f"charge_p_{tag}"] == pytest.approx(1.0) and figures[f"charge_n_{tag}"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("worse, better", [TAGS, TAGS[::-1]])
+def test_suppression_takes_the_worse_period(worse, better):
+    values = measured()
+    values[f"ireset_{worse}"] *= 2
+    figures = bench.pulse_figures(values, SIZES, LIMITS)
+    assert figures["supp_db"] == pytest.approx(figures[f"supp_db_{worse}"])
+    assert figures[f"supp_db_{better}"] - figures["supp_db"] == pytest.approx(20 * math.log10(2))
+
+
+@pytest.mark.parametrize("worse, better", [TAGS, TAGS[::-1]])
+def test_charge_takes_the_period_farther_from_one(worse, better):
+    values = measured()
+    for half in ("p", "n"):
+        values[f"q_{half}_{worse}"] *= 0.97
+        values[f"q_{half}_{better}"] *= 1.01
+    assert bench.pulse_figures(values, SIZES, LIMITS)["charge_ratio"] == pytest.approx(0.97)
+
+
+@pytest.mark.parametrize("higher", TAGS)
+def test_peak_and_lag_take_the_greater_period(higher):
+    values = measured(**{f"peak_{higher}": measured()[f"peak_{higher}"] * 1.1})
+    values[f"lag_{higher}"] += 40e-12
+    figures = bench.pulse_figures(values, SIZES, LIMITS)
+    assert figures["peak_ua"] == pytest.approx(99.0)
+    assert figures["lag_ps"] == pytest.approx(70.0)
+
+
+@pytest.mark.parametrize("supp_scale, charge_scale, passed", [
+    (1.0, 1.0, 1.0),
+    (10 ** (-(bench.pulse_figures(measured(), SIZES, LIMITS)["supp_db"] - 30.01) / 20), 1.0, 1.0),
+    (10 ** (-(bench.pulse_figures(measured(), SIZES, LIMITS)["supp_db"] - 29.99) / 20), 1.0, 0.0),
+    (1.0, 1.0199, 1.0), (1.0, 1.0201, 0.0), (1.0, 0.9801, 1.0), (1.0, 0.9799, 0.0),
+])
+def test_sample_passes_only_inside_both_limits(supp_scale, charge_scale, passed):
+    values = measured()
+    for tag in TAGS:
+        values[f"ireset_{tag}"] /= supp_scale
+        values[f"q_p_{tag}"] *= charge_scale
+        values[f"q_n_{tag}"] *= charge_scale
+    assert bench.pulse_figures(values, SIZES, LIMITS)["mc_pass"] == passed
+
+
+def test_limits_from_the_corner_parameters():
+    assert bench.limits({"SIGNOFF_SUPP_MIN_DB": "30", "SIGNOFF_CHARGE_TOL": "0.02"}) == LIMITS
+    with pytest.raises(bench.BenchError, match="SUPP_MIN_DB"):
+        bench.limits({"SIGNOFF_CHARGE_TOL": "0.02"})
+    with pytest.raises(bench.BenchError, match="CHARGE_TOL"):
+        bench.limits({"SIGNOFF_SUPP_MIN_DB": "30", "SIGNOFF_CHARGE_TOL": "two percent"})
+
+
+@pytest.mark.parametrize("name", ["qref", f"ireset_{TAGS[0]}", f"sw1_resistor_{TAGS[1]}"])
+def test_zero_that_no_figure_can_divide_by(name):
+    with pytest.raises(bench.BenchError):
+        bench.pulse_figures(measured(**{name: 0.0}), SIZES, LIMITS)
+
+
+@pytest.mark.parametrize("name", [f"q_n_{TAGS[0]}", f"lag_{TAGS[1]}", f"onm_g{SEGMENTS}_falling_{TAGS[0]}",
+                                  f"ont_rst_{TAGS[1]}", f"tail_early_{TAGS[0]}"])
+def test_missing_measure_fails(name):
+    values = measured()
+    del values[name]
+    with pytest.raises(bench.BenchError):
+        bench.pulse_figures(values, SIZES, LIMITS)
+
+
+def test_tail_that_does_not_decay():
+    values = measured()
+    values[f"tail_early_{TAGS[1]}"] = values[f"tail_late_{TAGS[1]}"]
+    with pytest.raises(bench.BenchError, match="does not decay"):
+        bench.pulse_figures(values, SIZES, LIMITS)
+
+
+def test_middle_gate_skipped_by_the_clamp_has_no_switch_figure():
+    values = measured(**{f"g2_peak_{TAGS[0]}": 0.3, f"sw2_switch_{TAGS[0]}": 0.3})
+    assert bench.pulse_figures(values, SIZES, LIMITS)["switch_ratio"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("gate", [1, SEGMENTS])
+def test_first_or_last_gate_that_never_rises_fails(gate):
+    with pytest.raises(bench.BenchError, match="never rose"):
+        bench.pulse_figures(measured(**{f"g{gate}_peak_{TAGS[1]}": 0.2}), SIZES, LIMITS)
+
+
+# probes of the core inside the top cell
+
+def test_probes_keep_the_schematic_names(tmp_path):
+    deck = f".include {tmp_path}/build/bench/pulse_bench.spice\n"
+    assert bench.flatten_probes(deck, {"dir": tmp_path}, ".subckt scsr_core OUTP OUTN\n.ends\n") == deck
+
+
+def test_probes_follow_the_flattened_extraction(tmp_path):
+    (tmp_path / "build" / "bench").mkdir(parents=True)
+    (tmp_path / "build" / "bench" / "pulse_bench.spice").write_text(".nodeset v(xdut.xcore.topp)=0.3\n")
+    deck = bench.flatten_probes(f".include {tmp_path}/build/bench/pulse_bench.spice\n", {"dir": tmp_path},
+                                "X1 xcore_topp__a_1_2t0 g4 xcore_mp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert "flat.pulse_bench.spice" in deck
+    assert (tmp_path / "flat.pulse_bench.spice").read_text() == ".nodeset v(xdut.xcore_topp)=0.3\n"
+
+
+def test_probes_into_a_netlist_without_the_core_fail(tmp_path):
+    with pytest.raises(bench.BenchError, match="neither"):
+        bench.flatten_probes(".include x/build/bench/pulse_bench.spice\n", {"dir": tmp_path}, "X1 a b c d nfet\n")
+
+
+# the bench's stimuli
+
+def test_measured_periods_follow_a_change_of_the_bit():
+    for index in netlist.PULSE_MEASURED:
+        assert netlist.PULSE_BITS[index] != netlist.PULSE_BITS[index - 1]
+
+
+def test_tail_points_lie_after_the_clamp_and_before_the_reset_edge():
+    assert PERIOD / 2 + 1e-9 < PERIOD - netlist.PULSE_TAIL[0] < PERIOD - netlist.PULSE_TAIL[1] < PERIOD

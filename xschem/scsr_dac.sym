@@ -1,0 +1,49 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=primitive
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -180 100 -180 {}
+L 4 100 -180 100 20 {}
+L 4 100 20 -100 20 {}
+L 4 -100 20 -100 -180 {}
+L 4 -120 -160 -100 -160 {}
+L 4 -120 -140 -100 -140 {}
+L 4 -120 -120 -100 -120 {}
+L 4 -120 -100 -100 -100 {}
+L 4 -120 -80 -100 -80 {}
+L 4 -120 -60 -100 -60 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 0 -100 0 {}
+L 4 100 -160 120 -160 {}
+L 4 100 -140 120 -140 {}
+B 5 -122.5 -162.5 -117.5 -157.5 {name=VDD dir=inout}
+B 5 -122.5 -142.5 -117.5 -137.5 {name=VSS dir=inout}
+B 5 -122.5 -122.5 -117.5 -117.5 {name=CK0 dir=in}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=CK90 dir=in}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=CK180 dir=in}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=CK270 dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=D dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=VREF dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VCM dir=inout}
+B 5 117.5 -162.5 122.5 -157.5 {name=OUTP dir=out}
+B 5 117.5 -142.5 122.5 -137.5 {name=OUTN dir=out}
+T {@symname} -60 -210 0 0 0.3 0.3 {}
+T {@name} 100 -205 0 0 0.2 0.2 {}
+T {VDD} -95 -164 0 0 0.2 0.2 {}
+T {VSS} -95 -144 0 0 0.2 0.2 {}
+T {CK0} -95 -124 0 0 0.2 0.2 {}
+T {CK90} -95 -104 0 0 0.2 0.2 {}
+T {CK180} -95 -84 0 0 0.2 0.2 {}
+T {CK270} -95 -64 0 0 0.2 0.2 {}
+T {D} -95 -44 0 0 0.2 0.2 {}
+T {VREF} -95 -24 0 0 0.2 0.2 {}
+T {VCM} -95 -4 0 0 0.2 0.2 {}
+T {OUTP} 95 -164 0 1 0.2 0.2 {}
+T {OUTN} 95 -144 0 1 0.2 0.2 {}
