@@ -121,7 +121,7 @@ def test_missing_measure_fails():
 
 
 def test_unknown_bench_and_usage():
-    assert bench.main(["pulse", "deck"], {}) == 2
+    assert bench.main(["noise", "deck"], {}) == 2
     assert bench.main(["core"], {}) == 2
 
 
