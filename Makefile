@@ -71,15 +71,21 @@ build/xschem/pulse_tb.spice: xschem/pulse_tb.sch xschem/scsr_dac.sym
 size: $(VENV)/installed
 	$(PY) -m pukeko_shaper.cli size
 
+# each stage prints its wall time
+define timed
+@start=$$(date +%s); $(2); code=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$code
+endef
+
 test: all
-	@start=$$(date +%s); $(PY) -m pytest -q; code=$$?; echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$code
+	$(call timed,pytest,$(PY) -m pytest -q)
 
 signoff: all
-	@start=$$(date +%s); signoff run signoff/scsr_dac.toml; code=$$?; \
-	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$code
+	$(call timed,signoff,signoff run signoff/scsr_dac.toml; code=$$?; echo "signoff/pending:"; cat signoff/pending; (exit $$code))
 
-check: all
+check:
+	$(call timed,netlists,$(MAKE) --no-print-directory netlists)
+	$(call timed,layout,$(MAKE) --no-print-directory layout)
+	$(call timed,benches,$(MAKE) --no-print-directory benches)
 	@$(MAKE) --no-print-directory test
 	@$(MAKE) --no-print-directory signoff
 

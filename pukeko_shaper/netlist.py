@@ -259,7 +259,10 @@ def pulse_bench(sizes, source):
     """The pulse bench's stimuli and the measures of each period after a change of the bit.
 
     A period's charge is read from T/8, once its top plates have settled on VCM, to T/8 of the
-    next period, and the current at the reset edge at T, where CK180 falls. The gates' conduction
+    next period. The current at the reset edge is read as CK180 starts to fall. The clock edges
+    at T couple into the top plates through the phase cell, and that glitch moves with the edge,
+    so it carries no charge error when the edge moves; at the edge's 50% point it read -0.7 uA
+    against 3 nA of tail at ff_1v98, 125 C. The gates' conduction
     levels are those of the phases bench, so the gaps read the same in both.
     """
     period = sizes["timing"]["period_ns"] * 1e-9
@@ -290,7 +293,7 @@ def pulse_bench(sizes, source):
             "tag": f"p{index}", "bit": bit, "start": f"{start:.6e}", "rising": rising,
             "extreme": "min" if bit else "max",
             "charge_window": _times([start + period / 8, start + period + period / 8]),
-            "reset_edge": f"{start + period:.6e}", "eighth": f"{start + period / 8:.6e}",
+            "reset_edge": f"{start + period - CLOCK_EDGE / 2:.6e}", "eighth": f"{start + period / 8:.6e}",
             "tail": _times([start + period - PULSE_TAIL[0], start + period - PULSE_TAIL[1]]),
             "quarter": f"{start + period / 4:.6e}", "late": f"{start + 0.9 * period:.6e}",
             "end": f"{start + period - CLOCK_EDGE / 2:.6e}",

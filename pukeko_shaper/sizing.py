@@ -31,6 +31,7 @@ SCHEMA = {
                "drive_wiring_ohm": float, "source_v": list,
                "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
+    "resize": {"tail_scale": float},
     "line": {"mim_um": list, "driver_n_um": list, "driver_ratio": float, "sense_n_um": float, "threshold": float,
              "gate_ff_per_um": float, "wiring_ff": float, "slow_input_ps": float, "offset_ps": float,
              "tt_tracking": float},
@@ -127,6 +128,8 @@ def check_design(design, path="design"):
         raise DesignError(f"{path}: drivers.edge_max_ps must not lie under drivers.edge_ps")
     if drivers["hold_inverters"] < 0 or drivers["hold_inverters"] % 2:
         raise DesignError(f"{path}: drivers.hold_inverters must be an even count, so that the held copies keep their sense")
+    if not 0 < design["resize"]["tail_scale"] <= 1:
+        raise DesignError(f"{path}: resize.tail_scale must lie above 0 and at most 1")
     for section, key in (("dac", "capacitance_ff"), ("dac", "vref"), ("clock", "period_ns"),
                          ("capacitor", "unit_w_um"), ("capacitor", "unit_l_um"), ("resistor", "width_um")):
         if not _positive(design[section][key]):
@@ -352,8 +355,11 @@ def size_devices(design, choice):
     plate_typical = switch_ohm_um(design, "typical", np.array([dac["vref"], 0.0]))
     typical_products = [float(np.mean(switch_ohm_um(design, "typical", volts))) for volts in sources]
 
+    # the tail resized from the extraction's slowest point
+    targets = np.array(choice["time_constants"][:-1] + [choice["time_constants"][-1] * design["resize"]["tail_scale"]])
+
     # first guess: each switch against its whole branch on the MIM alone
-    guess = equiripple.branch_resistances(np.array(choice["time_constants"]), drawn_ff * 1e-15, period)
+    guess = equiripple.branch_resistances(targets, drawn_ff * 1e-15, period)
     widths = [_widest(products, scales, total, switch["branch_ratio"], switch["min_width_um"], switch["wiring_ohm"])
               for products, total in zip(branch_products, guess)]
     plate_widths = [_widest(products, scales, guess[-1], switch["plate_ratio"], switch["min_width_um"],
@@ -368,7 +374,7 @@ def size_devices(design, choice):
         # the bottom-plate drive and the wiring are in series with every segment's network
         plate_ohm = float(np.mean(plate_typical / np.array(plate_widths)))
         series_ohm = plate_ohm + design["parasitics"]["series_ohm"]
-        network = np.array(choice["time_constants"]) - series_ohm * total_f / period
+        network = targets - series_ohm * total_f / period
         if network.min() <= 0:
             raise DesignError("the series resistance alone exceeds the tail's time constant")
         branches = equiripple.branch_resistances(network, total_f, period)

@@ -62,10 +62,17 @@ def test_switch_table_interpolates_and_refuses_outside(design):
         sizing.switch_ohm_um(design, "typical", -0.01)
 
 
-def test_tail_meets_its_time_constant(design):
+def test_tail_meets_its_resized_time_constant(design):
     sizes = sizing.size(design)
-    target = sizes["pulse"]["tau_over_t"] * sizes["timing"]["period_ns"]
+    target = sizes["pulse"]["tau_over_t"] * sizes["timing"]["period_ns"] * design["resize"]["tail_scale"]
     assert sizes["tail_ns"] == pytest.approx(target, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.0, 1.01])
+def test_tail_scale_outside_its_range(design, scale):
+    design["resize"]["tail_scale"] = scale
+    with pytest.raises(sizing.DesignError, match="tail_scale"):
+        sizing.check_design(design)
 
 
 def test_resistor_scale_by_hand(design):

@@ -12,12 +12,12 @@ The search chose M = 4, gamma = 0.16 and tau/T = 0.075 (ripple 0.2909). The SCR 
 
 | branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |
 |---|---|---|---|---|---|
-| 1 | 7.74 | 3.48 | 5370.4 | 186.9 | 0.4832 |
-| 2 | 2.7 | 8.27 | 12754.2 | 493.6 | 0.4439 |
-| 3 | 3.65 | 5.74 | 8878.7 | 347.7 | 0.416 |
-| 4 | 17.68 | 1.18 | 1850.8 | 62.0 | 0.3129 |
+| 1 | 8.1 | 3.33 | 5149.7 | 178.6 | 0.4832 |
+| 2 | 2.81 | 7.95 | 12268.9 | 474.3 | 0.4439 |
+| 3 | 3.79 | 5.54 | 8560.4 | 334.8 | 0.416 |
+| 4 | 33.73 | 0.75 | 1185.3 | 32.5 | 0.3129 |
 
-Each half has 4 MIM units of 75.645 fF and an estimated 82.103 fF on its top plate. The tail's time constant is 0.7511 ns, and the pulse model gives 58.293 dB and a peak of 4.7539 Q/T at tt for these sizes.
+Each half has 4 MIM units of 75.645 fF and an estimated 99.481 fF on its top plate. The tail's time constant is 0.5115 ns, and the pulse model gives 85.78 dB and a peak of 6.9693 Q/T at tt for these sizes.
 
 The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal delay after the start of the discharge times the line's typical speed.
 
@@ -31,7 +31,7 @@ Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at 
 
 | gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |
 |---|---|---|---|
-| G1 | 0.42/0.17 | 2.0 | 5.34 |
-| G2 | 0.42/0.48 | 2.0 | 15.5 |
-| G3 | 0.42/0.35 | 2.0 | 11.54 |
-| G4 | 8.0/0.15 | 16.0 | 3.35 |
+| G1 | 0.42/0.16 | 2.0 | 5.14 |
+| G2 | 0.42/0.46 | 2.0 | 14.91 |
+| G3 | 0.42/0.34 | 2.0 | 11.06 |
+| G4 | 8.0/0.15 | 16.0 | 1.61 |
