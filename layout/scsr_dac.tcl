@@ -249,12 +249,12 @@ proc met4_clear {area} {
         [free mimcap [grow $area $capm_keepout]]}]
 }
 
-# whether an area of the flattened phase cell holds no met3 but that of the
-# net whose metal, of the given types, is at (x, y)
-proc foreign_free {area metal x y} {
+# whether an area of the flattened phase cell holds none of the layers but
+# those of the net whose metal, of the given types, is at (x, y)
+proc foreign_free {area layers metal x y} {
     box values {*}[lmap value $area {um $value}]
     select clear
-    select area metal3,via2,via3
+    select area $layers
     box values [um $x] [um $y] [um $x] [um $y]
     select less net $metal
     set found [llength [lindex [what -list] 0]]
@@ -264,14 +264,16 @@ proc foreign_free {area metal x y} {
 
 # met3 pad at an access point, clear of other nets' met3 and of earlier wires
 proc pad_clear {area metal x y} {
-    return [expr {[clear_of_drawn metal3 $area] && [foreign_free [grow $area 0.295] $metal $x $y]}]
+    return [expr {[clear_of_drawn metal3 $area] && [foreign_free [grow $area 0.295] metal3,via2,via3 $metal $x $y]}]
 }
 
 # Access points of a phase cell net for a climb on met4, best first, each
 # with the met3 pad that it adds. A via2 on the net's met2 takes a square
 # pad. A via3 on its met3 needs 0.09 um of met3 on two adjacent sides, so
 # on the phase cell's stubs, which leave 0.07, the pad widens the stub on
-# one side.
+# one side. Where the net's met2 and met3 sit among other nets' spines, as
+# a gate output's can, the climb may start from a via1 on its met1, with a
+# met2 pad of its own.
 proc met4_access {name target_x top} {
     global pad
     set tiles [net_tiles $name]
@@ -298,6 +300,15 @@ proc met4_access {name target_x top} {
             lappend found [list [expr {abs($x - $target_x) + $top - $y}] metal2 $x $y $area]
         }
     }
+    foreach point [landings [dict get $tiles metal1] 0.13 0.03] {
+        lassign $point x y
+        set lower [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+        set area [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+        if {[clear_of_drawn metal2 $lower] && [foreign_free [grow $lower 0.14] metal2,via1,via2 metal1 $x $y] &&
+            [pad_clear $area metal1 $x $y]} {
+            lappend found [list [expr {abs($x - $target_x) + $top - $y}] metal1 $x $y $area]
+        }
+    }
     return [lsort -real -index 0 $found]
 }
 
@@ -315,7 +326,12 @@ proc row {y x0 x1 {w 0.4}} {
 # cuts and pad from an access point up to met4
 proc climb {access} {
     lassign $access layer x y area
-    if {$layer eq "metal2"} {
+    if {$layer eq "metal1"} {
+        cut via1 $x $y
+        square metal2 $x $y 0.2
+        take metal2 [grow [list $x $y $x $y] 0.2]
+    }
+    if {$layer in {metal1 metal2}} {
         cut via2 $x $y
     }
     if {$area ne {}} {
@@ -325,29 +341,92 @@ proc climb {access} {
     cut via3 $x $y
 }
 
-# Gate line: from the phase cell's net up one column, across one row and up
-# the column under the core's pin, the row as low as the phase cell's met4
-# and capm allow.
-proc route_gate {name target_x top reach} {
+# Gate line: from the phase cell's net up to the column under the core's
+# pin, on met4 runs that only climb or run level. One jog is tried first,
+# its row as low as the phase cell's met4 and capm allow, then two. The
+# middle column of two is sought between the ends first, where it adds no
+# length.
+proc gate_path {x y target_x top reach} {
     global gate_wire
-    foreach candidate [met4_access $name $target_x $top] {
-        lassign $candidate - layer x y area
-        for {set level $y} {$level <= $top} {set level [on_grid [expr {$level + 0.1}]]} {
-            set parts [list [column $x $y $y] [column $x $y $level $gate_wire] [row $level $x $target_x $gate_wire] \
-                [column $target_x $level $reach $gate_wire]]
-            set clear 1
-            foreach part $parts {
-                if {![met4_clear $part]} {
-                    set clear 0
+    if {![met4_clear [column $x $y $y]]} {
+        return {}
+    }
+
+    # highest row that the first column reaches, lowest that the last does
+    set first $y
+    while {$first < $top && [met4_clear [column $x $y [on_grid [expr {$first + 0.1}]] $gate_wire]]} {
+        set first [on_grid [expr {$first + 0.1}]]
+    }
+    if {![met4_clear [column $target_x $top $reach $gate_wire]]} {
+        return {}
+    }
+    set last $top
+    while {$last - 0.1 >= $y && [met4_clear [column $target_x [on_grid [expr {$last - 0.1}]] $reach $gate_wire]]} {
+        set last [on_grid [expr {$last - 0.1}]]
+    }
+
+    for {set level $last} {$level <= $first} {set level [on_grid [expr {$level + 0.1}]]} {
+        if {[met4_clear [row $level $x $target_x $gate_wire]]} {
+            return [list $x $y $x $level $target_x $level]
+        }
+    }
+
+    # middle columns between the ends first, then outward from them
+    set low [expr {min($x, $target_x)}]
+    set high [expr {max($x, $target_x)}]
+    set middles {}
+    for {set m [on_grid [expr {$low + 0.1}]]} {$m < $high} {set m [on_grid [expr {$m + 0.1}]]} {
+        lappend middles $m
+    }
+    for {set step 0.1} {$step <= 20.0} {set step [expr {$step + 0.1}]} {
+        lappend middles [on_grid [expr {$low - $step}]] [on_grid [expr {$high + $step}]]
+    }
+    foreach middle $middles {
+        if {$first < $last && ![met4_clear [column $middle $first $last $gate_wire]]} {
+            continue
+        }
+        for {set lower $y} {$lower <= $first} {set lower [on_grid [expr {$lower + 0.1}]]} {
+            if {![met4_clear [row $lower $x $middle $gate_wire]]} {
+                continue
+            }
+            for {set upper [expr {max($last, $lower)}]} {$upper <= $top} {set upper [on_grid [expr {$upper + 0.1}]]} {
+                if {![met4_clear [column $middle $lower $upper $gate_wire]]} {
                     break
                 }
-            }
-            if {$clear} {
-                foreach part $parts {
-                    take metal4 $part
+                if {[met4_clear [row $upper $middle $target_x $gate_wire]]} {
+                    return [list $x $y $x $lower $middle $lower $middle $upper $target_x $upper]
                 }
-                return [list $layer $x $y $area $level]
             }
+        }
+    }
+    return {}
+}
+
+# met4 of a gate line from its corners, the pad under the access point first
+proc gate_parts {corners reach} {
+    global gate_wire
+    lassign $corners x y
+    set parts [list [column $x $y $y]]
+    foreach {x0 y0} [lrange $corners 0 end-2] {x1 y1} [lrange $corners 2 end] {
+        if {$x0 == $x1} {
+            lappend parts [column $x0 $y0 $y1 $gate_wire]
+        } else {
+            lappend parts [row $y0 $x0 $x1 $gate_wire]
+        }
+    }
+    lappend parts [column [lindex $corners end-1] [lindex $corners end] $reach $gate_wire]
+    return $parts
+}
+
+proc route_gate {name target_x top reach} {
+    foreach candidate [met4_access $name $target_x $top] {
+        lassign $candidate - layer x y area
+        set corners [gate_path $x $y $target_x $top $reach]
+        if {$corners ne {}} {
+            foreach part [gate_parts $corners $reach] {
+                take metal4 $part
+            }
+            return [list $layer $x $y $area $corners]
         }
     }
     error "no clear met4 path for $name"
@@ -558,12 +637,13 @@ proc build {} {
 
     # Gate lines
     dict for {name path} $gate_paths {
-        lassign $path target layer x y area level
+        lassign $path target layer x y area corners
         climb [list $layer $x $y $area]
         square metal4 $x $y 0.2
-        run metal4 $x $y $x $level $gate_wire
-        run metal4 $x $level $target $level $gate_wire
-        run metal4 $target $level $target [expr {$dy + [lindex [dict get $core_pins $name] 4]}] $gate_wire
+        lappend corners $target [expr {$dy + [lindex [dict get $core_pins $name] 4]}]
+        foreach {x0 y0} [lrange $corners 0 end-2] {x1 y1} [lrange $corners 2 end] {
+            run metal4 $x0 $y0 $x1 $y1 $gate_wire
+        }
         lappend probes $name metal4 $target [expr {$top + 0.3}]
     }
 
