@@ -30,6 +30,13 @@ def report(sizes):
     lines += ["", f"Each half has {capacitor['units_per_half']} MIM units of {capacitor['unit_ff']} fF and an estimated "
               f"{capacitor['parasitic_ff']} fF on its top plate. The tail's time constant is {sizes['tail_ns']} ns, and the "
               f"pulse model gives {model['supp_db']} dB and a peak of {model['peak_tq']} Q/T at tt for these sizes.", ""]
+    faults = sizes["faults"]
+    doubled, clean = faults["last_resistor_doubled_supp_db"], faults["clean_supp_db"]
+    lines += ["The drawn tail is shorter than the search's tau by the design's resize. Over the spread the pulse model "
+              f"gives it {clean['value']} dB at worst (RC {clean['rc']}, tracking {clean['tracking']}). With branch M's "
+              f"resistor doubled, a tail of {faults['doubled_tail_ns']} ns, it gives {doubled['value']} dB at worst "
+              f"(RC {doubled['rc']}, tracking {doubled['tracking']}), and with branch M open a charge of "
+              f"{faults['branch_m_open_charge'][0]} to {faults['branch_m_open_charge'][1]}.", ""]
     ctrl = sizes["ctrl"]
     lines += ["The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal delay after the start of "
               "the discharge times the line's typical speed.", "",

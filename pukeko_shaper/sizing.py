@@ -429,6 +429,30 @@ def model_figures(design, choice, devices):
             "peak_tq": round(figures.peak / figures.charge, 4), "peak_ratio": round(figures.peak_ratio, 4)}
 
 
+def fault_figures(design, choice, devices):
+    """The pulse model over the spread with the drawn tail, clean and with each planted resistor
+    fault: branch M's resistor doubled, and branch M open."""
+    clock = design["clock"]
+    period_ns = clock["period_ns"]
+    last = devices["branches"][-1]
+    tail = devices["tail_ns"] / period_ns
+    doubled = tail * (1 + last["resistor_ohm"] / (last["resistor_ohm"] + last["switch_ohm"] + devices["series_ohm"]))
+
+    def spread(tail_over_t):
+        return pulse.spread(choice["instants"], list(choice["time_constants"][:-1]) + [tail_over_t], pulse_start(design),
+                            clock["beta"], choice["rc_points"], design["spread"]["tracking"], clock["clamp"],
+                            choice["scr_tau_over_t"])
+
+    def least(points, name):
+        value, rc, tracking = pulse.worst(points)[name]
+        return {"value": round(float(value), 4), "rc": rc, "tracking": tracking}
+
+    opened = [figures.charge for _, _, figures in spread(math.inf)]
+    return {"clean_supp_db": least(spread(tail), "supp_db"), "doubled_tail_ns": round(doubled * period_ns, 4),
+            "last_resistor_doubled_supp_db": least(spread(doubled), "supp_db"),
+            "branch_m_open_charge": [round(min(opened), 4), round(max(opened), 4)]}
+
+
 def size(design, source="design/scsr_dac.toml"):
     choice = choose_pulse(design)
     devices = size_devices(design, choice)
@@ -447,6 +471,7 @@ def size(design, source="design/scsr_dac.toml"):
         "step_v": design["dac"]["vref"],
         **devices,
         "model": model_figures(design, choice, devices),
+        "faults": fault_figures(design, choice, devices),
         "timing": {"period_ns": period_ns, **design["timing"]},
         "ctrl": size_ctrl(design, choice, devices),
     }

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pukeko_shaper import bench, netlist
+from pukeko_shaper import bench, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
@@ -170,3 +170,45 @@ def test_measured_periods_follow_a_change_of_the_bit():
 
 def test_tail_points_lie_after_the_clamp_and_before_the_reset_edge():
     assert PERIOD / 2 + 1e-9 < PERIOD - netlist.PULSE_TAIL[0] < PERIOD - netlist.PULSE_TAIL[1] < PERIOD
+
+
+# the whole DAC on its schematic netlists, against a second simulation and a hand calculation
+
+def schematic_point(folder):
+    from test_bench import header
+    folder.mkdir()
+    cells = folder / "cells.spice"
+    cells.write_text(netlist.dac_netlist(SIZES, "sizes") + netlist.ctrl_netlist(SIZES, "sizes") + netlist.core_netlist(SIZES, "sizes"))
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header(folder, 27)), "SIGNOFF_NETLIST": str(cells),
+            "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typical", "SIGNOFF_CAP": "typical", "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_SUPP_MIN_DB": "30", "SIGNOFF_CHARGE_TOL": "0.02"}
+
+
+def test_charge_and_suppression_at_tt_by_a_second_run_and_by_hand(tmp_path):
+    """At tt, 27 C: the charge ratio against the core bench's with ideal phases, and the
+    suppression against the tail's two points carried to the reset edge by hand."""
+    decks = {name: ROOT / "build" / "xschem" / f"{name}_tb.spice" for name in ("pulse", "core")}
+    for deck in decks.values():
+        if not deck.exists():
+            pytest.fail(f"{deck} is not built; run make benches")
+    environ = schematic_point(tmp_path / "pulse")
+    figures = bench.pulse(decks["pulse"], environ)
+    raw = {key.lower(): float(value) for key, value in spice.VALUE.findall((tmp_path / "pulse" / "pulse.log").read_text())}
+
+    # second run: the core bench on the core's schematic, its phases ideal
+    where = bench.point(schematic_point(tmp_path / "core"))
+    where["netlist"] = str(tmp_path / "core" / "core.cells.spice")
+    Path(where["netlist"]).write_text(netlist.core_netlist(SIZES, "sizes"))
+    design = sizing.load_design(ROOT / "design" / "scsr_dac.toml")
+    log = bench.simulate(decks["core"], where, design, "core")
+    core = bench.core_figures(bench.measures(log, bench.core_names(SEGMENTS)), SIZES)
+    assert figures["charge_ratio"] == pytest.approx(core["charge_ratio"], abs=0.01)
+
+    # by hand: the tail's exponential from two points, carried to the start of the fall of CK180
+    early, late = netlist.PULSE_TAIL
+    for tag in TAGS:
+        tau = (early - late) / math.log(raw[f"tail_early_{tag}"] / raw[f"tail_late_{tag}"])
+        current = raw[f"tail_late_{tag}"] * math.exp(-(late - netlist.CLOCK_EDGE / 2) / tau)
+        charge = raw[f"q_p_{tag}"] - raw[f"q_n_{tag}"]
+        hand = 20 * math.log10(2 * abs(charge) / (PERIOD * abs(current)))
+        assert figures[f"supp_db_{tag}"] == pytest.approx(hand, abs=1.0)

@@ -239,3 +239,11 @@ def test_review_four_faults_on_the_committed_sizes(design):
     points = pulse.spread(instants, constants[:-1] + [float("inf")], sizing.pulse_start(design), clock["beta"],
                           sizing.rc_points(design), design["spread"]["tracking"], clock["clamp"], sizes["pulse"]["scr_tau_over_t"])
     assert all(figures.charge < 1 - rows["charge_tol"] for _, _, figures in points)
+
+
+def test_model_puts_both_resistor_faults_past_their_limits_on_the_drawn_tail(design):
+    faults = sizing.size(design)["faults"]
+    rows = design["rows"]
+    assert faults["clean_supp_db"]["value"] >= rows["supp_min_db"]
+    assert faults["last_resistor_doubled_supp_db"]["value"] < rows["supp_min_db"]
+    assert max(faults["branch_m_open_charge"]) < 1 - rows["charge_tol"]
