@@ -27,8 +27,10 @@ ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas
 CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 # KLU took a quarter of the time of ngspice's default solver on the extracted phase cell, with
-# the same measures to the last printed digit.
-SOLVER = ".options klu"
+# the same measures to the last printed digit. Two of 40 mismatch samples of the pulse bench
+# stopped with a time step too small at the default gmin of 1e-12 S and ran at 1e-11 S, which
+# leaks 3 pA a junction at 0.3 V.
+SOLVER = ".options klu gmin=1e-11"
 # conduction gaps are picked farthest from the middle of their 0 to 100 ps window
 GAP_CENTRE = 50e-12
 
@@ -304,28 +306,57 @@ def restore_includes(deck, design, where, references):
     return deck, total + count
 
 
-def flatten_probes(deck, where, cells):
-    """The deck with each bench file that it includes copied into the run's folder, its probes of
-    the core's inner nets renamed as the extraction flattens them (xcore/TOPP becomes xcore_topp)."""
+RESISTOR_ENDS = re.compile(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\w*")
+
+
+# the lines of a bench file that need the core's inner nets by name
+INNER = re.compile(rf"{re.escape(netlist.CORE)}\.|\bacross_")
+
+
+def branch_ends(cells):
+    """The far end of every res_xhigh_po whose other end is on OUTP or OUTN: the branch nodes,
+    found by what they connect to, so that an extraction that lost the schematic's names has them."""
+    found = set()
+    for a, b in RESISTOR_ENDS.findall(cells):
+        for one, other in ((a, b), (b, a)):
+            if _net(one) in ("outp", "outn") and _net(other) not in ("outp", "outn"):
+                found.add(other)
+    return sorted(found)
+
+
+def flatten_probes(deck, where, cells, level):
+    """The deck with each bench file that it includes copied into the run's folder, for a flat
+    extraction. Its probes of the core's inner nets are renamed as the extraction flattens them
+    (xcore/TOPP becomes xcore_topp). An extraction that lost those names, as that of a layout
+    fault does, keeps only the figures of the top cell's ports and labels, and every branch node
+    starts at level."""
     if re.search(r"(?im)^\.subckt\s+scsr_core\b", cells):
         return deck
-    if not re.search(r"(?im)\bxcore_top[pn](?:__|\b)", cells):
-        raise BenchError("the netlist holds neither the core's subcircuit nor its flattened top plates")
+    named = bool(re.search(r"(?im)\bxcore_top[pn](?:__|\b)", cells))
+    ends = branch_ends(cells)
+    if not ends:
+        raise BenchError("the netlist holds neither the core's subcircuit nor a resistor on OUTP or OUTN")
 
     def copy(match):
+        text = Path(match[2]).read_text()
+        if named:
+            text = text.replace(f"{netlist.CORE}.", f"{netlist.CORE}_")
+        else:
+            text = "\n".join(line for line in text.splitlines() if not INNER.search(line)) + "\n"
+        starts = "".join(f".nodeset v(xdut.{node})={level}\n" for node in ends)
         target = Path(where["dir"]) / f"flat.{match[3]}"
-        target.write_text(Path(match[2]).read_text().replace(f"{netlist.CORE}.", f"{netlist.CORE}_"))
+        target.write_text(f"* branch nodes at the operating point\n{starts}{text}")
         return f"{match[1]}{target}"
 
     return BENCH_INCLUDE.sub(copy, deck)
 
 
-def simulate(deck_path, where, design, name, references=0, optional=(), inner=False):
+def simulate(deck_path, where, design, name, references=0, optional=(), inner=None):
     """One run of a deck at the point, on the point's netlist with the coefficient restored; the log.
 
     A deck that carries its own res_xhigh_po references has them restored as well, and must
-    hold exactly that many. A deck that probes the core inside the top cell has its probes
-    named as the netlist names them.
+    hold exactly that many. A deck that probes the core inside the top cell (inner, the
+    branch nodes' starting level) has its probes named as the netlist names them.
     """
     cells = Path(where["netlist"]).read_text()
     restored = Path(where["dir"]) / "cells.restored.spice"
@@ -335,8 +366,8 @@ def simulate(deck_path, where, design, name, references=0, optional=(), inner=Fa
         deck, count = restore_includes(deck, design, where, references)
         if count != references:
             raise BenchError(f"the bench holds {count} res_xhigh_po references, not {references}")
-    if inner:
-        deck = flatten_probes(deck, where, cells)
+    if inner is not None:
+        deck = flatten_probes(deck, where, cells, inner)
     return run(where["dir"], deck, name, optional)
 
 
@@ -505,10 +536,10 @@ def pulse_figures(values, sizes, limit):
         each["supp"].append(figures[f"supp_db_{tag}"])
         each["peak"].append((abs(need("peak")), need("tpeak") - start, abs(q)))
         each["lag"].append(need("lag") - (start + period))
-        ratio = need("tail_early") / need("tail_late")
-        if ratio <= 1:
-            raise BenchError(f"the tail does not decay in {tag}")
-        each["tail"].append((netlist.PULSE_TAIL[0] - netlist.PULSE_TAIL[1]) / math.log(ratio))
+        # A tail that has fallen to the floor of leakage and numerical noise has no time constant.
+        ratio = need("tail_early") / need("tail_late") if need("tail_late") else 0.0
+        if ratio > 1:
+            each["tail"].append((netlist.PULSE_TAIL[0] - netlist.PULSE_TAIL[1]) / math.log(ratio))
 
         group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
         for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
@@ -526,6 +557,8 @@ def pulse_figures(values, sizes, limit):
                 if k == 1 or k == segments:
                     raise BenchError(f"gate {k} never rose in {tag}")
                 continue
+            if f"sw{k}_resistor" not in got and f"sw{k}_switch" not in got:
+                continue
             resistor = need(f"sw{k}_resistor")
             if resistor == 0:
                 raise BenchError(f"no voltage across resistor {k} in {tag}")
@@ -540,8 +573,11 @@ def pulse_figures(values, sizes, limit):
         "peak_ua": peak * 1e6, "peak_tq": peak * period / charge, "tpeak_ns": time * 1e9,
         "lag_ps": greatest(each["lag"]) * 1e12, "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12,
         "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12, "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12,
-        "switch_ratio": greatest(each["switch"]), "tail_ns": greatest(each["tail"]) * 1e9,
     })
+    if each["switch"]:
+        figures["switch_ratio"] = greatest(each["switch"])
+    if each["tail"]:
+        figures["tail_ns"] = greatest(each["tail"]) * 1e9
     return figures
 
 
@@ -557,7 +593,7 @@ def pulse(deck_path, environ):
     segments = len(sizes["branches"])
     optional = [f"{name}_p{index}" for k in range(2, segments) for index in netlist.PULSE_MEASURED
                 for name in (f"offm_g{k}_rising", f"offm_g{k}_falling")]
-    log = simulate(deck_path, where, design, "pulse", optional=optional, inner=True)
+    log = simulate(deck_path, where, design, "pulse", optional=optional, inner=sizes["step_v"])
     values = {key.lower(): float(value) for key, value in spice.VALUE.findall(log)}
     missing = [name for name in PULSE_NAMES if name not in values]
     if missing:

@@ -224,11 +224,13 @@ def test_long_middle_resistor_shows_in_the_segments(tag):
 def test_suppression_takes_the_worse_period(worse, better):
     values = measured()
     values[f"ireset_{worse}"] *= 2
-    figures = bench.core_figures(values, SIZES)
+    sizes = json.loads(json.dumps(SIZES))
+    sizes["model"]["supp_db"] = 30.0
+    figures = bench.core_figures(values, sizes)
     assert figures["supp_db"] == pytest.approx(figures[f"supp_db_{worse}"])
     assert figures[f"supp_db_{better}"] - figures[f"supp_db_{worse}"] == pytest.approx(20 * math.log10(2))
-    # both lie far above the model here, so the better period is the farther
-    assert figures["supp_err_db"] == pytest.approx(figures[f"supp_db_{better}"] - SIZES["model"]["supp_db"])
+    # both lie far above a model of 30 dB, so the better period is the farther
+    assert figures["supp_err_db"] == pytest.approx(figures[f"supp_db_{better}"] - 30.0)
 
 
 @pytest.mark.parametrize("higher", ["b1", "b0"])

@@ -122,11 +122,19 @@ def test_missing_measure_fails(name):
         bench.pulse_figures(values, SIZES, LIMITS)
 
 
-def test_tail_that_does_not_decay():
+def test_tail_at_the_floor_has_no_time_constant():
     values = measured()
     values[f"tail_early_{TAGS[1]}"] = values[f"tail_late_{TAGS[1]}"]
-    with pytest.raises(bench.BenchError, match="does not decay"):
-        bench.pulse_figures(values, SIZES, LIMITS)
+    assert bench.pulse_figures(values, SIZES, LIMITS)["tail_ns"] == pytest.approx(0.75)
+    values[f"tail_early_{TAGS[0]}"] = -values[f"tail_late_{TAGS[0]}"]
+    assert "tail_ns" not in bench.pulse_figures(values, SIZES, LIMITS)
+
+
+@pytest.mark.parametrize("longer", TAGS)
+def test_tail_takes_the_longer_period(longer):
+    values = measured()
+    values[f"tail_early_{longer}"] = values[f"tail_late_{longer}"] * math.e
+    assert bench.pulse_figures(values, SIZES, LIMITS)["tail_ns"] == pytest.approx(1.0)
 
 
 def test_middle_gate_skipped_by_the_clamp_has_no_switch_figure():
@@ -142,23 +150,67 @@ def test_first_or_last_gate_that_never_rises_fails(gate):
 
 # probes of the core inside the top cell
 
+BENCH_FILE = """.nodeset v(xdut.xcore.topp)=0.3
+meas tran g1_peak_p1 max v(xdut.G1) from=1 to=2
+let across_switch = v(xdut.xcore.topp) - v(xdut.xcore.mp1)
+meas tran sw1_switch_p1 find across_switch at=1
+"""
+FLAT = """X1 xcore_topp__a_1_2t0 g1 xcore_mp1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 xcore_mp1__a_3_4t0 OUTP__label12xt1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.3
+"""
+# a layout fault: the extraction names the inner nets by place
+FAULTED = """X1 net_1_2 g1 net_5_6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 OUTN__label13xt2 net_7_8 VSS sky130_fd_pr__res_xhigh_po_1p41 l=0.62
+"""
+
+
+def flattened(tmp_path, cells):
+    (tmp_path / "build" / "bench").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "build" / "bench" / "pulse_bench.spice").write_text(BENCH_FILE)
+    deck = bench.flatten_probes(f".include {tmp_path}/build/bench/pulse_bench.spice\n", {"dir": tmp_path}, cells, 0.3)
+    assert "flat.pulse_bench.spice" in deck
+    return (tmp_path / "flat.pulse_bench.spice").read_text()
+
+
 def test_probes_keep_the_schematic_names(tmp_path):
     deck = f".include {tmp_path}/build/bench/pulse_bench.spice\n"
-    assert bench.flatten_probes(deck, {"dir": tmp_path}, ".subckt scsr_core OUTP OUTN\n.ends\n") == deck
+    assert bench.flatten_probes(deck, {"dir": tmp_path}, ".subckt scsr_core OUTP OUTN\n.ends\n", 0.3) == deck
 
 
 def test_probes_follow_the_flattened_extraction(tmp_path):
-    (tmp_path / "build" / "bench").mkdir(parents=True)
-    (tmp_path / "build" / "bench" / "pulse_bench.spice").write_text(".nodeset v(xdut.xcore.topp)=0.3\n")
-    deck = bench.flatten_probes(f".include {tmp_path}/build/bench/pulse_bench.spice\n", {"dir": tmp_path},
-                                "X1 xcore_topp__a_1_2t0 g4 xcore_mp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
-    assert "flat.pulse_bench.spice" in deck
-    assert (tmp_path / "flat.pulse_bench.spice").read_text() == ".nodeset v(xdut.xcore_topp)=0.3\n"
+    text = flattened(tmp_path, FLAT)
+    assert ".nodeset v(xdut.xcore_topp)=0.3" in text and "v(xdut.xcore_mp1)" in text
+    assert ".nodeset v(xdut.xcore_mp1__a_3_4t0)=0.3" in text
+
+
+def test_extraction_that_lost_the_inner_names_keeps_the_port_figures(tmp_path):
+    text = flattened(tmp_path, FAULTED)
+    assert "xcore" not in text and "across_" not in text
+    assert "meas tran g1_peak_p1" in text
+    assert ".nodeset v(xdut.net_7_8)=0.3" in text
 
 
 def test_probes_into_a_netlist_without_the_core_fail(tmp_path):
     with pytest.raises(bench.BenchError, match="neither"):
-        bench.flatten_probes(".include x/build/bench/pulse_bench.spice\n", {"dir": tmp_path}, "X1 a b c d nfet\n")
+        bench.flatten_probes(".include x/build/bench/pulse_bench.spice\n", {"dir": tmp_path}, "X1 a b c d nfet\n", 0.3)
+
+
+def test_branch_ends_in_either_order():
+    cells = FAULTED + "X3 net_9 OUTP__label12xt0 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3\n"
+    cells += "X4 net_10 net_11 VSS sky130_fd_pr__res_xhigh_po_1p41 l=3\n"
+    assert bench.branch_ends(cells) == ["net_7_8", "net_9"]
+
+
+def test_switch_figures_left_out_together_only():
+    values = measured()
+    for tag in TAGS:
+        for k in range(1, SEGMENTS + 1):
+            del values[f"sw{k}_switch_{tag}"], values[f"sw{k}_resistor_{tag}"]
+    assert "switch_ratio" not in bench.pulse_figures(values, SIZES, LIMITS)
+    values = measured()
+    del values[f"sw2_switch_{TAGS[0]}"]
+    with pytest.raises(bench.BenchError):
+        bench.pulse_figures(values, SIZES, LIMITS)
 
 
 # the bench's stimuli

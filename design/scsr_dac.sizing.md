@@ -12,14 +12,14 @@ The search chose M = 4, gamma = 0.16 and tau/T = 0.075 (ripple 0.2909). The SCR 
 
 | branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |
 |---|---|---|---|---|---|
-| 1 | 8.36 | 3.24 | 5004.8 | 173.0 | 0.4832 |
-| 2 | 2.89 | 7.73 | 11929.7 | 461.2 | 0.4439 |
-| 3 | 3.9 | 5.38 | 8326.8 | 325.4 | 0.416 |
-| 4 | 44.46 | 0.63 | 1008.4 | 24.7 | 0.3129 |
+| 1 | 9.29 | 2.94 | 4550.8 | 155.7 | 0.4832 |
+| 2 | 3.2 | 7.01 | 10824.7 | 416.5 | 0.4439 |
+| 3 | 4.33 | 4.88 | 7544.2 | 293.1 | 0.416 |
+| 4 | 45.64 | 0.62 | 994.1 | 24.0 | 0.3129 |
 
-Each half has 4 MIM units of 75.645 fF and an estimated 111.273 fF on its top plate. The tail's time constant is 0.4482 ns, and the pulse model gives 98.279 dB and a peak of 7.9535 Q/T at tt for these sizes.
+Each half has 4 MIM units of 75.645 fF and an estimated 151.895 fF on its top plate. The tail's time constant is 0.485 ns, and the pulse model gives 90.597 dB and a peak of 7.35 Q/T at tt for these sizes.
 
-The drawn tail is shorter than the search's tau by the design's resize. Over the spread the pulse model gives it 52.16 dB at worst (RC 1.5702, tracking 1.15). With branch M's resistor doubled, a tail of 0.8535 ns, it gives 28.3644 dB at worst (RC 1.5702, tracking 1.15), and with branch M open a charge of 0.5775 to 0.6946.
+The drawn tail is shorter than the search's tau by the design's resize. Over the spread the pulse model gives it 48.1609 dB at worst (RC 1.5702, tracking 1.15). With branch M's resistor doubled, a tail of 0.9234 ns, it gives 26.5673 dB at worst (RC 1.5702, tracking 1.15), and with branch M open a charge of 0.5775 to 0.6946.
 
 The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal delay after the start of the discharge times the line's typical speed.
 
@@ -33,7 +33,7 @@ Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at 
 
 | gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |
 |---|---|---|---|
-| G1 | 0.42/0.15 | 2.0 | 5.07 |
-| G2 | 0.42/0.44 | 2.0 | 14.62 |
-| G3 | 0.42/0.33 | 2.0 | 10.76 |
-| G4 | 8.0/0.15 | 16.0 | 1.15 |
+| G1 | 0.42/0.15 | 2.0 | 4.3 |
+| G2 | 0.42/0.4 | 2.0 | 13.16 |
+| G3 | 0.42/0.3 | 2.0 | 9.64 |
+| G4 | 8.0/0.15 | 16.0 | 1.11 |
