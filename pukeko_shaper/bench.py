@@ -27,10 +27,8 @@ ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas
 CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 # KLU took a quarter of the time of ngspice's default solver on the extracted phase cell, with
-# the same measures to the last printed digit. Two of 40 mismatch samples of the pulse bench
-# stopped with a time step too small at the default gmin of 1e-12 S and ran at 1e-11 S, which
-# leaks 3 pA a junction at 0.3 V.
-SOLVER = ".options klu gmin=1e-11"
+# the same measures to the last printed digit.
+SOLVER = ".options klu"
 # conduction gaps are picked farthest from the middle of their 0 to 100 ps window
 GAP_CENTRE = 50e-12
 
