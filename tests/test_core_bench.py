@@ -143,13 +143,14 @@ def test_tail_time_constant_is_branch_m_alone(figures):
 
 def test_one_half_out_of_step_shows_in_its_rising_period(tmp_path):
     # P rises in the period of bit 0, N in that of bit 1
-    values = run_bench(tmp_path, stand_in(long_resistor=("P", 3, 1.5), weak_switch=("N", 2, 10.0)))
+    # 20 times weaker, so that it stands above branch M's clean share of its short resistor
+    values = run_bench(tmp_path, stand_in(long_resistor=("P", 3, 1.5), weak_switch=("N", 2, 20.0)))
     branch = SIZES["branches"][1]
     resistor = branch["resistor_ohm"] + branch["switch_ohm"] - BRANCH_OHM
-    assert abs(values["sw2_b1_switch"] / values["sw2_b1_resistor"]) == pytest.approx(10 * BRANCH_OHM / resistor, rel=2e-3)
+    assert abs(values["sw2_b1_switch"] / values["sw2_b1_resistor"]) == pytest.approx(20 * BRANCH_OHM / resistor, rel=2e-3)
     assert abs(values["sw2_b0_switch"] / values["sw2_b0_resistor"]) == pytest.approx(BRANCH_OHM / resistor, rel=2e-3)
     figures = bench.core_figures(values, SIZES)
-    assert figures["switch_ratio"] == pytest.approx(10 * BRANCH_OHM / resistor, rel=2e-3)
+    assert figures["switch_ratio"] == pytest.approx(20 * BRANCH_OHM / resistor, rel=2e-3)
 
     # branch 3 alone is long, so segment 3 reads its share of the network long and the tail clean
     networks = bench.segment_networks(SIZES)

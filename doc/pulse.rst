@@ -1,0 +1,115 @@
+The top cell and its pulse bench
+================================
+
+``scsr_dac`` is the DAC that the specification judges: ``scsr_ctrl`` makes the gates of ``scsr_core`` from the four clock phases and the bit. Its netlist comes from ``pukeko_shaper/templates/scsr_dac.spice.j2`` and its layout from ``layout/scsr_dac.tcl``, which places both cells whole, the core standing on the phase cell, and wires the thirteen shared nets through a channel between them. The gate lines G1 to G4 climb on met4 straight from the phase cell to the core's pins, with one or two jogs where a MIM block of the delay line is in the way. No shared net couples into the core's top-plate side: the top plates, branch nodes and outputs carry the same capacitance as in the core's own extraction.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal, 1.62 to 1.98 V
+   * - CK0, CK90, CK180, CK270
+     - input
+     - four-phase clock, 100 MHz
+   * - D
+     - input
+     - the bit, latched while CK0 and CK270
+   * - VREF
+     - input
+     - bottom-plate reference, 0.3 V above VSS
+   * - VCM
+     - input
+     - top-plate reset level, 0.3 V
+   * - OUTP, OUTN
+     - output
+     - currents into the integrator's virtual grounds at VCM
+
+The top cell also labels the shared nets RST, BREFP, BSSP, BREFN, BSSN and G1 to G4, so that a bench can probe them on any extraction. The xschem symbol is ``xschem/scsr_dac.sym``.
+
+The bench
+---------
+
+``xschem/pulse_tb.sch`` feeds the extracted DAC from ideal supplies, VREF, VCM, clock phases with 50 ps edges and virtual grounds. The stimuli and measures come from ``build/bench/pulse_bench.spice``, which the tool writes from the sizes. The clock starts low, as in the phases bench, and VDD rises over the first 0.5 ns. The run plays the bits 1, 0, 1, each changing at 3T/4 of the period before its own, and measures the second and third periods, each the period after a change of the bit. The first period brings the latches and the delay line to the pattern. A period's charge is read from T/8 to T/8 of the next period, once the top plates sit on VCM at both ends.
+
+signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restores the res_xhigh_po temperature coefficient in the extracted netlist before it runs ngspice, at the three corners and -40, 27 and 125 °C, and for each mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - supp_db
+     - ``20 log10(2 Q / (T i_reset))``, the worse period, with Q the differential charge and i_reset the differential current as CK180 starts to fall at T
+   * - charge_ratio
+     - Q over ``2 C_corner VREF``, the period farther from 1. C_corner is measured in the same run on four kit MIM units of the drawn size, stepped by VREF
+   * - charge_p, charge_n
+     - each half's charge over C_corner times the step, for each period
+   * - idd_ua
+     - mean current from VDD over the two measured periods
+   * - mc_pass
+     - 1 when supp_db and charge_ratio meet the corner parameters supp_min_db and charge_tol
+   * - peak_ua, peak_tq, tpeak_ns
+     - the greatest differential current, glitches included, in µA and in Q/T, and its time after the period's start
+   * - lag_ps, gap_t4_ps, gap_tm_ps, gap_t_ps
+     - as in the phases bench, on the DAC's own gates
+   * - switch_ratio
+     - each branch switch's voltage over its resistor's where the switch's gate peaks, in the half whose top plate rises
+   * - tail_ns
+     - the tail's time constant from two points 1.5 and 0.5 ns before T, where the tail is above the floor of leakage and numerical noise
+
+The current at the reset edge is read as CK180 starts to fall rather than at its 50% point. The clock edges at T couple into the top plates through the phase cell, and at ff_1v98, 125 °C this glitch read -0.7 µA at the 50% point against 3 nA of tail. The glitch moves with the edge, so it moves no charge when the edge does, and the jitter error is the tail current that the edge cuts off.
+
+Two hazards of the operating point shaped the deck. The branch nodes behind open switches float at the operating point, and the kit's voltage coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution with one of them at 151 V and 5.7 mA through OUTN, so every branch node starts at VCM by ``.nodeset``. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small, so VDD now ramps up. The bench script finds the branch nodes of an extraction by what they connect to, the far end of each resistor on OUTP or OUTN, so that an extraction of a layout fault, which loses the schematic's inner names, still gets its node sets. Such a run prints no switch figures.
+
+We checked the figures at tt, 27 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``). The charge ratio agrees with the core bench's, with ideal phases, within 0.01, and each period's suppression agrees within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180.
+
+The resized tail
+----------------
+
+With the tail as the pulse model sizes it, the extracted DAC read 21.0 dB at ss_1v62, -40 °C. The phase cell starts the pulse about 1.2 ns after T/4 there and opens branch M about 0.6 ns after the others close, so more charge is left for the tail and the tail has less time than the model gives it. The design file therefore draws the tail shorter than the search's tau, by ``resize.tail_scale``, and the tool sizes branch M's switch and the bottom-plate drives to the same shares of the shorter resistor. Each attempt was run on the extraction at ss_1v62 with ``signoff sim signoff/scsr_dac.toml pulse --corner ss_1v62``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 48
+
+   * - tail_scale
+     - tail at tt, 27 °C (ns)
+     - at ss_1v62, -40 °C
+     - note
+   * - 1.0
+     - 0.756
+     - 21.0 dB
+     - current read at the 50% point of the fall of CK180
+   * - 0.68
+     - 0.547
+     - 29.9 dB
+     -
+   * - 0.60
+     - 0.496
+     - 33.9 dB
+     - the tool expected 0.448 ns, and the core bench then read 10 dB from the pulse model at tt
+   * - 0.65
+     - 0.490
+     - 34.7 dB
+     - parasitics fitted again to the wider switches, so the tool expects 0.485 ns
+
+The tail's time constants are the pulse bench's ``tail_ns`` at tt, 27 °C, except the first, which is the core bench's from the previous sign-off run. A shorter tail raises the peak, and the pulse model now puts the typical peak at 0.75 of the SCR's. The peak row waits for ``scr_dac``.
+
+Results at the nine points
+--------------------------
+
+RESULTS
+
+Planted faults
+--------------
+
+FAULTS

@@ -75,13 +75,19 @@ These are the worst figures over the nine points from `signoff run signoff/scsr_
 
 The cell draws 203 to 332 µA from VDD on the extraction, most at ff, 1.98 V, 125 °C. On the schematic the gaps at T/4 read 1 to 31 ps and the cell drew 106 to 188 µA, so most of the misses come from the drawn wiring of the logic nets, 17 to 39 fF each.
 
+## The top cell
+
+`scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 0, 1 and measures the two periods that follow a change of the bit. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
+
+RESULTS
+
 ## Cells
 
 | cell | holds | state |
 |---|---|---|
 | scsr_core | both halves: capacitors, top-plate reset, bottom-plate drive, branch banks | sized, drawn, core bench at nine points |
 | scsr_ctrl | phase logic, delay line and switch drivers | sized, drawn, phases bench at nine points |
-| scsr_dac | the top | not built |
+| scsr_dac | the top: scsr_core standing on scsr_ctrl | sized, drawn, pulse bench at nine points and 40 mismatch samples |
 | scr_dac | the SCR reference | not built |
 
 ## Layout of the repository
