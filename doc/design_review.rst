@@ -24,7 +24,7 @@ Findings of the review
      - Parasitics on a swinging top plate and precharge injection add charge that the charge row does not count.
      - blocker
      - The top plate is reset to VCM and the bottom plate is stepped, so the top plate and resistor nodes start and end each period at VCM. The reset switch injects the same charge for either bit.
-     - The core bench's row ``core_charge`` at the nine points. The charge row of the DAC waits for ``scsr_dac``.
+     - The core bench's row ``core_charge`` and the specification's row charge on the extracted ``scsr_dac`` at the nine points, with each half's charge printed by both benches.
    * - 3
      - Delay-line taps keep a branch on past T when the line is slow, and there is no break at T/4.
      - major
@@ -34,12 +34,12 @@ Findings of the review
      - With branches adding in parallel to the end, a doubled last resistor or an open branch passes the rows.
      - major
      - Branches 1 to M-1 open when branch M closes, so branch M alone carries the tail.
-     - ``tests/test_pulse.py`` shows both faults crossing their limits in the pulse model while the clean sizes pass. The two planted faults on the extracted DAC wait for ``scsr_dac``.
+     - ``tests/test_pulse.py`` and ``tests/test_sizing.py`` show both faults crossing their limits in the pulse model while the clean sizes pass, and the sizing report gives the model's figures for the drawn tail. The planted faults ``tests/faults/last_resistor_doubled.patch`` and ``tests/faults/branch_m_open.patch`` must fail the rows suppression and charge on the extracted ``scsr_dac`` (``doc/pulse.rst``).
    * - 5
      - ngspice 45 drops the res_xhigh_po temperature coefficient, so the -40 and 125 °C points do not move the resistor.
      - major
      - The tool's deck writer restores the coefficient by changing each resistor's length, and the sizing takes its RC spread from the model card.
-     - ``tests/test_spice.py`` reads one resistor at 1.17 and 0.78 of its 27 °C value, and ``tests/test_bench.py`` does the same through the bench script on a netlist in the form that Magic writes. The core bench runs through that script at the nine points. The pulse bench of ``scsr_dac`` is to run the same way, and until it does a 'tool:' row stands in ``signoff/pending``.
+     - ``tests/test_spice.py`` reads one resistor at 1.17 and 0.78 of its 27 °C value, and ``tests/test_bench.py`` does the same through the bench script on a netlist in the form that Magic writes. The core, phases and pulse benches all run through that script, so every row is judged with the coefficient restored. The 'tool:' row stays in ``signoff/pending``, since signoff's own deck runs still drop it.
    * - 6
      - Against the SCR that the specification defines, gamma = 0.15 with tau = 0.07 T fails the peak row.
      - major
@@ -54,7 +54,7 @@ Findings of the review
      - The CI time does not close on two cores.
      - major
      - ``make check`` prints the wall time of its stages. The core bench starts its run as a period ends, so it measures one period of each bit in four periods of simulation, at a largest step of 5 ps.
-     - The stage times of ``make check``. The 45-minute ceiling is measured when the pulse bench exists.
+     - The stage times of ``make check``, and the time of ``.ci/run`` on a clean clone pinned to two cores in the closing note of the top cell's work. Every bench runs with ngspice's KLU solver, which took a quarter of the default solver's time on the extracted phase cell, and the pulse bench at a largest step of 25 ps.
    * - 9
      - Switches at the virtual-ground end dump their node's charge into the virtual ground, so glitches set the peak.
      - major
@@ -69,7 +69,7 @@ Findings of the review
      - The slow RC corner was never run, and the tail is longer than a MIM-only sizing.
      - major
      - The tail is sized on the resistor, its switch at its source voltage and the bottom-plate drive, times the MIM plus an estimate of the top-plate parasitics. The search runs the full res and cap corners.
-     - ``tests/test_sizing.py`` holds the tail to its time constant. The nine-point run of the extracted DAC waits for ``scsr_dac``.
+     - ``tests/test_sizing.py`` holds the tail to its time constant. The pulse bench on the extracted ``scsr_dac`` at the nine points found the slowest point 9 dB short with the tail as modelled, and the tail is now drawn shorter (``doc/pulse.rst``).
    * - 12
      - The nodes of branches that open at t_M drain into the virtual ground at the peak.
      - major
@@ -84,7 +84,7 @@ Findings of the review
      - The top-plate reset does not settle at ss, 1.62 V, 125 °C, and the charge row holds at tt only because a settling loss and extra wiring coupling cancel.
      - blocker
      - The reset now runs from a gap after T to T/4, and the tool sizes its switch from the switch table at ss, 1.62 V, 125 °C so that the bottom plate's kick settles to 0.1% in three quarters of that window, with the bottom-plate drive in series. The layout keeps the wiring between each bottom plate and its half's top-plate side small, and the core bench reads that coupling from the extraction.
-     - The rows ``core_charge`` and ``core_settling`` at the nine points, with each half's charge printed, and the row ``core_coupling``. ``doc/core_charge.rst`` splits the charge error at tt.
+     - The rows ``core_charge`` and ``core_settling`` at the nine points, with each half's charge printed, and the row ``core_coupling``. ``doc/core_charge.rst`` splits the charge error at tt. The charge row of the extracted ``scsr_dac`` holds at the nine points.
    * - 15
      - A break at t_M timed between 50% points leaves about half a nanosecond with no branch conducting.
      - major

@@ -9,7 +9,9 @@ v{{ clock.name|lower }} {{ clock.name }} 0 pulse(0 {vdd} {{ clock.delay }} {{ ed
 {% endfor -%}
 * the bit changes at 3T/4 of the period before its own
 vd D 0 pwl({{ bit_points }})
-* the drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF
+* The drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF after the
+* supply has risen. The step takes 0.5 ns. Over 0.1 ns at a largest step of 25 ps its charge
+* read 0.3 to 0.6% high, and over 0.5 ns it read the tool's 302.58 fF to five digits at tt, 27 C.
 {% for unit in range(units) -%}
 xcref{{ unit + 1 }} cref 0 sky130_fd_pr__cap_mim_m3_1 W={{ unit_w }} L={{ unit_l }}
 {% endfor -%}
