@@ -32,19 +32,19 @@ $(NETLISTS) &: $(SIZES) pukeko_shaper/netlist.py $(TEMPLATES) $(VENV)/installed
 # layouts
 layout: build/layout/scsr_core.gds build/layout/mim_unit.spice build/layout/scsr_ctrl.gds build/layout/scsr_dac.gds
 
-build/layout/scsr_core.gds: layout/scsr_core.tcl $(SIZES)
+build/layout/scsr_core.gds: layout/scsr_core.tcl layout/drawing.tcl $(SIZES)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_core.tcl </dev/null
 
-build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl build/netlist/scsr_ctrl.spice
+build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl layout/drawing.tcl build/netlist/scsr_ctrl.spice
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_ctrl.tcl </dev/null
 
-build/layout/scsr_dac.gds: layout/scsr_dac.tcl build/layout/scsr_core.gds build/layout/scsr_ctrl.gds
+build/layout/scsr_dac.gds: layout/scsr_dac.tcl layout/drawing.tcl build/layout/scsr_core.gds build/layout/scsr_ctrl.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_dac.tcl </dev/null
 
 # one MIM unit as the core draws it, extracted alone for the plane-order overcount
-build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl $(SIZES)
+build/layout/mim_unit.spice: layout/mim_unit.tcl layout/scsr_core.tcl layout/drawing.tcl $(SIZES)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
 

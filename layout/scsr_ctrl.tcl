@@ -29,19 +29,7 @@ set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers
 
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return "[format %.3f [on_grid $value]]um"
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source layout/drawing.tcl
 
 # Cuts are painted after all metal, so that no later metal paint lands on one.
 set cuts {}

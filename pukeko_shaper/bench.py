@@ -458,12 +458,16 @@ def phases_figures(values, sizes, design, vdd):
     }
 
 
-def phases(deck_path, environ):
-    where = point(environ)
+def supply(environ):
     try:
-        vdd = float(environ.get("SIGNOFF_VDD", ""))
+        return float(environ.get("SIGNOFF_VDD", ""))
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from None
+
+
+def phases(deck_path, environ):
+    where = point(environ)
+    vdd = supply(environ)
     design = sizing.load_design(DESIGN)
     sizes = netlist.read_sizes(SIZES)
     segments = len(sizes["branches"])
@@ -582,10 +586,7 @@ def pulse_figures(values, sizes, limit):
 def pulse(deck_path, environ):
     where = point(environ)
     limit = limits(environ)
-    try:
-        vdd = float(environ.get("SIGNOFF_VDD", ""))
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {environ.get('SIGNOFF_VDD')!r}") from None
+    vdd = supply(environ)
     design = sizing.load_design(DESIGN)
     sizes = netlist.read_sizes(SIZES)
     segments = len(sizes["branches"])

@@ -170,6 +170,23 @@ CLOCK_EDGE = 50e-12
 THRESHOLDS = ("zero", "mid", "rising", "falling")
 
 
+# each bottom-plate drive and the reset against the conduction level of its switch's source
+GATE_LEVEL = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
+
+
+def levels(gates):
+    return [(gate, GATE_LEVEL[gate]) for gate in gates]
+
+
+def bit_source(bits, period):
+    """PWL points of D: each bit from 3T/4 of the period before its own."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        change = (index - 1) * period + 0.75 * period
+        points += [(change, bits[index - 1]), (change + CLOCK_EDGE, bits[index])]
+    return " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
+
+
 def clock_sources(period):
     """The four phases, each low until its first rise; CK0 first rises at T."""
     clocks = []
@@ -197,15 +214,7 @@ def phases_bench(sizes, source):
     segments = len(sizes["branches"])
     stop = (max(PHASE_MEASURED) + 1) * period + period / 4
     clocks = clock_sources(period)
-    points = [(0.0, PHASE_BITS[0])]
-    for index in range(1, len(PHASE_BITS)):
-        change = (index - 1) * period + 0.75 * period
-        points += [(change, PHASE_BITS[index - 1]), (change + CLOCK_EDGE, PHASE_BITS[index])]
-    bit_points = " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
-    gate_level = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
-
-    def levels(gates):
-        return [(gate, gate_level[gate]) for gate in gates]
+    bit_points = bit_source(PHASE_BITS, period)
 
     periods = []
     for index in PHASE_MEASURED:
@@ -268,15 +277,7 @@ def pulse_bench(sizes, source):
     period = sizes["timing"]["period_ns"] * 1e-9
     segments = len(sizes["branches"])
     stop = (max(PULSE_MEASURED) + 1) * period + period / 4
-    points = [(0.0, PULSE_BITS[0])]
-    for index in range(1, len(PULSE_BITS)):
-        change = (index - 1) * period + 0.75 * period
-        points += [(change, PULSE_BITS[index - 1]), (change + CLOCK_EDGE, PULSE_BITS[index])]
-    bit_points = " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
-    gate_level = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
-
-    def levels(gates):
-        return [(gate, gate_level[gate]) for gate in gates]
+    bit_points = bit_source(PULSE_BITS, period)
 
     periods = []
     for index in PULSE_MEASURED:

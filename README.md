@@ -27,29 +27,29 @@ These are the worst figures over the nine points from `signoff run signoff/scsr_
 
 | row | figure | worst | at | limit |
 |---|---|---|---|---|
-| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0059 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
-| core_settling | top plate's distance from VCM at the end of the reset, over the step | 8.9e-5 | ss, 1.62 V, 125 °C | 0.001 |
-| core_switches | branch switch over its resistor, half whose top plate rises | 0.085 | ss, 1.62 V, 125 °C | 0.1 |
-| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.035 | ss, 1.62 V, 125 °C | 0.05 |
-| core_segments | each segment's network over the first's, against the sizes | 0.034 | ff, 1.98 V, 27 °C | 0.06 |
-| core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.11% of C | layout | 0.5% |
-| core_suppression | distance from the pulse model's 58.29 dB | 1.06 dB | tt, 1.8 V, 27 °C | 3 dB |
+| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0067 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
+| core_settling | top plate's distance from VCM at the end of the reset, over the step | 5.2e-5 | ss, 1.62 V, 125 °C | 0.001 |
+| core_switches | branch switch over its resistor, half whose top plate rises | 0.077 | ss, 1.62 V, 125 °C | 0.1 |
+| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.032 | ss, 1.62 V, 125 °C | 0.05 |
+| core_segments | each segment's network over the first's, against the sizes | 0.026 | ff, 1.98 V, 27 °C | 0.06 |
+| core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.15% of C | layout | 0.5% |
+| core_suppression | distance from the pulse model's 90.60 dB | 0.49 dB | tt, 1.8 V, 27 °C | 3 dB |
 
 The limits of these rows are the project's own, on top of the specification. The segment tolerance is the tool's, stated in `design/scsr_dac.toml`. The charge of each point, from the same run:
 
 | point | bit 1 | bit 0 | half P, half N in the period of bit 0 | suppression (dB) | tail (ns) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 1.0037 | 1.0036 | 1.208, 0.799 | 49.2 | 0.855 |
-| tt, 27 °C | 1.0041 | 1.0040 | 1.210, 0.798 | 57.2 | 0.756 |
-| tt, 125 °C | 1.0043 | 1.0043 | 1.208, 0.801 | 73.7 | 0.611 |
-| ss, 1.62 V, -40 °C | 0.9999 | 0.9999 | 1.137, 0.862 | 36.0 | 1.101 |
-| ss, 1.62 V, 27 °C | 1.0018 | 1.0017 | 1.143, 0.861 | 42.2 | 0.972 |
-| ss, 1.62 V, 125 °C | 1.0029 | 1.0028 | 1.146, 0.859 | 55.1 | 0.778 |
-| ff, 1.98 V, -40 °C | 1.0053 | 1.0053 | 1.292, 0.718 | 69.1 | 0.644 |
-| ff, 1.98 V, 27 °C | 1.0056 | 1.0056 | 1.288, 0.723 | 79.0 | 0.575 |
-| ff, 1.98 V, 125 °C | 1.0059 | 1.0058 | 1.279, 0.733 | 95.5 | 0.474 |
+| tt, -40 °C | 1.0042 | 1.0049 | 1.556, 0.454 | 78.2 | 0.547 |
+| tt, 27 °C | 1.0042 | 1.0050 | 1.556, 0.454 | 90.1 | 0.487 |
+| tt, 125 °C | 1.0043 | 1.0052 | 1.546, 0.465 | 110.8 | 0.387 |
+| ss, 1.62 V, -40 °C | 1.0031 | 1.0034 | 1.389, 0.618 | 58.3 | 0.698 |
+| ss, 1.62 V, 27 °C | 1.0032 | 1.0036 | 1.396, 0.611 | 67.7 | 0.618 |
+| ss, 1.62 V, 125 °C | 1.0032 | 1.0038 | 1.399, 0.608 | 89.6 | 0.485 |
+| ff, 1.98 V, -40 °C | 1.0054 | 1.0065 | 1.745, 0.268 | 105.4 | 0.418 |
+| ff, 1.98 V, 27 °C | 1.0054 | 1.0066 | 1.734, 0.280 | 112.7 | 0.376 |
+| ff, 1.98 V, 125 °C | 1.0054 | 1.0067 | 1.704, 0.310 | 128.6 | 0.303 |
 
-The halves differ by a common-mode charge of 13 to 26 fC each period, which the branch switches' own charge sends into both virtual grounds and the integrator of the next release must absorb. It cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
+The halves differ by a common-mode charge of 35 to 67 fC each period, which the branch switches and the bottom-plate drives send into both virtual grounds through their own charge, and which the integrator of the next release must absorb. It grew nearly threefold when the resized tail widened branch M's switch and the drives. It cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
 
 ## The phase cell
 
@@ -61,25 +61,36 @@ These are the worst figures over the nine points from `signoff run signoff/scsr_
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| phases_tracking_min | 0.882 | ff, 1.98 V, -40 °C | 1.042 | at least 0.85 | met |
-| phases_tracking_max | 1.144 | ss, 1.62 V, -40 °C | 0.974 | at most 1.15 | met |
-| phases_edge_min | 389 ps | ff, 1.98 V, 125 °C | 586 ps | at least 300 ps | met |
-| phases_edge_max | 1325 ps | ss, 1.62 V, -40 °C | 693 ps | at most 520 ps | pending |
-| phases_full_on | 0.75 | ss, 1.62 V, 125 °C | 1.01 | at least 0.9 | pending |
-| phases_lag | 116 ps | ss, 1.62 V, -40 °C | 78 ps | at most 50 ps | pending |
-| phases_gap_t4 | 346 ps | ss, 1.62 V, -40 °C | 158 ps | 0 to 100 ps | pending |
-| phases_gap_tm | 644 ps | ss, 1.62 V, -40 °C | -123 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | pending |
-| phases_gap_t | 1364 ps | ss, 1.62 V, -40 °C | 420 ps | 0 to 100 ps | pending |
-| phases_break | 1197 ps | ss, 1.62 V, -40 °C | 591 ps | at most the sizing's 150 ps | pending |
+| phases_tracking_min | 0.880 | ff, 1.98 V, -40 °C | 1.039 | at least 0.85 | met |
+| phases_tracking_max | 1.135 | ss, 1.62 V, -40 °C | 0.966 | at most 1.15 | met |
+| phases_edge_min | 394 ps | ff, 1.98 V, 125 °C | 592 ps | at least 300 ps | met |
+| phases_edge_max | 1037 ps | ss, 1.62 V, -40 °C | 572 ps | at most 520 ps | pending |
+| phases_full_on | 0.74 | tt, 1.8 V, 27 °C | 1.01 | at least 0.9 | pending |
+| phases_lag | 106 ps | ss, 1.62 V, 27 °C | 72 ps | at most 50 ps | pending |
+| phases_gap_t4 | 319 ps | ss, 1.62 V, -40 °C | 120 ps | 0 to 100 ps | pending |
+| phases_gap_tm | 598 ps | ss, 1.62 V, -40 °C | -84 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | pending |
+| phases_gap_t | 1426 ps | ss, 1.62 V, -40 °C | 515 ps | 0 to 100 ps | pending |
+| phases_break | 1248 ps | ss, 1.62 V, -40 °C | 615 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
 
-The cell draws 203 to 332 µA from VDD on the extraction, most at ff, 1.98 V, 125 °C. On the schematic the gaps at T/4 read 1 to 31 ps and the cell drew 106 to 188 µA, so most of the misses come from the drawn wiring of the logic nets, 17 to 39 fF each.
+The cell draws 234 to 370 µA from VDD on the extraction, most at ff, 1.98 V, 125 °C. On the schematic the gaps at T/4 read 1 to 31 ps and the cell drew 106 to 188 µA, before the resized tail widened the gates that it drives, so most of the misses come from the drawn wiring of the logic nets, 17 to 39 fF each.
 
 ## The top cell
 
 `scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 0, 1 and measures the two periods that follow a change of the bit. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
 
-RESULTS
+These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` on the R+C extraction of the committed layout.
+
+| row | worst | at | best | limit | state |
+|---|---|---|---|---|---|
+| suppression | 34.7 dB | ss, 1.62 V, -40 °C | 92.6 dB | at least 30 dB | met |
+| charge | 0.9935 | tt, 1.8 V, 27 °C | 1.0006 | 0.98 to 1.02 | met |
+| mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
+| supply_current | 383 µA | ff, 1.98 V, 125 °C | 246 µA | at most 200 µA | pending |
+| area | 16,368 µm² | layout | | at most 20,000 µm² | met |
+| peak_vs_scr | | | | at most 0.6 | pending, waits for `scr_dac` |
+
+The rows of the Verilog-A model, the jitter study and the behavioural loop wait for their benches and stand in `signoff/pending`. The tail is drawn shorter than the pulse model's tau so that the slowest point meets the suppression row with the phase cell's real timing, and the supply current misses, mostly from the phase cell's drawn wiring. Both are explained in `doc/pulse.rst`.
 
 ## Cells
 
