@@ -525,7 +525,7 @@ def pulse_figures(values, sizes, limit):
                 raise BenchError(f"the pulse bench printed no {name}_{tag}")
             return got[name]
 
-        start = index * period
+        start = netlist.pulse_period_start(index, period)
         sign = -1.0 if bit else 1.0
         q = need("q_p") - need("q_n")
         figures[f"charge_ratio_{tag}"] = sign * q / (2 * qref)

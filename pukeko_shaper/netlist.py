@@ -178,22 +178,20 @@ def levels(gates):
     return [(gate, GATE_LEVEL[gate]) for gate in gates]
 
 
-def bit_source(bits, period):
-    """PWL points of D: each bit from 3T/4 of the period before its own."""
+def bit_source(bits, period, lead=0.0):
+    """PWL points of D: each bit from 3T/4 of the period before its own, the periods lead early."""
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
-        change = (index - 1) * period + 0.75 * period
+        change = (index - 1) * period + 0.75 * period - lead
         points += [(change, bits[index - 1]), (change + CLOCK_EDGE, bits[index])]
     return " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
 
 
-def clock_sources(period):
-    """The four phases, each low until its first rise; CK0 first rises at T."""
+def clock_sources(period, lead=0.0):
+    """The four phases, each low until its first rise; CK0 first rises at T less lead."""
     clocks = []
     for index, name in enumerate(("CK0", "CK90", "CK180", "CK270")):
-        delay = index * period / 4 - CLOCK_EDGE / 2
-        if delay < 0:
-            delay += period
+        delay = (index * period / 4 - lead - CLOCK_EDGE / 2) % period
         clocks.append({"name": name, "delay": f"{delay:.6e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}"})
     return clocks
 
@@ -251,17 +249,24 @@ def phases_bench(sizes, source):
         periods=periods, taps=list(range(2, segments + 1)), gates=list(range(1, segments + 1)), loads=loads)
 
 
-# The pulse bench plays these bits and measures each period after the first. The clock starts
+# The pulse bench plays these bits and measures the periods after each change. The clock starts
 # low, as in the phases bench, since an operating point inside the reset phase did not converge
-# on the extracted phase cell. The first period is a warm-up with CK90, CK180 and CK270, and
-# its latches keep their operating-point states. The bit changes at 3T/4 of the period before
-# its own, the latest that the port timing allows.
-PULSE_BITS = (1, 0, 1)
-PULSE_MEASURED = (1, 2)
+# on the extracted phase cell. Every period comes PULSE_LEAD early, so the first is cut to its
+# last 3 ns, in which CK270 rises, and the second is the first whole period. A period right
+# after the cut one read up to 1.1% more charge than the same period after a whole one, so only
+# periods after a whole one are measured. The bit changes at 3T/4 of the period before its own,
+# the latest that the port timing allows.
+PULSE_BITS = (1, 1, 0, 1)
+PULSE_MEASURED = (2, 3)
+PULSE_LEAD = 7e-9
 # Two points of the tail, before T, where branch M alone carries the current at every point.
 PULSE_TAIL = (1.5e-9, 0.5e-9)
 # the core's inner nets as the schematic names them
 CORE = "xdut.xcore"
+
+
+def pulse_period_start(index, period):
+    return index * period - PULSE_LEAD
 
 
 def pulse_bench(sizes, source):
@@ -276,8 +281,8 @@ def pulse_bench(sizes, source):
     """
     period = sizes["timing"]["period_ns"] * 1e-9
     segments = len(sizes["branches"])
-    stop = (max(PULSE_MEASURED) + 1) * period + period / 4
-    bit_points = bit_source(PULSE_BITS, period)
+    stop = pulse_period_start(max(PULSE_MEASURED) + 1, period) + period / 4
+    bit_points = bit_source(PULSE_BITS, period, PULSE_LEAD)
 
     periods = []
     for index in PULSE_MEASURED:
@@ -285,7 +290,7 @@ def pulse_bench(sizes, source):
         following = PULSE_BITS[index + 1] if index + 1 < len(PULSE_BITS) else bit
         if PULSE_BITS[index - 1] == bit:
             raise ValueError(f"measured period {index} does not follow a change of the bit")
-        start = index * period
+        start = pulse_period_start(index, period)
         discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
         precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
         upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
@@ -305,12 +310,13 @@ def pulse_bench(sizes, source):
         })
     return environment().get_template("pulse_bench.spice.j2").render(
         source=source, period=f"{period:.6e}", stop=f"{stop:.6e}", edge=f"{CLOCK_EDGE:.1e}",
-        clocks=clock_sources(period), bit_points=bit_points, rising=sizes["ctrl"]["source_v_at_t_m"]["rising"],
+        clocks=clock_sources(period, PULSE_LEAD), bit_points=bit_points, rising=sizes["ctrl"]["source_v_at_t_m"]["rising"],
         falling=sizes["ctrl"]["source_v_at_t_m"]["falling"], vcm=sizes["step_v"], halves=HALVES,
         units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
         unit_l=sizes["capacitor"]["unit_l_um"], thresholds=THRESHOLDS,
         reference_window=["1.000000e-09", "2.200000e-09"], reference_ramp="1.500000e-09",
-        supply_window=[f"{min(PULSE_MEASURED) * period:.6e}", f"{(max(PULSE_MEASURED) + 1) * period:.6e}"],
+        supply_window=[f"{pulse_period_start(min(PULSE_MEASURED), period):.6e}",
+                       f"{pulse_period_start(max(PULSE_MEASURED) + 1, period):.6e}"],
         periods=periods, gates=list(range(1, segments + 1)), core=CORE)
 
 

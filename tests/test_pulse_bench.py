@@ -22,7 +22,7 @@ def measured(**changes):
     qref = SIZES["capacitor"]["units_per_half"] * SIZES["capacitor"]["unit_ff"] * 1e-15 * SIZES["step_v"]
     values = {"qref": qref, "idd": -150e-6, "vdd": 1.8}
     for index, tag in zip(netlist.PULSE_MEASURED, TAGS):
-        bit, start = netlist.PULSE_BITS[index], index * PERIOD
+        bit, start = netlist.PULSE_BITS[index], netlist.pulse_period_start(index, PERIOD)
         sign = -1 if bit else 1
         late = sign * 2e-9
         values.update({f"q_p_{tag}": sign * qref, f"q_n_{tag}": -sign * qref, f"ireset_{tag}": late,

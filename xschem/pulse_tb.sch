@@ -107,8 +107,7 @@ C {devices/code_shown.sym} 40 -1120 0 0 {name=bench only_toplevel=false value="
 .include $ROOT/build/netlist/scsr_core.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* The step is held to 25 ps. Against 10 ps on the extraction at tt, 27 C it moved each half's
-* charge by 0.03% and the current at the reset edge by 2 to 13% at 48 to 56 dB, about 1 nA,
-* and took a third of the time.
-.tran 1p \{stop\} 0 25p
+* The step is held to 50 ps. Against 25 ps on the extraction at ss_1v62, 27 C it moved the
+* charge ratio by 0.2% and the suppression by 0.1 dB, and it saves a sixth of the time.
+.tran 1p \{stop\} 0 50p
 "}
