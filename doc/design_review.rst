@@ -54,7 +54,7 @@ Findings of the review
      - The CI time does not close on two cores.
      - major
      - ``make check`` prints the wall time of its stages. The core bench starts its run as a period ends, so it measures one period of each bit in four periods of simulation, at a largest step of 5 ps.
-     - The stage times of ``make check``, and the time of ``.ci/run`` on a clean clone pinned to two cores in the closing note of the top cell's work. Every bench runs with ngspice's KLU solver, which took a quarter of the default solver's time on the extracted phase cell, and the pulse bench at a largest step of 25 ps.
+     - The stage times of ``make check``, and the time of ``.ci/run`` on a clean clone pinned to two cores in the closing note of the top cell's work. Every bench runs with ngspice's KLU solver, which took a quarter of the default solver's time on the extracted phase cell, and the pulse bench at a largest step of 50 ps.
    * - 9
      - Switches at the virtual-ground end dump their node's charge into the virtual ground, so glitches set the peak.
      - major
@@ -214,4 +214,4 @@ The operating point of the whole DAC was not sound by default. The branch nodes 
 
 The clock edges at T couple into the top plates through the phase cell. At the 50% point of the fall of CK180 the differential current read -0.7 µA at ff_1v98, 125 °C, against 3 nA of tail just before the edge. The glitch moves with the edge and moves no charge when the edge does, so the bench reads the reset-edge current as CK180 starts to fall.
 
-The reference capacitor's charge read 0.3 to 0.6% high when it was stepped in 0.1 ns at the pulse bench's largest step of 25 ps, which biased every charge ratio low by as much. It now steps over 0.5 ns, after the supply has risen, and reads the drawn 302.58 fF to five digits at tt.
+The reference capacitor's charge read 0.3 to 0.6% high when it was stepped in 0.1 ns at the pulse bench's largest step, which biased every charge ratio low by as much. It now steps over 1 ns, after the supply has risen, and reads within 0.1% of a run at a largest step of 10 ps (ss_1v62, 27 °C).

@@ -314,7 +314,7 @@ def pulse_bench(sizes, source):
         falling=sizes["ctrl"]["source_v_at_t_m"]["falling"], vcm=sizes["step_v"], halves=HALVES,
         units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
         unit_l=sizes["capacitor"]["unit_l_um"], thresholds=THRESHOLDS,
-        reference_window=["1.000000e-09", "2.200000e-09"], reference_ramp="1.500000e-09",
+        reference_window=["1.000000e-09", "2.600000e-09"], reference_ramp="2.000000e-09",
         supply_window=[f"{pulse_period_start(min(PULSE_MEASURED), period):.6e}",
                        f"{pulse_period_start(max(PULSE_MEASURED) + 1, period):.6e}"],
         periods=periods, gates=list(range(1, segments + 1)), core=CORE)

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {scsr_ctrl driving kit nfets of the core switch sizes, bits 1, 0, 1, 0, 1, third and fourth periods measured} 40 -1180 0 0 0.4 0.4 {}
+T {scsr_ctrl driving kit nfets of the core switch sizes, bits 1, 0, 0, 1, 1, third and fourth periods measured} 40 -1180 0 0 0.4 0.4 {}
 T {clock, bit, gate loads and measures come from phases_bench.spice} 100 -560 0 0 0.3 0.3 {}
 T {supplies and references} 660 -560 0 0 0.3 0.3 {}
 T {RC reference: a MIM unit here, a branch-1 resistor on rref in phases_bench.spice} 660 -360 0 0 0.3 0.3 {}

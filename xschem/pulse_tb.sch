@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {scsr_dac with ideal supplies, references, clock and virtual grounds: bits 1, 0, 1, second and third periods measured} 40 -1180 0 0 0.4 0.4 {}
+T {scsr_dac with ideal supplies, references, clock and virtual grounds: bits 1, 1, 0, 1, third and fourth periods measured} 40 -1180 0 0 0.4 0.4 {}
 T {clock, bit, reference capacitor and measures come from pulse_bench.spice} 100 -560 0 0 0.3 0.3 {}
 T {supplies and references} 660 -560 0 0 0.3 0.3 {}
 T {VDD rises over the first 0.5 ns: with it on at the operating point, ngspice found a top plate at -1 V on the schematic and stopped two of 40 mismatch samples} 660 -620 0 0 0.2 0.2 {}

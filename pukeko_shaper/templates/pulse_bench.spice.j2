@@ -10,8 +10,8 @@ v{{ clock.name|lower }} {{ clock.name }} 0 pulse(0 {vdd} {{ clock.delay }} {{ ed
 * the bit changes at 3T/4 of the period before its own
 vd D 0 pwl({{ bit_points }})
 * The drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF after the
-* supply has risen. The step takes 0.5 ns. Over 0.1 ns at a largest step of 25 ps its charge
-* read 0.3 to 0.6% high, and over 0.5 ns it read the tool's 302.58 fF to five digits at tt, 27 C.
+* supply has risen. The step takes 1 ns, and its charge reads within 0.1% of a run at a largest
+* step of 10 ps. Stepped in 0.1 ns it read 0.3 to 0.6% high, and in 0.5 ns 0.25% high.
 {% for unit in range(units) -%}
 xcref{{ unit + 1 }} cref 0 sky130_fd_pr__cap_mim_m3_1 W={{ unit_w }} L={{ unit_l }}
 {% endfor -%}

@@ -77,7 +77,7 @@ The cell draws 234 to 370 µA from VDD on the extraction, most at ff, 1.98 V, 12
 
 ## The top cell
 
-`scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 0, 1 and measures the two periods that follow a change of the bit. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
+`scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 1, 0, 1 and measures the two periods that follow a change of the bit, each after a whole period. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
 
 These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` on the R+C extraction of the committed layout.
 
