@@ -165,6 +165,9 @@ def core_bench(sizes, source):
 # level at T. The run ends a quarter period after the last measured period.
 PHASE_BITS = (1, 0, 0, 1, 1)
 PHASE_MEASURED = (2, 3)
+# Every period comes this early, so the first is cut to its last 5 ns, in which CK270 rises
+# once the RC reference has been read, and the measured periods each follow a whole one.
+PHASE_LEAD = 5e-9
 CLOCK_EDGE = 50e-12
 # conduction levels: the threshold references' sources
 THRESHOLDS = ("zero", "mid", "rising", "falling")
@@ -210,14 +213,14 @@ def phases_bench(sizes, source):
     ctrl, timing = sizes["ctrl"], sizes["timing"]
     period = timing["period_ns"] * 1e-9
     segments = len(sizes["branches"])
-    stop = (max(PHASE_MEASURED) + 1) * period + period / 4
-    clocks = clock_sources(period)
-    bit_points = bit_source(PHASE_BITS, period)
+    stop = period_start(max(PHASE_MEASURED) + 1, period, PHASE_LEAD) + period / 4
+    clocks = clock_sources(period, PHASE_LEAD)
+    bit_points = bit_source(PHASE_BITS, period, PHASE_LEAD)
 
     periods = []
     for index in PHASE_MEASURED:
         bit, following = PHASE_BITS[index], PHASE_BITS[index + 1]
-        start = index * period
+        start = period_start(index, period, PHASE_LEAD)
         discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
         precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
         upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
@@ -245,7 +248,8 @@ def phases_bench(sizes, source):
         vcm=sizes["step_v"], reference_l=reference, unit_w=sizes["capacitor"]["unit_w_um"],
         unit_l=sizes["capacitor"]["unit_l_um"], step=sizes["step_v"], thresholds=THRESHOLDS,
         reference_window=["1.000000e-10", "4.000000e-10"], charge_end="2.000000e-09",
-        supply_window=[f"{min(PHASE_MEASURED) * period:.6e}", f"{(max(PHASE_MEASURED) + 1) * period:.6e}"],
+        supply_window=[f"{period_start(min(PHASE_MEASURED), period, PHASE_LEAD):.6e}",
+                       f"{period_start(max(PHASE_MEASURED) + 1, period, PHASE_LEAD):.6e}"],
         periods=periods, taps=list(range(2, segments + 1)), gates=list(range(1, segments + 1)), loads=loads)
 
 
@@ -265,8 +269,12 @@ PULSE_TAIL = (1.5e-9, 0.5e-9)
 CORE = "xdut.xcore"
 
 
+def period_start(index, period, lead):
+    return index * period - lead
+
+
 def pulse_period_start(index, period):
-    return index * period - PULSE_LEAD
+    return period_start(index, period, PULSE_LEAD)
 
 
 def pulse_bench(sizes, source):
