@@ -52,7 +52,7 @@ Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes
 The bench
 ---------
 
-``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
+``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. Every period comes 5 ns early, so the first is cut to the half in which CK270 rises, and each measured period follows a whole one. At ss_1v62 and ff_1v98, -40 °C the figures matched those of the full first period to every printed digit. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ Two misses are not the wiring's. At t_M the switches of the two halves see sourc
 The crossings
 -------------
 
-We ran the phases bench on the extraction at the crossings of the specification's ranges, outside CI (run: ``signoff sim signoff/crossings.toml phases --corner NAME``, with ``--at temp=-40,125`` for the last two).
+We ran the phases bench on the extraction at the crossings of the specification's ranges, outside CI, on the phase cell as it stood before the tail of ``scsr_dac`` was resized (run: ``signoff sim signoff/crossings.toml phases --corner NAME``, with ``--at temp=-40,125`` for the last two).
 
 .. list-table::
    :header-rows: 1

@@ -107,9 +107,117 @@ The tail's time constants are the pulse bench's ``tail_ns`` at tt, 27 °C, excep
 Results at the nine points
 --------------------------
 
-RESULTS
+The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone. The suppression and the charge are the worse of the two measured periods, the halves' charges those of the period of bit 0, and the gap at t_M the worse half's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 13 9 16 9 9
+
+   * - Point
+     - supp (dB)
+     - charge
+     - halves P, N
+     - idd (µA)
+     - peak (Q/T)
+     - tail (ns)
+     - gap t_M (ps)
+   * - tt, -40 °C
+     - 55.2
+     - 0.9947
+     - 1.50, 0.50
+     - 289
+     - 5.87 at 3.46 ns
+     - 0.554
+     - 251
+   * - tt, 27 °C
+     - 64.8
+     - 0.9933
+     - 1.50, 0.50
+     - 304
+     - 6.53 at 3.46 ns
+     - 0.496
+     - 191
+   * - tt, 125 °C
+     - 82.7
+     - 0.9940
+     - 1.49, 0.51
+     - 320
+     - 7.54 at 3.45 ns
+     - 0.414
+     - -87
+   * - ss, 1.62 V, -40 °C
+     - 34.7
+     - 0.9984
+     - 1.36, 0.63
+     - 246
+     - 5.05 at 6.39 ns
+     - 0.710
+     - 587
+   * - ss, 1.62 V, 27 °C
+     - 42.2
+     - 0.9993
+     - 1.37, 0.63
+     - 251
+     - 4.92 at 6.28 ns
+     - 0.626
+     - 473
+   * - ss, 1.62 V, 125 °C
+     - 58.9
+     - 1.0012
+     - 1.38, 0.63
+     - 267
+     - 5.66 at 3.77 ns
+     - 0.488
+     - 328
+   * - ff, 1.98 V, -40 °C
+     - 80.4
+     - 0.9968
+     - 1.65, 0.35
+     - 337
+     - 8.12 at 3.22 ns
+     - 0.453
+     - -48
+   * - ff, 1.98 V, 27 °C
+     - 85.6
+     - 0.9959
+     - 1.64, 0.36
+     - 351
+     - 8.70 at 3.22 ns
+     - 0.442
+     - -97
+   * - ff, 1.98 V, 125 °C
+     - 87.6
+     - 0.9943
+     - 1.62, 0.38
+     - 386
+     - 9.90 at 3.25 ns
+     - 0.474
+     - -182
+
+The 40 mismatch samples at tt, 1.62 V, 27 °C read 52.3 to 63.6 dB and charge ratios of 0.9942 to 1.0049, and all of them pass. The slowest point holds 4.7 dB of margin. Every point that meets the suppression row by less than 20 dB is one with slow RC, where the tail starts late.
+
+The supply current misses at every point. The phase cell draws most of it, through about 750 fF of drawn wiring on its logic nets that switches at 100 MHz, and through the gates of branch M's switch and the bottom-plate drives, which the resized tail made wider. The halves' charges differ by a common-mode charge of 35 to 67 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. The peak sits at 4.9 to 9.9 Q/T, 3.2 to 3.8 ns into the period at tt, at ff and at ss, 125 °C, and 6.3 to 6.4 ns in at ss, -40 and 27 °C, where branch M's tail starts late. The peak row is judged against ``scr_dac`` when that cell exists.
 
 Planted faults
 --------------
 
-FAULTS
+Both resistor faults of the plan are planted as patches in ``tests/faults/`` and run by signoff on every ``.ci/run``. The tool's pulse model gives its figures for each first, in the sizing report, over the spread with the drawn tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Fault
+     - Row
+     - Pulse model, worst
+     - Extracted DAC, nine points
+   * - Branch M's resistor doubled, 1.27 um for 0.62 um, a patch to the sizes with the netlist and layout rebuilt
+     - suppression
+     - 26.6 dB at RC 1.57, line 15% slow
+     - 18.2 dB at ss_1v62, -40 °C, and 3 of 9 points under 30 dB
+   * - Branch M opened between its switch and its resistor in both halves, a patch to ``layout/scsr_core.tcl``
+     - charge
+     - 0.58 to 0.69
+     - 0.49 to 0.83, all nine points outside
+
+The doubled resistor reads 8 dB under the model at the slowest point, since the phase cell's late start and gap at t_M leave the tail more charge and less time than the model assumes, the cause for which the tail was resized. With branch M open, the charge spreads wider than the model's, from 0.49 at ss_1v62, -40 °C, where the pulse starts late, to 0.83 at the fast points. The three layout faults of the core stay caught by their rows, but one of them narrowly. Half N's VREF drive at half width read 0.05008 on ``core_plate_drive`` against the row's 0.05, since the resized tail made that drive wider and its clean share smaller.

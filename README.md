@@ -79,14 +79,14 @@ The cell draws 234 to 370 µA from VDD on the extraction, most at ff, 1.98 V, 12
 
 `scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 1, 0, 1 and measures the two periods that follow a change of the bit, each after a whole period. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
 
-These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` on the R+C extraction of the committed layout.
+These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| suppression | 34.7 dB | ss, 1.62 V, -40 °C | 92.6 dB | at least 30 dB | met |
-| charge | 0.9935 | tt, 1.8 V, 27 °C | 1.0006 | 0.98 to 1.02 | met |
+| suppression | 34.7 dB | ss, 1.62 V, -40 °C | 87.6 dB | at least 30 dB | met |
+| charge | 0.9933 | tt, 1.8 V, 27 °C | 1.0012 | 0.98 to 1.02 | met |
 | mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
-| supply_current | 383 µA | ff, 1.98 V, 125 °C | 246 µA | at most 200 µA | pending |
+| supply_current | 386 µA | ff, 1.98 V, 125 °C | 246 µA | at most 200 µA | pending |
 | area | 16,368 µm² | layout | | at most 20,000 µm² | met |
 | peak_vs_scr | | | | at most 0.6 | pending, waits for `scr_dac` |
 
