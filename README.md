@@ -17,7 +17,7 @@ make check    # pytest, then the sign-off, then the list of open items
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`.
+The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone pinned to two cores, `.ci/run` took 52 minutes, 49 of them in the sign-off, most of that in the 67 runs of the pulse bench, against the 45 minutes that we aim for.
 
 ## The core bench
 
