@@ -204,7 +204,7 @@ The ratioed latches failed to write at tt, -40 °C with keepers of 0.42 by 1 um,
 Found while building the top cell
 ---------------------------------
 
-The phase cell cost the slowest point 9 dB. With the tail as the pulse model sizes it, the extracted DAC read 21.0 dB at ss_1v62, -40 °C, where the model gave 31.7 dB. The pulse starts about 1.2 ns after T/4 there, and branch M conducts about 0.6 ns after the other branches stop, so the tail has more charge and less time than the model assumes. The design file now draws the tail shorter than the search's tau, and ``doc/pulse.rst`` records each attempt. The shorter tail widens branch M's switch and the bottom-plate drives, which raises the peak, the common-mode charge into the virtual grounds and the supply current.
+The phase cell cost the slowest point 9 dB. With the tail as the pulse model sizes it, the extracted DAC read 21.0 dB at ss_1v62, -40 °C (run: ``signoff sim signoff/scsr_dac.toml pulse --corner ss_1v62``), where the sizing report's worst point gave 31.7 dB. The pulse starts about 1.2 ns after T/4 there, and branch M conducts about 0.6 ns after the other branches stop, so the tail has more charge and less time than the model assumes. The design file now draws the tail shorter than the search's tau, and ``doc/pulse.rst`` records each attempt. The shorter tail widens branch M's switch and the bottom-plate drives, which raises the peak, the common-mode charge into the virtual grounds and the supply current.
 
 The parasitic estimate did not carry over to the wider switches. Fitted on the first core, it put the resized tail at 0.448 ns, where the extraction read 0.488 ns, and the core bench then read 10 dB from the pulse model at tt. We fitted both coefficients again, on the schematic and on the extraction.
 
@@ -212,6 +212,6 @@ The supply current row is not met. The phase cell alone drew 203 to 332 µA on i
 
 The operating point of the whole DAC was not sound by default. The branch nodes behind open switches float, and the kit's res_xhigh_po body turns its resistance negative past about 20 V through its voltage coefficient. ngspice found a solution with one branch node at 151 V and 5.7 mA through OUTN. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small. The pulse bench now starts every branch node at VCM and ramps VDD up over 0.5 ns.
 
-The clock edges at T couple into the top plates through the phase cell. At the 50% point of the fall of CK180 the differential current read -0.7 µA at ff_1v98, 125 °C, against 3 nA of tail just before the edge. The glitch moves with the edge and moves no charge when the edge does, so the bench reads the reset-edge current as CK180 starts to fall.
+The clock edges at T couple into the top plates through the phase cell. At the 50% point of the fall of CK180 the differential current read -0.7 µA at ff_1v98, 125 °C, against 3 nA of tail just before the edge (run: ``signoff sim signoff/scsr_dac.toml pulse --corner ff_1v98`` with the waveform written out, on the sizes before the resize). The glitch moves with the edge and moves no charge when the edge does, so the bench reads the reset-edge current as CK180 starts to fall.
 
 The reference capacitor's charge read 0.3 to 0.6% high when it was stepped in 0.1 ns at the pulse bench's largest step, which biased every charge ratio low by as much. It now steps over 1 ns, after the supply has risen, and reads within 0.1% of a run at a largest step of 10 ps (ss_1v62, 27 °C).

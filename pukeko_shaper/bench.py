@@ -393,6 +393,24 @@ def _period_values(values, tag):
     return {key[: -len(tag) - 1]: value for key, value in values.items() if key.endswith(f"_{tag}")}
 
 
+def conduction_gaps(got, segments, bench, tag):
+    """A period's conduction gaps at T/4 and T, and at t_M for either half: {key: [seconds]}."""
+    group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
+    gaps = {}
+    for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
+        offs, ons = group(off), group(on)
+        if not offs or not ons:
+            raise BenchError(f"the {bench} bench printed no conduction instants {off}* or {on}* for {tag}")
+        gaps[key] = [least(ons) - greatest(offs)]
+    gaps["tm"] = []
+    for half in ("rising", "falling"):
+        if f"onm_g{segments}_{half}" not in got:
+            raise BenchError(f"the {bench} bench printed no onm_g{segments}_{half}_{tag}")
+        offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
+        gaps["tm"].append(got[f"onm_g{segments}_{half}"] - greatest(offs))
+    return gaps
+
+
 def phases_figures(values, sizes, design, vdd):
     """The phases bench's figures from its measures, each the worst of the two measured periods."""
     segments = len(sizes["branches"])
@@ -435,14 +453,8 @@ def phases_figures(values, sizes, design, vdd):
         group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
         if group("on4_"):
             each["break"].append(least(group("on4_")) - need("ck270"))
-        for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
-            offs, ons = group(off), group(on)
-            if not offs or not ons:
-                raise BenchError(f"the phases bench printed no conduction instants {off}* or {on}* for {tag}")
-            each[key].append(least(ons) - greatest(offs))
-        for half in ("rising", "falling"):
-            offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
-            each["tm"].append(need(f"onm_g{segments}_{half}") - greatest(offs))
+        for key, gaps in conduction_gaps(got, segments, "phases", tag).items():
+            each[key] += gaps
         held_on, held_off = group("heldon_"), group("heldoff_")
         if bool(held_on) != bool(held_off):
             raise BenchError(f"the phases bench printed only part of the held drive levels for {tag}")
@@ -514,6 +526,7 @@ def pulse_figures(values, sizes, limit):
     qref = abs(values["qref"])
     if qref == 0:
         raise BenchError("the reference capacitor took no charge")
+    vdd = values["vdd"]
     figures, each = {}, {key: [] for key in ("charge", "supp", "peak", "lag", "t4", "tm", "t", "switch", "tail")}
     for index in netlist.PULSE_MEASURED:
         tag = f"p{index}"
@@ -543,17 +556,9 @@ def pulse_figures(values, sizes, limit):
         if ratio > 1:
             each["tail"].append((netlist.PULSE_TAIL[0] - netlist.PULSE_TAIL[1]) / math.log(ratio))
 
-        group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
-        for key, off, on in (("t4", "off4_", "on4_"), ("t", "offt_", "ont_")):
-            offs, ons = group(off), group(on)
-            if not offs or not ons:
-                raise BenchError(f"the pulse bench printed no conduction instants {off}* or {on}* for {tag}")
-            each[key].append(least(ons) - greatest(offs))
-        for half in ("rising", "falling"):
-            offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
-            each["tm"].append(need(f"onm_g{segments}_{half}") - greatest(offs))
+        for key, gaps in conduction_gaps(got, segments, "pulse", tag).items():
+            each[key] += gaps
 
-        vdd = values["vdd"]
         for k in range(1, segments + 1):
             if need(f"g{k}_peak") < vdd / 2:
                 if k == 1 or k == segments:
