@@ -24,6 +24,8 @@ CORNERS = {"low": "low", "typ": "typical", "typical": "typical", "high": "high"}
 HAND_RUN = re.compile(r"(?im)^\s*(\.lib\s.*|\.include\s+\S*/build/netlist/\S+)\s*$")
 XHIGH = re.compile(r"(?im)^x\S*\s.*\bsky130_fd_pr__res_xhigh_po\w*")
 ERROR = re.compile(r"(?im)^\s*error\b.*$|^.*\bmeasure\b.*\bfailed\b.*$|^.*\bmeas\b.*\bfailed\b.*$")
+OPERATING_POINT = re.compile(r"(?m)^Initial Transient Solution\s*$")
+OVERFLOW = re.compile(r"(?i)^\s*error:\s*[-+0-9.e]+, [-+0-9.e]+ out of range for \^\s*$")
 CAPACITOR = re.compile(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-z]*)\s*$")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 # KLU took a quarter of the time of ngspice's default solver on the extracted phase cell, with
@@ -31,6 +33,8 @@ SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 SOLVER = ".options klu"
 # conduction gaps are picked farthest from the middle of their 0 to 100 ps window
 GAP_CENTRE = 50e-12
+# the halves at t_M, by the way that their top plates move
+HALVES_AT_T_M = ("rising", "falling")
 
 
 class BenchError(RuntimeError):
@@ -84,6 +88,21 @@ def assemble(deck, header, cells, root):
             f"* header parameters again, after the deck's defaults\n{params}\n.end\n")
 
 
+def settled(log):
+    """The log without the overflows of the operating point's rejected steps.
+
+    With KLU, ngspice's first Newton steps or gmin steps can take a node far enough that the
+    kit's voltage coefficient of a res_xhigh_po body overflows; it then tries the next way,
+    and a log that goes on to the initial transient solution has a converged operating point.
+    Every other error, and every error after that solution, stays.
+    """
+    solved = OPERATING_POINT.search(log)
+    if not solved:
+        return log
+    before = "\n".join(line for line in log[:solved.start()].splitlines() if not OVERFLOW.match(line))
+    return before + log[solved.start():]
+
+
 def run(folder, deck, name="bench", optional=()):
     folder = Path(folder)
     log_path = folder / f"{name}.log"
@@ -97,7 +116,7 @@ def run(folder, deck, name="bench", optional=()):
         raise BenchError("ngspice is not on the path") from None
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += done.stdout + done.stderr
-    errors = [line for line in ERROR.findall(log) if not any(re.search(rf"\b{name}\b", line) for name in optional)]
+    errors = [line for line in ERROR.findall(settled(log)) if not any(re.search(rf"\b{name}\b", line) for name in optional)]
     if done.returncode or errors:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[0].strip() if errors else log[-400:]}")
     return log
@@ -402,18 +421,27 @@ def conduction_gaps(got, segments, bench, tag):
         if not offs or not ons:
             raise BenchError(f"the {bench} bench printed no conduction instants {off}* or {on}* for {tag}")
         gaps[key] = [least(ons) - greatest(offs)]
-    gaps["tm"] = []
-    for half in ("rising", "falling"):
+    for half in HALVES_AT_T_M:
         if f"onm_g{segments}_{half}" not in got:
             raise BenchError(f"the {bench} bench printed no onm_g{segments}_{half}_{tag}")
         offs = [got[f"offm_g{k}_{half}"] for k in range(1, segments) if f"offm_g{k}_{half}" in got]
-        gaps["tm"].append(got[f"onm_g{segments}_{half}"] - greatest(offs))
+        gaps[f"tm_{half}"] = [got[f"onm_g{segments}_{half}"] - greatest(offs)]
+    gaps["tm"] = gaps["tm_rising"] + gaps["tm_falling"]
     return gaps
+
+
+def gap_figures(each):
+    """The gaps' figures: each window's farthest from its middle, each half's at t_M, and the least at t_M."""
+    return {"gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12, "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12,
+            "gap_tm_rising_ps": farthest(each["tm_rising"], GAP_CENTRE) * 1e12,
+            "gap_tm_falling_ps": farthest(each["tm_falling"], GAP_CENTRE) * 1e12,
+            "gap_tm_min_ps": least(each["tm"]) * 1e12, "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12}
 
 
 def phases_figures(values, sizes, design, vdd):
     """The phases bench's figures from its measures, each the worst of the two measured periods."""
     segments = len(sizes["branches"])
+    period = sizes["timing"]["period_ns"] * 1e-9
     instants = [t * 1e-9 for t in sizes["pulse"]["instants_ns"]]
     nominal = [instant - instants[0] for instant in instants[1:]]
     charge, amps = abs(values["ref_charge"]), abs(values["ref_amps"])
@@ -423,7 +451,8 @@ def phases_figures(values, sizes, design, vdd):
     unit = sizes["capacitor"]["unit_ff"] * 1e-15
     rc_ratio = (0.3 / amps) * (charge / sizes["step_v"]) / (reference * unit)
     levels = {level: values[f"vx_{level}"] for level in netlist.THRESHOLDS}
-    each = {key: [] for key in ("tracking", "edge", "lag", "t4", "tm", "t", "hold", "full", "break")}
+    each = {key: [] for key in ("tracking", "edge", "lag", "t4", "tm", "tm_rising", "tm_falling", "t", "hold", "full",
+                                "break", "branch1")}
     for index in netlist.PHASE_MEASURED:
         tag = f"p{index}"
         got = _period_values(values, tag)
@@ -451,8 +480,10 @@ def phases_figures(values, sizes, design, vdd):
             each["full"].append(need(f"g{k}_peak") / vdd)
         each["lag"].append(need("lag") - need("ck180"))
         group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]
+        # The pulse starts once every discharge drive and branch 1 conduct.
         if group("on4_"):
-            each["break"].append(least(group("on4_")) - need("ck270"))
+            each["break"].append(max(greatest(group("on4_")), need("ong1")) - need("ck270"))
+        each["branch1"].append(need("ong1") - need("ck270") + period / 4)
         for key, gaps in conduction_gaps(got, segments, "phases", tag).items():
             each[key] += gaps
         held_on, held_off = group("heldon_"), group("heldoff_")
@@ -463,10 +494,9 @@ def phases_figures(values, sizes, design, vdd):
     return {
         "tracking_min": least(each["tracking"]), "tracking_max": greatest(each["tracking"]),
         "edge_min_ps": least(each["edge"]) * 1e12, "edge_max_ps": greatest(each["edge"]) * 1e12,
-        "full_on": least(each["full"]), "lag_ps": greatest(each["lag"]) * 1e12,
-        "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12, "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12,
-        "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12, "d_hold": least(each["hold"]),
-        "idd_ua": -values["idd"] * 1e6, "break_ps": greatest(each["break"]) * 1e12, "rc_ratio": rc_ratio,
+        "full_on": least(each["full"]), "lag_ps": greatest(each["lag"]) * 1e12, **gap_figures(each),
+        "d_hold": least(each["hold"]), "idd_ua": -values["idd"] * 1e6, "break_ps": greatest(each["break"]) * 1e12,
+        "branch1_ns": greatest(each["branch1"]) * 1e9, "rc_ratio": rc_ratio,
     }
 
 
@@ -527,7 +557,8 @@ def pulse_figures(values, sizes, limit):
     if qref == 0:
         raise BenchError("the reference capacitor took no charge")
     vdd = values["vdd"]
-    figures, each = {}, {key: [] for key in ("charge", "supp", "peak", "lag", "t4", "tm", "t", "switch", "tail")}
+    figures, each = {}, {key: [] for key in ("charge", "supp", "peak", "lag", "t4", "tm", "tm_rising", "tm_falling", "t",
+                                             "switch", "tail")}
     for index in netlist.PULSE_MEASURED:
         tag = f"p{index}"
         bit = netlist.PULSE_BITS[index]
@@ -578,8 +609,7 @@ def pulse_figures(values, sizes, limit):
         "supp_db": supp, "charge_ratio": ratio, "idd_ua": -values["idd"] * 1e6,
         "mc_pass": 1.0 if supp >= limit["supp_min_db"] and abs(ratio - 1) <= limit["charge_tol"] else 0.0,
         "peak_ua": peak * 1e6, "peak_tq": peak * period / charge, "tpeak_ns": time * 1e9,
-        "lag_ps": greatest(each["lag"]) * 1e12, "gap_t4_ps": farthest(each["t4"], GAP_CENTRE) * 1e12,
-        "gap_tm_ps": farthest(each["tm"], GAP_CENTRE) * 1e12, "gap_t_ps": farthest(each["t"], GAP_CENTRE) * 1e12,
+        "lag_ps": greatest(each["lag"]) * 1e12, **gap_figures(each),
     })
     if each["switch"]:
         figures["switch_ratio"] = greatest(each["switch"])

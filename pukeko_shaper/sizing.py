@@ -36,8 +36,13 @@ SCHEMA = {
              "gate_ff_per_um": float, "wiring_ff": float, "slow_input_ps": float, "offset_ps": float,
              "tt_tracking": float},
     "drivers": {"edge_ps": float, "edge_max_ps": float, "full_on_share": float, "gate_ff_per_um": float,
-                "saturation": float, "driver_share": float, "segment_p_um": float, "last_n_um": float,
-                "last_p_um": float, "reset_n_um": float, "ref_n_um": float, "vss_n_um": float, "hold_inverters": int},
+                "saturation": float, "driver_share": float, "segment_p_um": float, "last_taper": float,
+                "reset_taper": float, "plate_taper": float, "precharge_p_share": float, "select_taper": float,
+                "select_wiring_um": float, "discharge_taper": float,
+                "hold_inverters": int, "wiring_um": float, "budget_fc_per_um": float, "budget_vdd": float,
+                "budget_ua": float},
+    "logic": {"late_ps": float, "late_fixed_ps": float, "late_mim_um": float, "late_buffer_n_um": float,
+              "late_driver_n_um": float, "kick_ps": float, "kick_fixed_ps": float, "kick_mim_um": float},
 }
 CORNERS = ("low", "typical", "high")
 TABLES = ("slow", "hot", "typical")
@@ -126,8 +131,18 @@ def check_design(design, path="design"):
         raise DesignError(f"{path}: drivers.driver_share and drivers.full_on_share must lie between 0 and 1")
     if drivers["edge_max_ps"] < drivers["edge_ps"]:
         raise DesignError(f"{path}: drivers.edge_max_ps must not lie under drivers.edge_ps")
+    for key in ("last_taper", "reset_taper", "plate_taper", "select_taper", "discharge_taper", "budget_fc_per_um",
+                "budget_vdd", "budget_ua"):
+        if not _positive(drivers[key]):
+            raise DesignError(f"{path}: drivers.{key} must be positive")
+    if not 0 < drivers["precharge_p_share"] <= 1 or drivers["wiring_um"] < 0 or drivers["select_wiring_um"] < 0:
+        raise DesignError(f"{path}: drivers.precharge_p_share must lie above 0 and at most 1, and the wiring at 0 or more")
     if drivers["hold_inverters"] < 0 or drivers["hold_inverters"] % 2:
         raise DesignError(f"{path}: drivers.hold_inverters must be an even count, so that the held copies keep their sense")
+    logic = design["logic"]
+    for key in ("late", "kick"):
+        if logic[f"{key}_ps"] <= logic[f"{key}_fixed_ps"] or not _positive(logic[f"{key}_mim_um"]):
+            raise DesignError(f"{path}: logic.{key}_ps must exceed logic.{key}_fixed_ps, and logic.{key}_mim_um be positive")
     if not 0 < design["resize"]["tail_scale"] <= 1:
         raise DesignError(f"{path}: resize.tail_scale must lie above 0 and at most 1")
     for section, key in (("dac", "capacitance_ff"), ("dac", "vref"), ("clock", "period_ns"),
@@ -559,18 +574,22 @@ def size_drivers(design, devices):
     """The slew resistor and the driver of each segment gate, for an edge of edge_ps on the fall at tt.
 
     A gate carries both halves' switches. The driver's nmos takes driver_share of the fall's
-    resistance, at saturation times its table value while it slews; branch M's strong driver
-    takes almost none.
+    resistance, at saturation times its table value while it slews. Branch M's gate falls through
+    two nfets in series on the clock edge, each as wide as its load over last_taper, which
+    take a share of the fall as well.
     """
     drivers, switch = design["drivers"], design["switch"]
     product = float(switch_ohm_um(design, "typical", 0.0)[0]) * drivers["saturation"]
     gates = []
     count = len(devices["branches"])
     for index, branch in enumerate(devices["branches"]):
-        load = 2 * branch["switch_w_um"] * drivers["gate_ff_per_um"] * 1e-15
+        load_um = 2 * branch["switch_w_um"]
+        load = load_um * drivers["gate_ff_per_um"] * 1e-15
         total = drivers["edge_ps"] * 1e-12 / (2.2 * load)
         if index == count - 1:
-            width, length, pull_up = drivers["last_n_um"], switch["length_um"], drivers["last_p_um"]
+            width = _up((load_um + drivers["wiring_um"]) / drivers["last_taper"])
+            # a pull-up of half the width holds branch M's rise back at the fast points
+            length, pull_up = switch["length_um"], _up(width / 2)
             # two nmos in series
             on = 2 * product / width
         else:
@@ -586,18 +605,92 @@ def size_drivers(design, devices):
     return gates
 
 
+def size_plates(design, devices):
+    """The reset's NOR and the four bottom-plate drives, each tapered from the switch gate that it drives.
+
+    A drive is a NAND of its precharge select and its discharge select. Both its nfets, in series,
+    and the pfet of its discharge input are as wide as the switch gate and its wiring over
+    plate_taper. Its precharge pfet only starts the precharge after T, so it takes a small share.
+    Each select's strong devices are the final stage's input and the select's wiring over
+    select_taper, but for the discharge select's nfets, which take discharge_taper: they set
+    the designed delay of the discharge after the precharge at T/4.
+    """
+    drivers, least = design["drivers"], design["switch"]["min_width_um"]
+    wiring = drivers["wiring_um"]
+    reset_n = _up((2 * devices["reset"]["w_um"] + wiring) / drivers["reset_taper"])
+    kinds = {}
+    for kind, width in (("ref", devices["plate"]["ref_w_um"]), ("vss", devices["plate"]["vss_w_um"])):
+        final = _up((width + wiring) / drivers["plate_taper"])
+        kinds[kind] = {"n_um": final, "p_um": final, "precharge_p_um": _up(max(least, drivers["precharge_p_share"] * final))}
+    precharge_load = max(kind["n_um"] + kind["precharge_p_um"] for kind in kinds.values()) + drivers["select_wiring_um"]
+    discharge_load = max(kind["n_um"] + kind["p_um"] for kind in kinds.values()) + drivers["select_wiring_um"]
+    taper = drivers["select_taper"]
+    return {
+        "reset": {"n_um": reset_n, "p_um": _up(3 * reset_n)},
+        "plates": {
+            **kinds,
+            "precharge": {"n_um": _up(max(least, precharge_load / taper / 2)), "p_um": _up(precharge_load / taper),
+                          "hold_p_um": least},
+            "discharge": {"n_um": _up(max(least, discharge_load / drivers["discharge_taper"] / 2)),
+                          "p_um": _up(discharge_load / taper / 1.5),
+                          "hold_n_um": least, "hold_p_um": least},
+        },
+    }
+
+
+# gates of the inverter that reads a held-back edge's RC node, nfet and pfet
+DELAY_READER_UM = 1.0 + 2.0
+
+
+def size_delay(design, key):
+    """One RC stage that holds a clock edge back by logic.KEY_ps at tt: an inverter into a res_xhigh_po_1p41
+    and a MIM unit, read by the next inverter at its switching point. KEY_fixed_ps is the stage's
+    gates and the logic after it, fitted to the phases bench."""
+    logic, line = design["logic"], design["line"]
+    side = logic[f"{key}_mim_um"]
+    load = (mim_ff(design, side) + line["wiring_ff"] + line["gate_ff_per_um"] * DELAY_READER_UM) * 1e-15
+    fall, _ = stage_factors(design)
+    ohms = (logic[f"{key}_ps"] - logic[f"{key}_fixed_ps"]) * 1e-12 / (fall * load)
+    return {"resistor_l_um": _near(resistor_length_um(design, ohms)), "mim_um": side}
+
+
+def driver_budget(design, ctrl, devices):
+    """The current that VDD spends at the budget's supply on the core's switch gates and on the
+    inputs of the stages that drive them, each charged once a period; the clocks charge the
+    selects' clock inputs, and a drive's larger input stands for the one that toggles (uA)."""
+    drivers = design["drivers"]
+    plates, gates = ctrl["plates"], ctrl["gates"]
+    stages = 2 * sum(plates[kind]["n_um"] + plates[kind]["p_um"] for kind in ("ref", "vss"))
+    stages += ctrl["reset"]["n_um"] + ctrl["reset"]["p_um"]
+    stages += sum(gate["driver_n_um"] + gate["driver_p_um"] for gate in gates[:-1])
+    stages += gates[-1]["driver_n_um"] + gates[-1]["driver_p_um"]
+    switches = 2 * (devices["reset"]["w_um"] + devices["plate"]["ref_w_um"] + devices["plate"]["vss_w_um"]
+                    + sum(branch["switch_w_um"] for branch in devices["branches"]))
+    period = design["clock"]["period_ns"] * 1e-9
+    return (stages + switches) * drivers["budget_fc_per_um"] * 1e-15 / period * 1e6
+
+
 def size_ctrl(design, choice, devices):
     """The control cell, and the switches' source voltages at t_M that its bench judges the gap against."""
-    drivers, dac = design["drivers"], design["dac"]
+    drivers, dac, logic = design["drivers"], design["dac"], design["logic"]
     period = design["clock"]["period_ns"] * 1e-9
     last = choice["instants"][-1] * period
     top = float(top_plate_volts(design, choice, last - 1e-12, last, 2)[-1]) - dac["vcm"]
     share = 1 / (1 + design["switch"]["branch_ratio"])
-    return {
+    ctrl = {
         "source_v_at_t_m": {"rising": round(dac["vcm"] + top * share, 4), "falling": round(dac["vcm"] - top, 4)},
         "line": size_line(design, choice),
         "gates": size_drivers(design, devices),
-        "reset_n_um": drivers["reset_n_um"], "ref_n_um": drivers["ref_n_um"], "vss_n_um": drivers["vss_n_um"],
+        **size_plates(design, devices),
+        "late": {**size_delay(design, "late"), "buffer_n_um": logic["late_buffer_n_um"],
+                 "driver_n_um": logic["late_driver_n_um"]},
+        "kick": size_delay(design, "kick"),
         "hold_inverters": drivers["hold_inverters"],
         "edge_ps": drivers["edge_ps"], "edge_max_ps": drivers["edge_max_ps"],
     }
+    budget = driver_budget(design, ctrl, devices)
+    if budget > drivers["budget_ua"]:
+        raise DesignError(f"the core's gates and their drivers take {budget:.0f} uA at {drivers['budget_vdd']} V, "
+                          f"over the budget's {drivers['budget_ua']:.0f} uA")
+    ctrl["driver_budget_ua"] = round(budget, 1)
+    return ctrl

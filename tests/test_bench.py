@@ -334,3 +334,33 @@ def test_segment_row_is_the_tolerance_the_tool_states(design):
     rows = tomllib.loads((ROOT / "signoff" / "scsr_dac.toml").read_text())["spec"]
     row = next(row for row in rows if row["figure"] == "core.segment_error")
     assert row["max"] == design["rows"]["segment_tolerance"]
+
+
+# overflows of the operating point's rejected steps
+
+SOLVED = """Note: Starting dynamic gmin stepping
+Error: 9.78549e+170, 2 out of range for ^
+    in line b.xdut.xrg3.x0.brbody
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+--------------------------
+"""
+
+
+def test_overflow_before_the_transient_solution_is_dropped():
+    assert not bench.ERROR.findall(bench.settled(SOLVED + "lag_p2 = 1e-9\n"))
+
+
+def test_overflow_after_the_transient_solution_stays():
+    log = SOLVED + "Error: 1.2e+200, 2 out of range for ^\n"
+    assert bench.ERROR.findall(bench.settled(log)) == ["Error: 1.2e+200, 2 out of range for ^"]
+
+
+def test_overflow_without_a_transient_solution_stays():
+    log = SOLVED.replace("Initial Transient Solution", "doAnalyses: TRAN:  Timestep too small")
+    assert len(bench.ERROR.findall(bench.settled(log))) == 1
+
+
+def test_other_errors_of_the_operating_point_stay():
+    log = "Error: no such vector v(xdut.g4)\n" + SOLVED
+    assert bench.ERROR.findall(bench.settled(log)) == ["Error: no such vector v(xdut.g4)"]

@@ -58,18 +58,22 @@ def test_gate_driver_by_hand(design):
     resistor = total - product * length / 0.15 / 0.42
     assert gates[0]["driver_n_l_um"] == pytest.approx(length)
     assert sizing.resistor_ohm(design, gates[0]["resistor_l_um"]) == pytest.approx(resistor, rel=0.01)
-    last = total / 4 - 2 * product / drivers["last_n_um"]
+    # branch M's two nfets in series, each its load and wiring over the taper
+    width = (40.0 + drivers["wiring_um"]) / drivers["last_taper"]
+    assert gates[1]["driver_n_um"] == pytest.approx(width, abs=0.01)
+    last = total / 4 - 2 * product / width
     assert sizing.resistor_ohm(design, gates[1]["resistor_l_um"]) == pytest.approx(last, rel=0.01)
 
 
 def test_driver_slower_than_its_edge_refused(design):
-    design["drivers"]["edge_ps"] = 20.0
+    design["drivers"]["edge_ps"] = 5.0
     with pytest.raises(sizing.DesignError, match="slower than the edge"):
         sizing.size_drivers(design, {"branches": [{"switch_w_um": 100.0}]})
 
 
 @pytest.mark.parametrize("section, key, value, words", [
     ("drivers", "hold_inverters", 3, "even count"),
+    ("drivers", "plate_taper", 0.0, "must be positive"),
     ("line", "mim_um", [2.0], "one entry for each pair"),
     ("line", "threshold", 1.0, "between 0 and 1"),
     ("drivers", "edge_max_ps", 100.0, "must not lie under"),
@@ -164,8 +168,9 @@ def test_ctrl_holds_kit_devices_only():
     models = [line.split()[-3] if "cap_mim" in line else line.split()[5] if "fet" in line else line.split()[4] for line in lines]
     assert set(models) <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_1p41",
                            "sky130_fd_pr__cap_mim_m3_1"}
-    assert models.count("sky130_fd_pr__res_xhigh_po_1p41") == 2 * (segments - 1) + segments
-    assert models.count("sky130_fd_pr__cap_mim_m3_1") == 2 * (segments - 1)
+    # the line's stages, the segment gates' slew resistors, and the two held-back clock edges
+    assert models.count("sky130_fd_pr__res_xhigh_po_1p41") == 2 * (segments - 1) + segments + 2
+    assert models.count("sky130_fd_pr__cap_mim_m3_1") == 2 * (segments - 1) + 2
     assert not any(re.search(r"\bm\s*=", line, re.I) for line in lines)
     names = [line.split()[0] for line in lines]
     assert len(names) == len(set(names))
@@ -203,7 +208,8 @@ def period(start, shift=0.0, clamp=False):
                        f"g{k}_fall90": go + 1.7e-9, f"g{k}_fall10": go + 2.05e-9, f"g{k}_peak": 1.8})
     values["g1_rise50"] = go + 0.1e-9
     values.update({"off4_rst": quarter + 0.1e-9, "off4_bssp": quarter + 0.12e-9, "on4_brefp": quarter + 0.15e-9,
-                   "offt_g4": start + 10.2e-9, "ont_rst": start + 10.26e-9})
+                   "on4_bssn": quarter + 0.15e-9, "ong1": start + 1.1e-9, "offt_g4": start + 10.2e-9,
+                   "ont_rst": start + 10.26e-9})
     for half, gap in (("rising", 80e-12), ("falling", 20e-12)):
         for k in (1, 2, 3):
             if not (clamp and k == 3):
@@ -243,6 +249,25 @@ def test_phases_figures_by_hand(design):
     assert found["lag_ps"] == pytest.approx(40) and found["gap_t4_ps"] == pytest.approx(30)
     assert found["gap_tm_ps"] == pytest.approx(80) and found["gap_t_ps"] == pytest.approx(60)
     assert found["d_hold"] == 1 and found["idd_ua"] == pytest.approx(120) and found["break_ps"] == pytest.approx(150)
+    assert found["gap_tm_rising_ps"] == pytest.approx(80) and found["gap_tm_falling_ps"] == pytest.approx(20)
+    assert found["gap_tm_min_ps"] == pytest.approx(20) and found["branch1_ns"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("late", [0.18e-9, 0.3e-9])
+def test_break_waits_for_branch_1_when_it_comes_last(design, late):
+    values = figure_values()
+    for index, start in ((2, 20e-9), (3, 30e-9)):
+        values[f"ong1_p{index}"] = start + 2.5e-9 + late
+    found = bench.phases_figures(values, phases_sizes(), design, 1.8)
+    assert found["break_ps"] == pytest.approx(late * 1e12)
+
+
+@pytest.mark.parametrize("order", [(-30e-12, 20e-12), (20e-12, -30e-12)])
+def test_least_gap_at_t_m_in_either_half(design, order):
+    values = figure_values()
+    for half, gap in zip(("rising", "falling"), order):
+        values[f"onm_g4_{half}_p3"] = 30e-9 + 2.75e-9 + 1.75e-9 + gap
+    assert bench.phases_figures(values, phases_sizes(), design, 1.8)["gap_tm_min_ps"] == pytest.approx(-30)
 
 
 @pytest.mark.parametrize("shift", [(0.0, 90e-12), (90e-12, 0.0)])
@@ -353,3 +378,48 @@ def test_drive_levels_hold_through_a_change_of_the_bit(tmp_path):
                "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typical", "SIGNOFF_CAP": "typical", "SIGNOFF_VDD": "1.8"}
     found = bench.phases(deck, environ)
     assert found["d_hold"] == 1
+
+
+# drives of the core's other gates
+
+def test_plate_drives_by_hand(design):
+    devices = {"reset": {"w_um": 5.0}, "plate": {"ref_w_um": 40.0, "vss_w_um": 20.0}}
+    found = sizing.size_plates(design, devices)
+    drivers = design["drivers"]
+    wiring, select = drivers["wiring_um"], drivers["select_wiring_um"]
+    ref = (40.0 + wiring) / drivers["plate_taper"]
+    assert found["plates"]["ref"]["n_um"] == pytest.approx(ref, abs=0.01)
+    assert found["plates"]["vss"]["p_um"] == pytest.approx((20.0 + wiring) / drivers["plate_taper"], abs=0.01)
+    assert found["plates"]["ref"]["precharge_p_um"] == pytest.approx(drivers["precharge_p_share"] * ref, abs=0.02)
+    # the selects drive the wider drive's inputs and their own wiring
+    assert found["plates"]["discharge"]["n_um"] == pytest.approx((2 * ref + select) / drivers["discharge_taper"] / 2, abs=0.02)
+    assert found["plates"]["precharge"]["p_um"] == pytest.approx(
+        (ref + drivers["precharge_p_share"] * ref + select) / drivers["select_taper"], abs=0.03)
+    assert found["reset"]["n_um"] == pytest.approx((10.0 + wiring) / drivers["reset_taper"], abs=0.01)
+
+
+def test_drives_just_within_and_past_their_budget(design):
+    budget = SIZES["ctrl"]["driver_budget_ua"]
+    design["drivers"]["budget_ua"] = budget + 0.5
+    assert sizing.size(design)["ctrl"]["driver_budget_ua"] == pytest.approx(budget, abs=0.1)
+    design["drivers"]["budget_ua"] = budget - 0.5
+    with pytest.raises(sizing.DesignError, match="over the budget"):
+        sizing.size(design)
+
+
+def test_held_back_edge_by_hand(design):
+    logic, line = design["logic"], design["line"]
+    found = sizing.size_delay(design, "kick")
+    load = (sizing.mim_ff(design, logic["kick_mim_um"]) + line["wiring_ff"] + line["gate_ff_per_um"] * 3.0) * 1e-15
+    ohms = (logic["kick_ps"] - logic["kick_fixed_ps"]) * 1e-12 / (math.log(1 / line["threshold"]) * load)
+    assert sizing.resistor_ohm(design, found["resistor_l_um"]) == pytest.approx(ohms, rel=0.01)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("late_ps", 100.0, "must exceed"),
+    ("kick_mim_um", 0.0, "must exceed"),
+])
+def test_garbled_held_back_edges(design, key, value, words):
+    design["logic"][key] = value
+    with pytest.raises(sizing.DesignError, match=words):
+        sizing.check_design(design)

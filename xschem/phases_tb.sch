@@ -7,13 +7,12 @@ S {}
 E {}
 T {scsr_ctrl driving kit nfets of the core switch sizes, bits 1, 0, 0, 1, 1, third and fourth periods measured} 40 -1180 0 0 0.4 0.4 {}
 T {clock, bit, gate loads and measures come from phases_bench.spice} 100 -560 0 0 0.3 0.3 {}
-T {supplies and references} 660 -560 0 0 0.3 0.3 {}
+T {supplies and references; VDD rises over 0.5 ns, as in the pulse bench, for a sound operating point} 660 -560 0 0 0.3 0.3 {}
 T {RC reference: a MIM unit here, a branch-1 resistor on rref in phases_bench.spice} 660 -360 0 0 0.3 0.3 {}
 T {conduction thresholds: nfets at 100 nA times W/L} 660 -160 0 0 0.3 0.3 {}
 C {scsr_ctrl.sym} 400 -300 0 0 {name=xdut}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=p1 lab=VDD}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=p2 lab=VSS}
-C {devices/lab_pin.sym} 280 -420 0 0 {name=p3 lab=VCM}
 C {devices/ipin.sym} 280 -400 0 0 {name=p4 lab=CK0}
 C {devices/ipin.sym} 280 -380 0 0 {name=p5 lab=CK90}
 C {devices/ipin.sym} 280 -360 0 0 {name=p6 lab=CK180}
@@ -28,7 +27,7 @@ C {devices/opin.sym} 520 -360 0 0 {name=p14 lab=G1}
 C {devices/opin.sym} 520 -340 0 0 {name=p15 lab=G2}
 C {devices/opin.sym} 520 -320 0 0 {name=p16 lab=G3}
 C {devices/opin.sym} 520 -300 0 0 {name=p17 lab=G4}
-C {devices/vsource.sym} 700 -480 0 0 {name=vvdd value=\{vdd\} savecurrent=false}
+C {devices/vsource.sym} 700 -480 0 0 {name=vvdd value="pwl(0 0 0.5n \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} 700 -510 0 0 {name=p18 lab=VDD}
 C {devices/gnd.sym} 700 -450 0 0 {name=l1 lab=GND}
 C {devices/vsource.sym} 820 -480 0 0 {name=vvss value=0 savecurrent=false}

@@ -14,7 +14,6 @@ L 4 100 180 -100 180 {}
 L 4 -100 180 -100 -180 {}
 L 4 -120 -160 -100 -160 {}
 L 4 -120 -140 -100 -140 {}
-L 4 -120 -120 -100 -120 {}
 L 4 -120 -100 -100 -100 {}
 L 4 -120 -80 -100 -80 {}
 L 4 -120 -60 -100 -60 {}
@@ -31,7 +30,6 @@ L 4 100 -20 120 -20 {}
 L 4 100 0 120 0 {}
 B 5 -122.5 -162.5 -117.5 -157.5 {name=VDD dir=inout}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=VSS dir=inout}
-B 5 -122.5 -122.5 -117.5 -117.5 {name=VCM dir=inout}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=CK0 dir=in}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=CK90 dir=in}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=CK180 dir=in}
@@ -50,7 +48,6 @@ T {@symname} -60 -210 0 0 0.3 0.3 {}
 T {@name} 100 -205 0 0 0.2 0.2 {}
 T {VDD} -95 -164 0 0 0.2 0.2 {}
 T {VSS} -95 -144 0 0 0.2 0.2 {}
-T {VCM} -95 -124 0 0 0.2 0.2 {}
 T {CK0} -95 -104 0 0 0.2 0.2 {}
 T {CK90} -95 -84 0 0 0.2 0.2 {}
 T {CK180} -95 -64 0 0 0.2 0.2 {}

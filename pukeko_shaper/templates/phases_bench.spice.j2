@@ -38,7 +38,7 @@ meas tran ck270_{{ p.tag }} when v(CK270)='vdd/2' fall=1 from={{ p.start }}
 meas tran ck180_{{ p.tag }} when v(CK180)='vdd/2' fall=1 from={{ p.half }}
 {% for k in gates -%}
 {% for level in (10, 50, 90) -%}
-meas tran g{{ k }}_rise{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' rise=1 from={{ p.quarter }}
+meas tran g{{ k }}_rise{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' rise=1 from={{ p.start if k == 1 else p.quarter }}
 meas tran g{{ k }}_fall{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' fall=1 from={{ p.quarter }}
 {% endfor -%}
 meas tran g{{ k }}_peak_{{ p.tag }} max v(G{{ k }}) from={{ p.quarter }} to={{ p.end }}
@@ -50,6 +50,8 @@ meas tran off4_{{ gate|lower }}_{{ p.tag }} when v({{ gate }})=vx_{{ level }} fa
 {% for gate, level in p.on_quarter -%}
 meas tran on4_{{ gate|lower }}_{{ p.tag }} when v({{ gate }})=vx_{{ level }} rise=1 from={{ p.eighth }}
 {% endfor -%}
+* branch 1 rises inside the reset window, once the kick has settled, its top plate at VCM
+meas tran ong1_{{ p.tag }} when v(G1)=vx_mid rise=1 from={{ p.start }}
 {% for half in ("rising", "falling") -%}
 {% for k in gates[:-1] -%}
 meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }}

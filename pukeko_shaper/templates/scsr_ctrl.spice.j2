@@ -30,72 +30,93 @@ XP{{ name }} {{ d }} {{ g }} {{ s }} VDD {{ p }} W={{ w }} L={{ l }}
 {{- pmos(name ~ loop.index, out if loop.last else (name ~ "_" ~ loop.index)|lower, input, "VDD" if loop.first else (name ~ "_" ~ loop.index0)|lower, wp) }}
 {%- endfor %}
 {%- endmacro %}
-{%- macro aoi22(name, out, a, b, c2, d) %}
-{{- nmos(name ~ 1, out, a, (name ~ "_a")|lower, 1.3) }}
-{{- nmos(name ~ 2, (name ~ "_a")|lower, b, "VSS", 1.3) }}
-{{- nmos(name ~ 3, out, c2, (name ~ "_b")|lower, 1.3) }}
-{{- nmos(name ~ 4, (name ~ "_b")|lower, d, "VSS", 1.3) }}
-{{- pmos(name ~ 1, (name ~ "_c")|lower, a, "VDD", 1.3) }}
-{{- pmos(name ~ 2, (name ~ "_c")|lower, b, "VDD", 1.3) }}
-{{- pmos(name ~ 3, out, c2, (name ~ "_c")|lower, 1.3) }}
-{{- pmos(name ~ 4, out, d, (name ~ "_c")|lower, 1.3) }}
+{%- macro delay(name, out, inp, stage) %}
+{{- inv(name ~ "A", (name ~ "_a")|lower, inp, 1.0, 2.0) }}
+XR{{ name }} {{ (name ~ "_a")|lower }} {{ (name ~ "_x")|lower }} VSS {{ r }} L={{ stage.resistor_l_um }}
+XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ stage.mim_um }}
+{{- inv(name ~ "B", out, (name ~ "_x")|lower, 1.0, 2.0) }}
 {%- endmacro %}
 {%- set segments = ctrl.gates|length %}
 {%- set gates = [] %}{% for k in range(segments) %}{% set _ = gates.append('G%d' % (k + 1)) %}{% endfor %}
-.subckt scsr_ctrl VDD VSS VCM CK0 CK90 CK180 CK270 D RST BREFP BSSP BREFN BSSN {{ gates|join(' ') }}
+{%- set plates = ctrl.plates %}
+.subckt scsr_ctrl VDD VSS CK0 CK90 CK180 CK270 D RST BREFP BSSP BREFN BSSN {{ gates|join(' ') }}
+* The layout stacks the groups below from its top edge down in this order. The held-back clock
+* edges and their MIM units come after the plate drives, so that the drives' lines climb
+* straight to the core.
 
 * bit latch, open while CK0 and CK270
-{{- nand("LOAD", "load_n", ["CK0", "CK270"], 0.65, 1.0) }}
-{{- inv("LOAD", "load", "load_n", 1.0, 2.0) }}
 {{- pmos("BITA", "bit_a", "CK180", "VDD", 2.0) }}
 {{- pmos("BITB", "bit_b", "CK90", "bit_a", 2.0) }}
 {{- pmos("BITC", "bit_x", "D", "bit_b", 2.0) }}
 {{- nmos("BITC", "bit_x", "D", "bit_c", 1.0) }}
 {{- nmos("BITB", "bit_c", "CK0", "bit_d", 1.0) }}
 {{- nmos("BITA", "bit_d", "CK270", "VSS", 1.0) }}
-{{- inv("BIT", "bit", "bit_x", 0.65, 1.3) }}
+{{- inv("BIT", "bit", "bit_x", 2.0, 4.0) }}
 {{- inv("BITKEEP", "bit_x", "bit", 0.42, 0.42, 2.0) }}
-{{- inv("BITN", "bit_n", "bit", 0.65, 1.3) }}
+{{- inv("BITN", "bit_n", "bit", 2.0, 4.0) }}
 
-* discharge: the reset's gate below its conduction level (an nfet with its source at VCM) and not the latch window
-{{- nmos("DISR", "discharge", "RST", "VCM", 3.0) }}
-{{- nmos("DISL", "discharge", "load", "VSS", 1.0) }}
-{{- pmos("DISL", "discharge_a", "load", "VDD", 3.0) }}
-{{- pmos("DISR", "discharge", "RST", "discharge_a", 3.0) }}
-{{- inv("DISN", "discharge_n", "discharge", 1.0, 2.0) }}
+* discharge window, T/4 to T
+{{- nand("DIS", "dis", ["CK0", "CK270"], 1.0, 1.0) }}
+{{- inv("DISN", "dis_n", "dis", 0.65, 1.3) }}
 
-* held bit for the discharge, open while the discharge is off
-{{- pmos("HELDA", "held_a", "discharge", "VDD", 2.0) }}
+* held bit for the discharge, open from late to T/4, while no discharge select is on
+{{- nor("OPEN", "held_open", ["CK90", "late_n"], 1.0, 2.0) }}
+{{- inv("SHUT", "held_shut", "held_open", 0.65, 1.3) }}
+{{- pmos("HELDA", "held_a", "held_shut", "VDD", 2.0) }}
 {{- pmos("HELDB", "held_x", "bit", "held_a", 2.0) }}
 {{- nmos("HELDB", "held_x", "bit", "held_c", 1.0) }}
-{{- nmos("HELDA", "held_c", "discharge_n", "VSS", 1.0) }}
-{{- inv("HELD", "held", "held_x", 0.65, 1.3) }}
+{{- nmos("HELDA", "held_c", "held_open", "VSS", 1.0) }}
+{{- inv("HELD", "held", "held_x", 2.0, 4.0) }}
 {{- inv("HELDKEEP", "held_x", "held", 0.42, 0.42, 2.0) }}
-{{- inv("HELDN", "held_n", "held", 0.65, 1.3) }}
+{{- inv("HELDN", "held_n", "held", 2.0, 4.0) }}
 
-* reset window: CK0 and CK270, the discharge off, and branch M's gate below its conduction level
-{{- nmos("RSTA", "reset", "CK180", "VSS", 2.0) }}
-{{- nmos("RSTB", "reset", "CK90", "VSS", 2.0) }}
-{{- nmos("RSTC", "reset", "discharge", "VSS", 1.0) }}
-{{- nmos("RSTM", "reset", "G" ~ segments, "VCM", 4.0) }}
-{{- pmos("RSTA", "reset_a", "CK180", "VDD", 3.0) }}
-{{- pmos("RSTB", "reset_b", "CK90", "reset_a", 3.0) }}
-{{- pmos("RSTC", "reset", "discharge", "reset_b", 3.0) }}
-{{- inv("RSTN", "reset_n", "reset", 1.5, 3.0) }}
-{{- inv("RST", "RST", "reset_n", ctrl.reset_n_um, 2 * ctrl.reset_n_um) }}
+* reset: not CK90 and later, so that it stops one gate after the rise of CK90, and starts after
+* the discharge drives have stopped at T
+{{- nor("RST", "RST", ["CK90", "later_n"], ctrl.reset.n_um, ctrl.reset.p_um) }}
 
-* bottom-plate drives: precharge from the reset window and the bit, discharge from the discharge and the held bit
-{{- aoi22("BREFP", "brefp_x", "reset", "bit", "discharge", "held_n") }}
-{{- inv("BREFP", "BREFP", "brefp_x", ctrl.ref_n_um, 2 * ctrl.ref_n_um) }}
-{{- aoi22("BSSP", "bssp_x", "reset", "bit_n", "discharge", "held") }}
-{{- inv("BSSP", "BSSP", "bssp_x", ctrl.vss_n_um, 2 * ctrl.vss_n_um) }}
-{{- aoi22("BREFN", "brefn_x", "reset", "bit_n", "discharge", "held") }}
-{{- inv("BREFN", "BREFN", "brefn_x", ctrl.ref_n_um, 2 * ctrl.ref_n_um) }}
-{{- aoi22("BSSN", "bssn_x", "reset", "bit", "discharge", "held_n") }}
-{{- inv("BSSN", "BSSN", "bssn_x", ctrl.vss_n_um, 2 * ctrl.vss_n_um) }}
+* bottom-plate drives: a NAND of the precharge select (later, CK270 and the bit) and the discharge
+* select (CK90 or not late, and the held bit), whose pull-ups are sized for the edge that each
+* starts. The discharge holds past T until branch M has stopped conducting, since a drive that
+* lets go first kicks the floating bottom plate with its channel charge while branch M still
+* carries the top plate's current (2% of the charge on the schematic at tt).
+{%- for drive, bit, held in (("BREFP", "bit", "held_n"), ("BSSP", "bit_n", "held"), ("BREFN", "bit_n", "held"), ("BSSN", "bit", "held_n")) %}
+{%- set size = plates.ref if "REF" in drive else plates.vss %}
+{%- set pre = (drive ~ "_pre")|lower %}
+{%- set dis = (drive ~ "_dis")|lower %}
+{{- nmos("PRE" ~ drive ~ 1, pre, "later", pre ~ "_a", plates.precharge.n_um) }}
+{{- nmos("PRE" ~ drive ~ 2, pre ~ "_a", "CK270", pre ~ "_b", plates.precharge.n_um) }}
+{{- nmos("PRE" ~ drive ~ 3, pre ~ "_b", bit, "VSS", plates.precharge.n_um) }}
+{{- pmos("PRE" ~ drive ~ 1, pre, "later", "VDD", plates.precharge.hold_p_um) }}
+{{- pmos("PRE" ~ drive ~ 2, pre, "CK270", "VDD", plates.precharge.p_um) }}
+{{- pmos("PRE" ~ drive ~ 3, pre, bit, "VDD", plates.precharge.hold_p_um) }}
+{{- nmos("DRV" ~ drive ~ 1, drive, pre, (drive ~ "_m")|lower, size.n_um) }}
+{{- pmos("DRV" ~ drive ~ 1, drive, pre, "VDD", size.precharge_p_um) }}
+{{- nmos("DRV" ~ drive ~ 2, (drive ~ "_m")|lower, dis, "VSS", size.n_um) }}
+{{- pmos("DRV" ~ drive ~ 2, drive, dis, "VDD", size.p_um) }}
+{{- nmos("DIS" ~ drive ~ 1, dis, "CK90", dis ~ "_a", plates.discharge.n_um) }}
+{{- nmos("DIS" ~ drive ~ 2, dis, "late_n", dis ~ "_a", plates.discharge.hold_n_um) }}
+{{- nmos("DIS" ~ drive ~ 3, dis ~ "_a", held, "VSS", plates.discharge.n_um) }}
+{{- pmos("DIS" ~ drive ~ 1, dis ~ "_b", "CK90", "VDD", plates.discharge.p_um) }}
+{{- pmos("DIS" ~ drive ~ 2, dis, "late_n", dis ~ "_b", plates.discharge.p_um) }}
+{{- pmos("DIS" ~ drive ~ 3, dis, held, "VDD", plates.discharge.hold_p_um) }}
+{%- endfor %}
 
-* delay line, started by the discharge while CK90 and CK0
-{{- nor("START", "start", ["CK180", "CK270", "discharge_n"], 1.0, 6.0) }}
+* CK0 held back past branch M's conduction, which ends the discharge at T, and again for the
+* reset and the precharge
+{{- delay("LATE", "late_b", "CK0", ctrl.late) }}
+{{- inv("LATEN", "late_n", "late_b", ctrl.late.driver_n_um, 2 * ctrl.late.driver_n_um) }}
+{{- inv("LATED", "late", "late_n", ctrl.late.buffer_n_um, 2 * ctrl.late.buffer_n_um) }}
+{{- inv("LATERN", "later_n", "late", ctrl.late.buffer_n_um, 2 * ctrl.late.buffer_n_um) }}
+{{- inv("LATER", "later", "later_n", ctrl.late.driver_n_um, 2 * ctrl.late.driver_n_um) }}
+
+* held back again until the kick of the bottom plates has settled, for branch 1
+{{- delay("KICK", "kick_b", "later", ctrl.kick) }}
+{{- inv("KICKN", "kick_n", "kick_b", 1.0, 2.0) }}
+{{- inv("KICKD", "kick", "kick_n", 2.0, 4.0) }}
+
+* delay line, started with the discharge while CK0 and CK90; CK270 keeps it from starting at T,
+* where CK180 falls a few gates before the discharge window shuts
+{{- nor("START", "start", ["CK180", "CK270", "dis_n"], 1.0, 6.0) }}
 {%- set line = ctrl.line %}
 {{- inv("SENSE1", "sense1", "start", line.sense_n_um, line.sense_p_um) }}
 {{- inv("TAP1", "tap1", "sense1", 1.0, 2.0) }}
@@ -112,11 +133,11 @@ XC{{ k }} node{{ k }} VSS {{ c }} W={{ stage.mim_um }} L={{ stage.mim_um }}
 {%- endfor %}
 {{- inv("LAST", "last_n", "tap" ~ segments, 2.0, 4.0) }}
 
-* segment gates 1 to M-1: tap k and CK90 and CK0 and not tap M; branch 1 opens with CK90,
-* since it carries no current until the bottom plate steps
+* segment gates 1 to M-1, each off at tap M or at the fall of CK0: branch 1 from the kick's end,
+* inside the reset window, where it carries no current, and branch k from tap k while CK90
 {%- for gate in ctrl.gates[:-1] %}
 {%- set k = loop.index %}
-{{- nand("GATE" ~ k, "gate" ~ k ~ "_x", ["last_n", "CK0", "CK90"] + ([] if k == 1 else ["tap" ~ k]), 3.0, 1.0) }}
+{{- nand("GATE" ~ k, "gate" ~ k ~ "_x", ["last_n", "CK0"] + (["kick"] if k == 1 else ["CK90", "tap" ~ k]), 3.0, 1.0) }}
 {{- nmos("DRV" ~ k, "gate" ~ k ~ "_drive", "gate" ~ k ~ "_x", "VSS", gate.driver_n_um, gate.driver_n_l_um) }}
 {{- pmos("DRV" ~ k, "gate" ~ k ~ "_drive", "gate" ~ k ~ "_x", "VDD", gate.driver_p_um) }}
 XRG{{ k }} gate{{ k }}_drive G{{ k }} VSS {{ r }} L={{ gate.resistor_l_um }}

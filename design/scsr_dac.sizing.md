@@ -12,28 +12,40 @@ The search chose M = 4, gamma = 0.16 and tau/T = 0.075 (ripple 0.2909). The SCR 
 
 | branch | switch W (um) | resistor L (um) | branch (ohm) | switch at tt (ohm) | mean source (V) |
 |---|---|---|---|---|---|
-| 1 | 9.29 | 2.94 | 4550.8 | 155.7 | 0.4832 |
-| 2 | 3.2 | 7.01 | 10824.7 | 416.5 | 0.4439 |
-| 3 | 4.33 | 4.88 | 7544.2 | 293.1 | 0.416 |
-| 4 | 45.64 | 0.62 | 994.1 | 24.0 | 0.3129 |
+| 1 | 8.74 | 3.11 | 4809.1 | 165.5 | 0.4832 |
+| 2 | 3.03 | 7.41 | 11429.2 | 439.9 | 0.4439 |
+| 3 | 4.09 | 5.15 | 7960.4 | 310.3 | 0.416 |
+| 4 | 28.83 | 0.83 | 1309.9 | 38.0 | 0.3129 |
 
-Each half has 4 MIM units of 75.645 fF and an estimated 151.895 fF on its top plate. The tail's time constant is 0.485 ns, and the pulse model gives 90.597 dB and a peak of 7.35 Q/T at tt for these sizes.
+Each half has 4 MIM units of 75.645 fF and an estimated 127.221 fF on its top plate. The tail's time constant is 0.6012 ns, and the pulse model gives 72.767 dB and a peak of 5.9296 Q/T at tt for these sizes.
 
-The drawn tail is shorter than the search's tau by the design's resize. Over the spread the pulse model gives it 48.1609 dB at worst (RC 1.5702, tracking 1.15). With branch M's resistor doubled, a tail of 0.9234 ns, it gives 26.5673 dB at worst (RC 1.5702, tracking 1.15), and with branch M open a charge of 0.5775 to 0.6946.
+Over the spread the pulse model gives the drawn tail 38.9909 dB at worst (RC 1.5702, tracking 1.15). With branch M's resistor doubled, a tail of 1.1491 ns, it gives 22.468 dB at worst (RC 1.5702, tracking 1.15), and with branch M open a charge of 0.5775 to 0.6946.
 
 The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal delay after the start of the discharge times the line's typical speed.
 
 | tap | target (ns) | expected by the model (ns) | resistor L of its pair (um) | MIM side (um) |
 |---|---|---|---|---|
-| 2 | 0.5896 | 0.5898 | 7.15 | 2.0 |
-| 3 | 1.0076 | 1.0079 | 5.17 | 2.0 |
-| 4 | 1.304 | 1.3044 | 3.84 | 2.0 |
+| 2 | 0.5896 | 0.5894 | 6.5 | 2.0 |
+| 3 | 1.0076 | 1.0075 | 5.17 | 2.0 |
+| 4 | 1.304 | 1.304 | 3.84 | 2.0 |
 
 Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at tt; the greatest edge that the shortest segment allows at ss, 1.62 V, is 520 ps.
 
 | gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |
 |---|---|---|---|
-| G1 | 0.42/0.15 | 2.0 | 4.3 |
-| G2 | 0.42/0.4 | 2.0 | 13.16 |
-| G3 | 0.42/0.3 | 2.0 | 9.64 |
-| G4 | 8.0/0.15 | 16.0 | 1.11 |
+| G1 | 0.42/0.15 | 2.0 | 4.73 |
+| G2 | 0.42/0.42 | 2.0 | 13.94 |
+| G3 | 0.42/0.31 | 2.0 | 10.34 |
+| G4 | 22.56/0.15 | 11.28 | 2.12 |
+
+The reset and the bottom-plate drives are tapered from the switch gates that they drive. Branch M's gate falls through two nfets in series as wide as its driver nfet above.
+
+| stage | nfet W (um) | pfet W (um) |
+|---|---|---|
+| reset NOR | 2.04 | 6.12 |
+| VREF drive NAND | 13.2 | 13.2, precharge 6.6 |
+| VSS drive NAND | 9.74 | 9.74, precharge 4.87 |
+| precharge select | 5.8 | 11.6 |
+| discharge select | 4.6 | 9.2 |
+
+The reset and the precharge wait for CK0 through one RC stage (resistor L 0.9 um, MIM 2.0 um), and branch 1 through a second (resistor L 5.93 um, MIM 2.0 um). The core's gates and these drives take 96.5 uA by the design's budget.
