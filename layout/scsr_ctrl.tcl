@@ -24,7 +24,7 @@ set n_finger_max 2.0
 set p_finger_max 4.0
 set segment_choices {6 8 10 12 15 20}
 set row_slack 3.0
-set area_budget 6000.0
+set area_budget 9000.0
 set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers

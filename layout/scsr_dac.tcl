@@ -230,11 +230,66 @@ proc take {layer area} {
     dict lappend drawn $layer $area
 }
 
+# Rectangles of the flattened phase cell's layers over its whole box, read
+# once through a saved selection as net_tiles reads a net's. A search for a
+# gate line asks about thousands of columns and rows, and each question put
+# to Magic took about 40 ms.
+proc layer_tiles {layers area} {
+    global flat
+    load $flat
+    box values {*}[lmap value $area {um $value}]
+    select clear
+    select area $layers
+    close [file tempfile stem]
+    cellname timestamp __SELECT__ 0
+    select save $stem
+    select clear
+    set file [open $stem.mag]
+    set text [read $file]
+    close $file
+    file delete $stem $stem.mag
+    set tiles {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "rect"} {
+            lappend tiles [lmap value [lrange $line 1 4] {magic::i2u $value}]
+        }
+    }
+    return $tiles
+}
+
+# Tiles filed by the 5 um columns of x that they span, so that a question
+# about a rectangle looks only at the tiles of its own columns.
+proc file_tiles {tiles} {
+    set columns [dict create]
+    foreach tile $tiles {
+        lassign $tile x0 - x1 -
+        for {set k [expr {int(floor($x0 / 5.0))}]} {$k <= int(floor($x1 / 5.0))} {incr k} {
+            dict lappend columns $k $tile
+        }
+    }
+    return $columns
+}
+
+proc clear_of {columns area} {
+    lassign $area x0 - x1 -
+    for {set k [expr {int(floor($x0 / 5.0))}]} {$k <= int(floor($x1 / 5.0))} {incr k} {
+        if {![dict exists $columns $k]} {
+            continue
+        }
+        foreach tile [dict get $columns $k] {
+            if {[overlaps $area $tile]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
 # met4 rectangle clear of the phase cell's met4 and capm and of earlier wires
 proc met4_clear {area} {
-    global capm_keepout
-    return [expr {[clear_of_drawn metal4 $area] && [free metal4,via3,mimcc [grow $area 0.3]] &&
-        [free mimcap [grow $area $capm_keepout]]}]
+    global capm_keepout met4_tiles capm_tiles
+    return [expr {[clear_of_drawn metal4 $area] && [clear_of $met4_tiles [grow $area 0.3]] &&
+        [clear_of $capm_tiles [grow $area $capm_keepout]]}]
 }
 
 # whether an area of the flattened phase cell holds none of the layers but
@@ -252,7 +307,7 @@ proc foreign_free {area layers metal x y} {
 
 # met3 pad at an access point, clear of other nets' met3 and of earlier wires
 proc pad_clear {area metal x y} {
-    return [expr {[clear_of_drawn metal3 $area] && [foreign_free [grow $area 0.295] metal3,via2,via3 $metal $x $y]}]
+    return [expr {[clear_of_drawn metal3 $area] && [foreign_free [grow $area 0.3] metal3,via2,via3 $metal $x $y]}]
 }
 
 # Access points of a phase cell net for a climb on met4, best first, each
@@ -333,8 +388,9 @@ proc climb {access} {
 # pin, on met4 runs that only climb or run level. One jog is tried first,
 # its row as low as the phase cell's met4 and capm allow, then two. The
 # middle column of two is sought between the ends first, where it adds no
-# length.
-proc gate_path {x y target_x top reach} {
+# length, then outward to the far side of the phase cell, every step for
+# the rows and the middle columns.
+proc gate_path {x y target_x top reach {step 0.1}} {
     global gate_wire
     if {![met4_clear [column $x $y $y]]} {
         return {}
@@ -353,7 +409,7 @@ proc gate_path {x y target_x top reach} {
         set last [on_grid [expr {$last - 0.1}]]
     }
 
-    for {set level $last} {$level <= $first} {set level [on_grid [expr {$level + 0.1}]]} {
+    for {set level $last} {$level <= $first} {set level [on_grid [expr {$level + $step}]]} {
         if {[met4_clear [row $level $x $target_x $gate_wire]]} {
             return [list $x $y $x $level $target_x $level]
         }
@@ -363,21 +419,21 @@ proc gate_path {x y target_x top reach} {
     set low [expr {min($x, $target_x)}]
     set high [expr {max($x, $target_x)}]
     set middles {}
-    for {set m [on_grid [expr {$low + 0.1}]]} {$m < $high} {set m [on_grid [expr {$m + 0.1}]]} {
+    for {set m [on_grid [expr {$low + $step}]]} {$m < $high} {set m [on_grid [expr {$m + $step}]]} {
         lappend middles $m
     }
-    for {set step 0.1} {$step <= 20.0} {set step [expr {$step + 0.1}]} {
-        lappend middles [on_grid [expr {$low - $step}]] [on_grid [expr {$high + $step}]]
+    for {set out $step} {$out <= 120.0} {set out [expr {$out + $step}]} {
+        lappend middles [on_grid [expr {$low - $out}]] [on_grid [expr {$high + $out}]]
     }
     foreach middle $middles {
         if {$first < $last && ![met4_clear [column $middle $first $last $gate_wire]]} {
             continue
         }
-        for {set lower $y} {$lower <= $first} {set lower [on_grid [expr {$lower + 0.1}]]} {
+        for {set lower $y} {$lower <= $first} {set lower [on_grid [expr {$lower + $step}]]} {
             if {![met4_clear [row $lower $x $middle $gate_wire]]} {
                 continue
             }
-            for {set upper [expr {max($last, $lower)}]} {$upper <= $top} {set upper [on_grid [expr {$upper + 0.1}]]} {
+            for {set upper [expr {max($last, $lower)}]} {$upper <= $top} {set upper [on_grid [expr {$upper + $step}]]} {
                 if {![met4_clear [column $middle $lower $upper $gate_wire]]} {
                     break
                 }
@@ -406,18 +462,44 @@ proc gate_parts {corners reach} {
     return $parts
 }
 
+# A gate line is sought on a 0.5 um step from access points at least 0.5 um
+# apart, then on a 0.1 um step from every access point, which can take
+# minutes.
 proc route_gate {name target_x top reach} {
-    foreach candidate [met4_access $name $target_x $top] {
-        lassign $candidate - layer x y area
-        set corners [gate_path $x $y $target_x $top $reach]
-        if {$corners ne {}} {
-            foreach part [gate_parts $corners $reach] {
-                take metal4 $part
+    set candidates [met4_access $name $target_x $top]
+    foreach {step tried} [list 0.5 [spread $candidates] 0.1 $candidates] {
+        foreach candidate $tried {
+            lassign $candidate - layer x y area
+            set corners [gate_path $x $y $target_x $top $reach $step]
+            if {$corners ne {}} {
+                foreach part [gate_parts $corners $reach] {
+                    take metal4 $part
+                }
+                return [list $layer $x $y $area $corners]
             }
-            return [list $layer $x $y $area $corners]
         }
     }
     error "no clear met4 path for $name"
+}
+
+# access points at least 0.5 um apart, best first
+proc spread {candidates} {
+    set kept {}
+    foreach candidate $candidates {
+        lassign $candidate - - x y
+        set near 0
+        foreach other $kept {
+            lassign $other - - ox oy
+            if {abs($x - $ox) < 0.5 && abs($y - $oy) < 0.5} {
+                set near 1
+                break
+            }
+        }
+        if {!$near} {
+            lappend kept $candidate
+        }
+    }
+    return $kept
 }
 
 # Other nets climb one straight column to their level in the channel.
@@ -568,6 +650,11 @@ proc build {} {
     #
     # Gate lines first, then a straight climb from the phase cell to the
     # channel for each other net, all measured on the flattened phase cell.
+    load $flat
+    global met4_tiles capm_tiles
+    set whole [list $ctrl_x0 $ctrl_y0 $ctrl_x1 $ctrl_y1]
+    set met4_tiles [file_tiles [layer_tiles metal4,via3,mimcc $whole]]
+    set capm_tiles [file_tiles [layer_tiles mimcap $whole]]
     load $flat
     set gate_paths {}
     foreach name $gates {
