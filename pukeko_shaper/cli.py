@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import bench, netlist, sizing
+from . import bench, budget, netlist, sizing
 
 
 def report(sizes):
@@ -32,8 +32,8 @@ def report(sizes):
               f"pulse model gives {model['supp_db']} dB and a peak of {model['peak_tq']} Q/T at tt for these sizes.", ""]
     faults = sizes["faults"]
     doubled, clean = faults["last_resistor_doubled_supp_db"], faults["clean_supp_db"]
-    lines += ["The drawn tail is shorter than the search's tau by the design's resize. Over the spread the pulse model "
-              f"gives it {clean['value']} dB at worst (RC {clean['rc']}, tracking {clean['tracking']}). With branch M's "
+    lines += ["Over the spread the pulse model gives the drawn tail "
+              f"{clean['value']} dB at worst (RC {clean['rc']}, tracking {clean['tracking']}). With branch M's "
               f"resistor doubled, a tail of {faults['doubled_tail_ns']} ns, it gives {doubled['value']} dB at worst "
               f"(RC {doubled['rc']}, tracking {doubled['tracking']}), and with branch M open a charge of "
               f"{faults['branch_m_open_charge'][0]} to {faults['branch_m_open_charge'][1]}.", ""]
@@ -49,6 +49,19 @@ def report(sizes):
               "| gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |", "|---|---|---|---|"]
     lines += [f"| G{index} | {gate['driver_n_um']}/{gate['driver_n_l_um']} | {gate['driver_p_um']} | {gate['resistor_l_um']} |"
               for index, gate in enumerate(ctrl["gates"], 1)]
+    plates = ctrl["plates"]
+    lines += ["", "The reset and the bottom-plate drives are tapered from the switch gates that they drive. Branch M's "
+              "gate falls through two nfets in series as wide as its driver nfet above.", "",
+              "| stage | nfet W (um) | pfet W (um) |", "|---|---|---|",
+              f"| reset NOR | {ctrl['reset']['n_um']} | {ctrl['reset']['p_um']} |",
+              f"| VREF drive NAND | {plates['ref']['n_um']} | {plates['ref']['p_um']}, precharge {plates['ref']['precharge_p_um']} |",
+              f"| VSS drive NAND | {plates['vss']['n_um']} | {plates['vss']['p_um']}, precharge {plates['vss']['precharge_p_um']} |",
+              f"| precharge select | {plates['precharge']['n_um']} | {plates['precharge']['p_um']} |",
+              f"| discharge select | {plates['discharge']['n_um']} | {plates['discharge']['p_um']} |",
+              "", f"The reset and the precharge wait for CK0 through one RC stage (resistor L {ctrl['late']['resistor_l_um']} um, "
+              f"MIM {ctrl['late']['mim_um']} um), and branch 1 through a second (resistor L {ctrl['kick']['resistor_l_um']} um, "
+              f"MIM {ctrl['kick']['mim_um']} um). The core's gates and these drives take {ctrl['driver_budget_ua']} uA by the "
+              "design's budget."]
     lines.append("")
     return "\n".join(lines)
 
@@ -88,6 +101,15 @@ def couplings(arguments):
     print("\n".join(lines))
 
 
+def supply_budget(arguments):
+    if arguments.frequency is None:
+        frequency = 1e9 / sizing.load_design(arguments.design)["clock"]["period_ns"]
+    else:
+        frequency = arguments.frequency * 1e6
+    print(budget.report(arguments.netlists, arguments.process, arguments.temp, arguments.vdd, frequency,
+                        arguments.extracted))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pukeko-shaper")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -99,9 +121,17 @@ def main(argv=None):
     verb.add_argument("netlist", nargs="?", default="build/extracted/scsr_core.spice")
     verb.add_argument("--sizes", default="design/scsr_dac.sizes.json")
     verb.add_argument("--unit", default="build/layout/mim_unit.spice")
+    verb = verbs.add_parser("budget", help="the supply current that VDD spends each period, by net group")
+    verb.add_argument("--extracted", help="a flat extraction of scsr_dac, for the wiring")
+    verb.add_argument("--netlists", default="build/netlist")
+    verb.add_argument("--design", default="design/scsr_dac.toml")
+    verb.add_argument("--process", default="tt")
+    verb.add_argument("--temp", type=float, default=27.0)
+    verb.add_argument("--vdd", type=float, default=1.8)
+    verb.add_argument("--frequency", type=float, help="clock frequency in MHz; the design's clock period by default")
     arguments = parser.parse_args(argv)
     try:
-        {"size": size, "couplings": couplings}[arguments.verb](arguments)
+        {"size": size, "couplings": couplings, "budget": supply_budget}[arguments.verb](arguments)
     except (ValueError, OSError, bench.BenchError) as error:
         print(f"pukeko-shaper: {error}", file=sys.stderr)
         return 1
