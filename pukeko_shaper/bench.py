@@ -468,15 +468,14 @@ def phases_figures(values, sizes, design, vdd):
         for k in range(1, segments + 1):
             # A branch whose tap comes after CK180 is skipped by the clamp at T/2 and never
             # rises. A gate that never reaches 90% has no whole edge, and the full-on figure
-            # holds it.
+            # holds it. Its 90% crossings, if any, come from the next period, after its fall.
             if f"g{k}_rise10" not in got:
                 if k == 1 or k == segments:
                     raise BenchError(f"gate {k} never rose in {tag}")
                 continue
-            if f"g{k}_rise90" in got:
+            if got.get(f"g{k}_rise90", math.inf) < need(f"g{k}_fall10"):
                 each["edge"].append(got[f"g{k}_rise90"] - got[f"g{k}_rise10"])
-            if f"g{k}_fall90" in got:
-                each["edge"].append(need(f"g{k}_fall10") - got[f"g{k}_fall90"])
+                each["edge"].append(need(f"g{k}_fall10") - need(f"g{k}_fall90"))
             each["full"].append(need(f"g{k}_peak") / vdd)
         each["lag"].append(need("lag") - need("ck180"))
         group = lambda prefix: [value for key, value in got.items() if key.startswith(prefix)]

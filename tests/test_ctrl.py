@@ -287,6 +287,14 @@ def test_branch_skipped_by_the_clamp(design):
     assert found["full_on"] == pytest.approx(1.0)
 
 
+def test_gate_short_of_90_percent_has_no_edge(design):
+    values = figure_values()
+    values.update({"g2_rise90_p2": 30e-9 + 3.25e-9, "g2_fall90_p2": 30e-9 + 4.95e-9, "g2_peak_p2": 1.5})
+    found = bench.phases_figures(values, phases_sizes(), design, 1.8)
+    assert found["edge_min_ps"] == pytest.approx(300) and found["edge_max_ps"] == pytest.approx(350)
+    assert found["full_on"] == pytest.approx(1.5 / 1.8)
+
+
 def test_first_gate_that_never_rises_fails(design):
     values = figure_values()
     del values["g1_rise10_p2"]
