@@ -37,6 +37,7 @@ GATE_UM = 10.0
 INVERTER_UM = (1.0, 2.0)
 MIM_SIDE_UM = 2.0
 BODY_UM = 10.0
+THRESHOLD_UA = round(0.1 / 0.15, 4)
 STEP = "pulse(0 {vdd} 1n 50p 50p 4n 10n)"
 FALL = "pulse({vdd} 0 1n 50p 50p 4n 10n)"
 UNIT_DECK = f"""* a core switch, its channel at VCM
@@ -58,6 +59,12 @@ vplate plate 0 {STEP}
 xplate plate 0 {MIM} w={MIM_SIDE_UM} l={MIM_SIDE_UM}
 vbody body 0 {STEP}
 xbody body body 0 {RESISTOR} l={BODY_UM}
+* each polarity's threshold, diode-connected at 100 nA times W/L
+ithn 0 thn {THRESHOLD_UA}u
+xthn thn thn 0 0 {NFET} w=1 l=0.15
+vthsupply thsupply 0 {{vdd}}
+ithp thp 0 {THRESHOLD_UA}u
+xthp thp thp thsupply thsupply {PFET} w=1 l=0.15
 .control
 set num_threads=1
 tran 5p 4n
@@ -66,6 +73,8 @@ meas tran q_input integ i(vinput) from=0.9n to=3n
 meas tran q_driver integ i(vdriver) from=0.9n to=3n
 meas tran q_plate integ i(vplate) from=0.9n to=3n
 meas tran q_body integ i(vbody) from=0.9n to=3n
+meas tran v_thn find v(thn) at=0.9n
+meas tran v_thp find v(thp) at=0.9n
 .endc
 .end
 """
@@ -103,6 +112,7 @@ class Net:
     mim_um2: float = 0.0
     resistor_um: float = 0.0
     wiring_f: float = 0.0
+    stack: str = ""
 
     @property
     def activity(self):
@@ -219,6 +229,19 @@ def charged_nets(cells):
         elif each.model == MIM and each.nodes[0] in nets:
             nets[each.nodes[0]].mim_um2 += each.width_um * each.length_um
 
+    # A node inside a stack of one polarity swings a threshold short of the far rail.
+    polarity, gated = {}, set()
+    for each in devices:
+        if each.model in (NFET, PFET):
+            drain, gate, source, _ = each.nodes
+            gated.add(gate)
+            for node in (drain, source):
+                polarity.setdefault(node, set()).add(each.model)
+    for name, net in nets.items():
+        if not net.shared and name not in gated and not net.mim_um2 and not net.resistor_um \
+                and len(polarity.get(name, ())) == 1:
+            net.stack = polarity[name].pop()
+
     # core switch gates
     inside = {net.flat: net for net in nets.values() if net.shared}
     core_above = dict(zip(core_ports, instances[CORE][1]))
@@ -270,7 +293,7 @@ def unit_charges(process, temp, vdd):
     """Charge per unit of each load at the point, from one ngspice run: {name: fC}."""
     try:
         log = spice.run(spice.header(process, temp, vdd) + UNIT_DECK)
-        found = spice.values(log, [measure for measure, _, _ in UNITS.values()])
+        found = spice.values(log, [measure for measure, _, _ in UNITS.values()] + ["v_thn", "v_thp"])
     except spice.SimulationError as error:
         raise BudgetError(str(error)) from None
     charges = {}
@@ -279,15 +302,21 @@ def unit_charges(process, temp, vdd):
         charges[name] = -found[measure] * 1e15 / size
         if charges[name] <= 0:
             raise BudgetError(f"ngspice measured no charge on the {name}: {measure} = {found[measure]:.4g}")
+    charges[NFET], charges[PFET] = found["v_thn"], vdd - found["v_thp"]
+    for model in (NFET, PFET):
+        if not 0 < charges[model] < vdd:
+            raise BudgetError(f"ngspice measured a threshold of {charges[model]:.4g} V for {model} at {vdd} V")
     return charges
 
 
 def group_charges(nets, feeds, unit, vdd, wiring=True):
-    """Charge a period of each group, in fC; wiring only when an extraction was read."""
+    """Charge a period of each group, in fC; wiring only when an extraction was read. The
+    unit charges also hold each polarity's threshold (V) under its model's name."""
     charges = {group: 0.0 for group in GROUPS if wiring or group != "wiring"}
     for net in nets.values():
+        swing = (vdd - unit[net.stack]) / vdd if net.stack else 1.0
         own = (net.gate_um * unit["logic input"] + net.junction_um * unit["driver"] + net.mim_um2 * unit["MIM"]
-               + net.resistor_um * unit["resistor"])
+               + net.resistor_um * unit["resistor"]) * swing
         if net.shared or net.name in feeds:
             group = "drivers"
         elif net.mim_um2 or net.resistor_um:
@@ -297,7 +326,7 @@ def group_charges(nets, feeds, unit, vdd, wiring=True):
         charges["switch gates"] += net.switch_gate_um * unit["switch gate"] * net.activity
         charges[group] += own * net.activity
         if wiring:
-            charges["wiring"] += net.wiring_f * 1e15 * vdd * net.activity
+            charges["wiring"] += net.wiring_f * 1e15 * vdd * net.activity * swing
     return charges
 
 
@@ -311,7 +340,8 @@ def table(charges, frequency):
 
 def units_line(unit, process, temp, vdd):
     given = ", ".join(f"{name} {unit[name]:.3f} {UNITS[name][2]}" for name in UNITS)
-    return f"Charge per unit at {process}, {temp:g} C, {vdd:g} V: {given}."
+    return (f"Charge per unit at {process}, {temp:g} C, {vdd:g} V: {given}. Nodes inside a stack swing "
+            f"{vdd - unit[NFET]:.2f} V (nfets) or {vdd - unit[PFET]:.2f} V (pfets).")
 
 
 def report(folder, process, temp, vdd, frequency, extracted=None):

@@ -77,7 +77,28 @@ def test_tiny_cell_by_hand(tmp_path, design):
     assert sum(charges.values()) == pytest.approx(60.65)
 
 
-def test_no_wiring_group_without_anextraction(tmp_path):
+def test_node_inside_a_stack_swings_a_threshold_short(tmp_path):
+    stacked = CTRL.replace(f"XNRST RST late VSS VSS {N} W=2.0 L=0.15",
+                           f"XNRST RST late mid VSS {N} W=2.0 L=0.15\nXNRSTB mid CK0 VSS VSS {N} W=2.0 L=0.15")
+    cells = budget.read_netlists(write(tmp_path, stacked))
+    nets = budget.charged_nets(cells)
+    assert nets["mid"].stack == N and not nets["late"].stack and not nets["bit_x"].stack
+    unit = {**UNIT, N: 0.5, P: 0.6}
+    charges = budget.group_charges(nets, budget.feeding(nets, cells), unit, 1.8, wiring=False)
+    assert charges["logic"] == pytest.approx((3 * 1.0 + 3 * 0.5) / 2 + 4 * 0.5 * 1.3 / 1.8)
+
+
+@pytest.mark.parametrize("threshold", [0.0, 1.8])
+def test_threshold_outside_the_supply_fails(monkeypatch, threshold):
+    found = {measure: -1e-15 for measure, _, _ in budget.UNITS.values()}
+    found.update({"v_thn": threshold, "v_thp": 1.0})
+    monkeypatch.setattr(budget.spice, "run", lambda deck: "")
+    monkeypatch.setattr(budget.spice, "values", lambda log, names: found)
+    with pytest.raises(budget.BudgetError, match="threshold"):
+        budget.unit_charges("tt", 27, 1.8)
+
+
+def test_no_wiring_group_without_an_extraction(tmp_path):
     cells = budget.read_netlists(write(tmp_path))
     nets = budget.charged_nets(cells)
     assert "wiring" not in budget.group_charges(nets, budget.feeding(nets, cells), UNIT, 1.8, wiring=False)
@@ -90,7 +111,7 @@ def test_activity(net, rises):
 
 
 def test_verb_prints_the_table(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(budget, "unit_charges", lambda process, temp, vdd: UNIT)
+    monkeypatch.setattr(budget, "unit_charges", lambda process, temp, vdd: {**UNIT, N: 0.5, P: 0.6})
     argv = ["budget", "--netlists", str(write(tmp_path)), "--extracted", str(extraction(tmp_path)), "--frequency", "100"]
     assert cli.main(argv) == 0
     out = capsys.readouterr().out
@@ -108,7 +129,7 @@ def test_garbled_width(tmp_path, capsys):
     assert "XPRST has W=4,0, which does not parse" in fails(capsys, ["--netlists", str(folder)])
 
 
-def test_missingextraction(tmp_path, capsys):
+def test_missing_extraction(tmp_path, capsys):
     argv = ["--netlists", str(write(tmp_path)), "--extracted", str(tmp_path / "none.spice")]
     assert "none.spice does not exist" in fails(capsys, argv)
 
