@@ -25,9 +25,9 @@ The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal
 
 | tap | target (ns) | expected by the model (ns) | resistor L of its pair (um) | MIM side (um) |
 |---|---|---|---|---|
-| 2 | 0.5896 | 0.5894 | 6.5 | 2.0 |
-| 3 | 1.0076 | 1.0075 | 5.17 | 2.0 |
-| 4 | 1.304 | 1.304 | 3.84 | 2.0 |
+| 2 | 0.5968 | 0.5966 | 6.62 | 2.0 |
+| 3 | 1.02 | 1.0199 | 5.25 | 2.0 |
+| 4 | 1.32 | 1.3197 | 3.9 | 2.0 |
 
 Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at tt; the greatest edge that the shortest segment allows at ss, 1.62 V, is 520 ps.
 
