@@ -229,6 +229,7 @@ def phases_bench(sizes, source):
             "eighth": f"{start + period / 8:.6e}", "quarter": f"{start + period / 4:.6e}",
             "half": f"{start + period / 2:.6e}", "change": f"{start + 0.75 * period + CLOCK_EDGE:.6e}",
             "late": f"{start + 0.9 * period:.6e}", "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
+            "fall_end": f"{start + 1.125 * period:.6e}",
             "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge),
             "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
             "on_end": levels(["RST"] + (upcoming if following == bit else [])),

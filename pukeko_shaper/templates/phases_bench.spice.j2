@@ -39,7 +39,11 @@ meas tran ck180_{{ p.tag }} when v(CK180)='vdd/2' fall=1 from={{ p.half }}
 {% for k in gates -%}
 {% for level in (10, 50, 90) -%}
 meas tran g{{ k }}_rise{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' rise=1 from={{ p.start if k == 1 else p.quarter }}
+{%- if level == 90 %}
+meas tran g{{ k }}_fall{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' fall=LAST from={{ p.quarter }} to={{ p.fall_end }}
+{%- else %}
 meas tran g{{ k }}_fall{{ level }}_{{ p.tag }} when v(G{{ k }})='vdd*{{ level / 100 }}' fall=1 from={{ p.quarter }}
+{%- endif %}
 {% endfor -%}
 meas tran g{{ k }}_peak_{{ p.tag }} max v(G{{ k }}) from={{ p.quarter }} to={{ p.end }}
 {% endfor -%}
