@@ -58,6 +58,7 @@ def report(sizes):
               f"| VSS drive NAND | {plates['vss']['n_um']} | {plates['vss']['p_um']}, precharge {plates['vss']['precharge_p_um']} |",
               f"| precharge select | {plates['precharge']['n_um']} | {plates['precharge']['p_um']} |",
               f"| discharge select | {plates['discharge']['n_um']} | {plates['discharge']['p_um']} |",
+              f"| last held-back inverter of {ctrl['hold_inverters']} | {ctrl['hold_last_n_um']} | {ctrl['hold_last_p_um']} |",
               "", f"The reset and the precharge wait for CK0 through one RC stage (resistor L {ctrl['late']['resistor_l_um']} um, "
               f"MIM {ctrl['late']['mim_um']} um), and branch 1 through a second (resistor L {ctrl['kick']['resistor_l_um']} um, "
               f"MIM {ctrl['kick']['mim_um']} um). The core's gates and these drives take {ctrl['driver_budget_ua']} uA by the "

@@ -39,7 +39,7 @@ SCHEMA = {
                 "saturation": float, "driver_share": float, "segment_p_um": float, "last_taper": float,
                 "reset_taper": float, "plate_taper": float, "precharge_p_share": float, "select_taper": float,
                 "select_wiring_um": float, "discharge_taper": float,
-                "hold_inverters": int, "wiring_um": float, "budget_fc_per_um": float, "budget_vdd": float,
+                "hold_inverters": int, "hold_taper": float, "wiring_um": float, "budget_fc_per_um": float, "budget_vdd": float,
                 "budget_ua": float},
     "logic": {"late_ps": float, "late_fixed_ps": float, "late_mim_um": float, "late_buffer_n_um": float,
               "late_driver_n_um": float, "kick_ps": float, "kick_fixed_ps": float, "kick_mim_um": float},
@@ -131,8 +131,8 @@ def check_design(design, path="design"):
         raise DesignError(f"{path}: drivers.driver_share and drivers.full_on_share must lie between 0 and 1")
     if drivers["edge_max_ps"] < drivers["edge_ps"]:
         raise DesignError(f"{path}: drivers.edge_max_ps must not lie under drivers.edge_ps")
-    for key in ("last_taper", "reset_taper", "plate_taper", "select_taper", "discharge_taper", "budget_fc_per_um",
-                "budget_vdd", "budget_ua"):
+    for key in ("last_taper", "reset_taper", "plate_taper", "select_taper", "discharge_taper", "hold_taper",
+                "budget_fc_per_um", "budget_vdd", "budget_ua"):
         if not _positive(drivers[key]):
             raise DesignError(f"{path}: drivers.{key} must be positive")
     if not 0 < drivers["precharge_p_share"] <= 1 or drivers["wiring_um"] < 0 or drivers["select_wiring_um"] < 0:
@@ -670,6 +670,14 @@ def driver_budget(design, ctrl, devices):
     return (stages + switches) * drivers["budget_fc_per_um"] * 1e-15 / period * 1e6
 
 
+def size_hold(design, last):
+    """The held-back copies before branch M's pull-up: an even count of inverters, the last of
+    each driving its pfet of the stack, tapered from it."""
+    drivers = design["drivers"]
+    n_um = _near(last["driver_p_um"] / (3 * drivers["hold_taper"]))
+    return {"hold_inverters": drivers["hold_inverters"], "hold_last_n_um": n_um, "hold_last_p_um": _near(2 * n_um)}
+
+
 def size_ctrl(design, choice, devices):
     """The control cell, and the switches' source voltages at t_M that its bench judges the gap against."""
     drivers, dac, logic = design["drivers"], design["dac"], design["logic"]
@@ -677,15 +685,16 @@ def size_ctrl(design, choice, devices):
     last = choice["instants"][-1] * period
     top = float(top_plate_volts(design, choice, last - 1e-12, last, 2)[-1]) - dac["vcm"]
     share = 1 / (1 + design["switch"]["branch_ratio"])
+    gates = size_drivers(design, devices)
     ctrl = {
         "source_v_at_t_m": {"rising": round(dac["vcm"] + top * share, 4), "falling": round(dac["vcm"] - top, 4)},
         "line": size_line(design, choice),
-        "gates": size_drivers(design, devices),
+        "gates": gates,
         **size_plates(design, devices),
         "late": {**size_delay(design, "late"), "buffer_n_um": logic["late_buffer_n_um"],
                  "driver_n_um": logic["late_driver_n_um"]},
         "kick": size_delay(design, "kick"),
-        "hold_inverters": drivers["hold_inverters"],
+        **size_hold(design, gates[-1]),
         "edge_ps": drivers["edge_ps"], "edge_max_ps": drivers["edge_max_ps"],
     }
     budget = driver_budget(design, ctrl, devices)

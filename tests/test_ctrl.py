@@ -73,6 +73,7 @@ def test_driver_slower_than_its_edge_refused(design):
 
 @pytest.mark.parametrize("section, key, value, words", [
     ("drivers", "hold_inverters", 3, "even count"),
+    ("drivers", "hold_taper", 0.0, "must be positive"),
     ("drivers", "plate_taper", 0.0, "must be positive"),
     ("line", "mim_um", [2.0], "one entry for each pair"),
     ("line", "threshold", 1.0, "between 0 and 1"),
@@ -190,6 +191,16 @@ def test_phases_periods_change_bit_then_repeat_it():
     assert netlist.PHASE_BITS[second + 1] == netlist.PHASE_BITS[second]
     assert f"heldon_brefp_p{first}" in text and f"heldon_brefp_p{second}" not in text
     assert f"ont_brefp_p{second}" in text and f"offt_bssp_p{second}" in text
+
+
+def test_fall_from_90_percent_is_the_last_crossing_before_the_next_period():
+    # A coupling dip of branch M's gate at T/2 crosses 90% on its way back up, long before the fall.
+    text = netlist.phases_bench(SIZES, "sizes")
+    period = SIZES["timing"]["period_ns"] * 1e-9
+    first = netlist.period_start(netlist.PHASE_MEASURED[0], period, netlist.PHASE_LEAD)
+    assert f"g4_fall90_p{netlist.PHASE_MEASURED[0]} when v(G4)='vdd*0.9' fall=LAST from={first + period / 4:.6e} " \
+        f"to={first + 1.125 * period:.6e}" in text
+    assert f"g4_fall10_p{netlist.PHASE_MEASURED[0]} when v(G4)='vdd*0.1' fall=1 " in text
 
 
 # the phases bench's figures
@@ -413,6 +424,15 @@ def test_drives_just_within_and_past_their_budget(design):
     design["drivers"]["budget_ua"] = budget - 0.5
     with pytest.raises(sizing.DesignError, match="over the budget"):
         sizing.size(design)
+
+
+def test_last_held_back_inverter_by_hand(design):
+    last = {"driver_p_um": 12.0}
+    found = sizing.size_hold(design, last)
+    n_um = 12.0 / (3 * design["drivers"]["hold_taper"])
+    assert found["hold_last_n_um"] == pytest.approx(n_um, abs=0.01)
+    assert found["hold_last_p_um"] == pytest.approx(2 * n_um, abs=0.02)
+    assert found["hold_inverters"] == design["drivers"]["hold_inverters"]
 
 
 def test_held_back_edge_by_hand(design):

@@ -55,9 +55,6 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 {{- inv("BITKEEP", "bit_x", "bit", 0.42, 0.42, 2.0) }}
 {{- inv("BITN", "bit_n", "bit", 2.0, 4.0) }}
 
-* discharge window, T/4 to T
-{{- nand("DIS", "dis", ["CK0", "CK270"], 1.0, 1.0) }}
-{{- inv("DISN", "dis_n", "dis", 0.65, 1.3) }}
 
 * held bit for the discharge, open from late to T/4, while no discharge select is on
 {{- nor("OPEN", "held_open", ["CK90", "late_n"], 1.0, 2.0) }}
@@ -114,9 +111,9 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 {{- inv("KICKN", "kick_n", "kick_b", 1.0, 2.0) }}
 {{- inv("KICKD", "kick", "kick_n", 2.0, 4.0) }}
 
-* delay line, started with the discharge while CK0 and CK90; CK270 keeps it from starting at T,
-* where CK180 falls a few gates before the discharge window shuts
-{{- nor("START", "start", ["CK180", "CK270", "dis_n"], 1.0, 6.0) }}
+* delay line, started on the fall of CK270 while CK180 is low; CK270 keeps it from starting
+* again at T, where CK180 falls
+{{- nor("START", "start", ["CK180", "CK270"], 1.0, 6.0) }}
 {%- set line = ctrl.line %}
 {{- inv("SENSE1", "sense1", "start", line.sense_n_um, line.sense_p_um) }}
 {{- inv("TAP1", "tap1", "sense1", 1.0, 2.0) }}
@@ -146,12 +143,12 @@ XRG{{ k }} gate{{ k }}_drive G{{ k }} VSS {{ r }} L={{ gate.resistor_l_um }}
 * branch M: (tap M and CK90) or CK180; it falls directly on CK0 and rises after held-back copies
 {%- set held_tap = ["last_n"] %}
 {%- for i in range(ctrl.hold_inverters) %}
-{{- inv("TAPHOLD" ~ (i + 1), "tap_hold" ~ (i + 1), held_tap[-1], 0.42, 0.84) }}
+{{- inv("TAPHOLD" ~ (i + 1), "tap_hold" ~ (i + 1), held_tap[-1], ctrl.hold_last_n_um if loop.last else 0.42, ctrl.hold_last_p_um if loop.last else 0.84) }}
 {%- set _ = held_tap.append("tap_hold" ~ (i + 1)) %}
 {%- endfor %}
 {%- set held_clock = ["CK0"] %}
 {%- for i in range(ctrl.hold_inverters) %}
-{{- inv("CLKHOLD" ~ (i + 1), "clock_hold" ~ (i + 1), held_clock[-1], 0.42, 0.84) }}
+{{- inv("CLKHOLD" ~ (i + 1), "clock_hold" ~ (i + 1), held_clock[-1], ctrl.hold_last_n_um if loop.last else 0.42, ctrl.hold_last_p_um if loop.last else 0.84) }}
 {%- set _ = held_clock.append("clock_hold" ~ (i + 1)) %}
 {%- endfor %}
 {%- set last = ctrl.gates[-1] %}

@@ -25,9 +25,9 @@ The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal
 
 | tap | target (ns) | expected by the model (ns) | resistor L of its pair (um) | MIM side (um) |
 |---|---|---|---|---|
-| 2 | 0.5968 | 0.5966 | 6.62 | 2.0 |
-| 3 | 1.02 | 1.0199 | 5.25 | 2.0 |
-| 4 | 1.32 | 1.3197 | 3.9 | 2.0 |
+| 2 | 0.5881 | 0.5881 | 6.48 | 2.0 |
+| 3 | 1.0051 | 1.005 | 5.15 | 2.0 |
+| 4 | 1.3008 | 1.3004 | 3.82 | 2.0 |
 
 Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at tt; the greatest edge that the shortest segment allows at ss, 1.62 V, is 520 ps.
 
@@ -47,5 +47,6 @@ The reset and the bottom-plate drives are tapered from the switch gates that the
 | VSS drive NAND | 9.74 | 9.74, precharge 4.87 |
 | precharge select | 5.8 | 11.6 |
 | discharge select | 4.6 | 9.2 |
+| last held-back inverter of 2 | 0.94 | 1.88 |
 
 The reset and the precharge wait for CK0 through one RC stage (resistor L 0.9 um, MIM 2.0 um), and branch 1 through a second (resistor L 5.93 um, MIM 2.0 um). The core's gates and these drives take 96.5 uA by the design's budget.
