@@ -36,7 +36,7 @@ build/layout/scsr_core.gds: layout/scsr_core.tcl layout/drawing.tcl $(SIZES)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_core.tcl </dev/null
 
-build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl layout/drawing.tcl build/netlist/scsr_ctrl.spice
+build/layout/scsr_ctrl.gds: layout/scsr_ctrl.tcl layout/drawing.tcl build/netlist/scsr_ctrl.spice build/layout/scsr_core.gds
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/scsr_ctrl.tcl </dev/null
 

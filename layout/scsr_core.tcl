@@ -808,6 +808,11 @@ proc build {} {
     lassign [lmap value [box values] {magic::i2u $value}] llx lly urx ury
     puts [format "%s: %.2f x %.2f um, %.0f um2" $top_cell [expr {$urx - $llx}] [expr {$ury - $lly}] \
         [expr {($urx - $llx) * ($ury - $lly)}]]
+
+    # the phase cell plans its stripes against the core that stands on it
+    set file [open $out_dir/$top_cell.box w]
+    puts $file [format "%.3f %.3f" [expr {$urx - $llx}] [expr {$ury - $lly}]]
+    close $file
 }
 
 # layout/mim_unit.tcl reads the procedures above and draws no core

@@ -25,6 +25,7 @@ set p_finger_max 4.0
 set segment_choices {6 8 10 12 15 20}
 set row_slack 3.0
 set area_budget 9000.0
+set core_box build/layout/scsr_core.box
 set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers
@@ -1217,8 +1218,26 @@ proc label_place {net plan routing} {
     return {}
 }
 
+# width and height of the drawn core, which the top cell stands on this cell
+proc core_extent {} {
+    global core_box
+    if {![file exists $core_box]} {
+        error "$core_box is missing; layout/scsr_core.tcl writes it"
+    }
+    set file [open $core_box]
+    set found [string trim [read $file]]
+    close $file
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 0]]
+            || ![string is double -strict [lindex $found 1]]} {
+        error "$core_box holds '$found', not a width and a height"
+    }
+    return $found
+}
+
 proc build {} {
     global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max area_budget
+
+    lassign [core_extent] core_width core_height
 
     lassign [read_netlist $netlist_path $top_cell] ports devices
     drc off
@@ -1313,9 +1332,10 @@ proc build {} {
     }
 
     # Plan: every segment limit and stripe count. Of the plans within the
-    # area budget the one with the least wire is kept, else the smallest. A
-    # plan that still sends a resistor's net up a spine counts double, since
-    # the spine and its tracks load the RC node.
+    # area budget the one with the least wire is kept, else the one whose top
+    # cell, the core standing on it, is smallest. A plan that still sends a
+    # resistor's net up a spine counts double, since the spine and its tracks
+    # load the RC node.
     set best {}
     foreach limit $segment_choices {
         set tiles $sequence
@@ -1338,7 +1358,8 @@ proc build {} {
                 }
             }
             set wire [wire_length $routing $h]
-            set score [expr {$area <= $area_budget ? $wire : 1e6 + $area}]
+            set top [expr {max($w, $core_width) * ($h + $core_height) * $area / ($w * $h)}]
+            set score [expr {$area <= $area_budget ? $wire : 1e6 + $top}]
             if {$best eq {} || $score < [lindex $best 0]} {
                 set best [list $score $stripes $routing $plan]
             }

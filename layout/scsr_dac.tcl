@@ -120,19 +120,10 @@ proc free {layers area} {
     return [expr {!$found}]
 }
 
-# Tiles of the net under a label of the flattened phase cell: one list of
-# rectangles for each metal, contacts counted in both metals they join.
-# Magic lists a selection's tiles only in a saved file, so the net is saved
-# to a scratch file and read back. The selection's stamp is cleared first,
-# or each save after the first warns that it is out of date.
-proc net_tiles {name} {
-    global flat
-    load $flat
-    select top cell
-    box values 0 0 0 0
-    findlabel $name
-    select clear
-    select net
+# The text of the selection as Magic saves it, the selection then cleared.
+# The selection's stamp is cleared first, or each save after the first warns
+# that it is out of date.
+proc saved_selection {} {
     close [file tempfile stem]
     cellname timestamp __SELECT__ 0
     select save $stem
@@ -141,6 +132,22 @@ proc net_tiles {name} {
     set text [read $file]
     close $file
     file delete $stem $stem.mag
+    return $text
+}
+
+# Tiles of the net under a label of the flattened phase cell: one list of
+# rectangles for each metal, contacts counted in both metals they join.
+# Magic lists a selection's tiles only in a saved file, so the net is saved
+# to a scratch file and read back.
+proc net_tiles {name} {
+    global flat
+    load $flat
+    select top cell
+    box values 0 0 0 0
+    findlabel $name
+    select clear
+    select net
+    set text [saved_selection]
 
     set planes {metal1 {metal1 viali via1} metal2 {metal2 via1 via2} metal3 {metal3 via2 via3}}
     set tiles [dict create metal1 {} metal2 {} metal3 {}]
@@ -240,14 +247,7 @@ proc layer_tiles {layers area} {
     box values {*}[lmap value $area {um $value}]
     select clear
     select area $layers
-    close [file tempfile stem]
-    cellname timestamp __SELECT__ 0
-    select save $stem
-    select clear
-    set file [open $stem.mag]
-    set text [read $file]
-    close $file
-    file delete $stem $stem.mag
+    set text [saved_selection]
     set tiles {}
     foreach line [split $text \n] {
         if {[lindex $line 0] eq "rect"} {
