@@ -55,7 +55,6 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 {{- inv("BITKEEP", "bit_x", "bit", 0.42, 0.42, 2.0) }}
 {{- inv("BITN", "bit_n", "bit", 2.0, 4.0) }}
 
-
 * held bit for the discharge, open from late to T/4, while no discharge select is on
 {{- nor("OPEN", "held_open", ["CK90", "late_n"], 1.0, 2.0) }}
 {{- inv("SHUT", "held_shut", "held_open", 0.65, 1.3) }}
