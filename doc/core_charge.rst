@@ -1,7 +1,7 @@
 Charge of the core at tt
 ========================
 
-The core bench drives ``scsr_core`` with ideal phases and reads the differential charge of one period of each bit. It divides that charge by twice the step times the capacitance of the drawn units, which it measures in the same run on one kit MIM unit of the drawn size. A ratio of 1 is a core that delivers exactly what its capacitors take from the bottom-plate step. This note splits the ratio at tt, 1.8 V, 27 °C into its parts, for the committed sizes.
+The core bench drives ``scsr_core`` with ideal phases and reads the differential charge of one period of each bit. It divides that charge by twice the step times the capacitance of the drawn units, which it measures in the same run on one kit MIM unit of the drawn size. A ratio of 1 is a core that delivers exactly what its capacitors take from the bottom-plate step. This note splits the ratio at tt, 1.8 V, 27 °C into its parts, for the sizes that drew the tail at 0.65 of the search's tau. The present core, with the tail at 0.8, reads 1.0047 for bit 1 and 1.0048 for bit 0 there (``signoff run signoff/scsr_dac.toml`` in ``.ci/run``), and the split has not been run again on it.
 
 How the ratio splits
 --------------------
@@ -41,4 +41,4 @@ With the earlier 2 um reset switch and wiring, the same bench read 1.010 at tt. 
 Runs
 ----
 
-All figures come from the committed sizes and layout. The extracted figures are from ``signoff run signoff/scsr_dac.toml``, the schematic figure from the log of ``signoff sim signoff/scsr_dac.toml core --corner tt --schematic`` (the bench script stops there at the coupling figure, which needs an extraction, after ngspice has written its measures), and the lone unit from ``make layout``. The step comparison ran the tt deck of a ``signoff sim`` run with its largest step at 2 ps and at 5 ps, by hand, on an earlier state of the core whose reset switch was 4.98 um wide. The figures before the repair were recorded when the repair was asked for, from the core bench's deck with each corner's header and the coefficient restored.
+All figures come from the sizes and layout with the tail at 0.65. The extracted figures are from ``signoff run signoff/scsr_dac.toml``, the schematic figure from the log of ``signoff sim signoff/scsr_dac.toml core --corner tt --schematic`` (the bench script stops there at the coupling figure, which needs an extraction, after ngspice has written its measures), and the lone unit from ``make layout``. The step comparison ran the tt deck of a ``signoff sim`` run with its largest step at 2 ps and at 5 ps, by hand, on an earlier state of the core whose reset switch was 4.98 um wide. The figures before the repair were recorded when the repair was asked for, from the core bench's deck with each corner's header and the coefficient restored.

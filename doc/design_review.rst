@@ -1,7 +1,7 @@
 Design review of the SCSR DAC
 =============================
 
-This table carries each finding of the design review of the plan ("pukeko-shaper architecture" and its review), and the cases of the second reading of the plan, into the project. A covering test or run that belongs to a part not built yet is named as such, and that part stands in ``signoff/pending``.
+This table carries each finding of the design review of the plan ("pukeko-shaper architecture" and its review, with its sections "Review of the phase cell, the top cell and the SCR reference" and "Review of the drawn DAC"), and the cases of the second reading of the plan, into the project. A covering test or run that belongs to a part not built yet is named as such, and that part stands in ``signoff/pending``.
 
 Findings of the review
 ----------------------
@@ -28,7 +28,7 @@ Findings of the review
    * - 3
      - Delay-line taps keep a branch on past T when the line is slow, and there is no break at T/4.
      - major
-     - ``scsr_ctrl`` gates every segment with CK90 and CK0, so branches 1 to M-1 are off by T/2, and holds branch M with CK180, which it releases through one nfet stack on the rise of CK0. The reset waits for branch M's gate to fall below its conduction level, read by an nfet whose source sits at VCM, and the bottom plate breaks before it makes at T/4.
+     - ``scsr_ctrl`` gates every segment with CK0, so branches 1 to M-1 are off by T/2, and holds branch M with CK180, which it releases through one nfet stack on the rise of CK0. At T the discharge drives hold until a held-back copy of CK0 has risen, past branch M's conduction, and the reset and the precharge start from a later copy. At T/4 the bottom plate breaks before it makes, each step one gate after the one before.
      - The rows ``phases_lag``, ``phases_gap_t4`` and ``phases_gap_t`` of the phases bench at the nine points, and its run at the crossings (``doc/phases.rst``). A run with the line forced 1.5 times slow was not made.
    * - 4
      - With branches adding in parallel to the end, a doubled last resistor or an open branch passes the rows.
@@ -63,8 +63,8 @@ Findings of the review
    * - 10
      - At t_M the branches make before they break.
      - major
-     - Branches 1 to M-1 fall directly on tap M or on the rise of CK180, each through one NAND and its driver, and branch M's pull-up waits for copies of the same two signals held back by two inverters.
-     - The row ``phases_gap_tm`` at the nine points, which is not met (``signoff/pending``).
+     - Branches 1 to M-1 fall directly on tap M or on the fall of CK0, each through one NAND and its driver, and branch M's pull-up waits for copies of the same two signals held back by two inverters.
+     - The row ``phases_gap_tm_min`` at the nine points, and ``phases_gap_tm``, out of reach by finding 21.
    * - 11
      - The slow RC corner was never run, and the tail is longer than a MIM-only sizing.
      - major
@@ -89,22 +89,73 @@ Findings of the review
      - A break at t_M timed between 50% points leaves about half a nanosecond with no branch conducting.
      - major
      - The phases bench measures every gap as conduction, each gate against its switch's source plus a threshold read in the same run from a diode-connected nfet at 100 nA times W/L. At t_M it reads both halves, whose top plates sit at 0.40 and 0.19 V. The pulse model does not take the measured gap yet.
-     - The rows ``phases_gap_tm`` and ``phases_edge_max`` at the nine points, neither met (``signoff/pending``). "Found while building the phase cell" below gives the reason.
+     - The rows ``phases_gap_tm_min``, ``phases_gap_tm`` and ``phases_edge_max`` at the nine points. "Found while building the phase cell" below and finding 21 give the reason that the window cannot hold.
    * - 16
      - The bit D is not latched, so a change that the port timing allows returns most of the charge.
      - major
-     - ``scsr_ctrl`` latches D while CK0 and CK270, which closes at T/4, and the discharge drives take a second latch that closes as the discharge starts, so both halves' levels come from the latches.
+     - ``scsr_ctrl`` latches D while CK0 and CK270, which closes at T/4, and the discharge selects take a second latch, open from a held-back copy of CK0 to T/4, that closes as the discharge starts, so both halves' levels come from the latches.
      - The row ``phases_d_hold`` on a period whose D changes at 3T/4, at the nine points, and the planted fault ``tests/faults/bit_not_latched.patch``, which holds both latches open and must fail the same bench on the schematic at tt (``tests/test_ctrl.py``).
    * - 17
      - A reset window that ends before T/4 cannot be built from the four phases.
      - major
      - The core bench follows the revised timing. The reset ends at T/4, the precharge half an edge later, and the discharge and branch 1 start a break b of 150 ps after T/4. The tool's search and instants count from T/4 + b.
-     - ``tests/test_netlist.py`` holds the bench's edges at T/4 and T/4 + b, and ``tests/test_sizing.py`` the search's start. The phases bench measures b as the first discharge drive's conduction after the fall of CK270, and the row ``phases_break`` holds it to the sizing's 150 ps, which it does not meet (``signoff/pending``).
+     - ``tests/test_netlist.py`` holds the bench's edges at T/4 and T/4 + b, and ``tests/test_sizing.py`` the search's start. The phases bench measures b as the last of the discharge drives and branch 1 to conduct after the fall of CK270, and the row ``phases_break`` holds it to the sizing's 150 ps, which the present layout's wiring keeps it from meeting (``signoff/pending``).
    * - 18
      - A sizing loop on schematic netlists misses about a fifth of the tail, and the SCR's suppression window needs its time constant within 1%.
      - major
      - Not built yet. The analytic pass takes its parasitic estimate from the extracted core's tail, and the loop that runs each candidate on its own extraction stands in ``signoff/pending``.
      - The sizing loop's report and the ``scr_*`` rows, when they are built.
+
+   * - 19
+     - The phase cell's break at T/4 is a chain, so the tail had to be drawn short, which raised the peak, the switch widths and the common-mode charge.
+     - blocker
+     - ``scsr_ctrl`` is redesigned so that every critical edge comes from a clock edge through one to three gates, with no replica of a switch in any path (``doc/phases.rst``). Every driver of a core gate is tapered from the gate load that it drives. The tail is drawn at 0.8 of the search's time constant, as close to it as the suppression row allows with the present layout's wiring.
+     - The rows ``phases_break``, ``phases_gap_t4``, ``phases_gap_t``, ``phases_lag`` and ``phases_gap_tm_min`` at the nine points, and ``suppression`` at every point.
+   * - 20
+     - The supply-current budget left out the core's switch gates and the wiring.
+     - blocker
+     - ``pukeko-shaper budget`` counts the charge a period of each net group from the netlists' device sizes and an extraction's net capacitances, with the charge per unit of each kind of load measured on kit devices in the same run.
+     - ``tests/test_budget.py``, and the budget against the pulse bench's ``idd_ua`` at tt, 27 °C in ``doc/pulse.rst``. ``supply_current`` stays in ``signoff/pending``.
+   * - 21
+     - ``phases_gap_tm`` and ``phases_edge_min`` cannot both hold.
+     - major
+     - ``phases_gap_tm`` carries the analysis and three recorded attempts as out of reach, and the benches print each half's gap at t_M.
+     - ``gap_tm_rising_ps`` and ``gap_tm_falling_ps`` in the phases and pulse benches; the suppression row.
+   * - 22
+     - The pulse rows are blind to several small layout faults.
+     - major
+     - The three survivors of the draw stand in ``signoff/pending`` as ``pukeko-shaper:draw:*``, for the floorplan repair to plant once a row of the drawn cell catches them.
+     - ``signoff/pending``.
+   * - 23
+     - The CI time budget does not hold once the SCR reference joins the pulse bench.
+     - major
+     - Left to the floorplan repair. The top cell's router now files the phase cell's met4 and capm by column, since a gate line that detours asked Magic thousands of questions.
+     - The stage times of ``make check``.
+   * - 24
+     - Branch 1's slow gate edge starts the pulse after the break, and no row sees it.
+     - blocker
+     - Branch 1 rises inside the reset window from a second held-back edge, once the kick has settled, and the break is the later of the discharge drives' and branch 1's conduction.
+     - ``phases_break`` and the printed ``branch1_ns``.
+   * - 25
+     - The study behind the break left out the precharge drive.
+     - major
+     - At T/4 the reset stops one gate after the clock edge, the precharge two, and the discharge starts two gates after it through a select sized weaker for a designed delay.
+     - ``phases_gap_t4`` at the nine points.
+   * - 26
+     - The supply budget does not close with the drivers that a fast break needs.
+     - blocker
+     - The tool sizes the drives with stated tapers and refuses sizes whose switch gates and drive inputs pass a stated budget at ff, 1.98 V. Small precharge switches were weighed with ``pukeko-shaper budget`` and left to the floorplan repair, since they change the core's ports and layout.
+     - ``tests/test_sizing.py`` on the refusal; ``pukeko-shaper budget``.
+   * - 27
+     - The CI levers named in the plan do not recover the time.
+     - major
+     - Left to the floorplan repair.
+     - The stage times of ``make check``.
+   * - 28
+     - Declaring ``phases_gap_tm`` out of reach would free its reachable lower bound.
+     - minor
+     - The row is split, and ``phases_gap_tm_min`` holds no overlap at t_M in either half.
+     - ``phases_gap_tm_min`` at the nine points.
 
 Cases of the second reading
 ---------------------------

@@ -3,12 +3,14 @@ The phase cell
 
 ``scsr_ctrl`` turns the four clock phases and the bit D into the gates of ``scsr_core``. It latches D, opens the top-plate reset and the bottom-plate precharge, steps the bottom plate, switches the branches in one after another from a delay line whose stages track the branches' RC, and drives the segment gates with slew-controlled edges. Every device is a kit nfet_01v8, pfet_01v8, res_xhigh_po_1p41 or cap_mim_m3_1, and the netlist comes from ``pukeko_shaper/templates/scsr_ctrl.spice.j2`` with the sizes that ``pukeko-shaper size`` writes into ``design/scsr_dac.sizes.json``.
 
+Every critical edge comes from a clock edge through a short path. The first version of the cell made the break at T/4 from a chain that waited for replicas of the switches to stop conducting, and it read 615 to 1248 ps on the extraction against the 150 ps that the sizing assumes. That is the design review's finding 19.
+
 How a period runs
 -----------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 38
+   :widths: 20 40 40
 
    * - Net
      - Logic
@@ -16,47 +18,60 @@ How a period runs
    * - bit
      - D through a latch open while CK0 and CK270
      - closes on the fall of CK270 at T/4
-   * - reset (RST, and the precharge)
-     - CK0 and CK270, the discharge off, and branch M's gate below its conduction level
-     - an nfet with its source at VCM reads G4, so the reset waits for branch M to stop conducting
-   * - discharge
-     - the reset's gate below its conduction level, and not CK0 and CK270
-     - an nfet with its source at VCM reads RST
+   * - late, later
+     - CK0 through one RC stage and inverters
+     - the rise of CK0 at T, held back past branch M's conduction
+   * - RST
+     - not CK90 and later, one NOR
+     - stops one gate after the rise of CK90, starts after the discharge drives stop
+   * - precharge select
+     - later and CK270 and the bit, a NAND
+     - stops one gate after the fall of CK270
+   * - discharge select
+     - CK90 or not late, and the held bit
+     - starts one gate after the rise of CK90, stops once late has risen
+   * - bottom-plate drives
+     - a NAND of the two selects
+     - one gate after either select
    * - held
-     - bit through a latch open while the discharge is off
-     - closes as the discharge starts, so a change of D at 3T/4 cannot reach the bottom plate
-   * - start of the line
-     - discharge and CK90 and CK0
-     - falls at T/2, so the line has reset well before the next period
-   * - G1 to G(M-1)
+     - bit through a latch open from late to T/4
+     - closes as the discharge select opens, so a change of D at 3T/4 cannot reach the bottom plate
+   * - G1
+     - kick and CK0 and not tap M
+     - rises inside the reset window, once the bottom plates' kick has settled
+   * - G2 to G(M-1)
      - tap k and CK90 and CK0 and not tap M
-     - fall directly on tap M or on the rise of CK180
+     - fall directly on tap M or on the fall of CK0
    * - G(M)
      - (tap M and CK90) or CK180
      - rises a few inverters after the others fall, falls with CK0 through one stack of nfets
 
-The bottom-plate drives are AND-OR gates of the reset window with the bit, for the precharge, and of the discharge with the held bit. Where the next bit differs from the present one, the discharge level of one period is the precharge level of the next, so that switch simply stays on over T.
+At T/4 three things happen in order, each one gate later than the one before. The reset stops, one NOR after the rise of CK90. The precharge drive stops, one NAND after the fall of CK270 and one through the drive's series nfets. The discharge drive starts one select and one drive pfet after the rise of CK90, and the select's nfets are sized weaker than the precharge path for a designed delay. Branch 1 already conducts by then. It carries no current while the reset holds the top plate at VCM, so its slow edge costs the pulse nothing, and the break b is the later of the discharge drive's conduction and branch 1's.
+
+At T branch M falls on the rise of CK0 through one stack. The discharge drive holds the bottom plate until late has risen, past branch M's conduction, and only then does the reset and the precharge start from later. A drive that lets go while branch M still conducts kicks the floating bottom plate with its channel charge into the virtual ground, and on the schematic at tt that cost 2% of the charge. Where the next bit differs, the discharge drive of one period is the precharge drive of the next, and it dips for the few gates between late and later.
+
+The bottom-plate drives are NANDs of a precharge select and a discharge select. Both series nfets of a drive and the pfet of its discharge input are sized from the switch gate that it drives. The pfet of its precharge input only starts the precharge after T and is half as wide. We kept the wide drives for both levels. Small precharge switches in the core would leave one wide gate a half toggling each period instead of two. By ``pukeko-shaper budget`` the four drive nets take 53 µA at tt, 27 °C without their wiring and 79 µA with it, so the small switches would save about 40 µA of the 489 µA that the budget counts (``doc/pulse.rst``). They change the core's ports and layout and every fault that patches it, though, so that choice goes to the floorplan repair together with the capacitor.
 
 The delay line
 --------------
 
-Each tap comes after a pair of stages. A stage is an inverter that drives a res_xhigh_po_1p41 into a 2 um MIM unit, with the next stage's inverter on that node. The first stage of a pair pulls its node down and the second pulls it up, so a shift of the inverters' switching point moves the two in opposite directions. The drives grow along the line (1.5, 2 and 2 um nfets), and the tool sizes one resistor for each pair so that each tap lands at its target, the nominal delay after the start of the discharge times the typical line speed in the design file.
+Each tap comes after a pair of stages. A stage is an inverter that drives a res_xhigh_po_1p41 into a 2 um MIM unit, with the next stage's inverter on that node. The first stage of a pair pulls its node down and the second pulls it up, so a shift of the inverters' switching point moves the two in opposite directions. The drives grow along the line (1.5, 2 and 2 um nfets), and the tool sizes one resistor for each pair so that each tap lands at its target, the nominal delay after the start of the discharge times the typical line speed in the design file. The line starts from one NOR of CK180 and CK270, on the fall of CK270 at T/4, and CK270 keeps it from starting again at T, where CK180 falls. An earlier version also waited for a discharge window made from CK0 and CK270, whose 25 fF of drawn wiring on a small inverter started the line 611 ps after T/4 at tt, 27 °C on the extraction, some 370 ps behind the discharge drives.
 
-The tool's model of a stage is ``R C ln(VDD / V_M)`` for a node that falls to the next inverter's switching point and ``R C ln(VDD / (VDD - V_M))`` for one that rises, where C is the MIM unit, the next inverter's gates, the tap's sense inverter and the drawn wiring. An inverter that reads a slow RC node switches ``slow_input_ps`` late, and the first tap carries a fixed offset. Both constants and the typical line speed are fitted to the phases bench at tt, 27 °C. ``tests/test_ctrl.py`` holds the model against a hand calculation, and one stage simulated with the kit's models at tt, 27 °C against ``(R + driver) C ln(VDD / V_M)`` with V_M read from the next inverter's transfer curve in the same deck (240 ps against 252 ps by hand, run: ``pytest tests/test_ctrl.py -k stage``).
+The tool's model of a stage is ``R C ln(VDD / V_M)`` for a node that falls to the next inverter's switching point and ``R C ln(VDD / (VDD - V_M))`` for one that rises, where C is the MIM unit, the next inverter's gates, the tap's sense inverter and the drawn wiring. An inverter that reads a slow RC node switches ``slow_input_ps`` late, and the first tap carries a fixed offset. Both constants and the typical line speed are fitted to the phases bench at tt, 27 °C. ``tests/test_ctrl.py`` holds the model against a hand calculation, and one stage simulated with the kit's models at tt, 27 °C against ``(R + driver) C ln(VDD / V_M)`` with V_M read from the next inverter's transfer curve in the same deck (run: ``pytest tests/test_ctrl.py -k stage``). The two held-back clock edges, late and kick, are one such stage each, sized by the tool for a target at tt with a fixed part for the gates around them.
 
 The segment drivers
 -------------------
 
-Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes about a third of the fall's resistance, with a long channel where the gate load is small, so that the edge moves with the transistors as well as with the resistor, whose temperature coefficient runs the other way. The tool sizes the resistor for a fall of 400 ps at tt, 27 °C. It states 520 ps as the greatest edge that the shortest segment allows at ss, 1.62 V, where a switch is fully on 0.6 of an edge after its instant, and it refuses a pulse whose shortest segment at the fastest line of the spread at ss would not leave that time. The committed pulse passes with 2 ps to spare.
+Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes about a third of the fall's resistance, with a long channel where the gate load is small, so that the edge moves with the transistors as well as with the resistor, whose temperature coefficient runs the other way. The tool sizes the resistor for a fall of 400 ps at tt, 27 °C. It states 520 ps as the greatest edge that the shortest segment allows at ss, 1.62 V, where a switch is fully on 0.6 of an edge after its instant, and it refuses a pulse whose shortest segment at the fastest line of the spread at ss would not leave that time. Branch M's gate falls through two nfets in series, each as wide as its load and wiring over ``last_taper``.
 
 The bench
 ---------
 
-``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. Every period comes 5 ns early, so the first is cut to the half in which CK270 rises, and each measured period follows a whole one. At ss_1v62 and ff_1v98, -40 °C the figures matched those of the full first period to every printed digit. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
+``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. VDD rises over the first 0.5 ns, as in the pulse bench. A gate's fall is timed from its last 90% crossing before an eighth of a period past T, since the fall of CK0 at T/2 couples through the stack into branch M's gate a dip of a few mV below 90% at ff, 1.98 V. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. Every period comes 5 ns early, so the first is cut to the half in which CK270 rises, and each measured period follows a whole one. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 24 76
 
    * - Figure
      - Meaning
@@ -70,77 +85,110 @@ The bench
      - from the 50% fall of CK180 to the 90% point of branch M's falling gate
    * - gap_t4_ps, gap_tm_ps, gap_t_ps
      - conduction gaps, each gate against its switch's source plus the threshold, the one farthest from 50 ps
+   * - gap_tm_rising_ps, gap_tm_falling_ps, gap_tm_min_ps
+     - the gap at t_M in each half, and the least of both
+   * - break_ps
+     - from the fall of CK270 to the last of the discharge drives and branch 1 to conduct
+   * - branch1_ns
+     - from the rise of CK0 to branch 1's conduction, inside the reset window
    * - d_hold
      - 1 when the period whose D changes at 3T/4 keeps its drive levels to T
-   * - idd_ua, break_ps
-     - the cell's mean supply current, and the time from T/4 to the 50% rise of G1
+   * - idd_ua
+     - the cell's mean supply current
 
-Results at the nine points
---------------------------
+ngspice with KLU sometimes takes a node far enough in the first Newton steps of the operating point that the kit's voltage coefficient of a res_xhigh_po body overflows, and then finds the operating point another way. The bench script drops such an overflow only when the log goes on to the initial transient solution, and every other error still fails the run.
 
-The worst figures of each row are in the README, from ``signoff run signoff/scsr_dac.toml`` on the R+C extraction. The tracking and the shortest edge hold, and so does a period whose D changes at 3T/4. The gaps, the lag, the longest edge, the full-on figure and the break do not, and stand in ``signoff/pending``.
+Results on the extraction
+-------------------------
 
-The same cell on its schematic netlist held every gap at T/4 within 1 to 31 ps and drew 106 to 188 µA (run: ``signoff sim signoff/scsr_dac.toml phases --corner CORNER --schematic`` for each corner, before the line's typical speed was refitted to the extraction). The extraction adds 17 to 39 fF of wiring to each of the shared logic nets (discharge, reset, bit, held, the taps and last_n), which roughly triples the logic's delay and doubles the supply current. The layout generator draws each net on its own channel track, and these nets feed gates spread along a 90 um stripe.
-
-Two misses are not the wiring's. At t_M the switches of the two halves see sources of 0.40 and 0.19 V, so their conduction levels differ by about 0.24 V. With edges of 300 ps and more, the gap of one half then exceeds the other's by 100 to 190 ps, and no timing of branch M's rise holds both in a 100 ps window. And the break from the fall of CK270 to the bottom-plate step was already 220 to 420 ps on the schematic, against the 150 ps that the sizing assumes. With the break at 200 ps the search keeps M = 4 with less margin, at 250 ps it finds no pulse, at 300 and 350 ps it picks M = 3, and at 500 ps none (``sizing.choose_pulse`` with ``timing.break_ps`` set by hand). So the chain from CK270 through the reset and its replica to the bottom-plate drive has to shorten, or the core be resized for M = 3, before the top cell can meet its rows.
-
-The crossings
--------------
-
-We ran the phases bench on the extraction at the crossings of the specification's ranges, outside CI, on the phase cell as it stood before the tail of ``scsr_dac`` was resized (run: ``signoff sim signoff/crossings.toml phases --corner NAME``, with ``--at temp=-40,125`` for the last two).
+These are the figures of the phases bench over the nine points on the R+C extraction of the committed layout, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone. The rows are the project's own. Those not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
+   :widths: 22 16 24 16 12 10
 
-   * - Crossing
-     - tracking
-     - edges (ps)
-     - full on
-     - gap at t_M (ps)
-     - break (ps)
-     - idd (µA)
-   * - ss, 1.62 V, -40 °C, res and cap high
-     - 1.03 to 1.14
-     - 586 to 1325
-     - 1.01
-     - 644
-     - 1197
-     - 203
-   * - ff, 1.62 V, 125 °C, res and cap low
-     - 1.18 to 1.28
-     - 393 to 638
-     - 0.89
-     - -47
-     - 775
-     - 246
-   * - ss, 1.62 V, -40 °C, res and cap low
-     - 1.32 to 1.48
-     - 489 to 986
-     - 1.01
-     - 565
-     - 1197
-     - 201
-   * - ss, 1.62 V, 125 °C, res and cap low
-     - 1.37 to 1.52
-     - 411 to 779
-     - 0.93
-     - 192
-     - 1029
-     - 225
-   * - ff, 1.98 V, -40 °C, res and cap high
-     - 0.70 to 0.76
-     - 533 to 1160
-     - 0.74
-     - -73
-     - 591
-     - 286
-   * - ff, 1.98 V, 125 °C, res and cap high
-     - 0.80 to 0.85
-     - 456 to 805
+   * - Row
+     - Worst
+     - At
+     - Best
+     - Limit
+     - State
+   * - phases_tracking_min
+     - 0.873
+     - ff, 1.98 V, -40 °C
+     - 1.034
      - 0.85
-     - -155
-     - 601
-     - 342
+     - met
+   * - phases_tracking_max
+     - 1.142
+     - ss, 1.62 V, 125 °C
+     - 0.959
+     - 1.15
+     - met
+   * - phases_edge_min
+     - 316 ps
+     - ff, 1.98 V, 125 °C
+     - 537 ps
+     - 300 ps
+     - met
+   * - phases_edge_max
+     - 922 ps
+     - ss, 1.62 V, -40 °C
+     - 623 ps
+     - 520 ps
+     - pending
+   * - phases_full_on
+     - 0.78
+     - ss, 1.62 V, 27 °C
+     - 0.93
+     - 0.9
+     - pending
+   * - phases_lag
+     - 77 ps
+     - ss, 1.62 V, -40 °C
+     - 49 ps
+     - 50 ps
+     - pending
+   * - phases_gap_t4
+     - 5 ps
+     - ff, 1.98 V, 125 °C
+     - 77 ps at ss, 1.62 V, 125 °C
+     - 0 to 100 ps
+     - met
+   * - phases_gap_tm_min
+     - -87 ps
+     - ff, 1.98 V, 125 °C
+     - 100 ps
+     - 0 ps
+     - pending
+   * - phases_gap_tm
+     - 387 ps
+     - ss, 1.62 V, -40 °C
+     - -87 ps at ff, 1.98 V, 125 °C
+     - 0 to 100 ps
+     - out of reach
+   * - phases_gap_t
+     - 786 ps
+     - ss, 1.62 V, -40 °C
+     - 276 ps
+     - 0 to 100 ps
+     - pending
+   * - phases_break
+     - 340 ps
+     - ss, 1.62 V, 125 °C
+     - 170 ps
+     - 150 ps
+     - pending
+   * - phases_d_hold
+     - 1
+     - every point
+     - 1
+     - 1
+     - met
 
-The line tracks within the sizing's spread only where transistors and RC move together. With ss transistors and low RC it runs 32 to 52% slow, because the inverters' and the logic's delay, untracked and larger on the extraction, then weighs more against the shortened RC. At ff and 1.62 V it runs 18 to 28% slow for the same reason, and with ff transistors and high RC it runs 15 to 30% fast. The mend is the one that the nine points already ask for, a layout with short logic nets and a larger share of each stage's delay in its RC, so we list these cases rather than keep them as rows now.
+Branch 1 conducts 1.04 to 2.24 ns after the rise of CK0, always before T/4, so the discharge drives set the break at every point. The cell draws 356 to 517 µA from VDD in this bench, least at ss, 1.62 V, -40 °C.
+
+The gap at T
+------------
+
+Branch M's gate falls with an edge of at least 300 ps, and its switch stops conducting when the gate passes VCM plus the threshold, 55 to 67% of VDD over the nine points. At ss, 1.62 V that happens early in the fall and at ff, 1.98 V late, so the moment moves little, while any designed delay, of gates or of an RC stage, runs about 2.5 times longer at ss, -40 °C than at ff. A reset that starts after branch M at ff therefore starts several hundred ps after it at ss. Sensing branch M's gate with an nfet whose source sits at VCM tracks the conduction level, but the gate falls slowly through it, and the sense then trips 75 ps or more after the switch has stopped on the schematic at tt. So ``phases_gap_t`` stands in ``signoff/pending``.

@@ -75,34 +75,32 @@ We checked the figures at tt, 27 °C on the schematic netlists (``pytest tests/t
 The resized tail
 ----------------
 
-With the tail as the pulse model sizes it, the extracted DAC read 21.0 dB at ss_1v62, -40 °C. The phase cell starts the pulse about 1.2 ns after T/4 there and opens branch M about 0.6 ns after the others close, so more charge is left for the tail and the tail has less time than the model gives it. The design file therefore draws the tail shorter than the search's tau, by ``resize.tail_scale``, and the tool sizes branch M's switch and the bottom-plate drives to the same shares of the shorter resistor. Each attempt was run on the extraction at ss_1v62 with ``signoff sim signoff/scsr_dac.toml pulse --corner ss_1v62``.
+The phase cell's first version started the pulse about 1.2 ns after T/4 at ss_1v62, -40 °C and opened branch M about 0.6 ns after the others closed, so the tail had to be drawn at 0.65 of the search's tau. The phase cell now times every edge from a clock edge (``doc/phases.rst``), and we drew the tail back towards the search's tau in steps, each run on the extraction with ``signoff sim signoff/scsr_dac.toml pulse --corner ss_1v62``. The tool sizes branch M's switch and the bottom-plate drives to the same shares of whatever tail is drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 20 48
+   :widths: 12 58 30
 
    * - tail_scale
-     - tail at tt, 27 °C (ns)
+     - phase cell
      - at ss_1v62, -40 °C
-     - note
    * - 1.0
-     - 0.756
-     - 21.0 dB
-     - current read at the 50% point of the fall of CK180
-   * - 0.68
-     - 0.547
-     - 29.9 dB
-     -
-   * - 0.60
-     - 0.496
-     - 33.9 dB
-     - the tool expected 0.448 ns, and the core bench then read 10 dB from the pulse model at tt
-   * - 0.65
-     - 0.490
-     - 34.7 dB
-     - parasitics fitted again to the wider switches, so the tool expects 0.485 ns
+     - timed from the clock edges, the line started from a window of CK0 and CK270
+     - 25.5 dB
+   * - 0.8
+     - the same
+     - 30.1 dB
+   * - 0.9
+     - the line started from one NOR of CK180 and CK270
+     - 28.1 dB
+   * - 0.85
+     - the same, and the last held-back inverter before branch M's pull-up tapered from its pfet
+     - 30.1 dB
+   * - 0.8
+     - the same, with the line recentred (committed)
+     - 32.0 dB
 
-The tail's time constants are the pulse bench's ``tail_ns`` at tt, 27 °C, except the first, which is the core bench's from the previous sign-off run. A shorter tail raises the peak, and the pulse model now puts the typical peak at 0.75 of the SCR's. The peak row waits for ``scr_dac``.
+At 0.85 the stripes of the phase cell came out in another order, and the tracking read 1.18 and the gap at T/4 116 ps at the slow points, so that run says little beyond the suppression. We keep 0.8, which leaves 2 dB at the slowest point, where the pulse model gives the drawn tail 39.0 dB (``design/scsr_dac.sizing.md``). The model takes the break at T/4 as 150 ps and no gap at t_M. On the extraction at ss_1v62, -40 °C the break reads 339 ps and the rising half's gap at t_M 387 ps in the phases bench. The schematic with the same sizes reads a break of 147 ps and 52.0 dB there, but its delay line also runs about a third faster than the tool sizes it for, with the extracted wiring. The drawn wiring of the logic is what the floorplan repair is to shorten before it draws the tail at the search's tau.
 
 Results at the nine points
 --------------------------
@@ -122,81 +120,107 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - tail (ns)
      - gap t_M (ps)
    * - tt, -40 °C
-     - 55.2
-     - 0.9947
-     - 1.50, 0.50
-     - 289
-     - 5.87 at 3.46 ns
-     - 0.554
-     - 251
+     - 51.5
+     - 1.0014
+     - 1.20, 0.81
+     - 456
+     - 5.59 at 2.78 ns
+     - 0.668
+     - 349
    * - tt, 27 °C
-     - 64.8
-     - 0.9933
-     - 1.50, 0.50
-     - 304
-     - 6.53 at 3.46 ns
-     - 0.496
-     - 191
+     - 60.8
+     - 1.0009
+     - 1.19, 0.81
+     - 471
+     - 6.19 at 2.79 ns
+     - 0.602
+     - 333
    * - tt, 125 °C
-     - 82.7
-     - 0.9940
-     - 1.49, 0.51
-     - 320
-     - 7.54 at 3.45 ns
-     - 0.414
-     - -87
+     - 79.7
+     - 0.9980
+     - 1.19, 0.81
+     - 490
+     - 7.28 at 2.81 ns
+     - 0.455
+     - -201
    * - ss, 1.62 V, -40 °C
-     - 34.7
-     - 0.9984
-     - 1.36, 0.63
-     - 246
-     - 5.05 at 6.39 ns
-     - 0.710
-     - 587
+     - 32.0
+     - 0.9974
+     - 1.19, 0.81
+     - 397
+     - 3.90 at 2.88 ns
+     - 0.875
+     - 511
    * - ss, 1.62 V, 27 °C
-     - 42.2
-     - 0.9993
-     - 1.37, 0.63
-     - 251
-     - 4.92 at 6.28 ns
-     - 0.626
-     - 473
+     - 40.3
+     - 0.9997
+     - 1.18, 0.82
+     - 411
+     - 4.57 at 2.88 ns
+     - 0.753
+     - 340
    * - ss, 1.62 V, 125 °C
-     - 58.9
-     - 1.0012
-     - 1.38, 0.63
-     - 267
-     - 5.66 at 3.77 ns
-     - 0.488
-     - 328
+     - 57.3
+     - 1.0016
+     - 1.17, 0.83
+     - 423
+     - 5.57 at 2.90 ns
+     - 0.592
+     - -223
    * - ff, 1.98 V, -40 °C
-     - 80.4
-     - 0.9968
-     - 1.65, 0.35
-     - 337
-     - 8.12 at 3.22 ns
-     - 0.453
-     - -48
+     - 76.8
+     - 1.0015
+     - 1.22, 0.78
+     - 513
+     - 7.73 at 2.71 ns
+     - 0.499
+     - -94
    * - ff, 1.98 V, 27 °C
-     - 85.6
-     - 0.9959
-     - 1.64, 0.36
-     - 351
-     - 8.70 at 3.22 ns
-     - 0.442
-     - -97
+     - 74.7
+     - 0.9986
+     - 1.22, 0.77
+     - 528
+     - 8.29 at 2.71 ns
+     - 0.614
+     - -177
    * - ff, 1.98 V, 125 °C
-     - 87.6
-     - 0.9943
-     - 1.62, 0.38
-     - 386
-     - 9.90 at 3.25 ns
-     - 0.474
-     - -182
+     - 89.6
+     - 0.9980
+     - 1.22, 0.78
+     - 571
+     - 9.41 at 2.73 ns
+     - 0.395
+     - -302
 
-The 40 mismatch samples at tt, 1.62 V, 27 °C read 52.3 to 63.6 dB and charge ratios of 0.9942 to 1.0049, and all of them pass. The slowest point holds 4.7 dB of margin. Every point that meets the suppression row by less than 20 dB is one with slow RC, where the tail starts late.
+The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.0 to 60.0 dB and charge ratios of 0.9920 to 1.0033, and all of them pass. The slowest point holds 2.0 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 302 ps at ff, 1.98 V, 125 °C, where the phases bench reads 87 ps. We have not traced the difference yet.
 
-The supply current misses at every point. The phase cell draws most of it, through about 750 fF of drawn wiring on its logic nets that switches at 100 MHz, and through the gates of branch M's switch and the bottom-plate drives, which the resized tail made wider. The halves' charges differ by a common-mode charge of 35 to 67 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. The peak sits at 4.9 to 9.9 Q/T, 3.2 to 3.8 ns into the period at tt, at ff and at ss, 125 °C, and 6.3 to 6.4 ns in at ss, -40 and 27 °C, where branch M's tail starts late. The peak row is judged against ``scr_dac`` when that cell exists.
+The halves' charges differ by a common-mode charge of 15 to 20 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 3.90 to 9.41 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
+
+Supply current
+--------------
+
+The supply current misses its row at every point, from 397 µA at ss_1v62, -40 °C to 571 µA at ff_1v98, 125 °C, against 200 µA. ``pukeko-shaper budget`` counts the charge that VDD spends each period on each group of the phase cell's nets and on the core's gates, from the netlists and, given an extraction, its wiring. At tt, 27 °C on the extraction of the committed layout it splits the current like this.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Group
+     - µA
+   * - core switch gates
+     - 54.1
+   * - their drivers
+     - 56.8
+   * - delay line and slew resistors
+     - 38.6
+   * - logic
+     - 118.6
+   * - wiring
+     - 220.7
+   * - total
+     - 488.8
+
+The pulse bench read 471.0 µA at the same point, so the budget lies 3.8% above it. Without the extraction it counts 268.1 µA, against 222.5 µA from the same bench on the schematic, 20% above (runs: ``pukeko-shaper budget --extracted`` on the extracted netlist of ``signoff sim signoff/scsr_dac.toml pulse --corner tt --at temp=27``, and ``pukeko-shaper budget`` beside the same run with ``--schematic``). So the device groups count high, and we have not found where. One candidate is the logic, where each input is charged as if its gate's output switched, which a NAND or NOR input does not always do. A node inside a stack of one polarity is counted at its swing, VDD less a threshold measured in the same run. Wiring is the largest group, and the floorplan repair, which shortens the logic nets, is where the row can be brought within reach.
 
 Planted faults
 --------------

@@ -13,7 +13,7 @@ make          # a local virtual environment, then every netlist, layout and benc
 make check    # pytest, then the sign-off, then the list of open items
 ```
 
-`make` installs the Python package into `.venv` and builds into `build/` from the committed sizes in `design/scsr_dac.sizes.json`. `make size` reruns the analytic first pass of the sizing tool, which writes those sizes, a short report beside them and the schematic netlist of `scsr_core`.
+`make` installs the Python package into `.venv` and builds into `build/` from the committed sizes in `design/scsr_dac.sizes.json`. `make size` reruns the analytic first pass of the sizing tool, which writes those sizes, a short report beside them and the schematic netlist of `scsr_core`. `.venv/bin/pukeko-shaper budget` counts the charge that VDD spends each period on the phase cell's nets and the core's gates, by group, from the netlists in `build/netlist/` and, with `--extracted`, the wiring of an extraction.
 
 ## Sign-off
 
@@ -21,59 +21,60 @@ The project needs the sign-off command `signoff`, which is installed on our mach
 
 ## The core bench
 
-The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants. The reset ends at T/4, and the discharge and branch 1 start a break of 150 ps later, as the phase cell will time them. The run starts as a period of bit 1 ends and plays the bits 1, 1, 0, 0, 0. It reads the first period, a 1 after a 1, and the fourth, a 0 after a 0, so that both plates flip at each measured reset and each period's charge is taken between two equal states of every gate. signoff runs the bench as a command, `pukeko_shaper.bench`, which restores the res_xhigh_po temperature coefficient that ngspice drops before it runs the deck on the R+C extraction, at the three corners and -40, 27 and 125 °C. The ss corner runs with res and cap high, the ff corner with both low.
+The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants. The reset ends at T/4, and the discharge and branch 1 start a break of 150 ps later, the break that the sizing assumes. The phase cell opens branch 1 earlier, inside the reset window, where it carries no current, so the two agree from the break on. The run starts as a period of bit 1 ends and plays the bits 1, 1, 0, 0, 0. It reads the first period, a 1 after a 1, and the fourth, a 0 after a 0, so that both plates flip at each measured reset and each period's charge is taken between two equal states of every gate. signoff runs the bench as a command, `pukeko_shaper.bench`, which restores the res_xhigh_po temperature coefficient that ngspice drops before it runs the deck on the R+C extraction, at the three corners and -40, 27 and 125 °C. The ss corner runs with res and cap high, the ff corner with both low.
 
-These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml`, for the committed sizes.
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, for the committed sizes.
 
 | row | figure | worst | at | limit |
 |---|---|---|---|---|
-| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0067 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
-| core_settling | top plate's distance from VCM at the end of the reset, over the step | 5.2e-5 | ss, 1.62 V, 125 °C | 0.001 |
-| core_switches | branch switch over its resistor, half whose top plate rises | 0.077 | ss, 1.62 V, 125 °C | 0.1 |
-| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.032 | ss, 1.62 V, 125 °C | 0.05 |
+| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0064 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
+| core_settling | top plate's distance from VCM at the end of the reset, over the step | 5.3e-5 | ss, 1.62 V, 125 °C | 0.001 |
+| core_switches | branch switch over its resistor, half whose top plate rises | 0.078 | ss, 1.62 V, 125 °C | 0.1 |
+| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.033 | ss, 1.62 V, 125 °C | 0.05 |
 | core_segments | each segment's network over the first's, against the sizes | 0.026 | ff, 1.98 V, 27 °C | 0.06 |
 | core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.15% of C | layout | 0.5% |
-| core_suppression | distance from the pulse model's 90.60 dB | 0.49 dB | tt, 1.8 V, 27 °C | 3 dB |
+| core_suppression | distance from the pulse model's figure for the same sizes | 2.45 dB | tt, 1.8 V, 27 °C | 3 dB |
 
 The limits of these rows are the project's own, on top of the specification. The segment tolerance is the tool's, stated in `design/scsr_dac.toml`. The charge of each point, from the same run:
 
 | point | bit 1 | bit 0 | half P, half N in the period of bit 0 | suppression (dB) | tail (ns) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 1.0042 | 1.0049 | 1.556, 0.454 | 78.2 | 0.547 |
-| tt, 27 °C | 1.0042 | 1.0050 | 1.556, 0.454 | 90.1 | 0.487 |
-| tt, 125 °C | 1.0043 | 1.0052 | 1.546, 0.465 | 110.8 | 0.387 |
-| ss, 1.62 V, -40 °C | 1.0031 | 1.0034 | 1.389, 0.618 | 58.3 | 0.698 |
-| ss, 1.62 V, 27 °C | 1.0032 | 1.0036 | 1.396, 0.611 | 67.7 | 0.618 |
-| ss, 1.62 V, 125 °C | 1.0032 | 1.0038 | 1.399, 0.608 | 89.6 | 0.485 |
-| ff, 1.98 V, -40 °C | 1.0054 | 1.0065 | 1.745, 0.268 | 105.4 | 0.418 |
-| ff, 1.98 V, 27 °C | 1.0054 | 1.0066 | 1.734, 0.280 | 112.7 | 0.376 |
-| ff, 1.98 V, 125 °C | 1.0054 | 1.0067 | 1.704, 0.310 | 128.6 | 0.303 |
+| tt, -40 °C | 1.0046 | 1.0047 | 1.349, 0.661 | 64.7 | 0.658 |
+| tt, 27 °C | 1.0047 | 1.0048 | 1.350, 0.660 | 74.9 | 0.583 |
+| tt, 125 °C | 1.0048 | 1.0049 | 1.345, 0.665 | 94.9 | 0.467 |
+| ss, 1.62 V, -40 °C | 1.0030 | 1.0029 | 1.239, 0.767 | 47.7 | 0.844 |
+| ss, 1.62 V, 27 °C | 1.0034 | 1.0033 | 1.245, 0.762 | 55.8 | 0.745 |
+| ss, 1.62 V, 125 °C | 1.0036 | 1.0036 | 1.248, 0.759 | 73.4 | 0.591 |
+| ff, 1.98 V, -40 °C | 1.0061 | 1.0062 | 1.477, 0.535 | 89.8 | 0.499 |
+| ff, 1.98 V, 27 °C | 1.0061 | 1.0063 | 1.471, 0.542 | 102.5 | 0.446 |
+| ff, 1.98 V, 125 °C | 1.0061 | 1.0064 | 1.454, 0.559 | 102.1 | 0.363 |
 
-The halves differ by a common-mode charge of 35 to 67 fC each period, which the branch switches and the bottom-plate drives send into both virtual grounds through their own charge, and which the integrator of the next release must absorb. It grew nearly threefold when the resized tail widened branch M's switch and the drives. It cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
+The halves differ by a common-mode charge of 21 to 43 fC each period with these ideal phases, which the branch switches and the bottom-plate drives send into both virtual grounds through their own charge, and which the integrator of the next release must absorb. It was 35 to 67 fC with the tail at 0.65 of the search's tau, and it cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
 
 ## The phase cell
 
-`scsr_ctrl` makes the core's gates from the four clock phases and the bit. It latches D while CK0 and CK270, resets the top plates once branch M has stopped conducting, steps the bottom plates once the reset has stopped, and switches the branches from a delay line of res_xhigh_po and MIM stages that tracks the branches' RC. The segment gates are driven through resistors for slew-controlled edges. `doc/phases.rst` explains the cell and its bench, and `pukeko-shaper size` sizes its delay line and drivers into `design/scsr_dac.sizes.json`.
+`scsr_ctrl` makes the core's gates from the four clock phases and the bit. Every critical edge comes from a clock edge through a short path. At T/4 the reset stops one NOR after the rise of CK90, then the precharge drive, then the discharge drive starts, and branch 1 has already risen inside the reset window once the bottom plates' kick has settled. A delay line of res_xhigh_po and MIM stages that tracks the branches' RC switches branches 2 to M, branch M's gate falls on the rise of CK0 through one stack, and the reset at T waits for a held-back copy of CK0. Every drive of a core gate is tapered from the gate that it drives, within a current budget that the tool checks. `doc/phases.rst` explains the cell and its bench, and `pukeko-shaper size` sizes it into `design/scsr_dac.sizes.json`.
 
 The bench `phases` (`xschem/phases_tb.sch`) drives the extracted cell into kit nfets of the core's switch sizes and runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points. Its rows are the project's own, named `phases_*`. Those not met stand in `signoff/pending` with their worst figures.
 
-These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` on the R+C extraction of the committed layout.
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| phases_tracking_min | 0.880 | ff, 1.98 V, -40 °C | 1.039 | at least 0.85 | met |
-| phases_tracking_max | 1.135 | ss, 1.62 V, -40 °C | 0.966 | at most 1.15 | met |
-| phases_edge_min | 394 ps | ff, 1.98 V, 125 °C | 592 ps | at least 300 ps | met |
-| phases_edge_max | 1037 ps | ss, 1.62 V, -40 °C | 572 ps | at most 520 ps | pending |
-| phases_full_on | 0.74 | tt, 1.8 V, 27 °C | 1.01 | at least 0.9 | pending |
-| phases_lag | 106 ps | ss, 1.62 V, 27 °C | 72 ps | at most 50 ps | pending |
-| phases_gap_t4 | 319 ps | ss, 1.62 V, -40 °C | 120 ps | 0 to 100 ps | pending |
-| phases_gap_tm | 598 ps | ss, 1.62 V, -40 °C | -84 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | pending |
-| phases_gap_t | 1426 ps | ss, 1.62 V, -40 °C | 515 ps | 0 to 100 ps | pending |
-| phases_break | 1248 ps | ss, 1.62 V, -40 °C | 615 ps | at most the sizing's 150 ps | pending |
+| phases_tracking_min | 0.873 | ff, 1.98 V, -40 °C | 1.034 | at least 0.85 | met |
+| phases_tracking_max | 1.142 | ss, 1.62 V, 125 °C | 0.959 | at most 1.15 | met |
+| phases_edge_min | 316 ps | ff, 1.98 V, 125 °C | 537 ps | at least 300 ps | met |
+| phases_edge_max | 922 ps | ss, 1.62 V, -40 °C | 623 ps | at most 520 ps | pending |
+| phases_full_on | 0.78 | ss, 1.62 V, 27 °C | 0.93 | at least 0.9 | pending |
+| phases_lag | 77 ps | ss, 1.62 V, -40 °C | 49 ps | at most 50 ps | pending |
+| phases_gap_t4 | 5 ps | ff, 1.98 V, 125 °C | 77 ps | 0 to 100 ps | met |
+| phases_gap_tm_min | -87 ps | ff, 1.98 V, 125 °C | 100 ps | at least 0 ps | pending |
+| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -87 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
+| phases_gap_t | 786 ps | ss, 1.62 V, -40 °C | 276 ps | 0 to 100 ps | pending |
+| phases_break | 340 ps | ss, 1.62 V, 125 °C | 170 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
 
-The cell draws 234 to 370 µA from VDD on the extraction, most at ff, 1.98 V, 125 °C. On the schematic the gaps at T/4 read 1 to 31 ps and the cell drew 106 to 188 µA, before the resized tail widened the gates that it drives, so most of the misses come from the drawn wiring of the logic nets, 17 to 39 fF each.
+The cell draws 356 to 517 µA from VDD in this bench. On the schematic at ss, 1.62 V, -40 °C the break reads 147 ps and the cell draws 186 µA, against 339 ps and 356 µA on the extraction, so about half of the break and of the current comes from the drawn wiring of the logic nets, which the next floorplan is to shorten.
 
 ## The top cell
 
