@@ -101,7 +101,9 @@ C {devices/code_shown.sym} 40 -1120 0 0 {name=bench only_toplevel=false value="
 .include $ROOT/build/netlist/scsr_ctrl.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* The step is held to 10 ps. At 5 ps ngspice gave up with a time step too small at two of the
-* nine points, inside the kit's voltage coefficient of a res_xhigh_po body.
-.tran 1p \{stop\} 0 10p
+* The step is held to 25 ps. Against 10 ps on the extraction at the nine points it moved every
+* edge and gap by less than 0.5 ps and the tracking by less than 0.006, in about a third of the
+* time. At 5 ps ngspice gave up with a time step too small at two of the nine points, inside the
+* kit's voltage coefficient of a res_xhigh_po body.
+.tran 1p \{stop\} 0 25p
 "}

@@ -84,14 +84,14 @@ These are the worst figures of the specification's rows over the nine points and
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| suppression | 34.7 dB | ss, 1.62 V, -40 °C | 87.6 dB | at least 30 dB | met |
-| charge | 0.9933 | tt, 1.8 V, 27 °C | 1.0012 | 0.98 to 1.02 | met |
+| suppression | 32.0 dB | ss, 1.62 V, -40 °C | 89.6 dB | at least 30 dB | met |
+| charge | 0.9974 | ss, 1.62 V, -40 °C | 1.0009 | 0.98 to 1.02 | met |
 | mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
-| supply_current | 386 µA | ff, 1.98 V, 125 °C | 246 µA | at most 200 µA | pending |
-| area | 16,368 µm² | layout | | at most 20,000 µm² | met |
+| supply_current | 571 µA | ff, 1.98 V, 125 °C | 397 µA | at most 200 µA | pending |
+| area | 17,413 µm² | layout | | at most 20,000 µm² | met |
 | peak_vs_scr | | | | at most 0.6 | pending, waits for `scr_dac` |
 
-The rows of the Verilog-A model, the jitter study and the behavioural loop wait for their benches and stand in `signoff/pending`. The tail is drawn shorter than the pulse model's tau so that the slowest point meets the suppression row with the phase cell's real timing, and the supply current misses, mostly from the phase cell's drawn wiring. Both are explained in `doc/pulse.rst`.
+The rows of the Verilog-A model, the jitter study and the behavioural loop wait for their benches and stand in `signoff/pending`. The tail is drawn at 0.8 of the pulse model's tau so that the slowest point meets the suppression row with the phase cell's drawn timing, and the supply current misses, with the phase cell's drawn wiring its largest part by `pukeko-shaper budget`. Both are explained in `doc/pulse.rst`.
 
 ## Cells
 
