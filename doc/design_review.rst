@@ -129,7 +129,7 @@ Findings of the review
    * - 23
      - The CI time budget does not hold once the SCR reference joins the pulse bench.
      - major
-     - Left to the floorplan repair. The top cell's router now files the phase cell's met4 and capm by column, since a gate line that detours asked Magic thousands of questions.
+     - Mostly left to the floorplan repair. The top cell's router now files the phase cell's met4 and capm by column, since a gate line that detours asked Magic thousands of questions, and the phases bench's step went from 10 to 25 ps, which moved no edge or gap by more than 0.5 ps at the nine points and took a phases run at tt, 27 °C from 254 to 97 s (``signoff sim signoff/scsr_dac.toml phases --corner tt`` with each step, other runs sharing the machine).
      - The stage times of ``make check``.
    * - 24
      - Branch 1's slow gate edge starts the pulse after the break, and no row sees it.

@@ -114,15 +114,15 @@ These are the figures of the phases bench over the nine points on the R+C extrac
      - Limit
      - State
    * - phases_tracking_min
-     - 0.873
+     - 0.878
      - ff, 1.98 V, -40 °C
-     - 1.034
+     - 1.038
      - 0.85
      - met
    * - phases_tracking_max
-     - 1.142
+     - 1.145
      - ss, 1.62 V, 125 °C
-     - 0.959
+     - 0.965
      - 1.15
      - met
    * - phases_edge_min
@@ -156,15 +156,15 @@ These are the figures of the phases bench over the nine points on the R+C extrac
      - 0 to 100 ps
      - met
    * - phases_gap_tm_min
-     - -87 ps
+     - -88 ps
      - ff, 1.98 V, 125 °C
-     - 100 ps
+     - 99 ps
      - 0 ps
      - pending
    * - phases_gap_tm
      - 387 ps
      - ss, 1.62 V, -40 °C
-     - -87 ps at ff, 1.98 V, 125 °C
+     - -88 ps at ff, 1.98 V, 125 °C
      - 0 to 100 ps
      - out of reach
    * - phases_gap_t

@@ -121,7 +121,7 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - gap t_M (ps)
    * - tt, -40 °C
      - 51.5
-     - 1.0014
+     - 1.0022
      - 1.20, 0.81
      - 456
      - 5.59 at 2.78 ns
@@ -129,26 +129,26 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - 349
    * - tt, 27 °C
      - 60.8
-     - 1.0009
+     - 1.0014
      - 1.19, 0.81
      - 471
-     - 6.19 at 2.79 ns
+     - 6.21 at 2.79 ns
      - 0.602
-     - 333
+     - 334
    * - tt, 125 °C
-     - 79.7
-     - 0.9980
+     - 76.6
+     - 1.0014
      - 1.19, 0.81
-     - 490
+     - 491
      - 7.28 at 2.81 ns
-     - 0.455
+     - 0.516
      - -201
    * - ss, 1.62 V, -40 °C
      - 32.0
-     - 0.9974
+     - 0.9976
      - 1.19, 0.81
      - 397
-     - 3.90 at 2.88 ns
+     - 3.89 at 2.88 ns
      - 0.875
      - 511
    * - ss, 1.62 V, 27 °C
@@ -156,7 +156,7 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - 0.9997
      - 1.18, 0.82
      - 411
-     - 4.57 at 2.88 ns
+     - 4.59 at 2.89 ns
      - 0.753
      - 340
    * - ss, 1.62 V, 125 °C
@@ -168,33 +168,35 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - 0.592
      - -223
    * - ff, 1.98 V, -40 °C
-     - 76.8
-     - 1.0015
-     - 1.22, 0.78
-     - 513
-     - 7.73 at 2.71 ns
-     - 0.499
-     - -94
-   * - ff, 1.98 V, 27 °C
-     - 74.7
-     - 0.9986
+     - 74.4
+     - 0.9982
      - 1.22, 0.77
-     - 528
-     - 8.29 at 2.71 ns
-     - 0.614
+     - 513
+     - 7.76 at 2.70 ns
+     - 0.557
+     - 194
+   * - ff, 1.98 V, 27 °C
+     - 74.9
+     - 0.9988
+     - 1.22, 0.77
+     - 527
+     - 8.29 at 2.73 ns
+     - 0.605
      - -177
    * - ff, 1.98 V, 125 °C
-     - 89.6
-     - 0.9980
+     - 77.9
+     - 1.0008
      - 1.22, 0.78
      - 571
-     - 9.41 at 2.73 ns
-     - 0.395
+     - 9.46 at 2.74 ns
+     - 0.391
      - -302
 
-The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.0 to 60.0 dB and charge ratios of 0.9920 to 1.0033, and all of them pass. The slowest point holds 2.0 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 302 ps at ff, 1.98 V, 125 °C, where the phases bench reads 87 ps. We have not traced the difference yet.
+The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.2 to 59.9 dB and charge ratios of 0.9920 to 1.0032, and all of them pass. The slowest point holds 2.0 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 302 ps at ff, 1.98 V, 125 °C, where the phases bench reads 88 ps. We have not traced the difference yet.
 
-The halves' charges differ by a common-mode charge of 15 to 20 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 3.90 to 9.41 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
+Two clean-clone runs of the same commit's benches did not agree to the last digit. The points above 70 dB moved by up to 12 dB, where the current at the reset edge is a few nA, and the gap at t_M at ff, 1.98 V, -40 °C read -94 ps in one run and 194 ps in the other. The slow points, which judge the rows, agreed within 0.01 dB and 0.001 of charge. We have not found the source of the difference.
+
+The halves' charges differ by a common-mode charge of 15 to 20 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 3.89 to 9.46 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
 
 Supply current
 --------------
@@ -235,13 +237,13 @@ Both resistor faults of the plan are planted as patches in ``tests/faults/`` and
      - Row
      - Pulse model, worst
      - Extracted DAC, nine points
-   * - Branch M's resistor doubled, 1.27 um for 0.62 um, a patch to the sizes with the netlist and layout rebuilt
+   * - Branch M's resistor doubled, a patch to the sizes with the netlist and layout rebuilt
      - suppression
-     - 26.6 dB at RC 1.57, line 15% slow
-     - 18.2 dB at ss_1v62, -40 °C, and 3 of 9 points under 30 dB
+     - 22.5 dB at RC 1.57, line 15% slow
+     - 19.1 dB at ss_1v62, -40 °C, and 3 of 9 points under 30 dB
    * - Branch M opened between its switch and its resistor in both halves, a patch to ``layout/scsr_core.tcl``
      - charge
      - 0.58 to 0.69
-     - 0.49 to 0.83, all nine points outside
+     - 0.64 to 0.82, all nine points outside
 
-The doubled resistor reads 8 dB under the model at the slowest point, since the phase cell's late start and gap at t_M leave the tail more charge and less time than the model assumes, the cause for which the tail was resized. With branch M open, the charge spreads wider than the model's, from 0.49 at ss_1v62, -40 °C, where the pulse starts late, to 0.83 at the fast points. The three layout faults of the core stay caught by their rows, but one of them narrowly. Half N's VREF drive at half width read 0.05008 on ``core_plate_drive`` against the row's 0.05, since the resized tail made that drive wider and its clean share smaller.
+The doubled resistor reads 3.4 dB under the model at the slowest point, since the phase cell's break and gap at t_M leave the tail more charge and less time than the model assumes, the cause for which the tail is still drawn short. With branch M open, the charge spreads a little wider than the model's, from 0.64 at ss_1v62, -40 °C to 0.82 at the fast points. The three layout faults of the core stay caught by their rows. Half N's VREF drive at half width now reads 0.068 on ``core_plate_drive`` against the row's 0.05, since the drive is narrower with the longer tail (the figures of this section are from the faults of the same ``.ci/run``).

@@ -17,7 +17,7 @@ make check    # pytest, then the sign-off, then the list of open items
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone pinned to two cores, `.ci/run` took 52 minutes, 49 of them in the sign-off, most of that in the 67 runs of the pulse bench, against the 45 minutes that we aim for.
+The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone pinned to two cores, `.ci/run` took 66 minutes, 63 of them in the sign-off, over the 60 minutes that CI allows and the 45 that we aim for. The 67 runs of the pulse bench on the extraction take about 77 s each and most of that time.
 
 ## The core bench
 
@@ -61,15 +61,15 @@ These are the worst figures over the nine points from `signoff run signoff/scsr_
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| phases_tracking_min | 0.873 | ff, 1.98 V, -40 °C | 1.034 | at least 0.85 | met |
-| phases_tracking_max | 1.142 | ss, 1.62 V, 125 °C | 0.959 | at most 1.15 | met |
+| phases_tracking_min | 0.878 | ff, 1.98 V, -40 °C | 1.038 | at least 0.85 | met |
+| phases_tracking_max | 1.145 | ss, 1.62 V, 125 °C | 0.965 | at most 1.15 | met |
 | phases_edge_min | 316 ps | ff, 1.98 V, 125 °C | 537 ps | at least 300 ps | met |
 | phases_edge_max | 922 ps | ss, 1.62 V, -40 °C | 623 ps | at most 520 ps | pending |
 | phases_full_on | 0.78 | ss, 1.62 V, 27 °C | 0.93 | at least 0.9 | pending |
 | phases_lag | 77 ps | ss, 1.62 V, -40 °C | 49 ps | at most 50 ps | pending |
 | phases_gap_t4 | 5 ps | ff, 1.98 V, 125 °C | 77 ps | 0 to 100 ps | met |
-| phases_gap_tm_min | -87 ps | ff, 1.98 V, 125 °C | 100 ps | at least 0 ps | pending |
-| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -87 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
+| phases_gap_tm_min | -88 ps | ff, 1.98 V, 125 °C | 99 ps | at least 0 ps | pending |
+| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -88 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
 | phases_gap_t | 786 ps | ss, 1.62 V, -40 °C | 276 ps | 0 to 100 ps | pending |
 | phases_break | 340 ps | ss, 1.62 V, 125 °C | 170 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
@@ -84,8 +84,8 @@ These are the worst figures of the specification's rows over the nine points and
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| suppression | 32.0 dB | ss, 1.62 V, -40 °C | 89.6 dB | at least 30 dB | met |
-| charge | 0.9974 | ss, 1.62 V, -40 °C | 1.0009 | 0.98 to 1.02 | met |
+| suppression | 32.0 dB | ss, 1.62 V, -40 °C | 77.9 dB | at least 30 dB | met |
+| charge | 0.9976 | ss, 1.62 V, -40 °C | 0.9997 | 0.98 to 1.02 | met |
 | mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
 | supply_current | 571 µA | ff, 1.98 V, 125 °C | 397 µA | at most 200 µA | pending |
 | area | 17,413 µm² | layout | | at most 20,000 µm² | met |
