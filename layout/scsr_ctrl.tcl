@@ -1358,6 +1358,7 @@ proc build {} {
                 }
             }
             set wire [wire_length $routing $h]
+            # the top's box, with the same aspect and spine penalties as the area
             set top [expr {max($w, $core_width) * ($h + $core_height) * $area / ($w * $h)}]
             set score [expr {$area <= $area_budget ? $wire : 1e6 + $top}]
             if {$best eq {} || $score < [lindex $best 0]} {

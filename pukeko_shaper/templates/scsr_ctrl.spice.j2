@@ -140,24 +140,23 @@ XRG{{ k }} gate{{ k }}_drive G{{ k }} VSS {{ r }} L={{ gate.resistor_l_um }}
 {%- endfor %}
 
 * branch M: (tap M and CK90) or CK180; it falls directly on CK0 and rises after held-back copies
-{%- set held_tap = ["last_n"] %}
+{%- macro held(name, out, inp) %}
 {%- for i in range(ctrl.hold_inverters) %}
-{{- inv("TAPHOLD" ~ (i + 1), "tap_hold" ~ (i + 1), held_tap[-1], ctrl.hold_last_n_um if loop.last else 0.42, ctrl.hold_last_p_um if loop.last else 0.84) }}
-{%- set _ = held_tap.append("tap_hold" ~ (i + 1)) %}
+{{- inv(name ~ (i + 1), out ~ (i + 1), inp if loop.first else out ~ i, ctrl.hold_last_n_um if loop.last else 0.42, ctrl.hold_last_p_um if loop.last else 0.84) }}
 {%- endfor %}
-{%- set held_clock = ["CK0"] %}
-{%- for i in range(ctrl.hold_inverters) %}
-{{- inv("CLKHOLD" ~ (i + 1), "clock_hold" ~ (i + 1), held_clock[-1], ctrl.hold_last_n_um if loop.last else 0.42, ctrl.hold_last_p_um if loop.last else 0.84) }}
-{%- set _ = held_clock.append("clock_hold" ~ (i + 1)) %}
-{%- endfor %}
+{%- endmacro %}
+{{- held("TAPHOLD", "tap_hold", "last_n") }}
+{{- held("CLKHOLD", "clock_hold", "CK0") }}
+{%- set held_tap = "tap_hold" ~ ctrl.hold_inverters if ctrl.hold_inverters else "last_n" %}
+{%- set held_clock = "clock_hold" ~ ctrl.hold_inverters if ctrl.hold_inverters else "CK0" %}
 {%- set last = ctrl.gates[-1] %}
 {%- set drive = "gate" ~ segments ~ "_drive" %}
 {{- nmos("DRVC", drive, "CK0", drive ~ "_a", last.driver_n_um) }}
 {{- nmos("DRVT", drive ~ "_a", "last_n", "VSS", last.driver_n_um) }}
 {{- nmos("DRVQ", drive ~ "_a", "CK270", "VSS", last.driver_n_um) }}
-{{- pmos("DRVT", drive ~ "_b", held_tap[-1], "VDD", last.driver_p_um) }}
+{{- pmos("DRVT", drive ~ "_b", held_tap, "VDD", last.driver_p_um) }}
 {{- pmos("DRVQ", drive, "CK270", drive ~ "_b", last.driver_p_um) }}
 {{- pmos("DRVC", drive ~ "_c", "CK0", "VDD", last.driver_p_um) }}
-{{- pmos("DRVH", drive, held_clock[-1], drive ~ "_c", last.driver_p_um) }}
+{{- pmos("DRVH", drive, held_clock, drive ~ "_c", last.driver_p_um) }}
 XRG{{ segments }} {{ drive }} G{{ segments }} VSS {{ r }} L={{ last.resistor_l_um }}
 .ends scsr_ctrl
