@@ -55,7 +55,7 @@ The bottom-plate drives are NANDs of a precharge select and a discharge select. 
 The delay line
 --------------
 
-Each tap comes after a pair of stages. A stage is an inverter that drives a res_xhigh_po_1p41 into a 2 um MIM unit, with the next stage's inverter on that node. The first stage of a pair pulls its node down and the second pulls it up, so a shift of the inverters' switching point moves the two in opposite directions. The drives grow along the line (1.5, 2 and 2 um nfets), and the tool sizes one resistor for each pair so that each tap lands at its target, the nominal delay after the start of the discharge times the typical line speed in the design file. The line starts from one NOR of CK180 and CK270, on the fall of CK270 at T/4, and CK270 keeps it from starting again at T, where CK180 falls. An earlier version also waited for a discharge window made from CK0 and CK270, whose 25 fF of drawn wiring on a small inverter started the line 611 ps after T/4 at tt, 27 °C on the extraction, some 370 ps behind the discharge drives.
+Each tap comes after a pair of stages. A stage is an inverter that drives a res_xhigh_po_1p41 into a 2 um MIM unit, with the next stage's inverter on that node. The first stage of a pair pulls its node down and the second pulls it up, so a shift of the inverters' switching point moves the two in opposite directions. The drives grow along the line (1.5, 2 and 2 um nfets), and the tool sizes one resistor for each pair so that each tap lands at its target, the nominal delay after the start of the discharge times the typical line speed in the design file. The line starts from one NOR of CK180 and CK270, on the fall of CK270 at T/4, and CK270 keeps it from starting again at T, where CK180 falls. An earlier version also waited for a discharge window made from CK0 and CK270, whose 25 fF of drawn wiring on a small inverter started the line 611 ps after T/4 at tt, 27 °C on the extraction, some 370 ps behind the discharge drives (``signoff sim signoff/scsr_dac.toml phases --corner tt`` on that version).
 
 The tool's model of a stage is ``R C ln(VDD / V_M)`` for a node that falls to the next inverter's switching point and ``R C ln(VDD / (VDD - V_M))`` for one that rises, where C is the MIM unit, the next inverter's gates, the tap's sense inverter and the drawn wiring. An inverter that reads a slow RC node switches ``slow_input_ps`` late, and the first tap carries a fixed offset. Both constants and the typical line speed are fitted to the phases bench at tt, 27 °C. ``tests/test_ctrl.py`` holds the model against a hand calculation, and one stage simulated with the kit's models at tt, 27 °C against ``(R + driver) C ln(VDD / V_M)`` with V_M read from the next inverter's transfer curve in the same deck (run: ``pytest tests/test_ctrl.py -k stage``). The two held-back clock edges, late and kick, are one such stage each, sized by the tool for a target at tt with a fixed part for the gates around them.
 

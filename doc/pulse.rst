@@ -100,7 +100,7 @@ The phase cell's first version started the pulse about 1.2 ns after T/4 at ss_1v
      - the same, with the line recentred (committed)
      - 32.0 dB
 
-At 0.85 the stripes of the phase cell came out in another order, and the tracking read 1.18 and the gap at T/4 116 ps at the slow points, so that run says little beyond the suppression. We keep 0.8, which leaves 2 dB at the slowest point, where the pulse model gives the drawn tail 39.0 dB (``design/scsr_dac.sizing.md``). The model takes the break at T/4 as 150 ps and no gap at t_M. On the extraction at ss_1v62, -40 °C the break reads 339 ps and the rising half's gap at t_M 387 ps in the phases bench. The schematic with the same sizes reads a break of 147 ps and 52.0 dB there, but its delay line also runs about a third faster than the tool sizes it for, with the extracted wiring. The drawn wiring of the logic is what the floorplan repair is to shorten before it draws the tail at the search's tau.
+At 0.85 the stripes of the phase cell came out in another order, and the tracking read 1.18 and the gap at T/4 116 ps at the slow points, so that run says little beyond the suppression. We keep 0.8, which leaves 2 dB at the slowest point, where the pulse model gives the drawn tail 39.0 dB (``design/scsr_dac.sizing.md``). The model takes the break at T/4 as 150 ps and no gap at t_M. On the extraction at ss_1v62, -40 °C the break reads 339 ps and the rising half's gap at t_M 387 ps in the phases bench. The schematic with the same sizes reads a break of 147 ps and 52.0 dB there (the phases and pulse benches with ``--schematic --corner ss_1v62``), but its delay line also runs about a third faster than the tool sizes it for, with the extracted wiring. The drawn wiring of the logic is what the floorplan repair is to shorten before it draws the tail at the search's tau.
 
 Results at the nine points
 --------------------------

@@ -74,7 +74,7 @@ These are the worst figures over the nine points from `signoff run signoff/scsr_
 | phases_break | 340 ps | ss, 1.62 V, 125 °C | 170 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
 
-The cell draws 356 to 517 µA from VDD in this bench. On the schematic at ss, 1.62 V, -40 °C the break reads 147 ps and the cell draws 186 µA, against 339 ps and 356 µA on the extraction, so about half of the break and of the current comes from the drawn wiring of the logic nets, which the next floorplan is to shorten.
+The cell draws 356 to 517 µA from VDD in this bench. On the schematic at ss, 1.62 V, -40 °C the break reads 147 ps and the cell draws 186 µA (``signoff sim signoff/scsr_dac.toml phases --corner ss_1v62 --schematic``), against 339 ps and 356 µA on the extraction, so about half of the break and of the current comes from the drawn wiring of the logic nets, which the next floorplan is to shorten.
 
 ## The top cell
 
