@@ -54,7 +54,7 @@ Findings of the review
      - The CI time does not close on two cores.
      - major
      - ``make check`` prints the wall time of its stages. The core bench starts its run as a period ends, so it measures one period of each bit in four periods of simulation, at a largest step of 5 ps.
-     - The stage times of ``make check``, and the time of ``.ci/run`` on a clean clone pinned to two cores in the closing note of the top cell's work. Every bench runs with ngspice's KLU solver, which took a quarter of the default solver's time on the extracted phase cell, and the pulse bench at a largest step of 50 ps.
+     - The stage times of ``make check``, and the time of ``.ci/run`` on a clean clone pinned to two cores in the closing note of the top cell's work. Every bench runs with ngspice's KLU solver, which took a quarter of the default solver's time on the extracted phase cell, and the pulse bench at a relative tolerance of 3e-4 and a largest step of 100 ps ("The top cell and its pulse bench", section "The bench").
    * - 9
      - Switches at the virtual-ground end dump their node's charge into the virtual ground, so glitches set the peak.
      - major

@@ -107,7 +107,10 @@ C {devices/code_shown.sym} 40 -1120 0 0 {name=bench only_toplevel=false value="
 .include $ROOT/build/netlist/scsr_core.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* The step is held to 50 ps. Against 25 ps on the extraction at ss_1v62, 27 C it moved the
-* charge ratio by 0.2% and the suppression by 0.1 dB, and it saves a sixth of the time.
-.tran 1p \{stop\} 0 50p
+* The relative tolerance is 3e-4 here, after the header's 1e-4, and the step is held to 100 ps.
+* Against 1e-4 and 50 ps on the extraction at ss_1v62 -40 C, tt 27 C and ff_1v98 125 C, it moved
+* no charge ratio by more than 0.13% and the suppression by 0.25 dB at most, and it saves a third
+* of the time. Below 3e-4 the charge ratio wanders by about 0.1% with the tolerance alone.
+.option reltol=3e-4
+.tran 1p \{stop\} 0 100p
 "}
