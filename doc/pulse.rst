@@ -70,7 +70,7 @@ The current at the reset edge is read as CK180 starts to fall rather than at its
 
 Two hazards of the operating point shaped the deck. The branch nodes behind open switches float at the operating point, and the kit's voltage coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution with one of them at 151 V and 5.7 mA through OUTN, so every branch node starts at VCM by ``.nodeset``. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small, so VDD now ramps up. The bench script finds the branch nodes of an extraction by what they connect to, the far end of each resistor on OUTP or OUTN, so that an extraction of a layout fault, which loses the schematic's inner names, still gets its node sets. Such a run prints no switch figures.
 
-We checked the figures at tt, 27 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``). The charge ratio agrees with the core bench's, with ideal phases, within 0.01, and each period's suppression agrees within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180.
+We check the figures at ss_1v62, -40 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``), where the suppression lies nearest its row. The charge ratio must agree with the core bench's, with ideal phases, within 0.01, and each period's suppression within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180. They read 1.0002 against 1.0001, and 51.93 and 51.91 dB against 51.92 and 51.88 dB. The check used to run at tt, 27 °C, where the schematic reads 96 to 99 dB and the reset edge's current is about a nanoamp. There the bench's tolerance of 3e-4 moved the bench and the hand figure 3 dB apart, in the first CI run with it.
 
 The resized tail
 ----------------

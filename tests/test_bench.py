@@ -13,7 +13,7 @@ BRANCH_DECK = CASES / "branch_tb.spice"
 SIZES = json.loads((ROOT / "design" / "scsr_dac.sizes.json").read_text())
 
 
-def header(folder, temp, process="tt", rescap="typical"):
+def header(folder, temp, process="tt", rescap="typical", vdd=1.8):
     """A header as signoff writes it for one corner point, from the kit's combined library."""
     kit = spice.kit_library().parent
     parameters = {"typical": "nom"}.get(rescap, rescap)
@@ -26,7 +26,7 @@ def header(folder, temp, process="tt", rescap="typical"):
     lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
               f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
               f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-              ".option seed=1 reltol=1e-4", f".temp {temp}", ".param vdd=1.8"]
+              ".option seed=1 reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -227,17 +227,20 @@ def test_tail_points_lie_after_the_clamp_and_before_the_reset_edge():
 # the whole DAC on its schematic netlists, against a second simulation and a hand calculation
 
 def schematic_point(folder):
+    """The slow point, ss_1v62 at -40 C, where the suppression lies nearest its row. At tt the
+    schematic reads 96 to 99 dB, where the reset edge's current of about a nanoamp is so small
+    that the pulse bench's tolerance of 3e-4 moved the bench and the hand figure 3 dB apart."""
     from test_bench import header
     folder.mkdir()
     cells = folder / "cells.spice"
     cells.write_text(netlist.dac_netlist(SIZES, "sizes") + netlist.ctrl_netlist(SIZES, "sizes") + netlist.core_netlist(SIZES, "sizes"))
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header(folder, 27)), "SIGNOFF_NETLIST": str(cells),
-            "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typical", "SIGNOFF_CAP": "typical", "SIGNOFF_VDD": "1.8",
-            "SIGNOFF_SUPP_MIN_DB": "30", "SIGNOFF_CHARGE_TOL": "0.02"}
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header(folder, -40, "ss", "high", 1.62)),
+            "SIGNOFF_NETLIST": str(cells), "SIGNOFF_TEMP": "-40", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high",
+            "SIGNOFF_VDD": "1.62", "SIGNOFF_SUPP_MIN_DB": "30", "SIGNOFF_CHARGE_TOL": "0.02"}
 
 
-def test_charge_and_suppression_at_tt_by_a_second_run_and_by_hand(tmp_path):
-    """At tt, 27 C: the charge ratio against the core bench's with ideal phases, and the
+def test_charge_and_suppression_at_the_slow_point_by_a_second_run_and_by_hand(tmp_path):
+    """At ss_1v62, -40 C: the charge ratio against the core bench's with ideal phases, and the
     suppression against the tail's two points carried to the reset edge by hand."""
     decks = {name: ROOT / "build" / "xschem" / f"{name}_tb.spice" for name in ("pulse", "core")}
     for deck in decks.values():
