@@ -37,7 +37,7 @@ The top cell also labels the shared nets RST, BREFP, BSSP, BREFN, BSSN and G1 to
 The bench
 ---------
 
-``xschem/pulse_tb.sch`` feeds the extracted DAC from ideal supplies, VREF, VCM, clock phases with 50 ps edges and virtual grounds. The stimuli and measures come from ``build/bench/pulse_bench.spice``, which the tool writes from the sizes. VDD rises over the first 0.5 ns, and the clock starts low, as in the phases bench, with every period 7 ns early, so the run opens on the last 3 ns of a period in which CK270 rises. The bits are 1, 1, 0, 1, each changing at 3T/4 of the period before its own. The second period is the first whole one, and the bench measures the third and fourth, each a change of the bit after a whole period. A period right after the cut one read up to 1.1% more charge than the same period after a whole one, which is why that period is not measured. A period's charge is read from T/8 to T/8 of the next period, once the top plates sit on VCM at both ends. The bench runs at a relative tolerance of 3e-4 and a largest step of 100 ps, a third faster than the project's 1e-4 and 50 ps. At ss_1v62, -40 °C, tt, 27 °C and ff_1v98, 125 °C the two moved no charge ratio by more than 0.13% and the suppression by 0.25 dB at most. The charge ratio itself wanders by about 0.1% between tolerances of 5e-5 and 2e-4, so a tighter run buys nothing (runs of the decks of ``signoff sim signoff/scsr_dac.toml pulse`` at those points, with the tolerance and the step changed).
+``xschem/pulse_tb.sch`` feeds the extracted DAC from ideal supplies, VREF, VCM, clock phases with 50 ps edges and virtual grounds. The stimuli and measures come from ``build/bench/pulse_bench.spice``, which the tool writes from the sizes. VDD rises over the first 0.5 ns, and the clock starts low, as in the phases bench, with every period 7 ns early, so the run opens on the last 3 ns of a period in which CK270 rises. The bits are 1, 1, 0, 1, each changing at 3T/4 of the period before its own. The second period is the first whole one, and the bench measures the third and fourth, each a change of the bit after a whole period. A period right after the cut one read up to 1.1% more charge than the same period after a whole one, which is why that period is not measured. A period's charge is read from T/8 to T/8 of the next period, once the top plates sit on VCM at both ends. Each charge, the supply's included, is read from an integrator, a current-controlled source of the bench into a 1 pF capacitor, so that ngspice integrates it under its own truncation-error control. A measure's trapezoid over the stored points had read a half's charge 0.7% off at tt, 125 °C. With the integrators the bench runs at a relative tolerance of 3e-4 and a largest step of 100 ps, a third faster than the project's 1e-4 and 50 ps. Against those, on the extractions of all nine points, it moved no charge ratio by more than 0.03%, the suppression at ss_1v62 by 0.03 dB at -40 and 27 °C, and that at tt, -40 °C by 0.33 dB. Above 60 dB the suppression scatters by several dB with either tolerance, since the current at the reset edge is then a few nA (``pukeko_shaper.bench pulse`` on the netlists and headers of the clean-clone run of 3476aed, with each tolerance).
 
 signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restores the res_xhigh_po temperature coefficient in the extracted netlist before it runs ngspice, at the three corners and -40, 27 and 125 °C, and for each mismatch sample.
 

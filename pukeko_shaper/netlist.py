@@ -326,6 +326,7 @@ def pulse_bench(sizes, source):
         reference_window=["1.000000e-09", "2.600000e-09"], reference_ramp="2.000000e-09",
         supply_window=[f"{pulse_period_start(min(PULSE_MEASURED), period):.6e}",
                        f"{pulse_period_start(max(PULSE_MEASURED) + 1, period):.6e}"],
+        integrators=[(half, f"vout{half}") for half in HALVES] + [("ref", "vcref"), ("vdd", "vvdd")],
         periods=periods, gates=list(range(1, segments + 1)), core=CORE)
 
 

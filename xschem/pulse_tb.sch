@@ -107,10 +107,11 @@ C {devices/code_shown.sym} 40 -1120 0 0 {name=bench only_toplevel=false value="
 .include $ROOT/build/netlist/scsr_core.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* The relative tolerance is 3e-4 here, after the header's 1e-4, and the step is held to 100 ps.
-* Against 1e-4 and 50 ps on the extraction at ss_1v62 -40 C, tt 27 C and ff_1v98 125 C, it moved
-* no charge ratio by more than 0.13% and the suppression by 0.25 dB at most, and it saves a third
-* of the time. Below 3e-4 the charge ratio wanders by about 0.1% with the tolerance alone.
+* The relative tolerance is 3e-4 here, after the header's 1e-4, and the step is held to 100 ps,
+* which saves a third of the time. Against 1e-4 and 50 ps on the extraction at the nine points
+* it moved no charge ratio by more than 0.03%, the suppression at ss_1v62 by 0.03 dB at -40 and
+* 27 C, and that at tt, -40 C by 0.33 dB. Above 60 dB the suppression scatters by several dB
+* with either tolerance, since the current at the reset edge is then a few nA.
 .option reltol=3e-4
 .tran 1p \{stop\} 0 100p
 "}

@@ -26,20 +26,38 @@ vcref cref 0 pwl(0 0 {{ reference_window[0] }} 0 {{ reference_ramp }} {vref_leve
 .nodeset v({{ core }}.m{{ half }}{{ k }})={{ vcm }}
 {% endfor -%}
 {% endfor %}
+* Charge integrators. Each current drives a 1 pF bench capacitor, so that ngspice integrates the
+* charge under its own truncation-error control. A measure's trapezoid over the stored points
+* read a half's charge 0.7% off at the bench's tolerance at tt, 125 C, while the integrators
+* moved no charge ratio of the nine points by more than 0.03% against a run at 1e-4 and 50 ps.
+{% for name, source in integrators -%}
+fq{{ name }} 0 charge_{{ name }} {{ source }} 1
+cq{{ name }} charge_{{ name }} 0 1p
+.ic v(charge_{{ name }})=0
+{% endfor %}
 * The measures run in a control block, so that a crossing can be taken at a level measured
 * earlier in the same run and a window can end on a crossing.
 .control
 run
-meas tran qref integ i(vcref) from={{ reference_window[0] }} to={{ reference_window[1] }}
+meas tran qref_from find v(charge_ref) at={{ reference_window[0] }}
+meas tran qref_to find v(charge_ref) at={{ reference_window[1] }}
+let qref = (qref_to - qref_from) * 1e-12
+print qref
 {% for name in thresholds -%}
 meas tran vx_{{ name }} find v(th_{{ name }}) at={{ reference_window[1] }}
 {% endfor -%}
-meas tran idd avg i(vvdd) from={{ supply_window[0] }} to={{ supply_window[1] }}
+meas tran idd_from find v(charge_vdd) at={{ supply_window[0] }}
+meas tran idd_to find v(charge_vdd) at={{ supply_window[1] }}
+let idd = (idd_to - idd_from) * 1e-12 / ({{ supply_window[1] }} - {{ supply_window[0] }})
+print idd
 {%- for p in periods %}
 
 * period of bit {{ p.bit }} from {{ p.start }} s
 {% for half in halves -%}
-meas tran q_{{ half }}_{{ p.tag }} integ i(vout{{ half }}) from={{ p.charge_window[0] }} to={{ p.charge_window[1] }}
+meas tran q_{{ half }}_from_{{ p.tag }} find v(charge_{{ half }}) at={{ p.charge_window[0] }}
+meas tran q_{{ half }}_to_{{ p.tag }} find v(charge_{{ half }}) at={{ p.charge_window[1] }}
+let q_{{ half }}_{{ p.tag }} = (q_{{ half }}_to_{{ p.tag }} - q_{{ half }}_from_{{ p.tag }}) * 1e-12
+print q_{{ half }}_{{ p.tag }}
 {% endfor -%}
 meas tran ireset_{{ p.tag }} find v(idiff) at={{ p.reset_edge }}
 meas tran tail_early_{{ p.tag }} find v(idiff) at={{ p.tail[0] }}
