@@ -360,7 +360,7 @@ def flatten_probes(deck, where, cells, level):
             text = text.replace(f"{netlist.CORE}.", f"{netlist.CORE}_")
         else:
             text = "\n".join(line for line in text.splitlines() if not INNER.search(line)) + "\n"
-        starts = "".join(f".nodeset v(xdut.{node})={level}\n" for node in ends)
+        starts = "".join(f".ic v(xdut.{node})={level}\n" for node in ends)
         target = Path(where["dir"]) / f"flat.{match[3]}"
         target.write_text(f"* branch nodes at the operating point\n{starts}{text}")
         return f"{match[1]}{target}"

@@ -182,20 +182,28 @@ def levels(gates):
 
 
 def bit_source(bits, period, lead=0.0):
-    """PWL points of D: each bit from 3T/4 of the period before its own, the periods lead early."""
+    """PWL points of D: each bit from 3T/4 of the period before its own, the periods lead early.
+    A change before the run's start only sets the level that D starts at."""
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
         change = (index - 1) * period + 0.75 * period - lead
+        if change < 0:
+            points = [(0.0, bits[index])]
+            continue
         points += [(change, bits[index - 1]), (change + CLOCK_EDGE, bits[index])]
     return " ".join(f"{time:.6e} {{vdd*{bit}}}" for time, bit in points)
 
 
-def clock_sources(period, lead=0.0):
-    """The four phases, each low until its first rise; CK0 first rises at T less lead."""
+def clock_sources(period, lead=0.0, running=False):
+    """The four phases; CK0 rises at multiples of T less lead. Each starts low until its first
+    rise, or, if running, at its level of the run's first instant, a phase that is high then
+    starting from its first fall."""
     clocks = []
     for index, name in enumerate(("CK0", "CK90", "CK180", "CK270")):
         delay = (index * period / 4 - lead - CLOCK_EDGE / 2) % period
-        clocks.append({"name": name, "delay": f"{delay:.6e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}"})
+        high = running and delay > period / 2
+        clocks.append({"name": name, "delay": f"{delay - period / 2 if high else delay:.6e}",
+                       "width": f"{period / 2 - CLOCK_EDGE:.6e}", "high": high})
     return clocks
 
 
@@ -254,16 +262,13 @@ def phases_bench(sizes, source):
         periods=periods, taps=list(range(2, segments + 1)), gates=list(range(1, segments + 1)), loads=loads)
 
 
-# The pulse bench plays these bits and measures the periods after each change. The clock starts
-# low, as in the phases bench, since an operating point inside the reset phase did not converge
-# on the extracted phase cell. Every period comes PULSE_LEAD early, so the first is cut to its
-# last 3 ns, in which CK270 rises, and the second is the first whole period. A period right
-# after the cut one read up to 1.1% more charge than the same period after a whole one, so only
-# periods after a whole one are measured. The bit changes at 3T/4 of the period before its own,
-# the latest that the port timing allows.
+# The pulse bench plays these bits and measures the periods after each change. The run starts
+# inside the reset of the first measured period, 1 ns after its CK0 rise, from an operating
+# point with the supply on and every clock at its level there. The bit changes at 3T/4 of the
+# period before its own, the latest that the port timing allows.
 PULSE_BITS = (1, 1, 0, 1)
 PULSE_MEASURED = (2, 3)
-PULSE_LEAD = 7e-9
+PULSE_START = 1e-9
 # Two points of the tail, before T, where branch M alone carries the current at every point.
 PULSE_TAIL = (1.5e-9, 0.5e-9)
 # the core's inner nets as the schematic names them
@@ -274,8 +279,12 @@ def period_start(index, period, lead):
     return index * period - lead
 
 
+def pulse_lead(period):
+    return min(PULSE_MEASURED) * period + PULSE_START
+
+
 def pulse_period_start(index, period):
-    return period_start(index, period, PULSE_LEAD)
+    return period_start(index, period, pulse_lead(period))
 
 
 def pulse_bench(sizes, source):
@@ -291,7 +300,7 @@ def pulse_bench(sizes, source):
     period = sizes["timing"]["period_ns"] * 1e-9
     segments = len(sizes["branches"])
     stop = pulse_period_start(max(PULSE_MEASURED) + 1, period) + period / 4
-    bit_points = bit_source(PULSE_BITS, period, PULSE_LEAD)
+    bit_points = bit_source(PULSE_BITS, period, pulse_lead(period))
 
     periods = []
     for index in PULSE_MEASURED:
@@ -319,12 +328,12 @@ def pulse_bench(sizes, source):
         })
     return environment().get_template("pulse_bench.spice.j2").render(
         source=source, period=f"{period:.6e}", stop=f"{stop:.6e}", edge=f"{CLOCK_EDGE:.1e}",
-        clocks=clock_sources(period, PULSE_LEAD), bit_points=bit_points, rising=sizes["ctrl"]["source_v_at_t_m"]["rising"],
+        clocks=clock_sources(period, pulse_lead(period), True), bit_points=bit_points, rising=sizes["ctrl"]["source_v_at_t_m"]["rising"],
         falling=sizes["ctrl"]["source_v_at_t_m"]["falling"], vcm=sizes["step_v"], halves=HALVES,
         units=sizes["capacitor"]["units_per_half"], unit_w=sizes["capacitor"]["unit_w_um"],
         unit_l=sizes["capacitor"]["unit_l_um"], thresholds=THRESHOLDS,
-        reference_window=["1.000000e-09", "2.600000e-09"], reference_ramp="2.000000e-09",
-        supply_window=[f"{pulse_period_start(min(PULSE_MEASURED), period):.6e}",
+        reference_window=["2.000000e-10", "1.500000e-09"], reference_ramp="1.200000e-09",
+        supply_window=[f"{pulse_period_start(max(PULSE_MEASURED), period):.6e}",
                        f"{pulse_period_start(max(PULSE_MEASURED) + 1, period):.6e}"],
         integrators=[(half, f"vout{half}") for half in HALVES] + [("ref", "vcref"), ("vdd", "vvdd")],
         periods=periods, gates=list(range(1, segments + 1)), core=CORE)

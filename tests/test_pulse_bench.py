@@ -150,7 +150,7 @@ def test_first_or_last_gate_that_never_rises_fails(gate):
 
 # probes of the core inside the top cell
 
-BENCH_FILE = """.nodeset v(xdut.xcore.topp)=0.3
+BENCH_FILE = """.ic v(xdut.xcore.topp)=0.3
 meas tran g1_peak_p1 max v(xdut.G1) from=1 to=2
 let across_switch = v(xdut.xcore.topp) - v(xdut.xcore.mp1)
 meas tran sw1_switch_p1 find across_switch at=1
@@ -179,15 +179,15 @@ def test_probes_keep_the_schematic_names(tmp_path):
 
 def test_probes_follow_the_flattened_extraction(tmp_path):
     text = flattened(tmp_path, FLAT)
-    assert ".nodeset v(xdut.xcore_topp)=0.3" in text and "v(xdut.xcore_mp1)" in text
-    assert ".nodeset v(xdut.xcore_mp1__a_3_4t0)=0.3" in text
+    assert ".ic v(xdut.xcore_topp)=0.3" in text and "v(xdut.xcore_mp1)" in text
+    assert ".ic v(xdut.xcore_mp1__a_3_4t0)=0.3" in text
 
 
 def test_extraction_that_lost_the_inner_names_keeps_the_port_figures(tmp_path):
     text = flattened(tmp_path, FAULTED)
     assert "xcore" not in text and "across_" not in text
     assert "meas tran g1_peak_p1" in text
-    assert ".nodeset v(xdut.net_7_8)=0.3" in text
+    assert ".ic v(xdut.net_7_8)=0.3" in text
 
 
 def test_probes_into_a_netlist_without_the_core_fail(tmp_path):

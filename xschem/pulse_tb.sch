@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {scsr_dac with ideal supplies, references, clock and virtual grounds: bits 1, 1, 0, 1, third and fourth periods measured} 40 -1180 0 0 0.4 0.4 {}
+T {scsr_dac with ideal supplies, references, clock and virtual grounds: bits 0, 1 measured from inside the first one's reset} 40 -1180 0 0 0.4 0.4 {}
 T {clock, bit, reference capacitor and measures come from pulse_bench.spice} 100 -560 0 0 0.3 0.3 {}
 T {supplies and references} 660 -560 0 0 0.3 0.3 {}
-T {VDD rises over the first 0.5 ns: with it on at the operating point, ngspice found a top plate at -1 V on the schematic and stopped two of 40 mismatch samples} 660 -620 0 0 0.2 0.2 {}
+T {VDD is on at the operating point, inside the reset, where the top plates and branch nodes start at VCM} 660 -620 0 0 0.2 0.2 {}
 T {virtual grounds} 660 -360 0 0 0.3 0.3 {}
 T {conduction thresholds: nfets at 100 nA times W/L} 660 -160 0 0 0.3 0.3 {}
 C {scsr_dac.sym} 400 -300 0 0 {name=xdut}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=q9 lab=VCM}
 C {devices/lab_pin.sym} 520 -460 0 1 {name=q10 lab=OUTP}
 C {devices/lab_pin.sym} 520 -440 0 1 {name=q11 lab=OUTN}
 N 700 -510 700 -510 {lab=VDD}
-C {devices/vsource.sym} 700 -480 0 0 {name=vvdd value="pwl(0 0 0.5n \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} 700 -480 0 0 {name=vvdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} 700 -510 0 0 {name=q12 lab=VDD}
 C {devices/gnd.sym} 700 -450 0 0 {name=g13 lab=GND}
 N 820 -510 820 -510 {lab=VSS}

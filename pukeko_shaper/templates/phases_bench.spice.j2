@@ -58,9 +58,9 @@ meas tran on4_{{ gate|lower }}_{{ p.tag }} when v({{ gate }})=vx_{{ level }} ris
 meas tran ong1_{{ p.tag }} when v(G1)=vx_mid rise=1 from={{ p.start }}
 {% for half in ("rising", "falling") -%}
 {% for k in gates[:-1] -%}
-meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }}
+meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }} to={{ p.end }}
 {% endfor -%}
-meas tran onm_g{{ gates[-1] }}_{{ half }}_{{ p.tag }} when v(G{{ gates[-1] }})=vx_{{ half }} rise=1 from={{ p.quarter }}
+meas tran onm_g{{ gates[-1] }}_{{ half }}_{{ p.tag }} when v(G{{ gates[-1] }})=vx_{{ half }} rise=1 from={{ p.quarter }} to={{ p.end }}
 {% endfor -%}
 {% for gate, level in p.off_end -%}
 meas tran offt_{{ gate|lower }}_{{ p.tag }} when v({{ gate }})=vx_{{ level }} fall=1 from={{ p.late }}

@@ -3,15 +3,15 @@
 .param period={{ period }} stop={{ stop }}
 .param vs_rising={{ rising }} vs_falling={{ falling }} vs_tail={{ vcm }}
 
-* clock phases, 50% points on multiples of T/4
+* clock phases, 50% points on multiples of T/4, each at its level of the run's first instant
 {% for clock in clocks -%}
-v{{ clock.name|lower }} {{ clock.name }} 0 pulse(0 {vdd} {{ clock.delay }} {{ edge }} {{ edge }} {{ clock.width }} {{ period }})
+v{{ clock.name|lower }} {{ clock.name }} 0 pulse({{ '{vdd} 0' if clock.high else '0 {vdd}' }} {{ clock.delay }} {{ edge }} {{ edge }} {{ clock.width }} {{ period }})
 {% endfor -%}
 * the bit changes at 3T/4 of the period before its own
 vd D 0 pwl({{ bit_points }})
-* The drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF after the
-* supply has risen. The step takes 1 ns, and its charge reads within 0.1% of a run at a largest
-* step of 10 ps. Stepped in 0.1 ns it read 0.3 to 0.6% high, and in 0.5 ns 0.25% high.
+* The drawn capacitor of one half, its units in kit MIM capacitors, stepped by VREF. The step
+* takes 1 ns, and its charge reads within 0.1% of a run at a largest step of 10 ps. Stepped in
+* 0.1 ns it read 0.3 to 0.6% high, and in 0.5 ns 0.25% high.
 {% for unit in range(units) -%}
 xcref{{ unit + 1 }} cref 0 sky130_fd_pr__cap_mim_m3_1 W={{ unit_w }} L={{ unit_l }}
 {% endfor -%}
@@ -19,11 +19,14 @@ vcref cref 0 pwl(0 0 {{ reference_window[0] }} 0 {{ reference_ramp }} {vref_leve
 
 * The branch nodes of open switches float at the operating point, where the kit's voltage
 * coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution
-* with one of them at 151 V and 5.7 mA through OUTN, so every branch node starts at VCM.
+* with one of them at 151 V and 5.7 mA through OUTN. With the supply on it also found VSS's
+* substrate pieces at -0.7 V and a top plate at -2 V at ss_1v62, 27 C, under node sets alone.
+* So the operating point holds every top plate and branch node at VCM, where the reset holds
+* them, and lets go when the run starts.
 {% for half in halves -%}
-.nodeset v({{ core }}.top{{ half }})={{ vcm }}
+.ic v({{ core }}.top{{ half }})={{ vcm }}
 {% for k in gates -%}
-.nodeset v({{ core }}.m{{ half }}{{ k }})={{ vcm }}
+.ic v({{ core }}.m{{ half }}{{ k }})={{ vcm }}
 {% endfor -%}
 {% endfor %}
 * Charge integrators. Each current drives a 1 pF bench capacitor, so that ngspice integrates the
@@ -74,9 +77,9 @@ meas tran on4_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }
 {% endfor -%}
 {% for half in ("rising", "falling") -%}
 {% for k in gates[:-1] -%}
-meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }}
+meas tran offm_g{{ k }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ k }})=vx_{{ half }} fall=1 from={{ p.quarter }} to={{ p.end }}
 {% endfor -%}
-meas tran onm_g{{ gates[-1] }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ gates[-1] }})=vx_{{ half }} rise=1 from={{ p.quarter }}
+meas tran onm_g{{ gates[-1] }}_{{ half }}_{{ p.tag }} when v(xdut.G{{ gates[-1] }})=vx_{{ half }} rise=1 from={{ p.quarter }} to={{ p.end }}
 {% endfor -%}
 {% for gate, level in p.off_end -%}
 meas tran offt_{{ gate|lower }}_{{ p.tag }} when v(xdut.{{ gate }})=vx_{{ level }} fall=1 from={{ p.late }}
