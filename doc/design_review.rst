@@ -261,7 +261,7 @@ The parasitic estimate did not carry over to the wider switches. Fitted on the f
 
 The supply current row is not met. The phase cell alone drew 203 to 332 µA on its extraction before the resize, and about 750 fF of drawn wiring on its logic nets switches at 100 MHz. The review estimated 30 µA for the delay line and the logic. A floorplan with short logic nets is the first step, and the wider gates that the resized tail asks for work against it.
 
-The operating point of the whole DAC was not sound by default. The branch nodes behind open switches float, and the kit's res_xhigh_po body turns its resistance negative past about 20 V through its voltage coefficient. ngspice found a solution with one branch node at 151 V and 5.7 mA through OUTN. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small. The pulse bench now starts every branch node at VCM and ramps VDD up over 0.5 ns.
+The operating point of the whole DAC was not sound by default. The branch nodes behind open switches float, and the kit's res_xhigh_po body turns its resistance negative past about 20 V through its voltage coefficient. ngspice found a solution with one branch node at 151 V and 5.7 mA through OUTN. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small. The pulse bench now takes its operating point inside the reset, with VDD on, and holds every top plate and branch node at VCM there ("The top cell and its pulse bench", section "The bench").
 
 The clock edges at T couple into the top plates through the phase cell. At the 50% point of the fall of CK180 the differential current read -0.7 µA at ff_1v98, 125 °C, against 3 nA of tail just before the edge (run: ``signoff sim signoff/scsr_dac.toml pulse --corner ff_1v98`` with the waveform written out, on the sizes before the resize). The glitch moves with the edge and moves no charge when the edge does, so the bench reads the reset-edge current as CK180 starts to fall.
 

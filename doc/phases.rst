@@ -67,7 +67,7 @@ Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes
 The bench
 ---------
 
-``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. VDD rises over the first 0.5 ns, as in the pulse bench. A gate's fall is timed from its last 90% crossing before an eighth of a period past T, since the fall of CK0 at T/2 couples through the stack into branch M's gate a dip of a few mV below 90% at ff, 1.98 V. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. Every period comes 5 ns early, so the first is cut to the half in which CK270 rises, and each measured period follows a whole one. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
+``xschem/phases_tb.sch`` drives ``scsr_ctrl`` with ideal clock phases of 50 ps edges and loads each gate with kit nfets of the core's switch sizes, both halves, their channels at the levels they switch. VDD rises over the first 0.5 ns. A gate's fall is timed from its last 90% crossing before an eighth of a period past T, since the fall of CK0 at T/2 couples through the stack into branch M's gate a dip of a few mV below 90% at ff, 1.98 V. The run plays the bits 1, 0, 0, 1, 1 and measures the third period, a 0 whose D changes to 1 at 3T/4, and the fourth, a 1 followed by a 1. Every period comes 5 ns early, so the first is cut to the half in which CK270 rises, and each measured period follows a whole one. In the same run it measures a branch-1 resistor and a MIM unit for the RC ratio of the point, and four diode-connected nfets at 100 nA times W/L with their sources at 0 V, VCM and the rising and falling halves' top plates at t_M, for the conduction levels. signoff runs it through ``pukeko_shaper.bench phases``, which restores the res_xhigh_po coefficient in the cell and in the bench's reference resistor.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ ngspice with KLU sometimes takes a node far enough in the first Newton steps of 
 Results on the extraction
 -------------------------
 
-These are the figures of the phases bench over the nine points on the R+C extraction of the committed layout, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone. The rows are the project's own. Those not met stand in ``signoff/pending`` with their reasons.
+These are the figures of the phases bench over the nine points on the R+C extraction of the committed layout, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone of 29a9df5. The rows are the project's own. Those not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ These are the figures of the phases bench over the nine points on the R+C extrac
      - 300 ps
      - met
    * - phases_edge_max
-     - 922 ps
+     - 923 ps
      - ss, 1.62 V, -40 °C
      - 623 ps
      - 520 ps
@@ -156,7 +156,7 @@ These are the figures of the phases bench over the nine points on the R+C extrac
      - 0 to 100 ps
      - met
    * - phases_gap_tm_min
-     - -88 ps
+     - -87 ps
      - ff, 1.98 V, 125 °C
      - 99 ps
      - 0 ps
@@ -164,13 +164,13 @@ These are the figures of the phases bench over the nine points on the R+C extrac
    * - phases_gap_tm
      - 387 ps
      - ss, 1.62 V, -40 °C
-     - -88 ps at ff, 1.98 V, 125 °C
+     - -87 ps at ff, 1.98 V, 125 °C
      - 0 to 100 ps
      - out of reach
    * - phases_gap_t
      - 786 ps
      - ss, 1.62 V, -40 °C
-     - 276 ps
+     - 277 ps
      - 0 to 100 ps
      - pending
    * - phases_break

@@ -37,7 +37,7 @@ The top cell also labels the shared nets RST, BREFP, BSSP, BREFN, BSSN and G1 to
 The bench
 ---------
 
-``xschem/pulse_tb.sch`` feeds the extracted DAC from ideal supplies, VREF, VCM, clock phases with 50 ps edges and virtual grounds. The stimuli and measures come from ``build/bench/pulse_bench.spice``, which the tool writes from the sizes. VDD rises over the first 0.5 ns, and the clock starts low, as in the phases bench, with every period 7 ns early, so the run opens on the last 3 ns of a period in which CK270 rises. The bits are 1, 1, 0, 1, each changing at 3T/4 of the period before its own. The second period is the first whole one, and the bench measures the third and fourth, each a change of the bit after a whole period. A period right after the cut one read up to 1.1% more charge than the same period after a whole one, which is why that period is not measured. A period's charge is read from T/8 to T/8 of the next period, once the top plates sit on VCM at both ends. Each charge, the supply's included, is read from an integrator, a current-controlled source of the bench into a 1 pF capacitor, so that ngspice integrates it under its own truncation-error control. A measure's trapezoid over the stored points had read a half's charge 0.7% off at tt, 125 °C. With the integrators the bench runs at a relative tolerance of 3e-4 and a largest step of 100 ps, a third faster than the project's 1e-4 and 50 ps. Against those, on the extractions of all nine points, it moved no charge ratio by more than 0.03%, the suppression at ss_1v62 by 0.03 dB at -40 and 27 °C, and that at tt, -40 °C by 0.33 dB. Above 60 dB the suppression scatters by several dB with either tolerance, since the current at the reset edge is then a few nA (``pukeko_shaper.bench pulse`` on the netlists and headers of the clean-clone run of 3476aed, with each tolerance).
+``xschem/pulse_tb.sch`` feeds the extracted DAC from ideal supplies, VREF, VCM, clock phases with 50 ps edges and virtual grounds. The stimuli and measures come from ``build/bench/pulse_bench.spice``, which the tool writes from the sizes. The bits are 1, 1, 0, 1, each changing at 3T/4 of the period before its own, and the bench measures the third and fourth periods, each a change of the bit. The run starts inside the third period's reset, 1 ns after its CK0 rise, from an operating point with VDD on and every clock at its level there, and it lasts 21.5 ns. The deck before started 7 ns into the first period from a quiet operating point with VDD ramping up, ran 35.5 ns, and measured only periods after a whole one, since a period right after its cut first one had read up to 1.1% more charge. Started inside the reset, the measured periods read within 0.07% of that deck's charge ratios and within 0.15 dB of its suppression below 60 dB at the nine points, and a run takes about a third less time. A period's charge is read from T/8 to T/8 of the next period, once the top plates sit on VCM at both ends. The supply current is the mean over the fourth period, a 1 after a 0, from one CK0 rise to the next. It reads 0.5 to 1.1% below the earlier deck's mean over both measured periods, since a period of bit 0 draws a little more. Each charge, the supply's included, is read from an integrator, a current-controlled source of the bench into a 1 pF capacitor, so that ngspice integrates it under its own truncation-error control. A measure's trapezoid over the stored points had read a half's charge 0.7% off at tt, 125 °C. With the integrators the bench runs at a relative tolerance of 3e-4 and a largest step of 100 ps, a third faster than the project's 1e-4 and 50 ps. Against those, on the extractions of all nine points, it moved no charge ratio by more than 0.03%, the suppression at ss_1v62 by 0.03 dB at -40 and 27 °C, and that at tt, -40 °C by 0.33 dB. Above 60 dB the suppression scatters by several dB with either tolerance, since the current at the reset edge is then a few nA. Both comparisons ran ``pukeko_shaper.bench pulse`` on the netlists and headers of the clean-clone run of 3476aed.
 
 signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restores the res_xhigh_po temperature coefficient in the extracted netlist before it runs ngspice, at the three corners and -40, 27 and 125 °C, and for each mismatch sample.
 
@@ -68,7 +68,7 @@ signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restor
 
 The current at the reset edge is read as CK180 starts to fall rather than at its 50% point. The clock edges at T couple into the top plates through the phase cell, and at ff_1v98, 125 °C this glitch read -0.7 µA at the 50% point against 3 nA of tail. The glitch moves with the edge, so it moves no charge when the edge does, and the jitter error is the tail current that the edge cuts off.
 
-Two hazards of the operating point shaped the deck. The branch nodes behind open switches float at the operating point, and the kit's voltage coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution with one of them at 151 V and 5.7 mA through OUTN, so every branch node starts at VCM by ``.nodeset``. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and two of 40 mismatch samples stopped with a time step too small, so VDD now ramps up. The bench script finds the branch nodes of an extraction by what they connect to, the far end of each resistor on OUTP or OUTN, so that an extraction of a layout fault, which loses the schematic's inner names, still gets its node sets. Such a run prints no switch figures.
+Two hazards of the operating point shaped the deck. The branch nodes behind open switches float at the operating point, and the kit's voltage coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution with one of them at 151 V and 5.7 mA through OUTN. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and on the extraction at ss_1v62, 27 °C pieces of VSS at -0.7 V and a top plate at -2 V, with node sets on every top plate and branch node. So the operating point holds each of them at VCM by ``.ic``, where the reset holds them as the run starts, and lets go when the run begins. All 40 mismatch samples ran with it and met both limits, at 53.9 to 59.4 dB and charge ratios of 0.9931 to 1.0029 (``signoff sim signoff/scsr_dac.toml pulse --corner tt --at vdd=1.62 --samples 40`` on 29a9df5). The bench script finds the branch nodes of an extraction by what they connect to, the far end of each resistor on OUTP or OUTN, so that an extraction of a layout fault, which loses the schematic's inner names, still gets them. Such a run holds no top plate and prints no switch figures.
 
 We check the figures at ss_1v62, -40 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``), where the suppression lies nearest its row. The charge ratio must agree with the core bench's, with ideal phases, within 0.01, and each period's suppression within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180. They read 1.0002 against 1.0001, and 51.93 and 51.91 dB against 51.92 and 51.88 dB. The check used to run at tt, 27 °C, where the schematic reads 96 to 99 dB and the reset edge's current is about a nanoamp. There the bench's tolerance of 3e-4 moved the bench and the hand figure 3 dB apart, in the first CI run with it.
 
@@ -105,7 +105,7 @@ At 0.85 the stripes of the phase cell came out in another order, and the trackin
 Results at the nine points
 --------------------------
 
-The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone. The suppression and the charge are the worse of the two measured periods, the halves' charges those of the period of bit 0, and the gap at t_M the worse half's.
+The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone of 29a9df5. The suppression and the charge are the worse of the two measured periods, the halves' charges those of the period of bit 0, and the gap at t_M the worse half's.
 
 .. list-table::
    :header-rows: 1
@@ -120,88 +120,88 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - tail (ns)
      - gap t_M (ps)
    * - tt, -40 °C
-     - 51.5
+     - 51.2
      - 1.0022
-     - 1.20, 0.81
-     - 456
-     - 5.59 at 2.78 ns
-     - 0.668
-     - 349
+     - 1.15, 0.86
+     - 451
+     - 5.78 at 2.78 ns
+     - 0.669
+     - 344
    * - tt, 27 °C
-     - 60.8
-     - 1.0014
-     - 1.19, 0.81
-     - 471
-     - 6.21 at 2.79 ns
-     - 0.602
-     - 334
+     - 61.6
+     - 1.0022
+     - 1.14, 0.86
+     - 468
+     - 6.32 at 2.79 ns
+     - 0.587
+     - 327
    * - tt, 125 °C
-     - 76.6
-     - 1.0014
-     - 1.19, 0.81
-     - 491
-     - 7.28 at 2.81 ns
-     - 0.516
-     - -201
+     - 73.4
+     - 1.0019
+     - 1.14, 0.86
+     - 489
+     - 7.31 at 2.82 ns
+     - 0.484
+     - -190
    * - ss, 1.62 V, -40 °C
-     - 32.0
-     - 0.9976
-     - 1.19, 0.81
-     - 397
-     - 3.89 at 2.88 ns
-     - 0.875
+     - 32.2
+     - 0.9991
+     - 1.09, 0.91
+     - 392
+     - 4.08 at 2.93 ns
+     - 0.876
      - 511
    * - ss, 1.62 V, 27 °C
      - 40.3
-     - 0.9997
-     - 1.18, 0.82
-     - 411
-     - 4.59 at 2.89 ns
-     - 0.753
-     - 340
+     - 1.0014
+     - 1.10, 0.90
+     - 408
+     - 4.59 at 2.88 ns
+     - 0.752
+     - 341
    * - ss, 1.62 V, 125 °C
-     - 57.3
-     - 1.0016
-     - 1.17, 0.83
-     - 423
-     - 5.57 at 2.90 ns
+     - 57.6
+     - 1.0023
+     - 1.11, 0.90
+     - 421
+     - 5.56 at 2.89 ns
      - 0.592
-     - -223
+     - -221
    * - ff, 1.98 V, -40 °C
-     - 74.4
-     - 0.9982
-     - 1.22, 0.77
-     - 513
-     - 7.76 at 2.70 ns
-     - 0.557
-     - 194
+     - 69.1
+     - 1.0012
+     - 1.21, 0.79
+     - 509
+     - 7.70 at 2.70 ns
+     - 0.474
+     - 196
    * - ff, 1.98 V, 27 °C
-     - 74.9
-     - 0.9988
-     - 1.22, 0.77
-     - 527
-     - 8.29 at 2.73 ns
-     - 0.605
-     - -177
+     - 78.7
+     - 1.0010
+     - 1.21, 0.79
+     - 525
+     - 8.48 at 2.72 ns
+     - 0.409
+     - -174
    * - ff, 1.98 V, 125 °C
-     - 77.9
-     - 1.0008
-     - 1.22, 0.78
-     - 571
-     - 9.46 at 2.74 ns
-     - 0.391
-     - -302
+     - 90.7
+     - 0.9991
+     - 1.21, 0.79
+     - 568
+     - 9.28 at 2.76 ns
+     - 0.379
+     - -305
 
-The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.2 to 59.9 dB and charge ratios of 0.9920 to 1.0032, and all of them pass. The slowest point holds 2.0 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 302 ps at ff, 1.98 V, 125 °C, where the phases bench reads 88 ps. We have not traced the difference yet.
+The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.9 to 59.4 dB and charge ratios of 0.9931 to 1.0029, and all of them pass. The slowest point holds 2.2 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 305 ps at ff, 1.98 V, 125 °C, where the phases bench reads 87 ps. We have not traced the difference yet.
 
-Two clean-clone runs of the same commit's benches did not agree to the last digit. The points above 70 dB moved by up to 12 dB, where the current at the reset edge is a few nA, and the gap at t_M at ff, 1.98 V, -40 °C read -94 ps in one run and 194 ps in the other. The slow points, which judge the rows, agreed within 0.01 dB and 0.001 of charge. We have not found the source of the difference.
+Two clean-clone runs of the same benches did not agree to the last digit at the points above 70 dB, where the current at the reset edge is a few nA, and the gap at t_M at ff, 1.98 V, -40 °C read -94 ps in one run and 194 ps in another. The slow points, which judge the rows, agreed within 0.01 dB and 0.001 of charge. We have not found the source of the difference.
 
-The halves' charges differ by a common-mode charge of 15 to 20 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 3.89 to 9.46 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
+The halves' charges differ by a common-mode charge of 9 to 19 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. The first measured period, which starts at the operating point, splits its charge 4.6 fC a half less unevenly than the same period after a whole one did at tt, 27 °C, at the same differential charge to 0.01%. The second period reads as before. We have not traced which switch's charge the operating point leaves out. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 4.08 to 9.28 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
 
 Supply current
 --------------
 
-The supply current misses its row at every point, from 397 µA at ss_1v62, -40 °C to 571 µA at ff_1v98, 125 °C, against 200 µA. ``pukeko-shaper budget`` counts the charge that VDD spends each period on each group of the phase cell's nets and on the core's gates, from the netlists and, given an extraction, its wiring. At tt, 27 °C on the extraction of the committed layout it splits the current like this.
+The supply current misses its row at every point, from 392 µA at ss_1v62, -40 °C to 568 µA at ff_1v98, 125 °C, against 200 µA. ``pukeko-shaper budget`` counts the charge that VDD spends each period on each group of the phase cell's nets and on the core's gates, from the netlists and, given an extraction, its wiring. At tt, 27 °C on the extraction of the committed layout it splits the current like this.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The supply current misses its row at every point, from 397 µA at ss_1v62, -40 �
    * - total
      - 488.8
 
-The pulse bench read 471.0 µA at the same point, so the budget lies 3.8% above it. Without the extraction it counts 268.1 µA, against 222.5 µA from the same bench on the schematic, 20% above (runs: ``pukeko-shaper budget --extracted`` on the extracted netlist of ``signoff sim signoff/scsr_dac.toml pulse --corner tt --at temp=27``, and ``pukeko-shaper budget`` beside the same run with ``--schematic``). So the device groups count high, and we have not found where. One candidate is the logic, where each input is charged as if its gate's output switched, which a NAND or NOR input does not always do. A node inside a stack of one polarity is counted at its swing, VDD less a threshold measured in the same run. Wiring is the largest group, and the floorplan repair, which shortens the logic nets, is where the row can be brought within reach.
+The pulse bench reads 468.1 µA at the same point, so the budget lies 4.4% above it (runs: ``pukeko-shaper budget --extracted`` on the extracted netlist of that point in the clean-clone run of 3476aed, and the bench in that of 29a9df5, which draw the same layout). Without the extraction it counts 268.1 µA, against 222.5 µA from the bench's earlier deck on the schematic, 20% above (``signoff sim signoff/scsr_dac.toml pulse --corner tt --at temp=27 --schematic``). So the device groups count high, and we have not found where. One candidate is the logic, where each input is charged as if its gate's output switched, which a NAND or NOR input does not always do. A node inside a stack of one polarity is counted at its swing, VDD less a threshold measured in the same run. Wiring is the largest group, and the floorplan repair, which shortens the logic nets, is where the row can be brought within reach.
 
 Planted faults
 --------------

@@ -17,7 +17,7 @@ make check    # pytest, then the sign-off, then the list of open items
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone pinned to two cores, `.ci/run` took 66 minutes, 63 of them in the sign-off, over the 60 minutes that CI allows and the 45 that we aim for. The 67 runs of the pulse bench on the extraction take about 77 s each and most of that time.
+The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone of 29a9df5 pinned to two cores, `.ci/run` took 41 minutes (2473 s), 38 of them in the sign-off: 1390 s for the rows and 905 s for the planted faults. The 67 runs of the pulse bench on the extraction take about 34 s each and most of that time.
 
 ## The core bench
 
@@ -57,20 +57,20 @@ The halves differ by a common-mode charge of 21 to 43 fC each period with these 
 
 The bench `phases` (`xschem/phases_tb.sch`) drives the extracted cell into kit nfets of the core's switch sizes and runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points. Its rows are the project's own, named `phases_*`. Those not met stand in `signoff/pending` with their worst figures.
 
-These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, on the R+C extraction of the committed layout.
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone of 29a9df5, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
 | phases_tracking_min | 0.878 | ff, 1.98 V, -40 °C | 1.038 | at least 0.85 | met |
 | phases_tracking_max | 1.145 | ss, 1.62 V, 125 °C | 0.965 | at most 1.15 | met |
 | phases_edge_min | 316 ps | ff, 1.98 V, 125 °C | 537 ps | at least 300 ps | met |
-| phases_edge_max | 922 ps | ss, 1.62 V, -40 °C | 623 ps | at most 520 ps | pending |
+| phases_edge_max | 923 ps | ss, 1.62 V, -40 °C | 623 ps | at most 520 ps | pending |
 | phases_full_on | 0.78 | ss, 1.62 V, 27 °C | 0.93 | at least 0.9 | pending |
 | phases_lag | 77 ps | ss, 1.62 V, -40 °C | 49 ps | at most 50 ps | pending |
 | phases_gap_t4 | 5 ps | ff, 1.98 V, 125 °C | 77 ps | 0 to 100 ps | met |
-| phases_gap_tm_min | -88 ps | ff, 1.98 V, 125 °C | 99 ps | at least 0 ps | pending |
-| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -88 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
-| phases_gap_t | 786 ps | ss, 1.62 V, -40 °C | 276 ps | 0 to 100 ps | pending |
+| phases_gap_tm_min | -87 ps | ff, 1.98 V, 125 °C | 99 ps | at least 0 ps | pending |
+| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -87 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
+| phases_gap_t | 786 ps | ss, 1.62 V, -40 °C | 277 ps | 0 to 100 ps | pending |
 | phases_break | 340 ps | ss, 1.62 V, 125 °C | 170 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
 
@@ -78,16 +78,16 @@ The cell draws 356 to 517 µA from VDD in this bench. On the schematic at ss, 1.
 
 ## The top cell
 
-`scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 1, 0, 1 and measures the two periods that follow a change of the bit, each after a whole period. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
+`scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 1, 0, 1 and measures the two periods that follow a change of the bit, from an operating point inside the reset of the first of them. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
 
-These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, on the R+C extraction of the committed layout.
+These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone of 29a9df5, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| suppression | 32.0 dB | ss, 1.62 V, -40 °C | 77.9 dB | at least 30 dB | met |
-| charge | 0.9976 | ss, 1.62 V, -40 °C | 0.9997 | 0.98 to 1.02 | met |
+| suppression | 32.2 dB | ss, 1.62 V, -40 °C | 90.7 dB | at least 30 dB | met |
+| charge | 1.0023 | ss, 1.62 V, 125 °C | 0.9991 | 0.98 to 1.02 | met |
 | mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
-| supply_current | 571 µA | ff, 1.98 V, 125 °C | 397 µA | at most 200 µA | pending |
+| supply_current | 568 µA | ff, 1.98 V, 125 °C | 392 µA | at most 200 µA | pending |
 | area | 17,413 µm² | layout | | at most 20,000 µm² | met |
 | peak_vs_scr | | | | at most 0.6 | pending, waits for `scr_dac` |
 
