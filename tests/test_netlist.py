@@ -139,3 +139,37 @@ def test_missing_and_garbled_sizes(tmp_path, sizes):
     (tmp_path / "short.json").write_text(json.dumps(sizes))
     with pytest.raises(ValueError, match="no 'branches'"):
         netlist.read_sizes(tmp_path / "short.json")
+
+
+# pulse bench stimuli from inside the reset
+
+def test_pulse_clocks_start_at_their_reset_levels():
+    period = 10e-9
+    clocks = {clock["name"]: clock for clock in netlist.clock_sources(period, netlist.pulse_lead(period), True)}
+    assert {name: clock["high"] for name, clock in clocks.items()} == {"CK0": True, "CK90": False, "CK180": False, "CK270": True}
+    for clock in clocks.values():
+        assert 0 <= float(clock["delay"]) < period / 2
+
+
+def test_quiet_clocks_start_low_whatever_the_lead():
+    for lead in (0.0, 7e-9, 21e-9):
+        assert not any(clock["high"] for clock in netlist.clock_sources(10e-9, lead))
+
+
+def test_bit_changes_before_the_run_set_its_first_level():
+    period = 10e-9
+    points = netlist.bit_source((1, 1, 0, 1), period, netlist.pulse_lead(period)).split()
+    times = [float(value) for value in points[::2]]
+    assert points[1] == "{vdd*0}" and times[0] == 0.0
+    assert times == sorted(times) and all(time >= 0 for time in times)
+    assert points[-1] == "{vdd*1}"
+    assert netlist.bit_source((0, 1), period, 0.0).split()[1] == "{vdd*0}"
+
+
+def test_pulse_windows_start_inside_the_run(sizes):
+    deck = netlist.pulse_bench(sizes, "sizes")
+    instants = [float(value) for value in re.findall(r"(?:at|from)=([-+0-9.e]+)", deck)]
+    assert min(instants) >= 0
+    assert " integ " not in deck and " avg " not in deck
+    first, last = (float(value) for value in re.search(r"idd_from find v\(charge_vdd\) at=(\S+)\n.*idd_to find v\(charge_vdd\) at=(\S+)", deck).groups())
+    assert last - first == pytest.approx(sizes["timing"]["period_ns"] * 1e-9)
