@@ -349,6 +349,8 @@ proc build {} {
         dict set devices RST$half [switch_device [dict get $sizes reset w_um] [dict get $sizes reset l_um]]
         dict set devices BREF$half [switch_device [dict get $sizes plate ref_w_um] [dict get $sizes plate l_um]]
         dict set devices BSS$half [switch_device [dict get $sizes plate vss_w_um] [dict get $sizes plate l_um]]
+        dict set devices PREF$half [switch_device [dict get $sizes precharge ref_w_um] [dict get $sizes precharge l_um]]
+        dict set devices PSS$half [switch_device [dict get $sizes precharge vss_w_um] [dict get $sizes precharge l_um]]
         set k 0
         foreach branch $branches {
             incr k
@@ -465,14 +467,14 @@ proc build {} {
 
     # plate and reset switches beside the branch slots, P side mirrored to N
     set cursor [expr {min([lindex $slot_x 0] - $slot_pitch / 2.0, $ring_left) - 0.6}]
-    foreach name {RSTP BSSP BREFP} {
+    foreach name {RSTP BSSP BREFP PSSP PREFP} {
         lassign [extent [dict get $devices $name]] left right
         dict set devices $name xc [on_grid [expr {$cursor - $right}]]
         set cursor [expr {[dict get $devices $name xc] + $left - 0.8}]
     }
     set row_left [expr {$cursor + 0.8 - 0.6 - 0.5}]
     set cursor [expr {max([lindex $slot_x end] + $slot_pitch / 2.0, $ring_right) + 0.6}]
-    foreach name {RSTN BSSN BREFN} {
+    foreach name {RSTN BSSN BREFN PSSN PREFN} {
         lassign [extent [dict get $devices $name]] left right
         dict set devices $name xc [on_grid [expr {$cursor - $left}]]
         set cursor [expr {[dict get $devices $name xc] + $right + 0.8}]
@@ -652,7 +654,7 @@ proc build {} {
         dict set top_span $half [list $left $right]
 
         set xs_plate [list [expr {[dict get $trunk $half] - $bot_width / 2.0}] [expr {[dict get $trunk $half] + $bot_width / 2.0}]]
-        foreach name [list BREF$half BSS$half] {
+        foreach name [list BREF$half BSS$half PREF$half PSS$half] {
             set point [dict get $placed $name strap0]
             riser $point $y_plate via2 0.5 2
 
@@ -740,7 +742,13 @@ proc build {} {
         riser [dict get $placed BREF$half strap1] [dict get $bus_y VREF] via2 0.5 2
         riser [dict get $placed BSS$half strap1] $y_tap_mid via1 0.5
         riser [dict get $placed BSS$half strap1] [dict get $bus_y VSS] via2 0.5 2
-        foreach name [list BREF$half BSS$half] {
+
+        # The precharge switches are narrow, so that a wide riser or a via pair on the
+        # source strip would come within met2 spacing of the gate riser beside it.
+        riser [dict get $placed PREF$half strap1] [dict get $bus_y VREF]
+        riser [dict get $placed PSS$half strap1] $y_tap_mid via1
+        riser [dict get $placed PSS$half strap1] [dict get $bus_y VSS]
+        foreach name [list BREF$half BSS$half PREF$half PSS$half] {
             riser [dict get $placed $name gate] $y_bottom ""
         }
     }
@@ -775,7 +783,7 @@ proc build {} {
             pin $name m3 $x_min [expr {$y - 0.25}] [expr {$x_min + 1.0}] [expr {$y + 0.25}]
         }
     }
-    foreach name {BREFP BSSP BREFN BSSN} {
+    foreach name {BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN} {
         set x [lindex [dict get $placed $name gate] 0]
         pin $name m2 [expr {$x - 0.13}] $y_bottom [expr {$x + 0.13}] [expr {$y_bottom + 0.5}]
     }

@@ -25,10 +25,10 @@ RESISTOR_WIDTH_UM = 1.41
 SHORT_UM = 0.15
 SIZE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
-# Nets that rise once every two periods, as the pulse bench's bits alternate. Every other net
-# rises once a period.
+# Nets that rise once every two periods, as the pulse bench's bits alternate: the bit, each
+# wide drive and precharge switch with its select. Every other net rises once a period.
 ACTIVITY = (("bit*", 0.5), ("held*", 0.5), ("*_pre", 0.5), ("*_pre_*", 0.5), ("*_dis", 0.5), ("*_dis_*", 0.5),
-            ("*_m", 0.5))
+            ("bref?", 0.5), ("bss?", 0.5), ("pref?", 0.5), ("pss?", 0.5))
 
 GROUPS = ("switch gates", "drivers", "delay line and slew resistors", "logic", "wiring")
 
@@ -277,6 +277,16 @@ def wiring_f(path):
     return found
 
 
+def allow_wiring(nets, logic_ff, shared_ff):
+    """An allowance in place of an extraction: logic_ff on every net inside the phase cell and
+    shared_ff on each net that runs to the core; the count of nets that it covers."""
+    if not (logic_ff >= 0 and shared_ff >= 0):
+        raise BudgetError(f"a wiring allowance of {logic_ff} and {shared_ff} fF is no capacitance")
+    for net in nets.values():
+        net.wiring_f = (shared_ff if net.shared else logic_ff) * 1e-15
+    return len(nets)
+
+
 def add_wiring(nets, wiring):
     """Each charged net's wiring from the extraction; the count of nets that it holds."""
     count = 0
@@ -344,16 +354,24 @@ def units_line(unit, process, temp, vdd):
             f"{vdd - unit[NFET]:.2f} V (nfets) or {vdd - unit[PFET]:.2f} V (pfets).")
 
 
-def report(folder, process, temp, vdd, frequency, extracted=None):
-    """The verb's printout: the groups' table, where the wiring came from and the charges per unit."""
+def report(folder, process, temp, vdd, frequency, extracted=None, allowance=None):
+    """The verb's printout: the groups' table, where the wiring came from and the charges per unit.
+    The wiring comes from an extraction or from an allowance of (logic, shared) fF a net, not both."""
+    if extracted and allowance:
+        raise BudgetError("the wiring comes from an extraction or from an allowance, not from both")
     cells = read_netlists(folder)
     nets = charged_nets(cells)
     wiring = wiring_f(extracted) if extracted else None
     unit = unit_charges(process, temp, vdd)
-    if wiring is None:
+    if allowance:
+        count = allow_wiring(nets, *allowance)
+        shared = sum(net.shared for net in nets.values())
+        source = (f"The wiring is an allowance of {allowance[0]:g} fF on each of the phase cell's {count - shared} inner nets "
+                  f"and {allowance[1]:g} fF on each of the {shared} nets to the core.")
+    elif wiring is None:
         source = "There is no wiring group, as no extraction was given."
     else:
         source = f"The wiring is from {extracted}, which holds {add_wiring(nets, wiring)} of the {len(nets)} charged nets."
-    charges = group_charges(nets, feeding(nets, cells), unit, vdd, wiring is not None)
+    charges = group_charges(nets, feeding(nets, cells), unit, vdd, wiring is not None or bool(allowance))
     heading = f"VDD's charge a period and its current at {process}, {temp:g} C, {vdd:g} V and {frequency / 1e6:g} MHz"
     return "\n".join([heading, "", table(charges, frequency), "", source, units_line(unit, process, temp, vdd)])

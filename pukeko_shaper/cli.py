@@ -30,6 +30,10 @@ def report(sizes):
     lines += ["", f"Each half has {capacitor['units_per_half']} MIM units of {capacitor['unit_ff']} fF and an estimated "
               f"{capacitor['parasitic_ff']} fF on its top plate. The tail's time constant is {sizes['tail_ns']} ns, and the "
               f"pulse model gives {model['supp_db']} dB and a peak of {model['peak_tq']} Q/T at tt for these sizes.", ""]
+    noise = sizes["noise"]
+    lines += [f"At an OSR of {noise['osr']:g} the capacitor's kT/C noise reads {noise['ktc_dbfs']} dBFS in band at 27 C, "
+              f"beside {noise['quantization_dbfs']} dBFS of quantization noise from the modulator's 1-bit loop of order "
+              f"{noise['order']}.", ""]
     faults = sizes["faults"]
     doubled, clean = faults["last_resistor_doubled_supp_db"], faults["clean_supp_db"]
     lines += ["Over the spread the pulse model gives the drawn tail "
@@ -50,12 +54,18 @@ def report(sizes):
     lines += [f"| G{index} | {gate['driver_n_um']}/{gate['driver_n_l_um']} | {gate['driver_p_um']} | {gate['resistor_l_um']} |"
               for index, gate in enumerate(ctrl["gates"], 1)]
     plates = ctrl["plates"]
-    lines += ["", "The reset and the bottom-plate drives are tapered from the switch gates that they drive. Branch M's "
-              "gate falls through two nfets in series as wide as its driver nfet above.", "",
+    precharge, switches = sizes["precharge"], plates["precharge_switches"]
+    lines += ["", f"Each bottom plate precharges through small switches of {precharge['ref_w_um']} um to VREF and "
+              f"{precharge['vss_w_um']} um to VSS, and its wide drives of {sizes['plate']['ref_w_um']} and "
+              f"{sizes['plate']['vss_w_um']} um serve the discharge alone. The reset is {sizes['reset']['w_um']} um.", "",
+              "The reset, the drives and the precharge switches are tapered from the switch gates that they drive. "
+              "Branch M's gate falls through two nfets in series as wide as its driver nfet above.", "",
               "| stage | nfet W (um) | pfet W (um) |", "|---|---|---|",
               f"| reset NOR | {ctrl['reset']['n_um']} | {ctrl['reset']['p_um']} |",
-              f"| VREF drive NAND | {plates['ref']['n_um']} | {plates['ref']['p_um']}, precharge {plates['ref']['precharge_p_um']} |",
-              f"| VSS drive NAND | {plates['vss']['n_um']} | {plates['vss']['p_um']}, precharge {plates['vss']['precharge_p_um']} |",
+              f"| VREF drive inverter | {plates['ref']['n_um']} | {plates['ref']['p_um']} |",
+              f"| VSS drive inverter | {plates['vss']['n_um']} | {plates['vss']['p_um']} |",
+              f"| VREF precharge inverter | {switches['ref']['n_um']} | {switches['ref']['p_um']} |",
+              f"| VSS precharge inverter | {switches['vss']['n_um']} | {switches['vss']['p_um']} |",
               f"| precharge select | {plates['precharge']['n_um']} | {plates['precharge']['p_um']} |",
               f"| discharge select | {plates['discharge']['n_um']} | {plates['discharge']['p_um']} |",
               f"| last held-back inverter of {ctrl['hold_inverters']} | {ctrl['hold_last_n_um']} | {ctrl['hold_last_p_um']} |",
@@ -107,8 +117,16 @@ def supply_budget(arguments):
         frequency = 1e9 / sizing.load_design(arguments.design)["clock"]["period_ns"]
     else:
         frequency = arguments.frequency * 1e6
+    allowance = None
+    if arguments.allowance is not None:
+        try:
+            allowance = tuple(float(value) for value in arguments.allowance.split(","))
+        except ValueError:
+            allowance = ()
+        if len(allowance) != 2:
+            raise budget.BudgetError(f"--allowance takes LOGIC,SHARED in fF, not {arguments.allowance!r}")
     print(budget.report(arguments.netlists, arguments.process, arguments.temp, arguments.vdd, frequency,
-                        arguments.extracted))
+                        arguments.extracted, allowance))
 
 
 def main(argv=None):
@@ -124,6 +142,8 @@ def main(argv=None):
     verb.add_argument("--unit", default="build/layout/mim_unit.spice")
     verb = verbs.add_parser("budget", help="the supply current that VDD spends each period, by net group")
     verb.add_argument("--extracted", help="a flat extraction of scsr_dac, for the wiring")
+    verb.add_argument("--allowance", metavar="LOGIC,SHARED",
+                      help="wiring in fF on each inner net of the phase cell and on each net to the core, for a paper budget")
     verb.add_argument("--netlists", default="build/netlist")
     verb.add_argument("--design", default="design/scsr_dac.toml")
     verb.add_argument("--process", default="tt")

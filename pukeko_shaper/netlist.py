@@ -31,7 +31,7 @@ def read_sizes(path):
         sizes = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"{path}: {error}") from None
-    for key in ("pulse", "capacitor", "reset", "plate", "branches", "timing", "model", "step_v"):
+    for key in ("pulse", "capacitor", "reset", "plate", "precharge", "branches", "timing", "model", "step_v"):
         if key not in sizes:
             raise ValueError(f"{path}: no '{key}' in the sizes")
     return sizes
@@ -118,10 +118,14 @@ def core_bench(sizes, source):
     resets[0] = (-edge, resets[0][1])
     sources = {
         "RST": _gate(resets, edge, stop),
-        "BREFP": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0}, True)), edge, stop),
-        "BSSP": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1}, True)), edge, stop),
-        "BREFN": _gate(sorted(each(*precharge, {0}) + each(*discharge, {1}, True)), edge, stop),
-        "BSSN": _gate(sorted(each(*precharge, {1}) + each(*discharge, {0}, True)), edge, stop),
+        "BREFP": _gate(each(*discharge, {0}, True), edge, stop),
+        "BSSP": _gate(each(*discharge, {1}, True), edge, stop),
+        "BREFN": _gate(each(*discharge, {1}, True), edge, stop),
+        "BSSN": _gate(each(*discharge, {0}, True), edge, stop),
+        "PREFP": _gate(each(*precharge, {1}), edge, stop),
+        "PSSP": _gate(each(*precharge, {0}), edge, stop),
+        "PREFN": _gate(each(*precharge, {0}), edge, stop),
+        "PSSN": _gate(each(*precharge, {1}), edge, stop),
     }
     half = segment_edge / 2
     segments = [(instant - half, last - half) for instant in instants[:-1]]
@@ -173,8 +177,19 @@ CLOCK_EDGE = 50e-12
 THRESHOLDS = ("zero", "mid", "rising", "falling")
 
 
-# each bottom-plate drive and the reset against the conduction level of its switch's source
-GATE_LEVEL = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "RST": "mid"}
+# each bottom-plate drive, precharge switch and the reset against the conduction level of its
+# switch's source
+GATE_LEVEL = {"BREFP": "mid", "BREFN": "mid", "BSSP": "zero", "BSSN": "zero", "PREFP": "mid", "PREFN": "mid",
+              "PSSP": "zero", "PSSN": "zero", "RST": "mid"}
+
+
+def plate_gates(bit, following):
+    """The discharge drives of a period of the bit, its precharge switches, and those of the
+    following period."""
+    discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
+    precharge = ["PREFP", "PSSN"] if bit else ["PSSP", "PREFN"]
+    upcoming = ["PREFP", "PSSN"] if following else ["PSSP", "PREFN"]
+    return discharge, precharge, upcoming
 
 
 def levels(gates):
@@ -210,13 +225,13 @@ def clock_sources(period, lead=0.0, running=False):
 def phases_bench(sizes, source):
     """The phases bench's stimuli and measures: the clock, the bit and two measured periods.
 
-    The discharge gates of a period are BSSP and BREFN for bit 1 and BREFP and BSSN for bit 0,
-    and the precharge gates the others. Branch 1 opens with CK90 and is not part of the break
-    at T/4, since it carries no current until the bottom plate steps. Where the next bit differs, the discharge gates are
-    the next precharge gates and stay on over T, so the gap at T is taken on branch M and the
-    reset alone. Each gate's conduction level is its switch's source
-    plus the kit's threshold: 0 V for the VSS drives, VREF or VCM for the VREF drives, the
-    reset and branch M at T, and the top plate of either half at t_M.
+    The discharge drives of a period are BSSP and BREFN for bit 1 and BREFP and BSSN for bit 0,
+    and its precharge switches PREFP and PSSN for bit 1 and PSSP and PREFN for bit 0. Branch 1
+    opens with CK90 and is not part of the break at T/4, since it carries no current until the
+    bottom plate steps. Where the next bit differs, the period's discharge drives hold to T and
+    the other two stay off. Each gate's conduction level is its switch's source plus the kit's
+    threshold: 0 V for the VSS drives and switches, VREF or VCM for the VREF ones, the reset and
+    branch M at T, and the top plate of either half at t_M.
     """
     ctrl, timing = sizes["ctrl"], sizes["timing"]
     period = timing["period_ns"] * 1e-9
@@ -229,9 +244,8 @@ def phases_bench(sizes, source):
     for index in PHASE_MEASURED:
         bit, following = PHASE_BITS[index], PHASE_BITS[index + 1]
         start = period_start(index, period, PHASE_LEAD)
-        discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
-        precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
-        upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
+        discharge, precharge, upcoming = plate_gates(bit, following)
+        others = plate_gates(1 - bit, following)[0]
         periods.append({
             "tag": f"p{index}", "bit": bit, "start": f"{start:.6e}",
             "eighth": f"{start + period / 8:.6e}", "quarter": f"{start + period / 4:.6e}",
@@ -239,15 +253,16 @@ def phases_bench(sizes, source):
             "late": f"{start + 0.9 * period:.6e}", "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
             "fall_end": f"{start + 1.125 * period:.6e}",
             "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge),
-            "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
-            "on_end": levels(["RST"] + (upcoming if following == bit else [])),
-            "held_on": discharge if following != bit else [], "held_off": precharge if following != bit else [],
+            "off_end": levels(discharge) + [(f"G{segments}", "mid")], "on_end": levels(["RST"] + upcoming),
+            "held_on": discharge if following != bit else [], "held_off": others + upcoming if following != bit else [],
         })
     loads = []
     for half in HALVES:
         loads.append({"name": f"rst{half}", "gate": "RST", "level": "VCM", "w": sizes["reset"]["w_um"], "l": sizes["reset"]["l_um"]})
         loads.append({"name": f"bref{half}", "gate": f"BREF{half.upper()}", "level": "VREF", "w": sizes["plate"]["ref_w_um"], "l": sizes["plate"]["l_um"]})
         loads.append({"name": f"bss{half}", "gate": f"BSS{half.upper()}", "level": "VSS", "w": sizes["plate"]["vss_w_um"], "l": sizes["plate"]["l_um"]})
+        loads.append({"name": f"pref{half}", "gate": f"PREF{half.upper()}", "level": "VREF", "w": sizes["precharge"]["ref_w_um"], "l": sizes["precharge"]["l_um"]})
+        loads.append({"name": f"pss{half}", "gate": f"PSS{half.upper()}", "level": "VSS", "w": sizes["precharge"]["vss_w_um"], "l": sizes["precharge"]["l_um"]})
         for k, branch in enumerate(sizes["branches"], start=1):
             loads.append({"name": f"g{k}{half}", "gate": f"G{k}", "level": "VCM", "w": branch["switch_w_um"], "l": branch["switch_l_um"]})
     reference = sizes["branches"][0]["resistor_l_um"]
@@ -309,9 +324,7 @@ def pulse_bench(sizes, source):
         if PULSE_BITS[index - 1] == bit:
             raise ValueError(f"measured period {index} does not follow a change of the bit")
         start = pulse_period_start(index, period)
-        discharge = ["BSSP", "BREFN"] if bit else ["BREFP", "BSSN"]
-        precharge = ["BREFP", "BSSN"] if bit else ["BSSP", "BREFN"]
-        upcoming = ["BREFP", "BSSN"] if following else ["BSSP", "BREFN"]
+        discharge, precharge, upcoming = plate_gates(bit, following)
         rising = "n" if bit else "p"
         periods.append({
             "tag": f"p{index}", "bit": bit, "start": f"{start:.6e}", "rising": rising,
@@ -322,8 +335,7 @@ def pulse_bench(sizes, source):
             "quarter": f"{start + period / 4:.6e}", "late": f"{start + 0.9 * period:.6e}",
             "end": f"{start + period - CLOCK_EDGE / 2:.6e}",
             "off_quarter": levels(["RST"] + precharge), "on_quarter": levels(discharge),
-            "off_end": levels(discharge if following == bit else []) + [(f"G{segments}", "mid")],
-            "on_end": levels(["RST"] + (upcoming if following == bit else [])),
+            "off_end": levels(discharge) + [(f"G{segments}", "mid")], "on_end": levels(["RST"] + upcoming),
             "top": f"{CORE}.top{rising}", "nodes": [f"{CORE}.m{rising}{k}" for k in range(1, segments + 1)],
         })
     return environment().get_template("pulse_bench.spice.j2").render(

@@ -27,7 +27,7 @@ SCHEMA = {
     "capacitor": {"unit_w_um": float, "unit_l_um": float},
     "resistor": {"width_um": float, "min_length_um": float},
     "switch": {"length_um": float, "min_width_um": float, "branch_ratio": float, "plate_ratio": float,
-               "settle_error": float, "settle_share": float, "wiring_ohm": float,
+               "settle_error": float, "settle_share": float, "precharge_share": float, "wiring_ohm": float,
                "drive_wiring_ohm": float, "source_v": list,
                "slow_kohm_um": list, "hot_kohm_um": list, "typical_kohm_um": list},
     "parasitics": {"switch_ff_per_um": float, "wiring_ff_per_unit": float, "series_ohm": float},
@@ -41,6 +41,7 @@ SCHEMA = {
                 "select_wiring_um": float, "discharge_taper": float,
                 "hold_inverters": int, "hold_taper": float, "wiring_um": float, "budget_fc_per_um": float, "budget_vdd": float,
                 "budget_ua": float},
+    "modulator": {"osr": float, "order": int},
     "logic": {"late_ps": float, "late_fixed_ps": float, "late_mim_um": float, "late_buffer_n_um": float,
               "late_driver_n_um": float, "kick_ps": float, "kick_fixed_ps": float, "kick_mim_um": float},
 }
@@ -102,7 +103,7 @@ def check_design(design, path="design"):
         raise DesignError(f"{path}: the switch tables need equal lengths of two or more")
     if not all(_positive(value) for table in TABLES for value in switch[f"{table}_kohm_um"]):
         raise DesignError(f"{path}: the switch tables need positive resistances")
-    for key in ("settle_error", "settle_share"):
+    for key in ("settle_error", "settle_share", "precharge_share"):
         if not 0 < switch[key] <= 1:
             raise DesignError(f"{path}: switch.{key} must lie between 0 and 1")
     for key in ("wiring_ohm", "drive_wiring_ohm"):
@@ -143,6 +144,9 @@ def check_design(design, path="design"):
     for key in ("late", "kick"):
         if logic[f"{key}_ps"] <= logic[f"{key}_fixed_ps"] or not _positive(logic[f"{key}_mim_um"]):
             raise DesignError(f"{path}: logic.{key}_ps must exceed logic.{key}_fixed_ps, and logic.{key}_mim_um be positive")
+    modulator = design["modulator"]
+    if not _positive(modulator["osr"]) or modulator["order"] < 1:
+        raise DesignError(f"{path}: modulator.osr must be positive and modulator.order at least 1")
     if not 0 < design["resize"]["tail_scale"] <= 1:
         raise DesignError(f"{path}: resize.tail_scale must lie above 0 and at most 1")
     for section, key in (("dac", "capacitance_ff"), ("dac", "vref"), ("clock", "period_ns"),
@@ -333,18 +337,34 @@ def _widest(products, scales, resistor, ratio, least, wiring=0.0):
     return _up(max(widths))
 
 
-def reset_width_um(design, capacitance_f, plate_ohm):
-    """The reset switch that settles the top plate's kick to settle_error within settle_share of the reset window.
-
-    The kick decays through the reset switch, the capacitor and the bottom-plate drive in series,
-    all at ss, 1.62 V, 125 C, where the switches are weakest.
-    """
-    clock, timing, switch, dac = design["clock"], design["timing"], design["switch"], design["dac"]
+def settle_ohm(design, capacitance_f):
+    """The resistance in series with the capacitor that settles the top plate's kick to
+    settle_error within settle_share of the reset window."""
+    clock, timing, switch = design["clock"], design["timing"], design["switch"]
     window = (clock["alpha"] * clock["period_ns"] * 1e3 - timing["gap_ps"] - timing["edge_ps"]) * 1e-12
     window *= switch["settle_share"]
     if window <= 0:
         raise DesignError("the reset window is closed by its gap and edges")
-    allowed = window / (math.log(1 / switch["settle_error"]) * capacitance_f) - plate_ohm
+    return window / (math.log(1 / switch["settle_error"]) * capacitance_f)
+
+
+def precharge_widths_um(design, capacitance_f):
+    """The precharge switches to VREF and to VSS, each taking precharge_share of the settling
+    resistance at ss, 1.62 V, 125 C."""
+    switch, dac = design["switch"], design["dac"]
+    share = settle_ohm(design, capacitance_f) * switch["precharge_share"]
+    return [_up(max(switch["min_width_um"], float(switch_ohm_um(design, "hot", level)[0]) / share))
+            for level in (dac["vref"], 0.0)]
+
+
+def reset_width_um(design, capacitance_f, plate_ohm):
+    """The reset switch that settles the top plate's kick to settle_error within settle_share of the reset window.
+
+    The kick decays through the reset switch, the capacitor and the precharge switch in series,
+    all at ss, 1.62 V, 125 C, where the switches are weakest.
+    """
+    switch, dac = design["switch"], design["dac"]
+    allowed = settle_ohm(design, capacitance_f) - plate_ohm
     if allowed <= 0:
         raise DesignError("the bottom-plate drive alone keeps the top plate from settling in the reset window")
     return _up(max(switch["min_width_um"], float(switch_ohm_um(design, "hot", dac["vcm"])[0]) / allowed))
@@ -380,6 +400,7 @@ def size_devices(design, choice):
     plate_widths = [_widest(products, scales, guess[-1], switch["plate_ratio"], switch["min_width_um"],
                             switch["drive_wiring_ohm"]) for products in plate_products]
     reset_w = switch["min_width_um"]
+    precharge_w = [switch["min_width_um"]] * 2
 
     # widths and parasitics settle together within a few passes
     for _ in range(20):
@@ -401,11 +422,14 @@ def size_devices(design, choice):
                for products, resistor in zip(branch_products, resistors)]
         new_plate = [_widest(products, scales, resistors[-1], switch["plate_ratio"], switch["min_width_um"],
                              switch["drive_wiring_ohm"]) for products in plate_products]
-        plate_hot = max(products["hot"] / width for products, width in zip(plate_products, new_plate))
-        new_reset = reset_width_um(design, (high_ff + parasitic_ff) * 1e-15, plate_hot)
-        if new == widths and new_plate == plate_widths and new_reset == reset_w:
+        settling_f = (high_ff + parasitic_ff) * 1e-15
+        new_precharge = precharge_widths_um(design, settling_f)
+        precharge_hot = max(float(switch_ohm_um(design, "hot", level)[0]) / width
+                            for level, width in zip((dac["vref"], 0.0), new_precharge))
+        new_reset = reset_width_um(design, settling_f, precharge_hot)
+        if new == widths and new_plate == plate_widths and new_reset == reset_w and new_precharge == precharge_w:
             break
-        widths, plate_widths, reset_w = new, new_plate, new_reset
+        widths, plate_widths, reset_w, precharge_w = new, new_plate, new_reset, new_precharge
     else:
         raise DesignError("the switch widths and the top-plate parasitics do not settle")
 
@@ -420,6 +444,7 @@ def size_devices(design, choice):
         "series_ohm": round(series_ohm, 1),
         "plate": {"ref_w_um": plate_widths[0], "vss_w_um": plate_widths[1], "l_um": switch["length_um"],
                   "typical_ohm": round(plate_ohm, 1)},
+        "precharge": {"ref_w_um": precharge_w[0], "vss_w_um": precharge_w[1], "l_um": switch["length_um"]},
         "branches": [{"switch_w_um": width, "switch_l_um": switch["length_um"], "resistor_w_um": design["resistor"]["width_um"],
                       "resistor_l_um": length, "branch_ohm": round(float(total), 1), "resistor_ohm": round(ohms, 1),
                       "switch_ohm": round(on, 1), "source_v": round(float(np.mean(volts)), 4)}
@@ -468,6 +493,41 @@ def fault_figures(design, choice, devices):
             "branch_m_open_charge": [round(min(opened), 4), round(max(opened), 4)]}
 
 
+# in-band noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def ktc_noise_dbfs(capacitance_f, vref, osr, temp=ROOM):
+    """In-band kT/C noise of the differential DAC over a full-scale sine, in dBFS.
+
+    Each half's top plate takes kT/C when the reset opens and again when branch M opens, and
+    both samples reach the integrator, so the differential charge carries 4kTC a period, white
+    over the Nyquist band. Full scale is the DAC's charge, 2 C VREF.
+    """
+    if capacitance_f <= 0 or vref <= 0 or osr <= 0:
+        raise DesignError("the kT/C noise needs a positive capacitance, step and oversampling ratio")
+    variance = 4 * BOLTZMANN * (temp + 273.15) * capacitance_f / osr
+    full_scale = 2 * capacitance_f * vref
+    return 10 * math.log10(variance / (full_scale ** 2 / 2))
+
+
+def quantization_noise_dbfs(order, osr):
+    """In-band quantization noise of a 1-bit modulator with NTF (1 - 1/z)^order, over a full-scale
+    sine, in dBFS: the quantizer's error of step 2 full scales, shaped and integrated to f_B."""
+    if order < 1 or osr <= 0:
+        raise DesignError("the quantization noise needs an order of at least 1 and a positive oversampling ratio")
+    shaped = (4 / 12) * math.pi ** (2 * order) / ((2 * order + 1) * osr ** (2 * order + 1))
+    return 10 * math.log10(shaped / 0.5)
+
+
+def noise_figures(design, devices):
+    modulator = design["modulator"]
+    capacitance = devices["capacitor"]["units_per_half"] * devices["capacitor"]["unit_ff"] * 1e-15
+    return {"osr": modulator["osr"], "order": modulator["order"], "ktc_dbfs": round(ktc_noise_dbfs(capacitance, design["dac"]["vref"], modulator["osr"]), 2),
+            "quantization_dbfs": round(quantization_noise_dbfs(modulator["order"], modulator["osr"]), 2)}
+
+
 def size(design, source="design/scsr_dac.toml"):
     choice = choose_pulse(design)
     devices = size_devices(design, choice)
@@ -486,6 +546,7 @@ def size(design, source="design/scsr_dac.toml"):
         "step_v": design["dac"]["vref"],
         **devices,
         "model": model_figures(design, choice, devices),
+        "noise": noise_figures(design, devices),
         "faults": fault_figures(design, choice, devices),
         "timing": {"period_ns": period_ns, **design["timing"]},
         "ctrl": size_ctrl(design, choice, devices),
@@ -606,29 +667,34 @@ def size_drivers(design, devices):
 
 
 def size_plates(design, devices):
-    """The reset's NOR and the four bottom-plate drives, each tapered from the switch gate that it drives.
+    """The reset's NOR, the four bottom-plate drives and the four precharge switches' inverters,
+    each tapered from the switch gate that it drives.
 
-    A drive is a NAND of its precharge select and its discharge select. Both its nfets, in series,
-    and the pfet of its discharge input are as wide as the switch gate and its wiring over
-    plate_taper. Its precharge pfet only starts the precharge after T, so it takes a small share.
-    Each select's strong devices are the final stage's input and the select's wiring over
+    A wide drive serves the discharge alone: an inverter of its discharge select, its pfet as wide
+    as the switch gate and its wiring over plate_taper, its nfet half that, as the drive lets go
+    only after T. A precharge switch's inverter turns it off at T/4 through an nfet of the same
+    taper, and its pfet only starts the precharge after T, so it takes a small share. Each
+    select's strong devices are the final stage's input and the select's wiring over
     select_taper, but for the discharge select's nfets, which take discharge_taper: they set
     the designed delay of the discharge after the precharge at T/4.
     """
     drivers, least = design["drivers"], design["switch"]["min_width_um"]
     wiring = drivers["wiring_um"]
     reset_n = _up((2 * devices["reset"]["w_um"] + wiring) / drivers["reset_taper"])
-    kinds = {}
-    for kind, width in (("ref", devices["plate"]["ref_w_um"]), ("vss", devices["plate"]["vss_w_um"])):
-        final = _up((width + wiring) / drivers["plate_taper"])
-        kinds[kind] = {"n_um": final, "p_um": final, "precharge_p_um": _up(max(least, drivers["precharge_p_share"] * final))}
-    precharge_load = max(kind["n_um"] + kind["precharge_p_um"] for kind in kinds.values()) + drivers["select_wiring_um"]
+    kinds, switches = {}, {}
+    for kind in ("ref", "vss"):
+        final = _up((devices["plate"][f"{kind}_w_um"] + wiring) / drivers["plate_taper"])
+        kinds[kind] = {"n_um": _up(max(least, final / 2)), "p_um": final}
+        final = _up(max(least, (devices["precharge"][f"{kind}_w_um"] + wiring) / drivers["plate_taper"]))
+        switches[kind] = {"n_um": final, "p_um": _up(max(least, drivers["precharge_p_share"] * final))}
+    precharge_load = max(kind["n_um"] + kind["p_um"] for kind in switches.values()) + drivers["select_wiring_um"]
     discharge_load = max(kind["n_um"] + kind["p_um"] for kind in kinds.values()) + drivers["select_wiring_um"]
     taper = drivers["select_taper"]
     return {
         "reset": {"n_um": reset_n, "p_um": _up(3 * reset_n)},
         "plates": {
             **kinds,
+            "precharge_switches": switches,
             "precharge": {"n_um": _up(max(least, precharge_load / taper / 2)), "p_um": _up(precharge_load / taper),
                           "hold_p_um": least},
             "discharge": {"n_um": _up(max(least, discharge_load / drivers["discharge_taper"] / 2)),
@@ -657,15 +723,18 @@ def size_delay(design, key):
 def driver_budget(design, ctrl, devices):
     """The current that VDD spends at the budget's supply on the core's switch gates and on the
     inputs of the stages that drive them, each charged once a period; the clocks charge the
-    selects' clock inputs, and a drive's larger input stands for the one that toggles (uA)."""
+    selects' clock inputs. Each period the two halves raise one wide drive and one precharge
+    switch of each kind between them, whatever the bit (uA)."""
     drivers = design["drivers"]
     plates, gates = ctrl["plates"], ctrl["gates"]
-    stages = 2 * sum(plates[kind]["n_um"] + plates[kind]["p_um"] for kind in ("ref", "vss"))
+    stages = sum(plates[kind]["n_um"] + plates[kind]["p_um"] for kind in ("ref", "vss"))
+    stages += sum(plates["precharge_switches"][kind]["n_um"] + plates["precharge_switches"][kind]["p_um"]
+                  for kind in ("ref", "vss"))
     stages += ctrl["reset"]["n_um"] + ctrl["reset"]["p_um"]
     stages += sum(gate["driver_n_um"] + gate["driver_p_um"] for gate in gates[:-1])
     stages += gates[-1]["driver_n_um"] + gates[-1]["driver_p_um"]
-    switches = 2 * (devices["reset"]["w_um"] + devices["plate"]["ref_w_um"] + devices["plate"]["vss_w_um"]
-                    + sum(branch["switch_w_um"] for branch in devices["branches"]))
+    switches = 2 * (devices["reset"]["w_um"] + sum(branch["switch_w_um"] for branch in devices["branches"]))
+    switches += sum(devices[group][f"{kind}_w_um"] for group in ("plate", "precharge") for kind in ("ref", "vss"))
     period = design["clock"]["period_ns"] * 1e-9
     return (stages + switches) * drivers["budget_fc_per_um"] * 1e-15 / period * 1e6
 
@@ -674,7 +743,7 @@ def size_hold(design, last):
     """The held-back copies before branch M's pull-up: an even count of inverters, the last of
     each driving its pfet of the stack, tapered from it."""
     drivers = design["drivers"]
-    n_um = _near(last["driver_p_um"] / (3 * drivers["hold_taper"]))
+    n_um = max(design["switch"]["min_width_um"], _near(last["driver_p_um"] / (3 * drivers["hold_taper"])))
     return {"hold_inverters": drivers["hold_inverters"], "hold_last_n_um": n_um, "hold_last_p_um": _near(2 * n_um)}
 
 

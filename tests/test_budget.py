@@ -104,8 +104,9 @@ def test_no_wiring_group_without_an_extraction(tmp_path):
     assert "wiring" not in budget.group_charges(nets, budget.feeding(nets, cells), UNIT, 1.8, wiring=False)
 
 
-@pytest.mark.parametrize("net, rises", [("brefp_pre_a", 0.5), ("bssn_dis", 0.5), ("held_n", 0.5), ("brefp_m", 0.5),
-                                        ("late_n", 1.0), ("dis", 1.0), ("dis_n", 1.0)])
+@pytest.mark.parametrize("net, rises", [("prefp_pre_a", 0.5), ("bssn_dis", 0.5), ("held_n", 0.5), ("brefp", 0.5),
+                                        ("pssn", 0.5), ("late_n", 1.0), ("dis", 1.0), ("dis_n", 1.0), ("rst", 1.0),
+                                        ("brefp_x", 1.0)])
 def test_activity(net, rises):
     assert budget.activity(net) == rises
 
@@ -118,6 +119,36 @@ def test_verb_prints_the_table(tmp_path, capsys, monkeypatch):
     assert "| wiring | 5.4 | 0.54 |" in out
     assert "holds 3 of the 5 charged nets" in out
     assert "switch gate 2.000 fC/um" in out
+
+
+def test_allowance_by_hand(tmp_path):
+    cells = budget.read_netlists(write(tmp_path))
+    nets = budget.charged_nets(cells)
+    assert budget.allow_wiring(nets, 3.0, 10.0) == 5
+    charges = budget.group_charges(nets, budget.feeding(nets, cells), UNIT, 1.8)
+    # bit_x rises every other period; late and drive every period; RST and G1 run to the core
+    assert charges["wiring"] == pytest.approx((3.0 / 2 + 3.0 + 3.0 + 10.0 + 10.0) * 1.8)
+
+
+def test_verb_prints_the_allowance(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "unit_charges", lambda process, temp, vdd: {**UNIT, N: 0.5, P: 0.6})
+    argv = ["budget", "--netlists", str(write(tmp_path)), "--allowance", "3,10", "--frequency", "100"]
+    assert cli.main(argv) == 0
+    out = capsys.readouterr().out
+    assert "| wiring | 49.5 | 4.95 |" in out
+    assert "3 fF on each of the phase cell's 3 inner nets and 10 fF on each of the 2 nets to the core" in out
+
+
+@pytest.mark.parametrize("allowance", ["3", "3,x", "3,10,1", "-1,10", "3,-0.5"])
+def test_garbled_allowance(tmp_path, capsys, monkeypatch, allowance):
+    monkeypatch.setattr(budget, "unit_charges", lambda process, temp, vdd: {**UNIT, N: 0.5, P: 0.6})
+    line = fails(capsys, ["--netlists", str(write(tmp_path)), f"--allowance={allowance}"])
+    assert "allowance" in line
+
+
+def test_allowance_with_an_extraction(tmp_path, capsys):
+    argv = ["--netlists", str(write(tmp_path)), "--extracted", str(extraction(tmp_path)), "--allowance", "3,10"]
+    assert "not from both" in fails(capsys, argv)
 
 
 def test_missing_netlist(tmp_path, capsys):

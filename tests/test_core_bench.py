@@ -24,13 +24,16 @@ def stand_in(long_resistor=None, weak_switch=None, reset_ohm=RESET_OHM):
     half out of step with the other.
     """
     segments = len(SIZES["branches"])
-    ports = " ".join(["OUTP OUTN VCM VREF VSS RST BREFP BSSP BREFN BSSN"] + [f"G{k}" for k in range(1, segments + 1)])
+    ports = " ".join(["OUTP OUTN VCM VREF VSS RST BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN"]
+                     + [f"G{k}" for k in range(1, segments + 1)])
     lines = ["* scsr_core stand-in from ideal elements, written by tests/test_core_bench.py", f".subckt scsr_core {ports}"]
     for half in ("P", "N"):
         lines += [f"C{half} TOP{half} BOT{half} {FARADS * 1e15:.4f}f",
                   f"SRST{half} TOP{half} VCM RST VSS reset_switch",
                   f"SBREF{half} BOT{half} VREF BREF{half} VSS plate_switch",
-                  f"SBSS{half} BOT{half} VSS BSS{half} VSS plate_switch"]
+                  f"SBSS{half} BOT{half} VSS BSS{half} VSS plate_switch",
+                  f"SPREF{half} BOT{half} VREF PREF{half} VSS plate_switch",
+                  f"SPSS{half} BOT{half} VSS PSS{half} VSS plate_switch"]
         for k, branch in enumerate(SIZES["branches"], start=1):
             ohms = branch["resistor_ohm"] + branch["switch_ohm"] - BRANCH_OHM
             model = "branch_switch"

@@ -190,7 +190,11 @@ def test_phases_periods_change_bit_then_repeat_it():
     assert netlist.PHASE_BITS[first + 1] != netlist.PHASE_BITS[first]
     assert netlist.PHASE_BITS[second + 1] == netlist.PHASE_BITS[second]
     assert f"heldon_brefp_p{first}" in text and f"heldon_brefp_p{second}" not in text
-    assert f"ont_brefp_p{second}" in text and f"offt_bssp_p{second}" in text
+    # a 0 before a 1 keeps the other drives and the next period's precharge switches off to T
+    assert all(f"heldoff_{gate}_p{first}" in text for gate in ("bssp", "brefn", "prefp", "pssn"))
+    # a 1 before a 1: its discharge drives let go at T and its own precharge switches come back
+    assert f"ont_prefp_p{second}" in text and f"offt_bssp_p{second}" in text
+    assert f"on4_bssp_p{second}" in text and f"off4_prefp_p{second}" in text and f"off4_bssp_p{second}" not in text
 
 
 def test_fall_from_90_percent_is_the_last_crossing_before_the_next_period():
@@ -402,18 +406,25 @@ def test_drive_levels_hold_through_a_change_of_the_bit(tmp_path):
 # drives of the core's other gates
 
 def test_plate_drives_by_hand(design):
-    devices = {"reset": {"w_um": 5.0}, "plate": {"ref_w_um": 40.0, "vss_w_um": 20.0}}
+    devices = {"reset": {"w_um": 5.0}, "plate": {"ref_w_um": 40.0, "vss_w_um": 20.0},
+               "precharge": {"ref_w_um": 8.0, "vss_w_um": 4.0}}
     found = sizing.size_plates(design, devices)
     drivers = design["drivers"]
     wiring, select = drivers["wiring_um"], drivers["select_wiring_um"]
     ref = (40.0 + wiring) / drivers["plate_taper"]
-    assert found["plates"]["ref"]["n_um"] == pytest.approx(ref, abs=0.01)
+    assert found["plates"]["ref"]["p_um"] == pytest.approx(ref, abs=0.01)
+    assert found["plates"]["ref"]["n_um"] == pytest.approx(ref / 2, abs=0.01)
     assert found["plates"]["vss"]["p_um"] == pytest.approx((20.0 + wiring) / drivers["plate_taper"], abs=0.01)
-    assert found["plates"]["ref"]["precharge_p_um"] == pytest.approx(drivers["precharge_p_share"] * ref, abs=0.02)
-    # the selects drive the wider drive's inputs and their own wiring
-    assert found["plates"]["discharge"]["n_um"] == pytest.approx((2 * ref + select) / drivers["discharge_taper"] / 2, abs=0.02)
+    precharge = (8.0 + wiring) / drivers["plate_taper"]
+    switches = found["plates"]["precharge_switches"]
+    assert switches["ref"]["n_um"] == pytest.approx(precharge, abs=0.01)
+    assert switches["ref"]["p_um"] == pytest.approx(drivers["precharge_p_share"] * precharge, abs=0.02)
+    assert switches["vss"]["n_um"] == pytest.approx((4.0 + wiring) / drivers["plate_taper"], abs=0.01)
+    # the selects drive the wider inverter's inputs and their own wiring
+    assert found["plates"]["discharge"]["n_um"] == pytest.approx((1.5 * ref + select) / drivers["discharge_taper"] / 2,
+                                                                 abs=0.02)
     assert found["plates"]["precharge"]["p_um"] == pytest.approx(
-        (ref + drivers["precharge_p_share"] * ref + select) / drivers["select_taper"], abs=0.03)
+        ((1 + drivers["precharge_p_share"]) * precharge + select) / drivers["select_taper"], abs=0.03)
     assert found["reset"]["n_um"] == pytest.approx((10.0 + wiring) / drivers["reset_taper"], abs=0.01)
 
 

@@ -21,10 +21,10 @@ def test_core_netlist_devices(sizes):
     segments = sizes["pulse"]["segments"]
     ports = re.search(r"(?m)^\.subckt scsr_core (.*)$", text)[1].split()
     assert ports == ["OUTP", "OUTN", "VCM", "VREF", "VSS", "RST", "BREFP", "BSSP", "BREFN", "BSSN",
-                     *[f"G{k}" for k in range(1, segments + 1)]]
+                     "PREFP", "PSSP", "PREFN", "PSSN", *[f"G{k}" for k in range(1, segments + 1)]]
     assert len(re.findall(r"(?m)^X\S+ .*cap_mim_m3_1", text)) == 2 * sizes["capacitor"]["units_per_half"]
     assert len(re.findall(r"(?m)^X\S+ .*res_xhigh_po_1p41", text)) == 2 * segments
-    assert len(re.findall(r"(?m)^X\S+ .*nfet_01v8", text)) == 2 * (3 + segments)
+    assert len(re.findall(r"(?m)^X\S+ .*nfet_01v8", text)) == 2 * (5 + segments)
     assert not re.search(r"(?im)\bm\s*=", text)
 
 
@@ -70,7 +70,8 @@ def test_reset_ends_at_a_quarter_and_the_discharge_a_break_later(sizes):
     quarter, pause, edge = period / 4, timing["break_ps"] * 1e-12, timing["edge_ps"] * 1e-12
     assert crossings(text, "RST", period) == [(pytest.approx(quarter), "fall")]
     # bit 1 in period 0: P precharges on VREF and discharges to VSS
-    assert crossings(text, "BREFP", period)[-1] == (pytest.approx(quarter + edge / 2), "fall")
+    assert crossings(text, "PREFP", period)[-1] == (pytest.approx(quarter + edge / 2), "fall")
+    assert crossings(text, "BREFP", period) == []
     assert [time for time, sense in crossings(text, "BSSP", period) if sense == "rise"] == [pytest.approx(quarter + pause)]
     assert crossings(text, "G1", period)[0] == (pytest.approx(quarter + pause), "rise")
     assert sizes["pulse"]["instants_ns"][0] * 1e-9 == pytest.approx(quarter + pause)
@@ -85,8 +86,10 @@ def test_measured_periods_lie_between_equal_bits():
 def test_run_starts_as_a_period_of_the_previous_bit_ends(sizes):
     text = netlist.core_bench(sizes, "sizes")
     # bit 1 ends with P on VSS and N on VREF, and the reset holds both top plates
-    on = {name: points(text, name)[0] == (0.0, "{vdd}") for name in ("RST", "BREFP", "BSSP", "BREFN", "BSSN")}
-    assert on == {"RST": True, "BREFP": False, "BSSP": True, "BREFN": True, "BSSN": False}
+    names = ("RST", "BREFP", "BSSP", "BREFN", "BSSN", "PREFP", "PSSP", "PREFN", "PSSN")
+    on = {name: points(text, name)[0] == (0.0, "{vdd}") for name in names}
+    assert on == {"RST": True, "BREFP": False, "BSSP": True, "BREFN": True, "BSSN": False,
+                  "PREFP": False, "PSSP": False, "PREFN": False, "PSSN": False}
     assert all(points(text, f"G{k}")[0] == (0.0, "0") for k in range(1, sizes["pulse"]["segments"] + 1))
 
 

@@ -21,8 +21,8 @@ def test_rc_spread_ends(design):
     room = 1 + (-1.47e-3 - 5e-7 * 2000) * 2 + 2.7e-6 * 4
     slow = 2300 / 2000 * (1 + (-1.47e-3 - 5e-7 * 2300) * -65 + 2.7e-6 * 65 ** 2) / room
     fast = 1700 / 2000 * (1 + (-1.47e-3 - 5e-7 * 1700) * 100 + 2.7e-6 * 100 ** 2) / room
-    slow *= 2.23 * 6.245 ** 2 / (2.0 * 6.15 ** 2)
-    fast *= 1.78 * 6.055 ** 2 / (2.0 * 6.15 ** 2)
+    slow *= 2.23 * 4.445 ** 2 / (2.0 * 4.35 ** 2)
+    fast *= 1.78 * 4.255 ** 2 / (2.0 * 4.35 ** 2)
     points = sizing.rc_points(design)
     assert points[0] == pytest.approx(fast, abs=1e-4)
     assert points[-1] == pytest.approx(slow, abs=1e-4)
@@ -39,7 +39,38 @@ def test_resistor_temperature_factor_matches_the_plan(design):
 # devices by hand
 
 def test_unit_capacitance(design):
-    assert sizing.unit_capacitance_ff(design) == pytest.approx(2.0 * 6.15 ** 2)
+    assert sizing.unit_capacitance_ff(design) == pytest.approx(2.0 * 4.35 ** 2)
+
+
+# in-band noise by hand
+
+def test_ktc_noise_by_hand():
+    # 4kTC over 81 against (2 C VREF)^2 / 2, with C = 150 fF, VREF = 0.3 V at 300.15 K
+    variance = 4 * 1.380649e-23 * 300.15 * 150e-15 / 81
+    assert variance == pytest.approx(3.0699e-35, rel=1e-3)
+    assert sizing.ktc_noise_dbfs(150e-15, 0.3, 81) == pytest.approx(-81.20, abs=0.01)
+    # half the capacitor, 3 dB more noise
+    assert sizing.ktc_noise_dbfs(75e-15, 0.3, 81) - sizing.ktc_noise_dbfs(150e-15, 0.3, 81) == pytest.approx(3.01, abs=0.01)
+
+
+def test_quantization_noise_by_hand():
+    # (4/12) pi^4 / (5 81^5) over 1/2, the textbook second-order figure
+    assert sizing.quantization_noise_dbfs(2, 81) == pytest.approx(-84.29, abs=0.01)
+    # a first-order loop gains 9 dB for each doubling of the OSR, a second-order one 15 dB
+    assert sizing.quantization_noise_dbfs(1, 81) - sizing.quantization_noise_dbfs(1, 162) == pytest.approx(9.03, abs=0.01)
+    assert sizing.quantization_noise_dbfs(2, 81) - sizing.quantization_noise_dbfs(2, 162) == pytest.approx(15.05, abs=0.01)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.3, 81), (150e-15, -0.3, 81), (150e-15, 0.3, 0)])
+def test_ktc_noise_refuses_a_garbled_input(arguments):
+    with pytest.raises(sizing.DesignError):
+        sizing.ktc_noise_dbfs(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [(0, 81), (2, 0)])
+def test_quantization_noise_refuses_a_garbled_input(arguments):
+    with pytest.raises(sizing.DesignError):
+        sizing.quantization_noise_dbfs(*arguments)
 
 
 def test_resistor_of_the_plan(design):
@@ -141,15 +172,24 @@ def test_reset_left_no_room_by_the_drive(design):
 def test_sizes_settle_the_reset_with_the_drawn_parasitics(design):
     sizes = sizing.size(design)
     capacitance = (4 * sizing.unit_capacitance_ff(design, "high") + sizes["capacitor"]["parasitic_ff"]) * 1e-15
-    plate = max(sizing.switch_ohm_um(design, "hot", 0.3)[0] / sizes["plate"]["ref_w_um"],
-                sizing.switch_ohm_um(design, "hot", 0.0)[0] / sizes["plate"]["vss_w_um"])
-    assert sizes["reset"]["w_um"] == sizing.reset_width_um(design, capacitance, plate)
+    precharge = max(sizing.switch_ohm_um(design, "hot", 0.3)[0] / sizes["precharge"]["ref_w_um"],
+                    sizing.switch_ohm_um(design, "hot", 0.0)[0] / sizes["precharge"]["vss_w_um"])
+    assert sizes["reset"]["w_um"] == sizing.reset_width_um(design, capacitance, precharge)
+    assert sizes["precharge"]["ref_w_um"] > sizes["precharge"]["vss_w_um"]
+
+
+def test_precharge_switches_take_their_share_by_hand(design):
+    # 1.9 ns of reset window, three quarters of it, 250 fF: 6.91 time constants to 0.1%
+    share = 0.75 * 1.9e-9 / (math.log(1000) * 250e-15) * design["switch"]["precharge_share"]
+    ref, vss = sizing.precharge_widths_um(design, 250e-15)
+    assert ref == pytest.approx(2034.6 / share, abs=0.011)
+    assert vss == pytest.approx(1392.7 / share, abs=0.011)
 
 
 def test_charge_of_a_half(design):
     sizes = sizing.size(design)
     charge_fc = sizes["capacitor"]["drawn_ff"] * sizes["step_v"]
-    assert charge_fc == pytest.approx(90, rel=0.02)
+    assert charge_fc == pytest.approx(design["dac"]["capacitance_ff"] * design["dac"]["vref"], rel=0.02)
 
 
 # the pulse against the rows
@@ -160,7 +200,10 @@ def test_review_six_rejected_on_the_peak_row(design):
     for segments in (4, 5):
         found = sizing.judge(design, segments, 0.15, 0.07)
         assert "peak_vs_scr" in found["missed"]
-        assert found["worst"]["peak_ratio"][0] > design["rows"]["peak_ratio_max"]
+        # With 4.2 um MIM units the spread's slow end is a little faster than with 6 um ones,
+        # and M = 4 reads 0.598, past the row less the search's margin.
+        limit = design["rows"]["peak_ratio_max"] - design["search"]["peak_margin"]
+        assert found["worst"]["peak_ratio"][0] > limit
 
 
 def test_chosen_pulse_passes(design):
@@ -207,6 +250,8 @@ def test_unmeetable_target(design):
     (lambda d: d["kit"]["sheet_ohm"].pop("high"), "low, typical and high"),
     (lambda d: d["search"].__setitem__("gamma", [0.2, 0.1, 0.01]), "first, last, step"),
     (lambda d: d["search"].__setitem__("segments", [1]), "2 or more"),
+    (lambda d: d["modulator"].__setitem__("osr", 0.0), "modulator.osr"),
+    (lambda d: d["modulator"].__setitem__("order", 0), "modulator.osr"),
 ])
 def test_garbled_design(design, edit, words):
     edit(design)

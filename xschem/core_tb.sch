@@ -28,41 +28,45 @@ N 1220 -230 1220 -210 {lab=cref}
 N 1100 -150 1100 -130 {lab=GND}
 N 1220 -150 1220 -130 {lab=GND}
 C {scsr_core.sym} 400 -300 0 0 {name=xdut}
-C {devices/ipin.sym} 280 -380 0 0 {name=p1 lab=RST}
-C {devices/ipin.sym} 280 -360 0 0 {name=p2 lab=BREFP}
-C {devices/ipin.sym} 280 -340 0 0 {name=p3 lab=BSSP}
-C {devices/ipin.sym} 280 -320 0 0 {name=p4 lab=BREFN}
-C {devices/ipin.sym} 280 -300 0 0 {name=p5 lab=BSSN}
-C {devices/ipin.sym} 280 -280 0 0 {name=p6 lab=G1}
-C {devices/ipin.sym} 280 -260 0 0 {name=p7 lab=G2}
-C {devices/ipin.sym} 280 -240 0 0 {name=p8 lab=G3}
-C {devices/ipin.sym} 280 -220 0 0 {name=p9 lab=G4}
-C {devices/lab_pin.sym} 520 -380 0 1 {name=p10 lab=OUTP}
-C {devices/lab_pin.sym} 520 -360 0 1 {name=p11 lab=OUTN}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=p12 lab=VCM}
-C {devices/lab_pin.sym} 520 -280 0 1 {name=p13 lab=VREF}
-C {devices/lab_pin.sym} 520 -220 0 1 {name=p14 lab=VSS}
+C {devices/ipin.sym} 280 -420 0 0 {name=p1 lab=RST}
+C {devices/ipin.sym} 280 -400 0 0 {name=p2 lab=BREFP}
+C {devices/ipin.sym} 280 -380 0 0 {name=p3 lab=BSSP}
+C {devices/ipin.sym} 280 -360 0 0 {name=p4 lab=BREFN}
+C {devices/ipin.sym} 280 -340 0 0 {name=p5 lab=BSSN}
+C {devices/ipin.sym} 280 -320 0 0 {name=p6 lab=PREFP}
+C {devices/ipin.sym} 280 -300 0 0 {name=p7 lab=PSSP}
+C {devices/ipin.sym} 280 -280 0 0 {name=p8 lab=PREFN}
+C {devices/ipin.sym} 280 -260 0 0 {name=p9 lab=PSSN}
+C {devices/ipin.sym} 280 -240 0 0 {name=p10 lab=G1}
+C {devices/ipin.sym} 280 -220 0 0 {name=p11 lab=G2}
+C {devices/ipin.sym} 280 -200 0 0 {name=p12 lab=G3}
+C {devices/ipin.sym} 280 -180 0 0 {name=p13 lab=G4}
+C {devices/lab_pin.sym} 520 -380 0 1 {name=p14 lab=OUTP}
+C {devices/lab_pin.sym} 520 -360 0 1 {name=p15 lab=OUTN}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=p16 lab=VCM}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=p17 lab=VREF}
+C {devices/lab_pin.sym} 520 -220 0 1 {name=p18 lab=VSS}
 C {devices/vsource.sym} 700 -440 0 0 {name=voutp value=0 savecurrent=false}
 C {devices/vsource.sym} 820 -440 0 0 {name=voutn value=0 savecurrent=false}
-C {devices/lab_pin.sym} 700 -490 0 0 {name=p15 lab=OUTP}
-C {devices/lab_pin.sym} 820 -490 0 0 {name=p16 lab=OUTN}
-C {devices/lab_pin.sym} 700 -390 0 0 {name=p17 lab=VCM}
-C {devices/lab_pin.sym} 820 -390 0 0 {name=p18 lab=VCM}
+C {devices/lab_pin.sym} 700 -490 0 0 {name=p19 lab=OUTP}
+C {devices/lab_pin.sym} 820 -490 0 0 {name=p20 lab=OUTN}
+C {devices/lab_pin.sym} 700 -390 0 0 {name=p21 lab=VCM}
+C {devices/lab_pin.sym} 820 -390 0 0 {name=p22 lab=VCM}
 C {devices/bsource.sym} 960 -440 0 0 {name=Bidiff VAR=V FUNC="i(voutp) - i(voutn)" m=1}
-C {devices/opin.sym} 960 -490 0 0 {name=p19 lab=idiff}
+C {devices/opin.sym} 960 -490 0 0 {name=p23 lab=idiff}
 C {devices/gnd.sym} 960 -390 0 0 {name=l1 lab=GND}
 C {devices/vsource.sym} 700 -180 0 0 {name=vvcm value=\{vcm_level\} savecurrent=false}
 C {devices/vsource.sym} 820 -180 0 0 {name=vvref value=\{vref_level\} savecurrent=false}
 C {devices/vsource.sym} 940 -180 0 0 {name=vvss value=0 savecurrent=false}
-C {devices/lab_pin.sym} 700 -230 0 0 {name=p20 lab=VCM}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=p21 lab=VREF}
-C {devices/lab_pin.sym} 940 -230 0 0 {name=p22 lab=VSS}
+C {devices/lab_pin.sym} 700 -230 0 0 {name=p24 lab=VCM}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=p25 lab=VREF}
+C {devices/lab_pin.sym} 940 -230 0 0 {name=p26 lab=VSS}
 C {devices/gnd.sym} 700 -130 0 0 {name=l2 lab=GND}
 C {devices/gnd.sym} 820 -130 0 0 {name=l3 lab=GND}
 C {devices/gnd.sym} 940 -130 0 0 {name=l4 lab=GND}
 C {devices/vsource.sym} 1100 -180 0 0 {name=vcref value="pwl(0 0 0.5n 0 0.6n \{step\})" savecurrent=false}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -180 0 0 {name=Cref model=cap_mim_m3_1 W=\{unit_w\} L=\{unit_l\} MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -230 0 0 {name=p23 lab=cref}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=p27 lab=cref}
 C {devices/gnd.sym} 1100 -130 0 0 {name=l5 lab=GND}
 C {devices/gnd.sym} 1220 -130 0 0 {name=l6 lab=GND}
 C {devices/code_shown.sym} 40 -920 0 0 {name=bench only_toplevel=false value="

@@ -18,15 +18,19 @@ C {devices/ipin.sym} 280 -380 0 0 {name=p5 lab=CK90}
 C {devices/ipin.sym} 280 -360 0 0 {name=p6 lab=CK180}
 C {devices/ipin.sym} 280 -340 0 0 {name=p7 lab=CK270}
 C {devices/ipin.sym} 280 -320 0 0 {name=p8 lab=D}
-C {devices/opin.sym} 520 -460 0 0 {name=p9 lab=RST}
-C {devices/opin.sym} 520 -440 0 0 {name=p10 lab=BREFP}
-C {devices/opin.sym} 520 -420 0 0 {name=p11 lab=BSSP}
-C {devices/opin.sym} 520 -400 0 0 {name=p12 lab=BREFN}
-C {devices/opin.sym} 520 -380 0 0 {name=p13 lab=BSSN}
-C {devices/opin.sym} 520 -360 0 0 {name=p14 lab=G1}
-C {devices/opin.sym} 520 -340 0 0 {name=p15 lab=G2}
-C {devices/opin.sym} 520 -320 0 0 {name=p16 lab=G3}
-C {devices/opin.sym} 520 -300 0 0 {name=p17 lab=G4}
+C {devices/opin.sym} 520 -460 0 0 {name=o1 lab=RST}
+C {devices/opin.sym} 520 -440 0 0 {name=o2 lab=BREFP}
+C {devices/opin.sym} 520 -420 0 0 {name=o3 lab=BSSP}
+C {devices/opin.sym} 520 -400 0 0 {name=o4 lab=BREFN}
+C {devices/opin.sym} 520 -380 0 0 {name=o5 lab=BSSN}
+C {devices/opin.sym} 520 -360 0 0 {name=o6 lab=PREFP}
+C {devices/opin.sym} 520 -340 0 0 {name=o7 lab=PSSP}
+C {devices/opin.sym} 520 -320 0 0 {name=o8 lab=PREFN}
+C {devices/opin.sym} 520 -300 0 0 {name=o9 lab=PSSN}
+C {devices/opin.sym} 520 -280 0 0 {name=o10 lab=G1}
+C {devices/opin.sym} 520 -260 0 0 {name=o11 lab=G2}
+C {devices/opin.sym} 520 -240 0 0 {name=o12 lab=G3}
+C {devices/opin.sym} 520 -220 0 0 {name=o13 lab=G4}
 C {devices/vsource.sym} 700 -480 0 0 {name=vvdd value="pwl(0 0 0.5n \{vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} 700 -510 0 0 {name=p18 lab=VDD}
 C {devices/gnd.sym} 700 -450 0 0 {name=l1 lab=GND}

@@ -39,7 +39,7 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 {%- set segments = ctrl.gates|length %}
 {%- set gates = [] %}{% for k in range(segments) %}{% set _ = gates.append('G%d' % (k + 1)) %}{% endfor %}
 {%- set plates = ctrl.plates %}
-.subckt scsr_ctrl VDD VSS CK0 CK90 CK180 CK270 D RST BREFP BSSP BREFN BSSN {{ gates|join(' ') }}
+.subckt scsr_ctrl VDD VSS CK0 CK90 CK180 CK270 D RST BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN {{ gates|join(' ') }}
 * The layout stacks the groups below from its top edge down in this order. The held-back clock
 * edges and their MIM units come after the plate drives, so that the drives' lines climb
 * straight to the core.
@@ -70,31 +70,30 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 * the discharge drives have stopped at T
 {{- nor("RST", "RST", ["CK90", "later_n"], ctrl.reset.n_um, ctrl.reset.p_um) }}
 
-* bottom-plate drives: a NAND of the precharge select (later, CK270 and the bit) and the discharge
-* select (CK90 or not late, and the held bit), whose pull-ups are sized for the edge that each
-* starts. The discharge holds past T until branch M has stopped conducting, since a drive that
-* lets go first kicks the floating bottom plate with its channel charge while branch M still
-* carries the top plate's current (2% of the charge on the schematic at tt).
-{%- for drive, bit, held in (("BREFP", "bit", "held_n"), ("BSSP", "bit_n", "held"), ("BREFN", "bit_n", "held"), ("BSSN", "bit", "held_n")) %}
-{%- set size = plates.ref if "REF" in drive else plates.vss %}
-{%- set pre = (drive ~ "_pre")|lower %}
+* bottom-plate drives and precharge switches. Each precharge switch is on while later, CK270 and
+* its bit are, through a NAND and an inverter sized to stop it fast at T/4. Each wide drive serves
+* the discharge alone, from its select (CK90 or not late, and the held bit). The discharge holds
+* past T until branch M has stopped conducting, since a drive that lets go first kicks the
+* floating bottom plate with its channel charge while branch M still carries the top plate's
+* current (2% of the charge on the schematic at tt).
+{%- for drive, precharge, bit, held in (("BREFP", "PREFP", "bit", "held_n"), ("BSSP", "PSSP", "bit_n", "held"), ("BREFN", "PREFN", "bit_n", "held"), ("BSSN", "PSSN", "bit", "held_n")) %}
+{%- set kind = "ref" if "REF" in drive else "vss" %}
+{%- set pre = (precharge ~ "_pre")|lower %}
 {%- set dis = (drive ~ "_dis")|lower %}
-{{- nmos("PRE" ~ drive ~ 1, pre, "later", pre ~ "_a", plates.precharge.n_um) }}
-{{- nmos("PRE" ~ drive ~ 2, pre ~ "_a", "CK270", pre ~ "_b", plates.precharge.n_um) }}
-{{- nmos("PRE" ~ drive ~ 3, pre ~ "_b", bit, "VSS", plates.precharge.n_um) }}
-{{- pmos("PRE" ~ drive ~ 1, pre, "later", "VDD", plates.precharge.hold_p_um) }}
-{{- pmos("PRE" ~ drive ~ 2, pre, "CK270", "VDD", plates.precharge.p_um) }}
-{{- pmos("PRE" ~ drive ~ 3, pre, bit, "VDD", plates.precharge.hold_p_um) }}
-{{- nmos("DRV" ~ drive ~ 1, drive, pre, (drive ~ "_m")|lower, size.n_um) }}
-{{- pmos("DRV" ~ drive ~ 1, drive, pre, "VDD", size.precharge_p_um) }}
-{{- nmos("DRV" ~ drive ~ 2, (drive ~ "_m")|lower, dis, "VSS", size.n_um) }}
-{{- pmos("DRV" ~ drive ~ 2, drive, dis, "VDD", size.p_um) }}
+{{- nmos("PRE" ~ precharge ~ 1, pre, "later", pre ~ "_a", plates.precharge.n_um) }}
+{{- nmos("PRE" ~ precharge ~ 2, pre ~ "_a", "CK270", pre ~ "_b", plates.precharge.n_um) }}
+{{- nmos("PRE" ~ precharge ~ 3, pre ~ "_b", bit, "VSS", plates.precharge.n_um) }}
+{{- pmos("PRE" ~ precharge ~ 1, pre, "later", "VDD", plates.precharge.hold_p_um) }}
+{{- pmos("PRE" ~ precharge ~ 2, pre, "CK270", "VDD", plates.precharge.p_um) }}
+{{- pmos("PRE" ~ precharge ~ 3, pre, bit, "VDD", plates.precharge.hold_p_um) }}
+{{- inv("DRV" ~ precharge, precharge, pre, plates.precharge_switches[kind].n_um, plates.precharge_switches[kind].p_um) }}
 {{- nmos("DIS" ~ drive ~ 1, dis, "CK90", dis ~ "_a", plates.discharge.n_um) }}
 {{- nmos("DIS" ~ drive ~ 2, dis, "late_n", dis ~ "_a", plates.discharge.hold_n_um) }}
 {{- nmos("DIS" ~ drive ~ 3, dis ~ "_a", held, "VSS", plates.discharge.n_um) }}
 {{- pmos("DIS" ~ drive ~ 1, dis ~ "_b", "CK90", "VDD", plates.discharge.p_um) }}
 {{- pmos("DIS" ~ drive ~ 2, dis, "late_n", dis ~ "_b", plates.discharge.p_um) }}
 {{- pmos("DIS" ~ drive ~ 3, dis, held, "VDD", plates.discharge.hold_p_um) }}
+{{- inv("DRV" ~ drive, drive, dis, plates[kind].n_um, plates[kind].p_um) }}
 {%- endfor %}
 
 * CK0 held back past branch M's conduction, which ends the discharge at T, and again for the
