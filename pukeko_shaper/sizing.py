@@ -403,6 +403,7 @@ def size_devices(design, choice):
     precharge_w = [switch["min_width_um"]] * 2
 
     # widths and parasitics settle together within a few passes
+    seen = []
     for _ in range(20):
         parasitic_ff = (design["parasitics"]["switch_ff_per_um"] * (sum(widths) + reset_w)
                         + design["parasitics"]["wiring_ff_per_unit"] * units)
@@ -429,6 +430,14 @@ def size_devices(design, choice):
         new_reset = reset_width_um(design, settling_f, precharge_hot)
         if new == widths and new_plate == plate_widths and new_reset == reset_w and new_precharge == precharge_w:
             break
+        # The reset and the precharge switches can trade 0.01 um of rounding back and forth, so
+        # a state seen before ends the loop with the wider of each switch.
+        state = (new, new_plate, new_reset, new_precharge)
+        if state in seen:
+            widths, plate_widths = [max(pair) for pair in zip(widths, new)], [max(pair) for pair in zip(plate_widths, new_plate)]
+            reset_w, precharge_w = max(reset_w, new_reset), [max(pair) for pair in zip(precharge_w, new_precharge)]
+            break
+        seen.append(state)
         widths, plate_widths, reset_w, precharge_w = new, new_plate, new_reset, new_precharge
     else:
         raise DesignError("the switch widths and the top-plate parasitics do not settle")

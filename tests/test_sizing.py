@@ -178,6 +178,18 @@ def test_sizes_settle_the_reset_with_the_drawn_parasitics(design):
     assert sizes["precharge"]["ref_w_um"] > sizes["precharge"]["vss_w_um"]
 
 
+def test_rounding_cycle_ends_with_the_wider_switches(design):
+    # With the tail at the search's tau the reset and the precharge switches trade 0.01 um back
+    # and forth between two states.
+    design["resize"]["tail_scale"] = 1.0
+    sizes = sizing.size(design)
+    capacitance = (4 * sizing.unit_capacitance_ff(design, "high") + sizes["capacitor"]["parasitic_ff"]) * 1e-15
+    precharge = sizing.precharge_widths_um(design, capacitance)
+    assert [sizes["precharge"]["ref_w_um"], sizes["precharge"]["vss_w_um"]] >= precharge
+    assert sizes["reset"]["w_um"] >= sizing.reset_width_um(design, capacitance, sizing.switch_ohm_um(design, "hot", 0.3)[0]
+                                                           / sizes["precharge"]["ref_w_um"]) - 0.01
+
+
 def test_precharge_switches_take_their_share_by_hand(design):
     # 1.9 ns of reset window, three quarters of it, 250 fF: 6.91 time constants to 0.1%
     share = 0.75 * 1.9e-9 / (math.log(1000) * 250e-15) * design["switch"]["precharge_share"]
