@@ -821,6 +821,19 @@ proc build {} {
     set file [open $out_dir/$top_cell.box w]
     puts $file [format "%.3f %.3f" [expr {$urx - $llx}] [expr {$ury - $lly}]]
     close $file
+
+    # and lands its outputs under the pins of the bottom edge
+    set names {BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN}
+    for {set k 1} {$k <= [llength $pair_x]} {incr k} {
+        lappend names G$k
+    }
+    set file [open $out_dir/$top_cell.pins w]
+    foreach name $names {
+        findlabel $name
+        lassign [lmap value [box values] {magic::i2u $value}] x0 - x1 -
+        puts $file [format "%s %.3f" $name [expr {($x0 + $x1) / 2.0}]]
+    }
+    close $file
 }
 
 # layout/mim_unit.tcl reads the procedures above and draws no core

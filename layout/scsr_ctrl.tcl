@@ -1,12 +1,12 @@
 # Layout of scsr_ctrl, the phase logic, RC delay line and switch drivers.
 #
-# The cell is drawn from build/netlist/scsr_ctrl.spice alone. Transistors
-# stand in stripes of an nfet row, a routing channel and a pfet row, and each
-# resistor with its MIM units forms a block in an nfet row beside the
-# inverter that drives it. Each channel holds
-# one met2 track per net, reached on met1 from the row below and on met3 from
-# the row above, and nets found in more than one channel climb on met3 spines
-# beside the stripes.
+# The cell is drawn from build/netlist/scsr_ctrl.spice alone, to a floorplan
+# that stacks groups of devices in stripes of an nfet row, a routing channel
+# and a pfet row, with the core's drives nearest the core. Each resistor and
+# its MIM units form a block in an nfet row beside the inverter that drives
+# it. Each channel holds one met2 track per net, nets in several channels
+# climb on met4 spines over the rows, and nodes that stay in one row run on
+# met2 bars through it.
 
 set netlist_path build/netlist/scsr_ctrl.spice
 set out_dir build/layout
@@ -18,14 +18,16 @@ set track_pitch 0.42
 set column_offset 0.44
 set p_column_offset 0.44
 set spine_pitch 0.66
+set column_pitch 0.8
 set slot_pitch 2.0
 set mim_pitch_min 2.84
-set n_finger_max 2.0
-set p_finger_max 4.0
+set n_finger_max 8.0
+set p_finger_max 8.0
+set gate_finger_max 4.0
 set segment_choices {6 8 10 12 15 20}
 set row_slack 3.0
-set area_budget 9000.0
 set core_box build/layout/scsr_core.box
+set core_pins build/layout/scsr_core.pins
 set spacing {diff 0.28 poly 0.22 li 0.18 m1 0.15 m2 0.15 m3 0.31}
 
 # Drawing helpers
@@ -264,11 +266,14 @@ proc n_tile {name drain gate source w l} {
     set dy [expr {-$gy1}]
     set terminals [list [list $column $gate [expr {($gy0 + $gy1) / 2.0 + $dy}]]]
     set rails {}
+    set strips {}
     foreach x [list $xl $xr] net $nets {
         if {$net eq "VSS"} {
             lappend rails [list $x [expr {($dy0 + $dy1) / 2.0 + $dy}]]
         } else {
             lappend terminals [list $x $net [expr {($dy0 + $dy1) / 2.0 + $dy}]]
+            lassign [region_bbox $cell m1 [list [expr {$x - 0.05}] $dy0 [expr {$x + 0.05}] $dy1]] - y0 - y1
+            lappend strips [list $x $net [expr {$y0 + $dy}] [expr {$y1 + $dy}]]
         }
     }
     set low [expr {min($column, $xl)}]
@@ -277,7 +282,7 @@ proc n_tile {name drain gate source w l} {
         m1 [list [expr {$low - 0.145}] [expr {$xr + 0.13}]]]
     return [dict create kind n name $name row bottom cell $cell dy $dy \
         depth [expr {$gy1 - $dy0}] column $column gate_y [expr {($gy0 + $gy1) / 2.0 + $dy}] \
-        gate_x0 $gx0 gate_x1 $gx1 terminals $terminals rails $rails profile $profile]
+        gate_x0 $gx0 gate_x1 $gx1 terminals $terminals strips $strips rails $rails profile $profile]
 }
 
 proc p_tile {name drain gate source w l} {
@@ -308,6 +313,7 @@ proc p_tile {name drain gate source w l} {
     set rails {}
     set jogs {}
     set columns [list 0.0]
+    set strips {}
     foreach x [list $xl $xr] net $nets side {-1 1} {
         if {$net eq "VDD"} {
             lappend rails [list $x [expr {($dy0 + $dy1) / 2.0 + $dy}]]
@@ -316,6 +322,8 @@ proc p_tile {name drain gate source w l} {
             lappend terminals [list $column $net [expr {$jog_y + 0.17}]]
             lappend jogs [list $x $column]
             lappend columns $column
+            lassign [region_bbox $cell m1 [list [expr {$x - 0.05}] $dy0 [expr {$x + 0.05}] $dy1]] - y0 - y1
+            lappend strips [list $x $net [expr {max($y0 + $dy, $jog_y + 0.44)}] [expr {$y1 + $dy}] $column]
         }
     }
     set m2 [list -0.19 0.19]
@@ -330,7 +338,7 @@ proc p_tile {name drain gate source w l} {
     return [dict create kind p name $name row top cell $cell dy $dy \
         height [expr {$dy1 + $dy}] nwell [list [lindex $nwell 0] [expr {[lindex $nwell 1] + $dy}] \
         [lindex $nwell 2] [expr {[lindex $nwell 3] + $dy}]] \
-        jog_y $jog_y jogs $jogs terminals $terminals rails $rails profile $profile]
+        jog_y $jog_y jogs $jogs terminals $terminals strips $strips rails $rails profile $profile]
 }
 
 # Resistor and MIM block
@@ -540,10 +548,11 @@ proc delay_chains {resistors capacitors sequence} {
 
 # Placement
 #
-# The tiles keep netlist order. A tile stands clear of the one before it in
-# its row and at most a few microns left of the latest tile in the other row,
-# so an nfet and the pfet that follows it stay close. The sequence is cut into stripes, the
-# first at the top, and every other stripe runs right to left unit by unit.
+# Each row of a stripe packs its tiles in order, every tile clear of the one
+# before it and at most a few microns left of the latest tile of its group
+# in the other row, so that an nfet and the pfet that follows it stay close.
+# A group starts in both rows at once, a few microns left of the end of the
+# longer row.
 
 proc tile_gap {a b} {
     global spacing
@@ -572,152 +581,503 @@ proc tile_extent {tile} {
     return [list $low $high]
 }
 
-# Places one more tile of a run. The state holds the last tile of each row
-# and the width so far.
+# Places one more tile of a run. The state holds the last tile of each row,
+# the right end of each row, the group's left limit and the width so far.
 proc place_next {state tile} {
     global row_slack
     lassign [dict get $tile extent] low high
     set row [dict get $tile row]
     set other [expr {$row eq "top" ? "bottom" : "top"}]
-    set x [expr {-$low}]
+    set x [expr {[dict get $state floor] - $low}]
     if {[dict exists $state $row]} {
         lassign [dict get $state $row] before x_before
         set x [expr {max($x, $x_before + [tile_gap $before $tile])}]
     }
-    if {[dict exists $state $other]} {
+    if {[dict exists $state $other] && [lindex [dict get $state $other] 1] > [dict get $state floor]} {
         set x [expr {max($x, [lindex [dict get $state $other] 1] - $row_slack)}]
     }
     set x [expr {ceil($x * 200.0 - 1e-6) / 200.0}]
     dict set state $row [list $tile $x]
+    dict set state end $row [expr {$x + $high}]
     dict set state x $x
     dict set state width [expr {max([dict get $state width], $x + $high)}]
     return $state
 }
 
-proc place_run {tiles} {
-    set state {width 0.0}
+# Places the groups of a stripe, and gives the positions of their tiles in
+# order and the width.
+proc place_run {groups} {
+    global row_slack
+    set state {width 0.0 floor 0.0 end {}}
     set xs {}
-    foreach tile $tiles {
-        set state [place_next $state $tile]
-        lappend xs [dict get $state x]
+    foreach tiles $groups {
+        set ends [dict values [dict get $state end]]
+        if {[llength $ends]} {
+            dict set state floor [expr {[tcl::mathfunc::max {*}$ends] - $row_slack}]
+        }
+        foreach tile $tiles {
+            set state [place_next $state $tile]
+            lappend xs [dict get $state x]
+        }
     }
     return [list $xs [dict get $state width]]
 }
 
-# Cuts the sequence where a stripe would pass the target width, but never
-# between two tiles that share a bound net, so a delay-line node stays in one
-# channel even where its stripe runs long.
-proc cut_sequence {sequence target {bound {}}} {
-    set chunks {}
-    set chunk {}
-    set held {}
-    set state {width 0.0}
-    foreach tile $sequence {
-        set nets [lmap terminal [dict get $tile terminals] {lindex $terminal 1}]
-        set tied 0
-        foreach net $nets {
-            if {$net in $bound && $net in $held} {
-                set tied 1
-            }
+# Groups
+#
+# Every device belongs to one group, found from its name as the netlist
+# template writes it. The plan below stacks the groups in stripes from the
+# top edge down. The output stages of the plate drives stand in the stripe
+# nearest the core, each on the side of its pin, with the four selects
+# between them, where the held-back clocks and the bit reach all four in a
+# short run. The segment gates and branch M follow under their pins, then
+# the logic that feeds the drives and, at the bottom, the delay line. A
+# group marked mirrored is drawn right to left.
+
+proc device_group {name segments} {
+    switch -regexp -matchvar match -- $name {
+        {^X[NP]DRV[BP](REF|SS)([PN])$} { return [string tolower b[lindex $match 1][lindex $match 2]] }
+        {^X[NP](PRE|DIS)[BP](REF|SS)([PN])\d+$} { return [string tolower b[lindex $match 2][lindex $match 3]]_select }
+        {^X[NP]GATE(\d+)\d$} { return segment[lindex $match 1] }
+        {^X[NP]DRV(\d+)$} - {^XRG(\d+)$} {
+            set k [lindex $match 1]
+            return [expr {$k == $segments ? "branch" : "segment$k"}]
         }
-        set next [place_next $state $tile]
-        if {[llength $chunk] && [dict get $next width] > $target && !$tied} {
-            lappend chunks $chunk
-            set chunk [list $tile]
-            set held $nets
-            set state [place_next {width 0.0} $tile]
-        } else {
-            lappend chunk $tile
-            lappend held {*}$nets
-            set state $next
-        }
+        {^X[NP](TAPHOLD|CLKHOLD)\d+$} - {^X[NP]DRV[A-Z]$} { return branch }
+        {^X[NP]LATE} - {^X[RC]LATE$} { return late }
+        {^X[NP]KICK} - {^X[RC]KICK$} { return kick }
+        {^X[NP](START|SENSE|TAP|LINE)\d+$} - {^X[NP]LAST$} - {^X[RC]\d+$} { return line }
+        {^X[NP]BIT} { return bit }
+        {^X[NP](OPEN|SHUT|HELD)} { return held }
+        {^X[NP]RST\d*$} { return reset }
     }
-    lappend chunks $chunk
-    return $chunks
+    error "$name: no group in the floorplan takes this device"
 }
 
-# Reverses a run by its units, each a stretch of tiles that shares a bound
-# net, so a gate and a resistor block keep their inner order.
-proc reverse_units {tiles bound} {
-    set first {}
-    set last {}
+proc floor_plan {segments} {
+    set gates {}
+    for {set k 1} {$k < $segments} {incr k} {
+        lappend gates segment$k
+    }
+    return [list \
+        {brefp bssp brefp_select bssp_select {bssn_select mirrored} {brefn_select mirrored} \
+            {bssn mirrored} {brefn mirrored}} \
+        [concat reset $gates branch] \
+        {kick late bit held} \
+        {line}]
+}
+
+# Stripes from the plan, bottom first as the floorplan counts them. Each
+# stripe is centred on the widest, so that nets between stripes climb short.
+proc plan_stripes {plan groups} {
+    set stripes {}
+    set width 0.0
+    foreach row $plan {
+        set parts {}
+        foreach entry $row {
+            lassign $entry group mirrored
+            if {![dict exists $groups $group]} {
+                continue
+            }
+            set part [dict get $groups $group]
+            if {$mirrored ne ""} {
+                set part [lreverse $part]
+            }
+            lappend parts $part
+        }
+        if {![llength $parts]} {
+            continue
+        }
+        set tiles [concat {*}$parts]
+        lassign [place_run $parts] xs run
+        lappend stripes [dict create tiles $tiles xs $xs width $run]
+        set width [expr {max($width, $run)}]
+    }
+    set centred {}
+    foreach stripe $stripes {
+        set shift [expr {floor(($width - [dict get $stripe width]) / 2.0 * 200.0) / 200.0}]
+        dict set stripe xs [lmap x [dict get $stripe xs] {expr {$x + $shift}}]
+        dict set stripe width $width
+        lappend centred $stripe
+    }
+    return [lreverse $centred]
+}
+
+# Row bars
+#
+# A net that joins only strips of one row of one stripe, such as a node
+# inside a stack, runs on a met2 bar through the row instead of on a track
+# in the channel, which saves a stub from every strip. Each bar takes the
+# highest level that all its strips reach, clear of the other bars. Rows
+# under MIM units keep their met2 for the units' via stacks.
+
+proc row_bars {stripes keep} {
+    set found {}
+    set mims {}
     set i 0
-    foreach tile $tiles {
-        foreach terminal [dict get $tile terminals] {
-            set net [lindex $terminal 1]
-            if {$net in $bound} {
-                if {![dict exists $first $net]} {
-                    dict set first $net $i
+    foreach stripe $stripes {
+        set keepout {}
+        foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+            set kind [dict get $tile kind]
+            if {$kind eq "block"} {
+                foreach terminal [dict get $tile terminals] {
+                    dict lappend found [lindex $terminal 1] [list $i block]
                 }
-                dict set last $net $i
+                if {[llength [dict get $tile columns]]} {
+                    lassign [dict get $tile extent] low high
+                    lappend keepout [list [expr {$x + $low - 0.5}] [expr {$x + $high + 0.5}]]
+                }
+                continue
+            }
+            dict lappend found [lindex [dict get $tile terminals] 0 1] [list $i gate]
+            foreach strip [dict get $tile strips] {
+                lassign $strip sx net y0 y1
+                dict lappend found $net [list $i $kind [expr {$x + $sx}] $y0 $y1]
             }
         }
+        lappend mims $keepout
         incr i
     }
-    set units {}
-    set unit {}
-    set i 0
-    foreach tile $tiles {
-        lappend unit $tile
-        set open 0
-        dict for {net start} $first {
-            if {$start <= $i && $i < [dict get $last $net]} {
-                set open 1
+
+    set wanted {}
+    dict for {net places} $found {
+        if {$net in $keep || [llength $places] < 2} {
+            continue
+        }
+        lassign [lindex $places 0] stripe kind
+        if {$kind ni {n p}} {
+            continue
+        }
+        set xs {}
+        set low -1e9
+        set high 1e9
+        set alike 1
+        foreach place $places {
+            lassign $place c k x y0 y1
+            if {$c != $stripe || $k ne $kind} {
+                set alike 0
+                break
+            }
+            lappend xs $x
+            set low [expr {max($low, $y0 + 0.2)}]
+            set high [expr {min($high, $y1 - 0.2)}]
+        }
+        if {$alike && $high >= $low} {
+            lappend wanted [list $stripe $kind $net {*}[span $xs] $low $high $xs]
+        }
+    }
+
+    set bars {}
+    set local {}
+    foreach item [lsort -real -index 3 $wanted] {
+        lassign $item stripe kind net x0 x1 low high xs
+        set clear 1
+        foreach keepout [lindex $mims $stripe] {
+            if {$x1 > [lindex $keepout 0] && $x0 < [lindex $keepout 1]} {
+                set clear 0
+            }
+        }
+        if {!$clear} {
+            continue
+        }
+        for {set y [on_grid $high]} {$y >= $low} {set y [on_grid [expr {$y - 0.05}]]} {
+            set free 1
+            foreach bar $bars {
+                lassign $bar c k - a b level
+                if {$c == $stripe && $k eq $kind && $x1 + 0.6 > $a && $x0 - 0.6 < $b && abs($y - $level) < 0.42} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                lappend bars [list $stripe $kind $net $x0 $x1 $y $xs]
+                lappend local $net
                 break
             }
         }
-        if {!$open} {
-            lappend units $unit
-            set unit {}
+    }
+
+    # the bars' nets leave the channels
+    set result {}
+    foreach stripe $stripes {
+        set tiles {}
+        foreach tile [dict get $stripe tiles] {
+            if {[dict get $tile kind] ne "block"} {
+                set terminals {}
+                set dropped {}
+                foreach terminal [dict get $tile terminals] {
+                    if {[lindex $terminal 1] in $local} {
+                        lappend dropped [lindex $terminal 0]
+                    } else {
+                        lappend terminals $terminal
+                    }
+                }
+                dict set tile terminals $terminals
+                if {[dict exists $tile jogs]} {
+                    set jogs {}
+                    foreach jog [dict get $tile jogs] {
+                        if {[lindex $jog 1] ni $dropped} {
+                            lappend jogs $jog
+                        }
+                    }
+                    dict set tile jogs $jogs
+                }
+            }
+            lappend tiles $tile
         }
-        incr i
+        dict set stripe tiles $tiles
+        lappend result $stripe
     }
-    if {[llength $unit]} {
-        lappend units $unit
-    }
-    return [concat {*}[lreverse $units]]
+    return [list $result $bars]
 }
 
-# the sequence in at most count stripes, with the narrowest cut that allows
-proc stripes_of {sequence count {bound {}}} {
-    set widest 0.0
-    set total 0.0
-    foreach tile $sequence {
-        lassign [dict get $tile extent] low high
-        set widest [expr {max($widest, $high - $low)}]
-        set total [expr {$total + $high - $low}]
-    }
-    set low $widest
-    set high [expr {$total + 1.0}]
-    for {set step 0} {$step < 20} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[llength [cut_sequence $sequence $middle $bound]] <= $count} {
-            set high $middle
-        } else {
-            set low $middle
+proc draw_bars {plan bars} {
+    set levels [dict get $plan levels]
+    set x0 [dict get $plan x0]
+    foreach bar $bars {
+        lassign $bar stripe kind net a b y xs
+        set level [lindex $levels $stripe]
+        set y [expr {$y + [dict get $level [expr {$kind eq "n" ? "top" : "gate"}]]}]
+        rect m2 [expr {$x0 + $a - 0.2}] [expr {$y - 0.14}] [expr {$x0 + $b + 0.2}] [expr {$y + 0.14}]
+        foreach x $xs {
+            set x [expr {$x0 + $x}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
     }
-    set stripes {}
-    set index 0
-    foreach chunk [cut_sequence $sequence $high $bound] {
-        if {$index % 2} {
-            set chunk [reverse_units $chunk $bound]
-        }
-        lassign [place_run $chunk] xs width
-        lappend stripes [dict create tiles $chunk xs $xs width $width]
-        incr index
-    }
-    return [lreverse $stripes]
 }
 
 # Routing
 #
 # Each channel gets its tracks by the left-edge rule, so tracks hold nets
-# whose spans do not meet. A net in several channels takes a spine on the
-# side nearer its terminals, and spines whose channels do not overlap share
-# a column.
+# whose spans do not meet. A net in several channels climbs between them on
+# a met4 spine over the rows, where its terminals centre it. The supplies
+# take met3 spines at the left edge, which tie the rails of every stripe.
 
-proc route {stripes} {
+# Spine columns over the rows, for every signal net in more than one
+# channel. Each stands where its tracks are shortest, stepped aside until
+# its met3 pads keep clear of the pfet stubs of climbing nets in the
+# channels it lands in, of other spines over the same channels, and its met4
+# of the MIM units of the stripes that it crosses. The tracks of climbing
+# nets lie lowest in each channel, below a free track, so that no other
+# net's pfet stub comes down to their pads.
+proc inner_spines {stripes channels reach width} {
+    global column_pitch
+    set wanted {}
+    dict for {net points} $reach {
+        if {$net in {VDD VSS}} {
+            continue
+        }
+        set spans {}
+        foreach point $points {
+            lassign $point c x
+            if {![dict exists $spans $c]} {
+                dict set spans $c [list $x $x]
+            }
+            lassign [dict get $spans $c] a b
+            dict set spans $c [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        }
+        if {[dict size $spans] > 1} {
+            set used [lsort -integer [dict keys $spans]]
+            lappend wanted [list [expr {[lindex $used end] - [lindex $used 0]}] $net $spans]
+        }
+    }
+    set climbing [lmap item $wanted {lindex $item 1}]
+
+    set stubs {}
+    set blocks {}
+    foreach stripe $stripes terminals $channels {
+        set xs {}
+        foreach terminal $terminals {
+            lassign $terminal x net side
+            if {$side eq "t" && $net in $climbing} {
+                lappend xs $x
+            }
+        }
+        lappend stubs $xs
+        set keep {}
+        foreach tile [dict get $stripe tiles] x [dict get $stripe xs] {
+            if {[dict get $tile kind] eq "block" && [llength [dict get $tile columns]]} {
+                lassign [dict get $tile extent] low high
+                lappend keep [list [expr {$x + $low - 1.4}] [expr {$x + $high + 1.4}]]
+            }
+        }
+        lappend blocks $keep
+    }
+
+    set spines {}
+    foreach item [lsort -integer -decreasing -index 0 [lsort -index 1 $wanted]] {
+        lassign $item - net spans
+        set used [lsort -integer [dict keys $spans]]
+        set low [lindex $used 0]
+        set high [lindex $used end]
+
+        # the middle of the span ends, where the tracks add up least
+        set ends [lsort -real [concat {*}[dict values $spans]]]
+        set n [llength $ends]
+        set target [on_grid [expr {([lindex $ends [expr {$n / 2 - 1}]] + [lindex $ends [expr {$n / 2}]]) / 2.0}]]
+
+        set found {}
+        for {set step 0} {$step * 0.05 <= $width && $found eq {}} {incr step} {
+            foreach x [list [on_grid [expr {$target - $step * 0.05}]] [on_grid [expr {$target + $step * 0.05}]]] {
+                if {$x < 0.4 || $x > $width - 0.4} {
+                    continue
+                }
+                set free 1
+                dict for {other spine} $spines {
+                    if {abs($x - [dict get $spine x]) < $column_pitch &&
+                        !($high < [dict get $spine low] || $low > [dict get $spine high])} {
+                        set free 0
+                        break
+                    }
+                }
+                foreach c $used {
+                    foreach stub [lindex $stubs $c] {
+                        if {abs($x - $stub) < 0.7} {
+                            set free 0
+                            break
+                        }
+                    }
+                }
+                for {set c [expr {$low + 1}]} {$c <= $high && $free} {incr c} {
+                    foreach keep [lindex $blocks $c] {
+                        if {$x > [lindex $keep 0] && $x < [lindex $keep 1]} {
+                            set free 0
+                        }
+                    }
+                }
+                if {$free} {
+                    set found $x
+                    break
+                }
+            }
+        }
+        if {$found eq {}} {
+            error "no clear column for the spine of $net"
+        }
+        dict set spines $net [dict create side inner low $low high $high x $found]
+    }
+    return $spines
+}
+
+# The top cell climbs on met4 from each output to the core. Each output's
+# track runs on to a place under its pin on the core, or the nearest place
+# with no spine near and no pfet stub of a climbing net, the only stubs that
+# cross the outputs' tracks, so that a via stack there climbs clear of this
+# cell's met3 and met4. A line that climbs straight also keeps the top
+# cell's search short, which took minutes where it had to jog among the
+# spines.
+proc landing_places {channels spines exits prefer width} {
+    set landings {}
+    set c 0
+    foreach terminals $channels {
+        set stubs {}
+        set spans {}
+        foreach terminal $terminals {
+            lassign $terminal x net side
+            if {$side eq "t" && [dict exists $spines $net]} {
+                lappend stubs $x
+            }
+            if {$net in $exits && ![dict exists $spines $net]} {
+                dict lappend spans $net $x
+            }
+        }
+        set columns {}
+        dict for {net spine} $spines {
+            if {[dict get $spine high] >= $c} {
+                lappend columns [dict get $spine x]
+            }
+        }
+        dict for {net xs} $spans {
+            lassign [span $xs] low high
+            set target [on_grid [expr {($low + $high) / 2.0}]]
+            if {[dict exists $prefer $net]} {
+                set target [on_grid [dict get $prefer $net]]
+            }
+            set found {}
+            for {set step 0} {$step * 0.05 <= $width && $found eq {}} {incr step} {
+                foreach x [list [on_grid [expr {$target - $step * 0.05}]] [on_grid [expr {$target + $step * 0.05}]]] {
+                    if {$x < 0.5 || $x > $width - 0.5} {
+                        continue
+                    }
+                    set free 1
+                    foreach stub $stubs {
+                        if {abs($x - $stub) < 0.75} {
+                            set free 0
+                            break
+                        }
+                    }
+                    foreach other [concat $columns [dict values $landings]] {
+                        if {abs($x - $other) < 0.9} {
+                            set free 0
+                            break
+                        }
+                    }
+                    if {$free} {
+                        set found $x
+                        break
+                    }
+                }
+            }
+            if {$found eq {}} {
+                error "no clear landing for $net"
+            }
+            dict set landings $net $found
+        }
+        incr c
+    }
+    return $landings
+}
+
+# Tracks for a set of net spans by the left-edge rule: each net's track,
+# from and to, and the count of tracks.
+proc pack_tracks {intervals terminals} {
+    set tracks {}
+    set assigned {}
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval low high net
+        set t 0
+        foreach end $tracks {
+            if {$low - $end >= 0.54} {
+                break
+            }
+            incr t
+        }
+        if {$t == [llength $tracks]} {
+            lappend tracks $high
+        } else {
+            lset tracks $t $high
+        }
+        dict set assigned $net [list $t $low $high]
+    }
+
+    # Tracks fed mostly from the pfet row move up and those fed from the
+    # nfet row move down, which keeps the stubs that cross other tracks short.
+    set pull [lrepeat [llength $tracks] 0.0]
+    foreach terminal $terminals {
+        lassign $terminal - net side
+        if {[dict exists $assigned $net]} {
+            set t [lindex [dict get $assigned $net] 0]
+            lset pull $t [expr {[lindex $pull $t] + ($side eq "t" ? 1.0 : -1.0)}]
+        }
+    }
+    set order {}
+    for {set t 0} {$t < [llength $tracks]} {incr t} {
+        lappend order [list $t [lindex $pull $t]]
+    }
+    set rank {}
+    set k 0
+    foreach item [lsort -real -index 1 $order] {
+        dict set rank [lindex $item 0] $k
+        incr k
+    }
+    dict for {net item} $assigned {
+        dict set assigned $net [lreplace $item 0 0 [dict get $rank [lindex $item 0]]]
+    }
+    return [list $assigned [llength $tracks]]
+}
+
+proc route {stripes exits prefer} {
     global spine_pitch
     set width 0.0
     foreach stripe $stripes {
@@ -742,83 +1102,16 @@ proc route {stripes} {
         incr index
     }
 
-    # spines: VDD always, to tie the rails; VSS where a terminal needs it
-    set spines {}
-    dict for {net points} $reach {
-        set used [lsort -unique -integer [lmap point $points {lindex $point 0}]]
-        if {[llength $used] > 1 || $net in {VDD VSS}} {
-            # the side that adds the less track, from each channel's nearest terminal
-            set near {}
-            foreach point $points {
-                lassign $point c x
-                if {![dict exists $near $c]} {
-                    dict set near $c [list $x $x]
-                }
-                lassign [dict get $near $c] a b
-                dict set near $c [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-            }
-            set to_left 0.0
-            set to_right 0.0
-            dict for {c ends} $near {
-                set to_left [expr {$to_left + [lindex $ends 0]}]
-                set to_right [expr {$to_right + $width - [lindex $ends 1]}]
-            }
-            set side [expr {$to_left <= $to_right || $net in {VDD VSS} ? "left" : "right"}]
-            set low [lindex $used 0]
-            set high [lindex $used end]
-            if {$net in {VDD VSS}} {
-                set low -1
-                set high [llength $stripes]
-            }
-            dict set spines $net [dict create side $side low $low high $high]
-        }
-    }
-    if {![dict exists $spines VDD]} {
-        dict set spines VDD [dict create side left low -1 high [llength $stripes]]
-    }
-    set ranked {}
-    foreach net [lsort [dict keys $spines]] {
-        lappend ranked [list [expr {[dict get $spines $net high] - [dict get $spines $net low]}] $net]
-    }
-    set order [lmap item [lsort -integer -decreasing -index 0 $ranked] {lindex $item 1}]
-    set columns {left {} right {}}
-    foreach net $order {
-        set side [dict get $spines $net side]
-        set low [dict get $spines $net low]
-        set high [dict get $spines $net high]
-        set found -1
-        set c 0
-        foreach column [dict get $columns $side] {
-            set free 1
-            foreach other $column {
-                if {!($high < [dict get $spines $other low] || $low > [dict get $spines $other high])} {
-                    set free 0
-                }
-            }
-            if {$free} {
-                set found $c
-                break
-            }
-            incr c
-        }
-        set list [dict get $columns $side]
-        if {$found < 0} {
-            set found [llength $list]
-            lappend list {}
-        }
-        lset list $found [concat [lindex $list $found] [list $net]]
-        dict set columns $side $list
-        dict set spines $net column $found
-    }
+    set spines [inner_spines $stripes $channels $reach $width]
+    set landings [landing_places $channels $spines $exits $prefer $width]
 
-    # spine positions relative to the rows: column 0 nearest the rows
-    set gap 0.6
-    dict for {net spine} $spines {
-        set c [dict get $spine column]
-        if {[dict get $spine side] eq "left"} {
-            dict set spines $net x [expr {-$gap - 0.17 - $c * $spine_pitch}]
-        } else {
-            dict set spines $net x [expr {$width + $gap + 0.17 + $c * $spine_pitch}]
+    # supply spines: VDD always, to tie the rails; VSS where a terminal needs it
+    set left 0
+    foreach net {VDD VSS} {
+        if {$net eq "VDD" || [dict exists $reach $net]} {
+            dict set spines $net [dict create side left low -1 high [llength $stripes] \
+                x [expr {-0.77 - $left * $spine_pitch}]]
+            incr left
         }
     }
 
@@ -834,55 +1127,45 @@ proc route {stripes} {
             if {[dict exists $spines $net]} {
                 dict lappend spans $net [dict get $spines $net x]
             }
+            if {[dict exists $landings $net]} {
+                dict lappend spans $net [dict get $landings $net]
+            }
         }
         set intervals {}
         dict for {net xs} $spans {
             lassign [span $xs] low high
             lappend intervals [list $low $high $net]
         }
-        set tracks {}
-        set assigned {}
-        foreach interval [lsort -real -index 0 $intervals] {
-            lassign $interval low high net
-            set t 0
-            foreach end $tracks {
-                if {$low - $end >= 0.54} {
-                    break
-                }
-                incr t
-            }
-            if {$t == [llength $tracks]} {
-                lappend tracks $high
+        # climbing nets lowest, then the outputs, then the rest, each set
+        # a free track apart
+        set classes {{} {} {}}
+        foreach interval $intervals {
+            set net [lindex $interval 2]
+            if {[dict exists $spines $net] && [dict get $spines $net side] eq "inner"} {
+                set class 0
+            } elseif {[dict exists $landings $net]} {
+                set class 1
             } else {
-                lset tracks $t $high
+                set class 2
             }
-            dict set assigned $net [list $t $low $high]
+            lset classes $class [concat [lindex $classes $class] [list $interval]]
         }
-        # Tracks fed mostly from the pfet row move up and those fed from the
-        # nfet row move down, which keeps the stubs that cross other tracks short.
-        set pull [lrepeat [llength $tracks] 0.0]
-        foreach terminal $terminals {
-            lassign $terminal - net side
-            set t [lindex [dict get $assigned $net] 0]
-            lset pull $t [expr {[lindex $pull $t] + ($side eq "t" ? 1.0 : -1.0)}]
+        set assigned {}
+        set count 0
+        foreach class $classes {
+            if {![llength $class]} {
+                continue
+            }
+            set base [expr {$count ? $count + 1 : 0}]
+            lassign [pack_tracks $class $terminals] part more
+            dict for {net item} $part {
+                dict set assigned $net [lreplace $item 0 0 [expr {[lindex $item 0] + $base}]]
+            }
+            set count [expr {$base + $more}]
         }
-        set order {}
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
-            lappend order [list $t [lindex $pull $t]]
-        }
-        set rank {}
-        set k 0
-        foreach item [lsort -real -index 1 $order] {
-            dict set rank [lindex $item 0] $k
-            incr k
-        }
-        dict for {net item} $assigned {
-            dict set assigned $net [lreplace $item 0 0 [dict get $rank [lindex $item 0]]]
-        }
-        lappend routed [dict create terminals $terminals tracks $assigned count [expr {max(1, [llength $tracks])}]]
+        lappend routed [dict create terminals $terminals tracks $assigned count [expr {max(1, $count)}]]
     }
-    return [dict create channels $routed spines $spines width $width \
-        left [llength [dict get $columns left]] right [llength [dict get $columns right]]]
+    return [dict create channels $routed spines $spines width $width left $left right 0]
 }
 
 # signal track length of a routing plus its spines, taken at the full cell height
@@ -911,6 +1194,13 @@ proc wire_length {routing height} {
 # Levels of each stripe from the bottom: its VSS rail, the top line of its
 # nfet row, its tracks, the gate level of its pfet row and its VDD rail. The
 # ring's bottom side is the first stripe's VSS rail.
+
+# left edge of the rows, with the spine columns 0.4 um inside the ring and
+# 0.6 um outside the rows
+proc rows_origin {left} {
+    global spine_pitch
+    return [expr {max(1.4, 1.84 + ($left - 1) * $spine_pitch)}]
+}
 
 proc floorplan {stripes routing} {
     global track_pitch spine_pitch
@@ -956,10 +1246,9 @@ proc floorplan {stripes routing} {
     }
     set height [expr {$rail + 0.25}]
 
-    # spine columns 0.4 um inside the ring and 0.6 um outside the rows
     set left [dict get $routing left]
     set right [dict get $routing right]
-    set x0 [expr {max(1.4, 1.84 + ($left - 1) * $spine_pitch)}]
+    set x0 [rows_origin $left]
     set x1 [expr {$x0 + [dict get $routing width]}]
     set width [expr {max($x1 + 0.9, $x1 + 1.44 + ($right - 1) * $spine_pitch) + 0.5}]
     return [dict create levels $levels x0 $x0 x1 $x1 width $width height $height]
@@ -1153,6 +1442,10 @@ proc draw_routing {plan routing} {
             if {[dict exists $routing spines $net]} {
                 set x [expr {$x0 + [dict get $routing spines $net x]}]
                 cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                if {[dict get $routing spines $net side] eq "inner"} {
+                    rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
+                    via via3 $x $y
+                }
                 dict lappend spine_points $net $y
             }
         }
@@ -1187,8 +1480,13 @@ proc draw_routing {plan routing} {
     }
     dict for {net points} $spine_points {
         set x [expr {$x0 + [dict get $routing spines $net x]}]
-        lassign [span $points 0.17] low high
-        rect m3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+        if {[dict get $routing spines $net side] eq "inner"} {
+            lassign [span $points 0.22] low high
+            rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        } else {
+            lassign [span $points 0.17] low high
+            rect m3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+        }
     }
 }
 
@@ -1234,23 +1532,42 @@ proc core_extent {} {
     return $found
 }
 
+# x of each pin on the core's bottom edge
+proc core_pins {} {
+    global core_pins
+    if {![file exists $core_pins]} {
+        error "$core_pins is missing; layout/scsr_core.tcl writes it"
+    }
+    set file [open $core_pins]
+    set found {}
+    foreach line [split [string trim [read $file]] \n] {
+        lassign $line name x
+        dict set found $name $x
+    }
+    close $file
+    return $found
+}
+
 proc build {} {
-    global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max area_budget
+    global netlist_path out_dir top_cell generated segment_choices n_finger_max p_finger_max gate_finger_max
 
     lassign [core_extent] core_width core_height
 
     lassign [read_netlist $netlist_path $top_cell] ports devices
+    set probed {tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 discharge reset}
     drc off
     load $top_cell
 
-    # Devices to tiles, in netlist order
+    # Devices to tiles by group, in netlist order
+    set segments [llength [lsearch -all -regexp $ports {^G\d+$}]]
+    set members {}
     set resistors {}
     set capacitors {}
-    set sequence {}
     set mims {}
     foreach device $devices {
         set name [dict get $device name]
         set nets [dict get $device nets]
+        set group [device_group $name $segments]
 
         # Every finger is drawn here, so the netlist must not multiply.
         foreach key {m nf} {
@@ -1270,9 +1587,15 @@ proc build {} {
                 if {[parameter $device w] < 0.42 || $l < 0.15} {
                     error "$name: W below 0.42 um or L below 0.15 um"
                 }
+                # The drives of the branch gates keep narrow fingers. Wider ones slowed
+                # branch M's gate on the phases bench at tt, its fall by 15 ps and its
+                # rise by 80 ps.
                 set limit [expr {$type eq "n" ? $n_finger_max : $p_finger_max}]
+                if {[string match segment* $group] || $group eq "branch"} {
+                    set limit $gate_finger_max
+                }
                 foreach w [finger_widths [parameter $device w] $limit] {
-                    lappend sequence [with_extent [${type}_tile $name $drain $gate $source $w $l]]
+                    dict lappend members $group [with_extent [${type}_tile $name $drain $gate $source $w $l]]
                 }
             }
             sky130_fd_pr__res_xhigh_po_1p41 {
@@ -1282,7 +1605,7 @@ proc build {} {
                 if {[parameter $device l] < 0.5} {
                     error "$name: the resistor is shorter than the kit's 0.5 um"
                 }
-                lappend resistors [list $name {*}[lrange $nets 0 1] [parameter $device l]]
+                dict lappend resistors $group [list $name {*}[lrange $nets 0 1] [parameter $device l]]
             }
             sky130_fd_pr__cap_mim_m3_1 {
                 if {[llength $nets] != 2 || [lindex $nets 1] ne "VSS"} {
@@ -1290,7 +1613,7 @@ proc build {} {
                 }
                 set w [parameter $device w]
                 set l [parameter $device l]
-                lappend capacitors [list $name [lindex $nets 0] $w $l]
+                dict lappend capacitors $group [list $name [lindex $nets 0] $w $l]
                 if {![dict exists $mims [list $w $l]]} {
                     dict set mims [list $w $l] [mim_geometry $w $l]
                 }
@@ -1300,76 +1623,77 @@ proc build {} {
             }
         }
     }
-    if {![llength $resistors] && [llength $capacitors]} {
-        error "MIM units are drawn in the resistor blocks, which need a resistor"
+
+    # outputs, which the top cell takes up to the core
+    set exits {}
+    foreach device $devices {
+        set nets [dict get $device nets]
+        set ends [expr {[string match *fet* [dict get $device model]] ? [lreplace $nets 1 1] : $nets}]
+        foreach net $ends {
+            if {$net in $ports && $net ni {VDD VSS} && $net ni $exits} {
+                lappend exits $net
+            }
+        }
+    }
+
+    # The top cell stands the core 1.4 um right of this cell's origin, with
+    # VSS and RST on the core's left edge. A place that misses only adds a
+    # jog to the top cell's line.
+    set prefer {}
+    dict for {net x} [core_pins] {
+        if {$net in $exits} {
+            dict set prefer $net [expr {$x + 1.4 - [rows_origin 1]}]
+        }
+    }
+
+    set keep [concat $ports $probed]
+    set plan_rows [floor_plan $segments]
+    set planned [concat {*}[lmap row $plan_rows {lmap entry $row {lindex $entry 0}}]]
+    foreach group [dict keys $members] {
+        if {$group ni $planned} {
+            error "the floorplan has no place for the group $group"
+        }
+    }
+    dict for {group units} $capacitors {
+        if {![dict exists $resistors $group]} {
+            error "MIM units are drawn in the resistor blocks, and $group has no resistor"
+        }
     }
     set rgeom [resistor_geometry]
-    set chains [delay_chains $resistors $capacitors $sequence]
-    set chain_nets {}
-    foreach chain $chains {
-        foreach net [lrange [lindex $chain 1] 1 2] {
-            if {$net ni $ports} {
-                lappend chain_nets $net
-            }
-        }
-    }
 
-    # Nets of a single gate bind its tiles, so no stripe ends inside a gate.
-    set seen {}
-    set i 0
-    foreach tile $sequence {
-        foreach terminal [dict get $tile terminals] {
-            dict lappend seen [lindex $terminal 1] $i
-        }
-        incr i
-    }
-    set local_nets {}
-    dict for {net indices} $seen {
-        lassign [span $indices] low high
-        if {$net ni $ports && $high - $low <= 16} {
-            lappend local_nets $net
-        }
-    }
-
-    # Plan: every segment limit and stripe count. Of the plans within the
-    # area budget the one with the least wire is kept, else the one whose top
-    # cell, the core standing on it, is smallest. A plan that still sends a
-    # resistor's net up a spine counts double, since the spine and its tracks
-    # load the RC node.
+    # Each resistor stands in its group after the gate that drives it. Of the
+    # segment limits the one with the least wire is kept, the area of the top
+    # cell, the core standing on this one, weighed in at one micron of wire
+    # for every 50 um2.
     set best {}
     foreach limit $segment_choices {
-        set tiles $sequence
-        foreach chain [lreverse $chains] {
-            lassign $chain position resistor units
-            set tiles [linsert $tiles $position \
-                [with_extent [resistor_block [list $resistor] $units $limit $rgeom $mims 0]]]
-        }
-        for {set count 1} {$count <= 8} {incr count} {
-            set stripes [stripes_of $tiles $count [concat $chain_nets $local_nets]]
-            set routing [route $stripes]
-            set plan [floorplan $stripes $routing]
-            set w [dict get $plan width]
-            set h [dict get $plan height]
-            set area [expr {$w * $h * (1.0 + 0.05 * max(0.0, max($w / $h, $h / $w) - 2.0))}]
-            foreach net $chain_nets {
-                if {[dict exists $routing spines $net]} {
-                    set area [expr {$area * 2.0}]
-                    break
+        set groups {}
+        dict for {group tiles} $members {
+            if {[dict exists $resistors $group]} {
+                set units [expr {[dict exists $capacitors $group] ? [dict get $capacitors $group] : {}}]
+                foreach chain [lreverse [delay_chains [dict get $resistors $group] $units $tiles]] {
+                    lassign $chain position resistor units
+                    set tiles [linsert $tiles $position \
+                        [with_extent [resistor_block [list $resistor] $units $limit $rgeom $mims 0]]]
                 }
             }
-            set wire [wire_length $routing $h]
-            # the top's box, with the same aspect and spine penalties as the area
-            set top [expr {max($w, $core_width) * ($h + $core_height) * $area / ($w * $h)}]
-            set score [expr {$area <= $area_budget ? $wire : 1e6 + $top}]
-            if {$best eq {} || $score < [lindex $best 0]} {
-                set best [list $score $stripes $routing $plan]
-            }
+            dict set groups $group $tiles
         }
-        if {![llength $resistors]} {
+        lassign [row_bars [plan_stripes $plan_rows $groups] $keep] stripes bars
+        set routing [route $stripes $exits $prefer]
+        set plan [floorplan $stripes $routing]
+        set w [dict get $plan width]
+        set h [dict get $plan height]
+        set wire [wire_length $routing $h]
+        set score [expr {$wire + max($w, $core_width) * ($h + $core_height) / 50.0}]
+        if {$best eq {} || $score < [lindex $best 0]} {
+            set best [list $score $stripes $routing $plan $bars]
+        }
+        if {![dict size $resistors]} {
             break
         }
     }
-    lassign $best - stripes routing plan
+    lassign $best - stripes routing plan bars
 
     # Draw
     load $top_cell
@@ -1388,6 +1712,7 @@ proc build {} {
     }
     draw_power $plan $routing $stripes
     draw_routing $plan $routing
+    draw_bars $plan $bars
     paint_cuts
 
     # Ports in the order of the netlist, then the probed inner nets
@@ -1399,7 +1724,7 @@ proc build {} {
         }
         pin $net {*}$where
     }
-    foreach net {tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 discharge reset} {
+    foreach net $probed {
         set where [label_place $net $plan $routing]
         if {$where ne {} && $net ni $ports} {
             lassign $where layer a b c d

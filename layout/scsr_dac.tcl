@@ -249,8 +249,13 @@ proc layer_tiles {layers area} {
     select area $layers
     set text [saved_selection]
     set tiles {}
+    set layer ""
     foreach line [split $text \n] {
-        if {[lindex $line 0] eq "rect"} {
+        if {[regexp {^<< (\S+) >>} $line - layer]} {
+            continue
+        }
+        # The saved file's checkpaint covers the whole selection, and is no paint.
+        if {[lindex $line 0] eq "rect" && $layer ne "checkpaint"} {
             lappend tiles [lmap value [lrange $line 1 4] {magic::i2u $value}]
         }
     }
@@ -392,6 +397,11 @@ proc climb {access} {
 # the rows and the middle columns.
 proc gate_path {x y target_x top reach {step 0.1}} {
     global gate_wire
+
+    # A last column this near the access pad would leave a notch beside it.
+    if {abs($target_x - $x) > 0.001 && abs($target_x - $x) < 0.75} {
+        return {}
+    }
     if {![met4_clear [column $x $y $y]]} {
         return {}
     }
@@ -415,7 +425,8 @@ proc gate_path {x y target_x top reach {step 0.1}} {
         }
     }
 
-    # middle columns between the ends first, then outward from them
+    # Middle columns between the ends first, then outward from them, none
+    # so near either end that it leaves a notch in the met4.
     set low [expr {min($x, $target_x)}]
     set high [expr {max($x, $target_x)}]
     set middles {}
@@ -426,6 +437,9 @@ proc gate_path {x y target_x top reach {step 0.1}} {
         lappend middles [on_grid [expr {$low - $out}]] [on_grid [expr {$high + $out}]]
     }
     foreach middle $middles {
+        if {abs($middle - $x) < 0.75 || abs($middle - $target_x) < 0.75} {
+            continue
+        }
         if {$first < $last && ![met4_clear [column $middle $first $last $gate_wire]]} {
             continue
         }
@@ -670,7 +684,11 @@ proc build {} {
         set drop [route_drop $name $target $top $reach]
         dict set drops $name [list $target {*}$drop]
         set x [lindex $drop 1]
-        dict set spans $name [list [expr {min($target, $x) - $pad}] [expr {max($target, $x) + $pad}]]
+        # A drop that lands under its pin keeps a met3 level long enough for the area rule.
+        set low [expr {min($target, $x) - $pad}]
+        set high [expr {max($target, $x) + $pad}]
+        set short [expr {max(0.0, 0.7 - ($high - $low)) / 2.0}]
+        dict set spans $name [list [expr {$low - $short}] [expr {$high + $short}]]
     }
     foreach {name target} $margin {
         set drop [route_drop $name $target $top $reach]

@@ -40,9 +40,8 @@ XC{{ name }} {{ (name ~ "_x")|lower }} VSS {{ c }} W={{ stage.mim_um }} L={{ sta
 {%- set gates = [] %}{% for k in range(segments) %}{% set _ = gates.append('G%d' % (k + 1)) %}{% endfor %}
 {%- set plates = ctrl.plates %}
 .subckt scsr_ctrl VDD VSS CK0 CK90 CK180 CK270 D RST BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN {{ gates|join(' ') }}
-* The layout stacks the groups below from its top edge down in this order. The held-back clock
-* edges and their MIM units come after the plate drives, so that the drives' lines climb
-* straight to the core.
+* The layout finds each device's group by its name and draws the groups to the floorplan of
+* layout/scsr_ctrl.tcl, so a renamed device needs its group there.
 
 * bit latch, open while CK0 and CK270
 {{- pmos("BITA", "bit_a", "CK180", "VDD", 2.0) }}
