@@ -35,7 +35,7 @@ SCHEMA = {
     "line": {"mim_um": list, "driver_n_um": list, "driver_ratio": float, "sense_n_um": float, "threshold": float,
              "gate_ff_per_um": float, "wiring_ff": float, "slow_input_ps": float, "offset_ps": float,
              "tt_tracking": float},
-    "drivers": {"edge_ps": float, "edge_max_ps": float, "full_on_share": float, "gate_ff_per_um": float,
+    "drivers": {"edge_ps": float, "last_edge_ps": float, "edge_max_ps": float, "full_on_share": float, "gate_ff_per_um": float,
                 "saturation": float, "driver_share": float, "segment_p_um": float, "last_taper": float,
                 "reset_taper": float, "plate_taper": float, "precharge_p_share": float, "select_taper": float,
                 "select_wiring_um": float, "discharge_taper": float,
@@ -655,7 +655,8 @@ def size_drivers(design, devices):
     for index, branch in enumerate(devices["branches"]):
         load_um = 2 * branch["switch_w_um"]
         load = load_um * drivers["gate_ff_per_um"] * 1e-15
-        total = drivers["edge_ps"] * 1e-12 / (2.2 * load)
+        edge = drivers["last_edge_ps"] if index == count - 1 else drivers["edge_ps"]
+        total = edge * 1e-12 / (2.2 * load)
         if index == count - 1:
             width = _up((load_um + drivers["wiring_um"]) / drivers["last_taper"])
             # a pull-up of half the width holds branch M's rise back at the fast points

@@ -61,14 +61,15 @@ def test_gate_driver_by_hand(design):
     # branch M's two nfets in series, each its load and wiring over the taper
     width = (40.0 + drivers["wiring_um"]) / drivers["last_taper"]
     assert gates[1]["driver_n_um"] == pytest.approx(width, abs=0.01)
-    last = total / 4 - 2 * product / width
+    last = total * drivers["last_edge_ps"] / drivers["edge_ps"] / 4 - 2 * product / width
     assert sizing.resistor_ohm(design, gates[1]["resistor_l_um"]) == pytest.approx(last, rel=0.01)
 
 
-def test_driver_slower_than_its_edge_refused(design):
-    design["drivers"]["edge_ps"] = 5.0
-    with pytest.raises(sizing.DesignError, match="slower than the edge"):
-        sizing.size_drivers(design, {"branches": [{"switch_w_um": 100.0}]})
+@pytest.mark.parametrize("key, gate", [("edge_ps", "gate 1"), ("last_edge_ps", "gate 2")])
+def test_driver_slower_than_its_edge_refused(design, key, gate):
+    design["drivers"][key] = 5.0
+    with pytest.raises(sizing.DesignError, match=f"{gate} alone is slower than the edge"):
+        sizing.size_drivers(design, {"branches": [{"switch_w_um": 5.0}, {"switch_w_um": 20.0}]})
 
 
 @pytest.mark.parametrize("section, key, value, words", [

@@ -31,14 +31,14 @@ The delay line of scsr_ctrl puts each tap after a pair of stages, at the nominal
 | 3 | 1.0051 | 1.005 | 5.15 | 2.0 |
 | 4 | 1.3008 | 1.3004 | 3.82 | 2.0 |
 
-Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 400 ps at tt; the greatest edge that the shortest segment allows at ss, 1.62 V, is 520 ps.
+Each segment gate is driven through a res_xhigh_po_1p41 for a fall of 420 ps at tt; the greatest edge that the shortest segment allows at ss, 1.62 V, is 520 ps.
 
 | gate | driver nfet W/L (um) | driver pfet W (um) | resistor L (um) |
 |---|---|---|---|
-| G1 | 0.42/0.31 | 2.0 | 10.19 |
-| G2 | 0.42/0.88 | 2.0 | 28.82 |
-| G3 | 0.42/0.66 | 2.0 | 21.72 |
-| G4 | 12.1/0.15 | 6.05 | 4.71 |
+| G1 | 0.42/0.22 | 2.0 | 7.26 |
+| G2 | 0.42/0.63 | 2.0 | 20.47 |
+| G3 | 0.42/0.47 | 2.0 | 15.47 |
+| G4 | 12.1/0.15 | 6.05 | 4.72 |
 
 Each bottom plate precharges through small switches of 4.73 um to VREF and 3.24 um to VSS, and its wide drives of 24.09 and 16.49 um serve the discharge alone. The reset is 4.73 um.
 
