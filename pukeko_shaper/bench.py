@@ -31,6 +31,11 @@ SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 # KLU took a quarter of the time of ngspice's default solver on the extracted phase cell, with
 # the same measures to the last printed digit.
 SOLVER = ".options klu"
+# KLU can stop at the first time point of a transient from an operating point that it found
+# through gmin stepping; the extracted DAC did so at ff_1v98, 125 C and in one mismatch sample,
+# where ngspice's own solver ran the same deck through. Such a run goes once more on that solver.
+FALLBACK = ".options sparse"
+FIRST_STEP = re.compile(r"(?i)timestep too small; initial timepoint")
 # conduction gaps are picked farthest from the middle of their 0 to 100 ps window
 GAP_CENTRE = 50e-12
 # the halves at t_M, by the way that their top plates move
@@ -103,11 +108,9 @@ def settled(log):
     return before + log[solved.start():]
 
 
-def run(folder, deck, name="bench", optional=()):
-    folder = Path(folder)
+def ngspice(folder, deck, name):
     log_path = folder / f"{name}.log"
     log_path.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.spice").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.spice"], cwd=folder,
@@ -115,7 +118,16 @@ def run(folder, deck, name="bench", optional=()):
     except FileNotFoundError:
         raise BenchError("ngspice is not on the path") from None
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    log += done.stdout + done.stderr
+    return done, log + done.stdout + done.stderr
+
+
+def run(folder, deck, name="bench", optional=()):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    done, log = ngspice(folder, deck, name)
+    if done.returncode and FIRST_STEP.search(log) and SOLVER in deck:
+        (folder / f"{name}.klu.log").write_text(log)
+        done, log = ngspice(folder, deck.replace(SOLVER, FALLBACK), name)
     errors = [line for line in ERROR.findall(settled(log)) if not any(re.search(rf"\b{name}\b", line) for name in optional)]
     if done.returncode or errors:
         raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[0].strip() if errors else log[-400:]}")

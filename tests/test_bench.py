@@ -1,5 +1,6 @@
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -364,3 +365,51 @@ def test_overflow_without_a_transient_solution_stays():
 def test_other_errors_of_the_operating_point_stay():
     log = "Error: no such vector v(xdut.g4)\n" + SOLVED
     assert bench.ERROR.findall(bench.settled(log)) == ["Error: no such vector v(xdut.g4)"]
+
+
+# a second solver for a first time step that KLU refuses
+
+def fake_ngspice(monkeypatch, logs):
+    """ngspice that writes the given logs in turn, and the decks that it was given."""
+    decks = []
+
+    def run(command, cwd, **keywords):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        text, code = logs[len(decks) - 1]
+        (Path(cwd) / command[3]).write_text(text)
+        return subprocess.CompletedProcess(command, code, "", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    return decks
+
+
+STUCK = "doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\nrun simulation(s) aborted\n"
+DECK = f"* deck\n{bench.SOLVER}\n.end\n"
+
+
+def test_first_step_refused_by_klu_runs_again_on_the_other_solver(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(STUCK, 1), ("x = 1\n", 0)])
+    assert bench.run(tmp_path, DECK, "pulse") == "x = 1\n"
+    assert bench.SOLVER in decks[0] and bench.FALLBACK in decks[1] and bench.SOLVER not in decks[1]
+    assert (tmp_path / "pulse.klu.log").read_text() == STUCK
+
+
+def test_first_step_refused_by_both_solvers_fails(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(STUCK, 1), (STUCK, 1)])
+    with pytest.raises(bench.BenchError, match="exit 1"):
+        bench.run(tmp_path, DECK, "pulse")
+    assert len(decks) == 2
+
+
+def test_other_failures_run_once(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [("Error: unknown subckt\n", 1), ("x = 1\n", 0)])
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        bench.run(tmp_path, DECK, "pulse")
+    assert len(decks) == 1
+
+
+def test_a_deck_without_klu_runs_once(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [(STUCK, 1), ("x = 1\n", 0)])
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "* deck\n.end\n", "pulse")
+    assert len(decks) == 1
