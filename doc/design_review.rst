@@ -109,13 +109,13 @@ Findings of the review
    * - 19
      - The phase cell's break at T/4 is a chain, so the tail had to be drawn short, which raised the peak, the switch widths and the common-mode charge.
      - blocker
-     - ``scsr_ctrl`` is redesigned so that every critical edge comes from a clock edge through one to three gates, with no replica of a switch in any path (``doc/phases.rst``). Every driver of a core gate is tapered from the gate load that it drives. The tail is drawn at 0.8 of the search's time constant, as close to it as the suppression row allows with the present layout's wiring.
+     - ``scsr_ctrl`` is redesigned so that every critical edge comes from a clock edge through one to three gates, with no replica of a switch in any path (``doc/phases.rst``). Every driver of a core gate is tapered from the gate load that it drives. The phase cell is drawn to a floorplan (``doc/floorplan.rst``). The tail is drawn at 0.7 of the search's time constant with the top-plate parasitics refitted to the 150 fF capacitor's units, the same drawn tail as the 0.8 of the earlier fit, which the earlier layout's parasitics had overstated.
      - The rows ``phases_break``, ``phases_gap_t4``, ``phases_gap_t``, ``phases_lag`` and ``phases_gap_tm_min`` at the nine points, and ``suppression`` at every point.
    * - 20
      - The supply-current budget left out the core's switch gates and the wiring.
      - blocker
      - ``pukeko-shaper budget`` counts the charge a period of each net group from the netlists' device sizes and an extraction's net capacitances, with the charge per unit of each kind of load measured on kit devices in the same run.
-     - ``tests/test_budget.py``, and the budget against the pulse bench's ``idd_ua`` at tt, 27 °C in ``doc/pulse.rst``. ``supply_current`` stays in ``signoff/pending``.
+     - ``tests/test_budget.py``, and the budget against the pulse bench's ``idd_ua`` at tt, 27 °C in ``doc/floorplan.rst``. ``supply_current`` stays in ``signoff/pending``, with the capacitor halved, the precharge on small switches and the floorplan drawn.
    * - 21
      - ``phases_gap_tm`` and ``phases_edge_min`` cannot both hold.
      - major
@@ -124,12 +124,12 @@ Findings of the review
    * - 22
      - The pulse rows are blind to several small layout faults.
      - major
-     - The three survivors of the draw stand in ``signoff/pending`` as ``pukeko-shaper:draw:*``, for the floorplan repair to plant once a row of the drawn cell catches them.
+     - The long first line resistor is planted against the floorplanned phase cell and caught by ``phases_tracking_max``. The other two survivors stand in ``signoff/pending`` as ``pukeko-shaper:draw:*`` until a row catches them.
      - ``signoff/pending``.
    * - 23
      - The CI time budget does not hold once the SCR reference joins the pulse bench.
      - major
-     - Mostly left to the floorplan repair. The top cell's router now files the phase cell's met4 and capm by column, since a gate line that detours asked Magic thousands of questions, and the phases bench's step went from 10 to 25 ps, which moved no edge or gap by more than 0.5 ps at the nine points and took a phases run at tt, 27 °C from 254 to 97 s (``signoff sim signoff/scsr_dac.toml phases --corner tt`` with each step, other runs sharing the machine).
+     - The floorplanned phase cell and the smaller capacitor shrink every extraction, and ``make check`` prints each stage's time (the README). The top cell's router now files the phase cell's met4 and capm by column, since a gate line that detours asked Magic thousands of questions, and the phases bench's step went from 10 to 25 ps, which moved no edge or gap by more than 0.5 ps at the nine points and took a phases run at tt, 27 °C from 254 to 97 s (``signoff sim signoff/scsr_dac.toml phases --corner tt`` with each step, other runs sharing the machine).
      - The stage times of ``make check``.
    * - 24
      - Branch 1's slow gate edge starts the pulse after the break, and no row sees it.
@@ -144,13 +144,13 @@ Findings of the review
    * - 26
      - The supply budget does not close with the drivers that a fast break needs.
      - blocker
-     - The tool sizes the drives with stated tapers and refuses sizes whose switch gates and drive inputs pass a stated budget at ff, 1.98 V. Small precharge switches were weighed with ``pukeko-shaper budget`` and left to the floorplan repair, since they change the core's ports and layout.
-     - ``tests/test_sizing.py`` on the refusal; ``pukeko-shaper budget``.
+     - The tool sizes the drives with stated tapers and refuses sizes whose switch gates and drive inputs pass a stated budget at ff, 1.98 V. The bottom plates precharge through small switches, so one wide drive a half toggles each period, and the capacitor is 150 fF a half with its kT/C noise printed in the sizing report. The paper budget, with ``--allowance`` for the wiring, still does not close at ff, 1.98 V, 125 °C (``doc/floorplan.rst``).
+     - ``tests/test_sizing.py`` on the refusal; ``pukeko-shaper budget``; ``supply_current`` in ``signoff/pending``.
    * - 27
      - The CI levers named in the plan do not recover the time.
      - major
-     - Left to the floorplan repair.
-     - The stage times of ``make check``.
+     - Every fault keeps the nine points of its row. A command fault through ``signoff sim`` at one point must pass on a clean copy, and sim exits non-zero there on the pulse bench while ``supply_current`` is open, on the phases bench's open rows, and on the core bench at ss_1v62, 125 °C, where it judges ``core_suppression`` against the tt model. The smaller extractions bought the time back instead.
+     - The stage times of ``make check`` in the README.
    * - 28
      - Declaring ``phases_gap_tm`` out of reach would free its reachable lower bound.
      - minor

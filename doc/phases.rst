@@ -24,15 +24,15 @@ How a period runs
    * - RST
      - not CK90 and later, one NOR
      - stops one gate after the rise of CK90, starts after the discharge drives stop
-   * - precharge select
-     - later and CK270 and the bit, a NAND
-     - stops one gate after the fall of CK270
+   * - precharge switches PREFP, PSSP, PREFN, PSSN
+     - later and CK270 and the bit, a NAND and an inverter
+     - stop two gates after the fall of CK270
    * - discharge select
      - CK90 or not late, and the held bit
      - starts one gate after the rise of CK90, stops once late has risen
-   * - bottom-plate drives
-     - a NAND of the two selects
-     - one gate after either select
+   * - wide drives BREFP, BSSP, BREFN, BSSN
+     - the discharge select through an inverter
+     - one gate after the select
    * - held
      - bit through a latch open from late to T/4
      - closes as the discharge select opens, so a change of D at 3T/4 cannot reach the bottom plate
@@ -46,11 +46,11 @@ How a period runs
      - (tap M and CK90) or CK180
      - rises a few inverters after the others fall, falls with CK0 through one stack of nfets
 
-At T/4 three things happen in order, each one gate later than the one before. The reset stops, one NOR after the rise of CK90. The precharge drive stops, one NAND after the fall of CK270 and one through the drive's series nfets. The discharge drive starts one select and one drive pfet after the rise of CK90, and the select's nfets are sized weaker than the precharge path for a designed delay. Branch 1 already conducts by then. It carries no current while the reset holds the top plate at VCM, so its slow edge costs the pulse nothing, and the break b is the later of the discharge drive's conduction and branch 1's.
+At T/4 three things happen in order, each one gate later than the one before. The reset stops, one NOR after the rise of CK90. The precharge switch stops, one NAND and one inverter after the fall of CK270. The discharge drive starts one select and one drive pfet after the rise of CK90, and the select's nfets are sized weaker than the precharge path for a designed delay. Branch 1 already conducts by then. It carries no current while the reset holds the top plate at VCM, so its slow edge costs the pulse nothing, and the break b is the later of the discharge drive's conduction and branch 1's.
 
-At T branch M falls on the rise of CK0 through one stack. The discharge drive holds the bottom plate until late has risen, past branch M's conduction, and only then does the reset and the precharge start from later. A drive that lets go while branch M still conducts kicks the floating bottom plate with its channel charge into the virtual ground, and on the schematic at tt that cost 2% of the charge. Where the next bit differs, the discharge drive of one period is the precharge drive of the next, and it dips for the few gates between late and later.
+At T branch M falls on the rise of CK0 through one stack. The discharge drive holds the bottom plate until late has risen, past branch M's conduction, and only then do the reset and the precharge start from later. A drive that lets go while branch M still conducts kicks the floating bottom plate with its channel charge into the virtual ground, and on the schematic at tt that cost 2% of the charge.
 
-The bottom-plate drives are NANDs of a precharge select and a discharge select. Both series nfets of a drive and the pfet of its discharge input are sized from the switch gate that it drives. The pfet of its precharge input only starts the precharge after T and is half as wide. We kept the wide drives for both levels. Small precharge switches in the core would leave one wide gate a half toggling each period instead of two. By ``pukeko-shaper budget`` the four drive nets take 53 µA at tt, 27 °C without their wiring and 79 µA with it, so the small switches would save about 40 µA of the 489 µA that the budget counts (``doc/pulse.rst``). They change the core's ports and layout and every fault that patches it, though, so that choice goes to the floorplan repair together with the capacitor.
+Each bottom plate precharges through small switches in the core, PREF to VREF and PSS to VSS, and its wide drives BREF and BSS serve the discharge alone. Each half therefore raises one wide gate and one small one a period, whatever the bit, where the NAND drives before raised two wide gates. The precharge switches and the reset share the settling of the top plate's kick in the reset window, half each, which the tool found to toggle the least gate for the two together. That makes them 5.4 and 3.7 um and the reset 5.4 um, against wide drives of 24 and 17 um. A wide drive is an inverter of its discharge select, its pfet tapered from the switch gate and its nfet half that, since it lets go only after T. A precharge switch's inverter stops it at T/4 through an nfet of the same taper, and its pfet, which only starts the precharge after T, takes half of that. On the schematic at ss, 1.62 V, -40 °C the split cut the cell's supply current in the phases bench from 186 to 124 µA together with the 150 fF capacitor, the break from 147 to 106 ps and the gap at T from 301 to 58 ps (``signoff sim signoff/scsr_dac.toml phases --corner ss_1v62 --at temp=-40 --schematic`` on 178f72e and on 71655af).
 
 The delay line
 --------------
@@ -62,7 +62,7 @@ The tool's model of a stage is ``R C ln(VDD / V_M)`` for a node that falls to th
 The segment drivers
 -------------------
 
-Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes about a third of the fall's resistance, with a long channel where the gate load is small, so that the edge moves with the transistors as well as with the resistor, whose temperature coefficient runs the other way. The tool sizes the resistor for a fall of 400 ps at tt, 27 °C. It states 520 ps as the greatest edge that the shortest segment allows at ss, 1.62 V, where a switch is fully on 0.6 of an edge after its instant, and it refuses a pulse whose shortest segment at the fastest line of the spread at ss would not leave that time. Branch M's gate falls through two nfets in series, each as wide as its load and wiring over ``last_taper``.
+Each segment gate is driven through a res_xhigh_po_1p41. The driver's nfet takes about a third of the fall's resistance, with a long channel where the gate load is small, so that the edge moves with the transistors as well as with the resistor, whose temperature coefficient runs the other way. The tool sizes the resistor for a fall of 420 ps at tt, 27 °C, with 1.4 fF per um of switch gate. That figure is fitted to the floorplanned cell, where the 0.95 fF per um of the first pass left G1's fall at 596 ps and the longest edge at 1532 ps. Branch M's gate takes its own target of 590 ps, which keeps its drive as it was, since its fall sets the shortest edge at ff, 1.98 V, 125 °C. It states 520 ps as the greatest edge that the shortest segment allows at ss, 1.62 V, where a switch is fully on 0.6 of an edge after its instant, and it refuses a pulse whose shortest segment at the fastest line of the spread at ss would not leave that time. Branch M's gate falls through two nfets in series, each as wide as its load and wiring over ``last_taper``.
 
 The bench
 ---------
@@ -191,4 +191,4 @@ Branch 1 conducts 1.04 to 2.24 ns after the rise of CK0, always before T/4, so t
 The gap at T
 ------------
 
-Branch M's gate falls with an edge of at least 300 ps, and its switch stops conducting when the gate passes VCM plus the threshold, 55 to 67% of VDD over the nine points. At ss, 1.62 V that happens early in the fall and at ff, 1.98 V late, so the moment moves little, while any designed delay, of gates or of an RC stage, runs about 2.5 times longer at ss, -40 °C than at ff. A reset that starts after branch M at ff therefore starts several hundred ps after it at ss. Sensing branch M's gate with an nfet whose source sits at VCM tracks the conduction level, but the gate falls slowly through it, and the sense then trips 75 ps or more after the switch has stopped on the schematic at tt. So ``phases_gap_t`` stands in ``signoff/pending``.
+Branch M's gate falls with an edge of at least 300 ps, and its switch stops conducting when the gate passes VCM plus the threshold, 55 to 67% of VDD over the nine points. At ss, 1.62 V that happens early in the fall and at ff, 1.98 V late, so the moment moves little, while any designed delay, of gates or of an RC stage, runs about 2.5 times longer at ss, -40 °C than at ff. A reset that starts after branch M at ff would therefore start several hundred ps after it at ss, and the gap read up to 786 ps at ss, 1.62 V, -40 °C while the wide NAND drives made the precharge. With the precharge on small switches, one NAND and one inverter after later, and the floorplan's shorter held-back clocks, the gap lies inside its window at all nine points. It read 58 ps on the schematic at ss, 1.62 V, -40 °C with the split alone, so most of the change comes from the split, but we have not separated the two on the extraction.
