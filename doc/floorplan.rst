@@ -31,7 +31,7 @@ A net that stays in one row of one stripe, such as a node inside a stack, runs o
 Wiring
 ------
 
-On the flat extraction of ``scsr_dac`` (``signoff extract signoff/scsr_dac.toml scsr_dac``), the nets that VDD charges carry 886 fF of wiring, 700 fF when each is weighted by how often it rises. The stripe placer's layout carried 1624 and 1307 fF. Of the phase cell's 101 inner nets, 46 carry 4 fF or less and 23 more than 8 fF, with a median of 4.2 fF.
+On the flat extraction of ``scsr_dac`` at 3636d55 (``signoff extract signoff/scsr_dac.toml scsr_dac``), the nets that VDD charges carry 892 fF of wiring, 706 fF when each is weighted by how often it rises. The stripe placer's layout at 178f72e carried 1624 and 1307 fF. Of the phase cell's 101 inner nets, 44 carry 4 fF or less and 23 more than 8 fF, with a median of 4.2 fF. The top cell is 71 by 174 um, 12,431 um2.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +41,13 @@ On the flat extraction of ``scsr_dac`` (``signoff extract signoff/scsr_dac.toml 
      - wiring (fF)
      - why it runs far
    * - late_n, later, later_n
-     - 35, 35, 21
+     - 36, 36, 20
      - held-back clocks that reach all four selects in stripe 1, the reset and the held bit
    * - bit, bit_n, held, held_n
-     - 28, 26, 26, 24
+     - 31, 25, 25, 24
      - the bit reaches the four selects from stripe 3
    * - last_n
-     - 29
+     - 30
      - tap M gates every segment's NAND and branch M's stack along stripe 2
    * - RST
      - 30
@@ -67,4 +67,4 @@ What remains comes from the drawing style more than from where the groups sit. E
 Supply current
 --------------
 
-``pukeko-shaper budget --extracted`` on that extraction counts 294 µA at tt, 1.8 V, 27 °C, against 293 µA that the pulse bench reads there, and 354 µA at ff, 1.98 V, 125 °C. Its wiring group is 122 µA at tt. The paper budget of the same netlists at ff, 1.98 V, 125 °C is 219 µA without wiring and 306 µA with an allowance of 4 fF on every inner net and 15 fF on every net to the core (``pukeko-shaper budget --process ff --temp 125 --vdd 1.98 --allowance 4,15``), so the floorplan alone cannot bring the DAC under 200 µA. The logic takes 119 µA of the paper budget there, and the held-back clocks, the bit and branch M's stack most of it.
+``pukeko-shaper budget --extracted`` on that extraction counts 294.3 µA at tt, 1.8 V, 27 °C, against 294.5 µA that the pulse bench read there in ``signoff run signoff/scsr_dac.toml`` on the same commit, and 354 µA at ff, 1.98 V, 125 °C against the bench's 365 µA. Its wiring group is 123 µA at tt. The paper budget of the same netlists at ff, 1.98 V, 125 °C is 218 µA without wiring and 305 µA with an allowance of 4 fF on every inner net and 15 fF on every net to the core (``pukeko-shaper budget --process ff --temp 125 --vdd 1.98 --allowance 4,15``), so the floorplan alone cannot bring the DAC under 200 µA. The logic takes 119 µA of the paper budget there, and the held-back clocks, the bit and branch M's stack most of it.

@@ -2,7 +2,7 @@
 
 pukeko-shaper sizes a switched-capacitor switched-resistor (SCSR) feedback DAC for the first integrator of a continuous-time delta-sigma modulator, and proves it on a drawn DAC in SKY130 with the 1.8 V devices. Each half of the DAC steps the bottom plate of a MIM capacitor by VREF and lets its top plate discharge into the integrator's virtual ground through a bank of switched res_xhigh_po branches. The branches switch in one after another so that the current stays nearly constant, and the last branch alone leaves a short exponential tail, so little current is left at the reset edge and clock jitter moves little charge. The tool follows "Design and Measurement of a CT delta-sigma ADC With Switched-Capacitor Switched-Resistor Feedback" (Anderson and Sundström, IEEE JSSC, February 2009), Sections III and IV.
 
-The design runs at 100 MHz from a four-phase clock, with VCM = VREF = 0.3 V, about 300 fF a half and 180 fC of differential charge per period.
+The design runs at 100 MHz from a four-phase clock, with VCM = VREF = 0.3 V, about 150 fF a half and 90 fC of differential charge per period. The capacitor is a sizing choice of the design file. At 150 fF its kT/C noise reads -81.2 dBFS in band at an OSR of 81, beside -84.3 dBFS of quantization noise from the modulator's second-order, 1-bit loop, and the sizing report prints both.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make          # a local virtual environment, then every netlist, layout and benc
 make check    # pytest, then the sign-off, then the list of open items
 ```
 
-`make` installs the Python package into `.venv` and builds into `build/` from the committed sizes in `design/scsr_dac.sizes.json`. `make size` reruns the analytic first pass of the sizing tool, which writes those sizes, a short report beside them and the schematic netlist of `scsr_core`. `.venv/bin/pukeko-shaper budget` counts the charge that VDD spends each period on the phase cell's nets and the core's gates, by group, from the netlists in `build/netlist/` and, with `--extracted`, the wiring of an extraction.
+`make` installs the Python package into `.venv` and builds into `build/` from the committed sizes in `design/scsr_dac.sizes.json`. `make size` reruns the analytic first pass of the sizing tool, which writes those sizes, a short report beside them and the schematic netlist of `scsr_core`. `.venv/bin/pukeko-shaper budget` counts the charge that VDD spends each period on the phase cell's nets and the core's gates, by group, from the netlists in `build/netlist/` and, with `--extracted`, the wiring of an extraction, or with `--allowance LOGIC,SHARED` a wiring allowance in fF a net for a paper budget before the layout is drawn.
 
 ## Sign-off
 
