@@ -1,7 +1,7 @@
 Charge of the core at tt
 ========================
 
-The core bench drives ``scsr_core`` with ideal phases and reads the differential charge of one period of each bit. It divides that charge by twice the step times the capacitance of the drawn units, which it measures in the same run on one kit MIM unit of the drawn size. A ratio of 1 is a core that delivers exactly what its capacitors take from the bottom-plate step. This note splits the ratio at tt, 1.8 V, 27 °C into its parts, for the sizes that drew the tail at 0.65 of the search's tau. The present core, with the tail at 0.8, reads 1.0047 for bit 1 and 1.0048 for bit 0 there (``signoff run signoff/scsr_dac.toml`` in ``.ci/run``), and the split has not been run again on it.
+The core bench drives ``scsr_core`` with ideal phases and reads the differential charge of one period of each bit. It divides that charge by twice the step times the capacitance of the drawn units, which it measures in the same run on one kit MIM unit of the drawn size. A ratio of 1 is a core that delivers exactly what its capacitors take from the bottom-plate step. This note splits the ratio at tt, 1.8 V, 27 °C into its parts, for the sizes that drew the tail at 0.65 of the search's tau. The present core, with the 150 fF capacitor of 4.2 um units, reads 1.0101 for bit 1 and 1.0099 for bit 0 there (``signoff run signoff/scsr_dac.toml`` on the tree of ee12d74), and the split has not been run again on it. Its coupling figure is 0.27% of C against 0.15% with the 300 fF capacitor, so the wiring's share of the charge has grown with the smaller capacitor.
 
 How the ratio splits
 --------------------

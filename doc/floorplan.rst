@@ -67,4 +67,4 @@ What remains comes from the drawing style more than from where the groups sit. E
 Supply current
 --------------
 
-``pukeko-shaper budget --extracted`` on that extraction counts 294.3 µA at tt, 1.8 V, 27 °C, against 294.5 µA that the pulse bench read there in ``signoff run signoff/scsr_dac.toml`` on the same commit, and 354 µA at ff, 1.98 V, 125 °C against the bench's 365 µA. Its wiring group is 123 µA at tt. The paper budget of the same netlists at ff, 1.98 V, 125 °C is 218 µA without wiring and 305 µA with an allowance of 4 fF on every inner net and 15 fF on every net to the core (``pukeko-shaper budget --process ff --temp 125 --vdd 1.98 --allowance 4,15``), so the floorplan alone cannot bring the DAC under 200 µA. The logic takes 119 µA of the paper budget there, and the held-back clocks, the bit and branch M's stack most of it.
+``pukeko-shaper budget --extracted`` on that extraction counts 294.3 µA at tt, 1.8 V, 27 °C, against 294.5 µA that the pulse bench read there in ``signoff run signoff/scsr_dac.toml`` on the tree of ee12d74, which draws the same layout, and 354 µA at ff, 1.98 V, 125 °C against the bench's 365 µA. Its wiring group is 123 µA at tt. The paper budget of the same netlists at ff, 1.98 V, 125 °C is 218 µA without wiring and 305 µA with an allowance of 4 fF on every inner net and 15 fF on every net to the core (``pukeko-shaper budget --process ff --temp 125 --vdd 1.98 --allowance 4,15``), so the floorplan alone cannot bring the DAC under 200 µA. The logic takes 119 µA of the paper budget there, and the held-back clocks, the bit and branch M's stack most of it.

@@ -1,7 +1,7 @@
 The top cell and its pulse bench
 ================================
 
-``scsr_dac`` is the DAC that the specification judges: ``scsr_ctrl`` makes the gates of ``scsr_core`` from the four clock phases and the bit. Its netlist comes from ``pukeko_shaper/templates/scsr_dac.spice.j2`` and its layout from ``layout/scsr_dac.tcl``, which places both cells whole, the core standing on the phase cell, and wires the thirteen shared nets through a channel between them. The gate lines G1 to G4 climb on met4 straight from the phase cell to the core's pins, with one or two jogs where a MIM block of the delay line is in the way. No shared net couples into the core's top-plate side: the top plates, branch nodes and outputs carry the same capacitance as in the core's own extraction.
+``scsr_dac`` is the DAC that the specification judges: ``scsr_ctrl`` makes the gates of ``scsr_core`` from the four clock phases and the bit. Its netlist comes from ``pukeko_shaper/templates/scsr_dac.spice.j2`` and its layout from ``layout/scsr_dac.tcl``, which places both cells whole, the core standing on the phase cell, and wires the seventeen shared nets through a channel between them. The gate lines G1 to G4 climb on met4 straight from the phase cell to the core's pins, with one or two jogs where a MIM block of the delay line is in the way. No shared net couples into the core's top-plate side: the top plates, branch nodes and outputs carry the same capacitance as in the core's own extraction.
 
 Ports
 -----
@@ -32,7 +32,7 @@ Ports
      - output
      - currents into the integrator's virtual grounds at VCM
 
-The top cell also labels the shared nets RST, BREFP, BSSP, BREFN, BSSN and G1 to G4, so that a bench can probe them on any extraction. The xschem symbol is ``xschem/scsr_dac.sym``.
+The top cell also labels the shared nets RST, BREFP, BSSP, BREFN, BSSN, PREFP, PSSP, PREFN, PSSN and G1 to G4, so that a bench can probe them on any extraction. The xschem symbol is ``xschem/scsr_dac.sym``.
 
 The bench
 ---------
@@ -54,7 +54,7 @@ signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restor
    * - charge_p, charge_n
      - each half's charge over C_corner times the step, for each period
    * - idd_ua
-     - mean current from VDD over the two measured periods
+     - mean current from VDD over the fourth period, a 1 after a 0
    * - mc_pass
      - 1 when supp_db and charge_ratio meet the corner parameters supp_min_db and charge_tol
    * - peak_ua, peak_tq, tpeak_ns
@@ -82,10 +82,10 @@ The phase cell's first version started the pulse about 1.2 ns after T/4 at ss_1v
    :widths: 12 58 30
 
    * - tail_scale
-     - phase cell
+     - design
      - at ss_1v62, -40 °C
    * - 1.0
-     - timed from the clock edges, the line started from a window of CK0 and CK270
+     - 300 fF, the stripe placer's phase cell, the line started from a window of CK0 and CK270
      - 25.5 dB
    * - 0.8
      - the same
@@ -97,15 +97,24 @@ The phase cell's first version started the pulse about 1.2 ns after T/4 at ss_1v
      - the same, and the last held-back inverter before branch M's pull-up tapered from its pfet
      - 30.1 dB
    * - 0.8
-     - the same, with the line recentred (committed)
+     - the same, with the line recentred
      - 32.0 dB
+   * - 0.75
+     - 150 fF, small precharge switches, the floorplanned phase cell, the parasitics refitted
+     - 29.2 dB
+   * - 0.7
+     - the same (committed)
+     - 32.0 dB
+   * - 0.68
+     - the same
+     - 31.9 dB
 
-At 0.85 the stripes of the phase cell came out in another order, and the tracking read 1.18 and the gap at T/4 116 ps at the slow points, so that run says little beyond the suppression. We keep 0.8, which leaves 2 dB at the slowest point, where the pulse model gives the drawn tail 39.0 dB (``design/scsr_dac.sizing.md``). The model takes the break at T/4 as 150 ps and no gap at t_M. On the extraction at ss_1v62, -40 °C the break reads 339 ps and the rising half's gap at t_M 387 ps in the phases bench. The schematic with the same sizes reads a break of 147 ps and 52.0 dB there (the phases and pulse benches with ``--schematic --corner ss_1v62``), but its delay line also runs about a third faster than the tool sizes it for, with the extracted wiring. The drawn wiring of the logic is what the floorplan repair is to shorten before it draws the tail at the search's tau.
+The first five rows are the 300 fF design. Its parasitics, fitted to 6 um units, overstated the 150 fF core's top plate, whose drawn tail read 0.529 ns where the tool sized 0.601 ns at 0.8, so that design's 0.8 drew what 0.7 draws with the refit (``design/scsr_dac.toml``). The 0.7 run above used the edge fit before the last one, and the nine-point run of the committed design reads 31.3 dB there, 1.3 dB of margin, where the pulse model gives the drawn tail 43.8 dB (``design/scsr_dac.sizing.md``). The model takes the break at T/4 as 150 ps and no gap at t_M. On the extraction at ss_1v62, -40 °C the break reads 256 ps and the rising half's gap at t_M 805 ps in the phases bench.
 
 Results at the nine points
 --------------------------
 
-The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.toml`` in ``.ci/run`` on a clean clone of 29a9df5. The suppression and the charge are the worse of the two measured periods, the halves' charges those of the period of bit 0, and the gap at t_M the worse half's.
+The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.toml`` on the tree of ee12d74. The suppression and the charge are the worse of the two measured periods, the halves' charges those of the period of bit 0, and the gap at t_M the lesser of the two halves'.
 
 .. list-table::
    :header-rows: 1
@@ -120,109 +129,114 @@ The pulse bench's figures at each point, from ``signoff run signoff/scsr_dac.tom
      - tail (ns)
      - gap t_M (ps)
    * - tt, -40 °C
-     - 51.2
-     - 1.0022
-     - 1.15, 0.86
-     - 451
-     - 5.78 at 2.78 ns
-     - 0.669
-     - 344
+     - 55.2
+     - 1.0079
+     - 1.07, 0.94
+     - 283
+     - 5.15 at 2.73 ns
+     - 0.607
+     - 227
    * - tt, 27 °C
-     - 61.6
-     - 1.0022
-     - 1.14, 0.86
-     - 468
-     - 6.32 at 2.79 ns
-     - 0.587
-     - 327
+     - 66.7
+     - 1.0078
+     - 1.08, 0.94
+     - 295
+     - 5.80 at 2.74 ns
+     - 0.535
+     - 200
    * - tt, 125 °C
-     - 73.4
-     - 1.0019
-     - 1.14, 0.86
-     - 489
-     - 7.31 at 2.82 ns
-     - 0.484
-     - -190
+     - 80.0
+     - 1.0069
+     - 1.09, 0.93
+     - 310
+     - 6.83 at 2.75 ns
+     - 0.582
+     - 21
    * - ss, 1.62 V, -40 °C
-     - 32.2
-     - 0.9991
-     - 1.09, 0.91
-     - 392
-     - 4.08 at 2.93 ns
-     - 0.876
-     - 511
+     - 31.3
+     - 1.0037
+     - 1.04, 0.97
+     - 251
+     - 3.83 at 2.83 ns
+     - 0.798
+     - 526
    * - ss, 1.62 V, 27 °C
-     - 40.3
-     - 1.0014
-     - 1.10, 0.90
-     - 408
-     - 4.59 at 2.88 ns
-     - 0.752
-     - 341
+     - 40.5
+     - 1.0058
+     - 1.04, 0.97
+     - 261
+     - 4.28 at 2.84 ns
+     - 0.691
+     - 270
    * - ss, 1.62 V, 125 °C
-     - 57.6
-     - 1.0023
-     - 1.11, 0.90
-     - 421
-     - 5.56 at 2.89 ns
-     - 0.592
-     - -221
+     - 58.8
+     - 1.0063
+     - 1.04, 0.97
+     - 269
+     - 5.16 at 2.84 ns
+     - 0.546
+     - 93
    * - ff, 1.98 V, -40 °C
-     - 69.1
-     - 1.0012
-     - 1.21, 0.79
-     - 509
-     - 7.70 at 2.70 ns
-     - 0.474
-     - 196
+     - 73.2
+     - 1.0073
+     - 1.12, 0.89
+     - 321
+     - 7.13 at 2.69 ns
+     - 0.496
+     - 95
    * - ff, 1.98 V, 27 °C
-     - 78.7
-     - 1.0010
-     - 1.21, 0.79
-     - 525
-     - 8.48 at 2.72 ns
-     - 0.409
-     - -174
+     - 70.9
+     - 1.0073
+     - 1.12, 0.89
+     - 333
+     - 7.82 at 2.70 ns
+     - 0.459
+     - 21
    * - ff, 1.98 V, 125 °C
-     - 90.7
-     - 0.9991
-     - 1.21, 0.79
-     - 568
-     - 9.28 at 2.76 ns
-     - 0.379
-     - -305
+     - 76.1
+     - 1.0052
+     - 1.12, 0.89
+     - 365
+     - 8.94 at 2.71 ns
+     - not read
+     - -95
 
-The 40 mismatch samples at tt, 1.62 V, 27 °C read 53.9 to 59.4 dB and charge ratios of 0.9931 to 1.0029, and all of them pass. The slowest point holds 2.2 dB of margin. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 305 ps at ff, 1.98 V, 125 °C, where the phases bench reads 87 ps. We have not traced the difference yet.
+The 40 mismatch samples at tt, 1.62 V, 27 °C read 57.0 to 62.8 dB and charge ratios of 1.0070 to 1.0106, and all of them pass. At ff, 1.98 V, 125 °C and in sample 5 KLU refused the first time step from the operating point, and the bench ran the deck again on ngspice's own solver, which keeps the first run's log beside the second. The tail at ff, 1.98 V, 125 °C falls under the floor of the measure before its second point, so the bench prints no time constant there. In the falling half the conduction of branch M overlaps that of the others at t_M by up to 95 ps at ff, 1.98 V, 125 °C, where the phases bench reads 40 ps. We have not traced the difference yet.
 
-Two clean-clone runs of the same benches did not agree to the last digit at the points above 70 dB, where the current at the reset edge is a few nA, and the gap at t_M at ff, 1.98 V, -40 °C read -94 ps in one run and 194 ps in another. The slow points, which judge the rows, agreed within 0.01 dB and 0.001 of charge. We have not found the source of the difference.
-
-The halves' charges differ by a common-mode charge of 9 to 19 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. The first measured period, which starts at the operating point, splits its charge 4.6 fC a half less unevenly than the same period after a whole one did at tt, 27 °C, at the same differential charge to 0.01%. The second period reads as before. We have not traced which switch's charge the operating point leaves out. With the tail at 0.8 rather than 0.65 of the search's tau, branch M's switch and the drives are narrower, and the common-mode charge is less than half of what it was. The peak sits at 4.08 to 9.28 Q/T, 2.7 to 2.9 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
+The halves' charges differ by a common-mode charge of 2 to 5 fC a period, which the switches and the drives send into both virtual grounds and the next release's integrator must absorb. The peak sits at 3.83 to 8.94 Q/T, 2.7 to 2.8 ns into the period at every point, where the bottom plates step and branch 1 alone carries the current. The peak row is judged against ``scr_dac`` when that cell exists.
 
 Supply current
 --------------
 
-The supply current misses its row at every point, from 392 µA at ss_1v62, -40 °C to 568 µA at ff_1v98, 125 °C, against 200 µA. ``pukeko-shaper budget`` counts the charge that VDD spends each period on each group of the phase cell's nets and on the core's gates, from the netlists and, given an extraction, its wiring. At tt, 27 °C on the extraction of the committed layout it splits the current like this.
+The supply current misses its row at every point, from 251 µA at ss_1v62, -40 °C to 365 µA at ff_1v98, 125 °C, against 200 µA. Before the floorplan repair it read 392 to 568 µA. ``pukeko-shaper budget`` counts the charge that VDD spends each period on each group of the phase cell's nets and on the core's gates, from the netlists and, given an extraction, its wiring. At tt, 27 °C on the extraction of the committed layout it splits the current like this.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 60 20 20
 
    * - Group
      - µA
+     - before the repair
    * - core switch gates
+     - 20.2
      - 54.1
    * - their drivers
+     - 26.0
      - 56.8
    * - delay line and slew resistors
+     - 35.4
      - 38.6
    * - logic
+     - 90.0
      - 118.6
    * - wiring
+     - 122.7
      - 220.7
    * - total
+     - 294.3
      - 488.8
 
-The pulse bench reads 468.1 µA at the same point, so the budget lies 4.4% above it (runs: ``pukeko-shaper budget --extracted`` on the extracted netlist of that point in the clean-clone run of 3476aed, and the bench in that of 29a9df5, which draw the same layout). Without the extraction it counts 268.1 µA, against 222.5 µA from the bench's earlier deck on the schematic, 20% above (``signoff sim signoff/scsr_dac.toml pulse --corner tt --at temp=27 --schematic``). So the device groups count high, and we have not found where. One candidate is the logic, where each input is charged as if its gate's output switched, which a NAND or NOR input does not always do. A node inside a stack of one polarity is counted at its swing, VDD less a threshold measured in the same run. Wiring is the largest group, and the floorplan repair, which shortens the logic nets, is where the row can be brought within reach.
+The pulse bench reads 294.5 µA at the same point in the run of ee12d74, so the budget and the bench agree within 0.1%. Before the repair the budget lay 4.4% above the bench. The capacitor at half its size halved the switch gates and their drivers, the precharge on small switches took one wide gate a half out of each period, and the floorplan cut the wiring by 45%. What is left is mostly the logic and its wiring, which ``doc/floorplan.rst`` splits by net.
 
 Planted faults
 --------------
@@ -239,11 +253,11 @@ Both resistor faults of the plan are planted as patches in ``tests/faults/`` and
      - Extracted DAC, nine points
    * - Branch M's resistor doubled, a patch to the sizes with the netlist and layout rebuilt
      - suppression
-     - 22.5 dB at RC 1.57, line 15% slow
-     - 19.1 dB at ss_1v62, -40 °C, and 3 of 9 points under 30 dB
+     - 24.4 dB at RC 1.59, line 15% slow
+     - 18.3 dB at ss_1v62, -40 °C, and 2 of 9 points under 30 dB
    * - Branch M opened between its switch and its resistor in both halves, a patch to ``layout/scsr_core.tcl``
      - charge
-     - 0.58 to 0.69
-     - 0.64 to 0.82, all nine points outside
+     - 0.57 to 0.69
+     - 0.64 to 0.81, all nine points outside
 
-The doubled resistor reads 3.4 dB under the model at the slowest point, since the phase cell's break and gap at t_M leave the tail more charge and less time than the model assumes, the cause for which the tail is still drawn short. With branch M open, the charge spreads a little wider than the model's, from 0.64 at ss_1v62, -40 °C to 0.82 at the fast points. The three layout faults of the core stay caught by their rows. Half N's VREF drive at half width now reads 0.068 on ``core_plate_drive`` against the row's 0.05, since the drive is narrower with the longer tail (the figures of this section are from the faults of the same ``.ci/run``).
+The doubled resistor reads 6.1 dB under the model at the slowest point, since the phase cell's break and gap at t_M leave the tail more charge and less time than the model assumes, the cause for which the tail is still drawn short. With branch M open, the charge spreads a little wider than the model's, from 0.64 at ss_1v62, -40 °C to 0.81 at the fast points. The three layout faults of the core stay caught by their rows at the nine points: half N's VREF drive at half width reads 0.066 on ``core_plate_drive``, half N's branch-2 switch at half width 0.188 on ``core_switches`` and half P's long branch-3 resistor 0.107 on ``core_segments``. The long first resistor of the delay line reads 1.287 on ``phases_tracking_max`` at ss_1v62, -40 °C, 5 of 9 points over 1.15. The figures of this section are from the faults of the same run.

@@ -23,75 +23,75 @@ The project needs the sign-off command `signoff`, which is installed on our mach
 
 The bench `core` (`xschem/core_tb.sch`) drives `scsr_core` with ideal phases at the tool's nominal switch instants. The reset ends at T/4, and the discharge and branch 1 start a break of 150 ps later, the break that the sizing assumes. The phase cell opens branch 1 earlier, inside the reset window, where it carries no current, so the two agree from the break on. The run starts as a period of bit 1 ends and plays the bits 1, 1, 0, 0, 0. It reads the first period, a 1 after a 1, and the fourth, a 0 after a 0, so that both plates flip at each measured reset and each period's charge is taken between two equal states of every gate. signoff runs the bench as a command, `pukeko_shaper.bench`, which restores the res_xhigh_po temperature coefficient that ngspice drops before it runs the deck on the R+C extraction, at the three corners and -40, 27 and 125 °C. The ss corner runs with res and cap high, the ff corner with both low.
 
-These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone, for the committed sizes.
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` on the tree of ee12d74, for the committed sizes.
 
 | row | figure | worst | at | limit |
 |---|---|---|---|---|
-| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0064 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
-| core_settling | top plate's distance from VCM at the end of the reset, over the step | 5.3e-5 | ss, 1.62 V, 125 °C | 0.001 |
-| core_switches | branch switch over its resistor, half whose top plate rises | 0.078 | ss, 1.62 V, 125 °C | 0.1 |
-| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.033 | ss, 1.62 V, 125 °C | 0.05 |
-| core_segments | each segment's network over the first's, against the sizes | 0.026 | ff, 1.98 V, 27 °C | 0.06 |
-| core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.15% of C | layout | 0.5% |
-| core_suppression | distance from the pulse model's figure for the same sizes | 2.45 dB | tt, 1.8 V, 27 °C | 3 dB |
+| core_charge | charge over the drawn capacitor times the step, the worse bit | 1.0124 | ff, 1.98 V, 125 °C | 0.98 to 1.02 |
+| core_settling | top plate's distance from VCM at the end of the reset, over the step | 2.9e-5 | ss, 1.62 V, 125 °C | 0.001 |
+| core_switches | branch switch over its resistor, half whose top plate rises | 0.084 | ss, 1.62 V, 125 °C | 0.1 |
+| core_plate_drive | bottom-plate drive over branch 4's resistor | 0.037 | ss, 1.62 V, 125 °C | 0.05 |
+| core_segments | each segment's network over the first's, against the sizes | 0.030 | tt, 1.8 V, 27 °C | 0.06 |
+| core_coupling | bottom-plate wiring coupled to the top-plate side, beyond the MIM | 0.27% of C | layout | 0.5% |
+| core_suppression | distance from the pulse model's figure for the same sizes | 1.63 dB | tt, 1.8 V, 27 °C | 3 dB |
 
 The limits of these rows are the project's own, on top of the specification. The segment tolerance is the tool's, stated in `design/scsr_dac.toml`. The charge of each point, from the same run:
 
 | point | bit 1 | bit 0 | half P, half N in the period of bit 0 | suppression (dB) | tail (ns) |
 |---|---|---|---|---|---|
-| tt, -40 °C | 1.0046 | 1.0047 | 1.349, 0.661 | 64.7 | 0.658 |
-| tt, 27 °C | 1.0047 | 1.0048 | 1.350, 0.660 | 74.9 | 0.583 |
-| tt, 125 °C | 1.0048 | 1.0049 | 1.345, 0.665 | 94.9 | 0.467 |
-| ss, 1.62 V, -40 °C | 1.0030 | 1.0029 | 1.239, 0.767 | 47.7 | 0.844 |
-| ss, 1.62 V, 27 °C | 1.0034 | 1.0033 | 1.245, 0.762 | 55.8 | 0.745 |
-| ss, 1.62 V, 125 °C | 1.0036 | 1.0036 | 1.248, 0.759 | 73.4 | 0.591 |
-| ff, 1.98 V, -40 °C | 1.0061 | 1.0062 | 1.477, 0.535 | 89.8 | 0.499 |
-| ff, 1.98 V, 27 °C | 1.0061 | 1.0063 | 1.471, 0.542 | 102.5 | 0.446 |
-| ff, 1.98 V, 125 °C | 1.0061 | 1.0064 | 1.454, 0.559 | 102.1 | 0.363 |
+| tt, -40 °C | 1.0100 | 1.0098 | 1.284, 0.736 | 70.2 | 0.594 |
+| tt, 27 °C | 1.0101 | 1.0099 | 1.282, 0.738 | 81.9 | 0.524 |
+| tt, 125 °C | 1.0102 | 1.0100 | 1.276, 0.744 | 104.8 | 0.424 |
+| ss, 1.62 V, -40 °C | 1.0080 | 1.0078 | 1.189, 0.826 | 51.3 | 0.767 |
+| ss, 1.62 V, 27 °C | 1.0083 | 1.0081 | 1.193, 0.823 | 60.4 | 0.675 |
+| ss, 1.62 V, 125 °C | 1.0084 | 1.0082 | 1.194, 0.823 | 79.0 | 0.542 |
+| ff, 1.98 V, -40 °C | 1.0121 | 1.0120 | 1.398, 0.626 | 98.4 | 0.447 |
+| ff, 1.98 V, 27 °C | 1.0123 | 1.0120 | 1.387, 0.637 | 111.8 | 0.398 |
+| ff, 1.98 V, 125 °C | 1.0124 | 1.0121 | 1.369, 0.655 | 120.8 | 0.328 |
 
-The halves differ by a common-mode charge of 21 to 43 fC each period with these ideal phases, which the branch switches and the bottom-plate drives send into both virtual grounds through their own charge, and which the integrator of the next release must absorb. It was 35 to 67 fC with the tail at 0.65 of the search's tau, and it cancels in the differential charge. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
+The halves differ by a common-mode charge of 8 to 18 fC each period with these ideal phases, which the branch switches and the bottom-plate drives send into both virtual grounds through their own charge, and which the integrator of the next release must absorb. It cancels in the differential charge. The charge ratio sits about 0.5% higher than with the 300 fF capacitor, since the same kind of wiring and MIM overcount is a larger share of the smaller capacitor. `doc/core_charge.rst` splits the figure at tt. The bench's measures are checked against an ideal stand-in of the core in `tests/test_core_bench.py`, and three layout faults from a random fault draw on the core are planted in `tests/faults/` and caught by their rows.
 
 ## The phase cell
 
-`scsr_ctrl` makes the core's gates from the four clock phases and the bit. Every critical edge comes from a clock edge through a short path. At T/4 the reset stops one NOR after the rise of CK90, then the precharge drive, then the discharge drive starts, and branch 1 has already risen inside the reset window once the bottom plates' kick has settled. A delay line of res_xhigh_po and MIM stages that tracks the branches' RC switches branches 2 to M, branch M's gate falls on the rise of CK0 through one stack, and the reset at T waits for a held-back copy of CK0. Every drive of a core gate is tapered from the gate that it drives, within a current budget that the tool checks. `doc/phases.rst` explains the cell and its bench, and `pukeko-shaper size` sizes it into `design/scsr_dac.sizes.json`.
+`scsr_ctrl` makes the core's gates from the four clock phases and the bit. Every critical edge comes from a clock edge through a short path. At T/4 the reset stops one NOR after the rise of CK90, then the small precharge switch, then the wide discharge drive starts, and branch 1 has already risen inside the reset window once the bottom plates' kick has settled. A delay line of res_xhigh_po and MIM stages that tracks the branches' RC switches branches 2 to M, branch M's gate falls on the rise of CK0 through one stack, and the reset at T waits for a held-back copy of CK0. Every drive of a core gate is tapered from the gate that it drives, within a current budget that the tool checks. `doc/phases.rst` explains the cell and its bench, `doc/floorplan.rst` its layout, and `pukeko-shaper size` sizes it into `design/scsr_dac.sizes.json`.
 
 The bench `phases` (`xschem/phases_tb.sch`) drives the extracted cell into kit nfets of the core's switch sizes and runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points. Its rows are the project's own, named `phases_*`. Those not met stand in `signoff/pending` with their worst figures.
 
-These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone of 29a9df5, on the R+C extraction of the committed layout.
+These are the worst figures over the nine points from `signoff run signoff/scsr_dac.toml` on the tree of ee12d74, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| phases_tracking_min | 0.878 | ff, 1.98 V, -40 °C | 1.038 | at least 0.85 | met |
-| phases_tracking_max | 1.145 | ss, 1.62 V, 125 °C | 0.965 | at most 1.15 | met |
-| phases_edge_min | 316 ps | ff, 1.98 V, 125 °C | 537 ps | at least 300 ps | met |
-| phases_edge_max | 923 ps | ss, 1.62 V, -40 °C | 623 ps | at most 520 ps | pending |
-| phases_full_on | 0.78 | ss, 1.62 V, 27 °C | 0.93 | at least 0.9 | pending |
-| phases_lag | 77 ps | ss, 1.62 V, -40 °C | 49 ps | at most 50 ps | pending |
-| phases_gap_t4 | 5 ps | ff, 1.98 V, 125 °C | 77 ps | 0 to 100 ps | met |
-| phases_gap_tm_min | -87 ps | ff, 1.98 V, 125 °C | 99 ps | at least 0 ps | pending |
-| phases_gap_tm | 387 ps | ss, 1.62 V, -40 °C | -87 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
-| phases_gap_t | 786 ps | ss, 1.62 V, -40 °C | 277 ps | 0 to 100 ps | pending |
-| phases_break | 340 ps | ss, 1.62 V, 125 °C | 170 ps | at most the sizing's 150 ps | pending |
+| phases_tracking_min | 0.882 | ff, 1.98 V, -40 °C | 1.031 | at least 0.85 | met |
+| phases_tracking_max | 1.113 | ss, 1.62 V, 125 °C | 0.951 | at most 1.15 | met |
+| phases_edge_min | 345 ps | ff, 1.98 V, 125 °C | 561 ps | at least 300 ps | met |
+| phases_edge_max | 1208 ps | ss, 1.62 V, -40 °C | 717 ps | at most 520 ps | pending |
+| phases_full_on | 0.80 | ff, 1.98 V, -40 °C | 0.92 | at least 0.9 | pending |
+| phases_lag | 70 ps | ss, 1.62 V, -40 °C | 44 ps | at most 50 ps | pending |
+| phases_gap_t4 | 21 ps | ff, 1.98 V, -40 °C | 71 ps at ss, 1.62 V, 125 °C | 0 to 100 ps | met |
+| phases_gap_tm_min | -40 ps | ff, 1.98 V, 125 °C | 335 ps | at least 0 ps | pending |
+| phases_gap_tm | 805 ps | ss, 1.62 V, -40 °C | -40 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | out of reach |
+| phases_gap_t | 88 ps | ss, 1.62 V, -40 °C | 13 ps at ff, 1.98 V, 125 °C | 0 to 100 ps | met |
+| phases_break | 256 ps | ss, 1.62 V, -40 °C | 140 ps | at most the sizing's 150 ps | pending |
 | phases_d_hold | 1 | all points | 1 | 1 | met |
 
-The cell draws 356 to 517 µA from VDD in this bench. On the schematic at ss, 1.62 V, -40 °C the break reads 147 ps and the cell draws 186 µA (``signoff sim signoff/scsr_dac.toml phases --corner ss_1v62 --schematic``), against 339 ps and 356 µA on the extraction, so about half of the break and of the current comes from the drawn wiring of the logic nets, which the next floorplan is to shorten.
+The cell draws 228 to 334 µA from VDD in this bench, against 356 to 517 µA in the clean-clone run of 29a9df5, before the capacitor was halved, the precharge moved to small switches and the cell was drawn to a floorplan (`doc/floorplan.rst`). Against that run the gap at T is now met and the break, the lag, the gap at T/4 and the overlap at t_M are better, while the longest edge is worse (923 ps then) and the least peak of a gate moved from 0.78 to 0.80.
 
 ## The top cell
 
 `scsr_dac` puts the phase cell and the core together, laid out whole by `layout/scsr_dac.tcl`, with the ports of the plan and the symbol `xschem/scsr_dac.sym`. The bench `pulse` (`xschem/pulse_tb.sch`) feeds it from ideal supplies, references, clock phases and virtual grounds, plays the bits 1, 1, 0, 1 and measures the two periods that follow a change of the bit, from an operating point inside the reset of the first of them. It runs through `pukeko_shaper.bench`, which restores the res_xhigh_po coefficient, at the nine points and for 40 mismatch samples at tt and 1.62 V. `doc/pulse.rst` explains the bench, the resized tail and the planted faults.
 
-These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` in `.ci/run` on a clean clone of 29a9df5, on the R+C extraction of the committed layout.
+These are the worst figures of the specification's rows over the nine points and the 40 samples, from `signoff run signoff/scsr_dac.toml` on the tree of ee12d74, on the R+C extraction of the committed layout.
 
 | row | worst | at | best | limit | state |
 |---|---|---|---|---|---|
-| suppression | 32.2 dB | ss, 1.62 V, -40 °C | 90.7 dB | at least 30 dB | met |
-| charge | 1.0023 | ss, 1.62 V, 125 °C | 0.9991 | 0.98 to 1.02 | met |
+| suppression | 31.3 dB | ss, 1.62 V, -40 °C | 80.0 dB | at least 30 dB | met |
+| charge | 1.0079 | tt, 1.8 V, -40 °C | 1.0037 | 0.98 to 1.02 | met |
 | mismatch_yield | 1 | tt, 1.62 V, 40 samples | 1 | at least 0.95 | met |
-| supply_current | 568 µA | ff, 1.98 V, 125 °C | 392 µA | at most 200 µA | pending |
-| area | 17,413 µm² | layout | | at most 20,000 µm² | met |
+| supply_current | 365 µA | ff, 1.98 V, 125 °C | 251 µA | at most 200 µA | pending |
+| area | 12,430 µm² | layout | | at most 20,000 µm² | met |
 | peak_vs_scr | | | | at most 0.6 | pending, waits for `scr_dac` |
 
-The rows of the Verilog-A model, the jitter study and the behavioural loop wait for their benches and stand in `signoff/pending`. The tail is drawn at 0.8 of the pulse model's tau so that the slowest point meets the suppression row with the phase cell's drawn timing, and the supply current misses, with the phase cell's drawn wiring its largest part by `pukeko-shaper budget`. Both are explained in `doc/pulse.rst`.
+The rows of the Verilog-A model, the jitter study and the behavioural loop wait for their benches and stand in `signoff/pending`. The tail is drawn at 0.7 of the pulse model's tau so that the slowest point meets the suppression row with the phase cell's drawn timing. The supply current fell from 568 µA to 365 µA at its worst point with the floorplan repair and still misses. `doc/pulse.rst` explains the tail, and `doc/floorplan.rst` the supply current's split.
 
 ## Cells
 
