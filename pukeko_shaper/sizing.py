@@ -366,7 +366,7 @@ def reset_width_um(design, capacitance_f, plate_ohm):
     switch, dac = design["switch"], design["dac"]
     allowed = settle_ohm(design, capacitance_f) - plate_ohm
     if allowed <= 0:
-        raise DesignError("the bottom-plate drive alone keeps the top plate from settling in the reset window")
+        raise DesignError("the precharge switch alone keeps the top plate from settling in the reset window")
     return _up(max(switch["min_width_um"], float(switch_ohm_um(design, "hot", dac["vcm"])[0]) / allowed))
 
 

@@ -164,8 +164,8 @@ def test_reset_window_closed(design):
         sizing.reset_width_um(design, 400e-15, 80.0)
 
 
-def test_reset_left_no_room_by_the_drive(design):
-    with pytest.raises(sizing.DesignError, match="bottom-plate drive"):
+def test_reset_left_no_room_by_the_precharge_switch(design):
+    with pytest.raises(sizing.DesignError, match="precharge switch alone"):
         sizing.reset_width_um(design, 400e-15, 1000.0)
 
 
