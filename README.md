@@ -17,7 +17,7 @@ make check    # pytest, then the sign-off, then the list of open items
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone of 29a9df5 pinned to two cores, `.ci/run` took 41 minutes (2473 s), 38 of them in the sign-off: 1390 s for the rows and 905 s for the planted faults. The 67 runs of the pulse bench on the extraction take about 34 s each and most of that time.
+The project needs the sign-off command `signoff`, which is installed on our machines. `make check` runs `signoff run signoff/scsr_dac.toml` whole, after pytest. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `make check` prints, and no release is cut while that list holds a row. The specification's limits are locked in `signoff/scsr_dac.limits.toml`. `make check` prints the wall time of each stage. On a clean clone of 50e3ae5 pinned to two cores, `.ci/run` took 25 minutes (1528 s): netlists 18 s, layouts 11 s, pytest 98 s and the sign-off 1401 s, of which 739 s for the rows and 662 s for the planted faults. The 67 runs of the pulse bench on the extraction take most of that time, about 20 s each with the floorplanned phase cell, against 34 s before the floorplan repair.
 
 ## The core bench
 
