@@ -68,3 +68,5 @@ Supply current
 --------------
 
 ``pukeko-shaper budget --extracted`` on that extraction counts 294.3 µA at tt, 1.8 V, 27 °C, against 294.5 µA that the pulse bench read there in ``signoff run signoff/scsr_dac.toml`` on the tree of ee12d74, which draws the same layout, and 354 µA at ff, 1.98 V, 125 °C against the bench's 365 µA. Its wiring group is 123 µA at tt. The paper budget of the same netlists at ff, 1.98 V, 125 °C is 218 µA without wiring and 305 µA with an allowance of 4 fF on every inner net and 15 fF on every net to the core (``pukeko-shaper budget --process ff --temp 125 --vdd 1.98 --allowance 4,15``), so the floorplan alone cannot bring the DAC under 200 µA. The logic takes 119 µA of the paper budget there, and the held-back clocks, the bit and branch M's stack most of it.
+
+Two cheaper levers were tried on the tree of 94bd211 and left out. Counting 8 um rather than 15 um of wiring on each select's output brought the pulse bench's supply current at ff, 1.98 V, 125 °C from 365 to 356 µA, and with 6 um rather than 10 um on each drive's line as well to 344 µA, but the phases bench then read a gap at T of -23 and -5 ps at ff, 1.98 V, 125 °C, below the row that the floorplan repair met (``signoff sim signoff/scsr_dac.toml phases --corner ff_1v98 --at temp=125`` and the pulse bench at the same point, with each edit of ``design/scsr_dac.toml``).
