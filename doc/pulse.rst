@@ -70,7 +70,7 @@ The current at the reset edge is read as CK180 starts to fall rather than at its
 
 Two hazards of the operating point shaped the deck. The branch nodes behind open switches float at the operating point, and the kit's voltage coefficient of a res_xhigh_po body turns negative past about 20 V. ngspice found a solution with one of them at 151 V and 5.7 mA through OUTN. With VDD on at the operating point it also found a top plate at -1 V on the schematic, and on the extraction at ss_1v62, 27 °C pieces of VSS at -0.7 V and a top plate at -2 V, with node sets on every top plate and branch node. So the operating point holds each of them at VCM by ``.ic``, where the reset holds them as the run starts, and lets go when the run begins. All 40 mismatch samples ran with it and met both limits, at 53.9 to 59.4 dB and charge ratios of 0.9931 to 1.0029 (``signoff sim signoff/scsr_dac.toml pulse --corner tt --at vdd=1.62 --samples 40`` on 29a9df5). The bench script finds the branch nodes of an extraction by what they connect to, the far end of each resistor on OUTP or OUTN, so that an extraction of a layout fault, which loses the schematic's inner names, still gets them. Such a run holds no top plate and prints no switch figures.
 
-We check the figures at ss_1v62, -40 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``), where the suppression lies nearest its row. The charge ratio must agree with the core bench's, with ideal phases, within 0.01, and each period's suppression within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180. They read 1.0002 against 1.0001, and 51.93 and 51.91 dB against 51.92 and 51.88 dB. The check used to run at tt, 27 °C, where the schematic reads 96 to 99 dB and the reset edge's current is about a nanoamp. There the bench's tolerance of 3e-4 moved the bench and the hand figure 3 dB apart, in the first CI run with it.
+We check the figures at ss_1v62, -40 °C on the schematic netlists (``pytest tests/test_pulse_bench.py -k second_run``), where the suppression lies nearest its row. The charge ratio must agree with the core bench's, with ideal phases, within 0.01, and each period's suppression within 1 dB with a hand calculation that carries the tail's two points to the start of the fall of CK180. On the sizes of 94bd211 they read 1.0000 against 0.9999, and 56.92 and 57.02 dB against 56.91 and 56.90 dB. The check used to run at tt, 27 °C, where the schematic reads 96 to 99 dB and the reset edge's current is about a nanoamp. There the bench's tolerance of 3e-4 moved the bench and the hand figure 3 dB apart, in the first CI run with it.
 
 The resized tail
 ----------------
