@@ -26,7 +26,7 @@ The plan
      - the delay line, its resistors and MIM units in blocks beside the inverters that drive them
      - its taps reach only stripe 2
 
-A net that stays in one row of one stripe, such as a node inside a stack, runs on a met2 bar through that row and never enters the channel. A net in several channels climbs on a met4 spine over the rows, placed where its tracks come out shortest, and the met3 spines at the cell's edges now carry only VDD and VSS. Each output to the core runs its track to a clear spot under its pin, whose x the core's script writes into ``build/layout/scsr_core.pins``, so that the top cell's met4 line climbs straight up. The gate drives of the segments and of branch M keep fingers of at most 4 um. With 8 um fingers there the phases bench at tt, 27 °C read 74 ps of lag and 873 ps of longest edge against 61 and 816 ps, and we have not traced why.
+A net that stays in one row of one stripe, such as a node inside a stack, runs on a met2 bar through that row and never enters the channel. A net in several channels climbs on a met4 spine over the rows, placed where its tracks come out shortest, and the met3 spines at the cell's edges now carry only VDD and VSS. Each output to the core runs its track to a clear spot under its pin, whose x the core's script writes into ``build/layout/scsr_core.pins``, so that the top cell's met4 line climbs straight up. The gate drives of the segments and of branch M keep fingers of at most 4 um. With 8 um fingers there the phases bench at tt, 27 °C read 74 ps of lag and 873 ps of longest edge against 61 and 816 ps (``signoff sim signoff/scsr_dac.toml phases --corner tt --at temp=27`` on the 300 fF sizes of 178f72e, once with each finger limit), and we have not traced why.
 
 Wiring
 ------

@@ -783,7 +783,8 @@ proc build {} {
             pin $name m3 $x_min [expr {$y - 0.25}] [expr {$x_min + 1.0}] [expr {$y + 0.25}]
         }
     }
-    foreach name {BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN} {
+    set plate_pins {BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN}
+    foreach name $plate_pins {
         set x [lindex [dict get $placed $name gate] 0]
         pin $name m2 [expr {$x - 0.13}] $y_bottom [expr {$x + 0.13}] [expr {$y_bottom + 0.5}]
     }
@@ -823,7 +824,7 @@ proc build {} {
     close $file
 
     # and lands its outputs under the pins of the bottom edge
-    set names {BREFP BSSP BREFN BSSN PREFP PSSP PREFN PSSN}
+    set names $plate_pins
     for {set k 1} {$k <= [llength $pair_x]} {incr k} {
         lappend names G$k
     }
