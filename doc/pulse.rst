@@ -24,7 +24,7 @@ Ports
      - the bit, latched while CK0 and CK270
    * - VREF
      - input
-     - bottom-plate reference, 0.3 V above VSS
+     - bottom-plate reference, 0.3 V above VSS, decoupled at the pin. The rows were met with an ideal VREF, and series resistance on VREF lowers the charge at the fast corner
    * - VCM
      - input
      - top-plate reset level, 0.3 V
@@ -48,7 +48,7 @@ signoff runs the bench as a command, ``pukeko_shaper.bench pulse``, which restor
    * - Figure
      - Meaning
    * - supp_db
-     - ``20 log10(2 Q / (T i_reset))``, the worse period, with Q the differential charge and i_reset the differential current as CK180 starts to fall at T
+     - ``20 log10(2 Q / (T i_reset))``, the worse period, with Q the differential charge and i_reset the differential current as CK180 starts to fall at T. Branch M's gate falls on the rise of CK0, which the bench's ideal clocks make coincide with the fall of CK180
    * - charge_ratio
      - Q over ``2 C_corner VREF``, the period farther from 1. C_corner is measured in the same run on four kit MIM units of the drawn size, stepped by VREF
    * - charge_p, charge_n
