@@ -157,9 +157,9 @@ Findings of the review
      - The row is split, and ``phases_gap_tm_min`` holds no overlap at t_M in either half.
      - ``phases_gap_tm_min`` at the nine points.
    * - 29
-     - An undecoupled resistive VREF lowers the charge below its row at ff_1v98.
+     - An undecoupled resistive VREF lowers the schematic's charge below its row at ff_1v98.
      - minor
-     - The port table asks for VREF decoupled at the pin, since the rows were met with an ideal VREF.
+     - The port table asks for VREF decoupled at the pin.
      - "The top cell and its pulse bench", Ports.
 
 Cases of the second reading
